@@ -14,8 +14,9 @@ CORNERS  := tt
 
 SOURCES  := $(wildcard strobewave/*.py strobewave/measure/*.py decks/*.sp) pyproject.toml
 VIEWS    := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/stamp/$(corner)/$(cell).views))
+SAMPLE   := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner)))
 
-.PHONY: all setup test pytest signoff clean
+.PHONY: all setup test pytest check check-constraints signoff clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -47,11 +48,20 @@ $(BUILD)/stamp/%.views: $(BUILD)/stamp/%.model
 
 test: all
 	$(MAKE) --no-print-directory pytest
+	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff
 
 pytest: $(VENV)/ready
 	@start=$$(date +%s); $(PY) -m pytest -q; status=$$?; \
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
+
+# own checks of the sample, each an accuracy or record gate
+check: check-constraints
+
+check-constraints: all
+	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	    --report reports/constraints.md; status=$$?; \
+	echo "stage check-constraints: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # only SIGNOFF PASS on the last line is signed off
 signoff: all

@@ -48,12 +48,23 @@ class DriverWaveform:
     times: numpy.ndarray
 
     def edge(self, slew):
-        """Times and normalized voltages of the edge at one slew of the grid."""
+        """Times and normalized voltages of the edge at one slew.
+
+        A slew between two rows takes the row times interpolated linearly in
+        slew. The kit's rows are one shape scaled by slew, so this is that
+        shape scaled; a slew outside the rows is refused.
+        """
         hits = numpy.flatnonzero(numpy.isclose(self.slews, slew, rtol=0, atol=1e-9))
-        if hits.size != 1:
-            raise HeaderError(f"slew {slew} is not a row of driver waveform '{self.name or 'default'}' "
+        if hits.size == 1:
+            return self.times[hits[0]], self.voltages
+        if hits.size > 1 or not self.slews[0] < slew < self.slews[-1]:
+            raise HeaderError(f"slew {slew} lies outside driver waveform '{self.name or 'default'}' "
                               f"(rows {', '.join(f'{s:g}' for s in self.slews)})")
-        return self.times[hits[0]], self.voltages
+        upper = int(numpy.searchsorted(self.slews, slew))
+        lower = upper - 1
+        share = (slew - self.slews[lower]) / (self.slews[upper] - self.slews[lower])
+        times = (1 - share) * self.times[lower] + share * self.times[upper]
+        return times, self.voltages
 
 
 @dataclass

@@ -37,9 +37,12 @@ def test_duration(header):
     assert decks.duration(header, "fall", 320) == 426
 
 
-def test_off_grid_slew_refused(header):
-    with pytest.raises(HeaderError, match="not a row"):
-        decks.crossing(header, "rise", 25, 0.5)
+def test_off_grid_slew(header):
+    # the edge at 25 ps is the one at 20 ps stretched by 25/20
+    assert decks.crossing(header, "rise", 25, 0.5) == pytest.approx(
+        1.25 * decks.crossing(header, "rise", 20, 0.5), abs=1e-9)
+    with pytest.raises(HeaderError, match="outside"):
+        decks.crossing(header, "rise", 400, 0.5)
 
 
 def test_pwl_fall_mirrors_rise(header):

@@ -144,5 +144,17 @@ def test_waveform_rows(header):
     times, voltages = header.waveform("rise").edge(320)
     assert voltages[0] == 0 and voltages[-1] == 1
     assert times[-1] == 426
-    with pytest.raises(HeaderError, match="slew 7 is not a row"):
-        header.waveform("fall").edge(7)
+
+    # between rows, the shape scaled: the kit's rows are proportional to slew
+    five, _ = header.waveform("fall").edge(5)
+    seven, _ = header.waveform("fall").edge(7)
+    assert list(seven) == pytest.approx([time * 7 / 5 for time in five])
+    last, _ = header.waveform("rise").edge(250)
+    assert last[-1] == pytest.approx(426 * 250 / 320)
+    assert last[8] == pytest.approx(136 * 250 / 320)
+
+
+@pytest.mark.parametrize("slew", [4.9, 320.5, 0])
+def test_waveform_outside_rows(header, slew):
+    with pytest.raises(HeaderError, match=f"slew {slew:g} lies outside"):
+        header.waveform("fall").edge(slew)

@@ -1,0 +1,75 @@
+# ==============================================================================
+# kitcell.py      Kit cell netlist read afresh for direct runs
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+
+
+class KitCellError(Exception):
+    pass
+
+
+def blocks_of(text):
+    """Every subcircuit of a netlist as its joined card lines."""
+    blocks, name = {}, None
+    cards = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and cards:
+            cards[-1] += " " + raw[1:].strip()
+        else:
+            cards.append(raw.strip())
+    for card in cards:
+        match = SUBCKT.match(card)
+        if match:
+            name = match.group(1)
+            blocks[name] = [card]
+        elif name is not None:
+            blocks[name].append(card)
+            if card.lower().startswith(".ends"):
+                name = None
+    return blocks
+
+
+def cell_text(netlist, cell):
+    """The cell and its called subcircuits, devices renamed M to N with W dropped.
+
+    ngspice routes a device to an OSDI model only by the letter N, and BSIM-CMG
+    sizes a fin device by nfin and refuses W.
+    """
+    blocks = blocks_of(Path(netlist).read_text())
+    if cell not in blocks:
+        raise KitCellError(f"{cell} is not a subcircuit of {Path(netlist).name}")
+    wanted, queue = [], [cell]
+    while queue:
+        name = queue.pop()
+        if name in wanted:
+            continue
+        if name not in blocks:
+            raise KitCellError(f"{Path(netlist).name} calls {name} but does not define it")
+        wanted.append(name)
+        for card in blocks[name]:
+            if card[:1] and card[0] in "xX":
+                queue.append([word for word in card.split()
+                              if "=" not in word and not word.startswith("$")][-1])
+    lines = [f"* {cell} from {Path(netlist).name}, read for direct runs"]
+    for name in wanted:
+        for card in blocks[name]:
+            if card.startswith("*") or not card:
+                continue
+            if card[:1] and card[0] in "mM":
+                words = card.split()
+                card = " ".join(["N" + words[0][1:]] + [word for word in words[1:]
+                                 if not word.lower().startswith("w=") and not word.startswith("$")])
+            lines.append(card)
+    return "\n".join(lines) + "\n"
+
+
+def ports(text, cell):
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise KitCellError(f"{cell} has no .subckt line")

@@ -1,0 +1,204 @@
+# ==============================================================================
+# test_qa_constraints.py      Direct constraint check: draw, tables, verdicts
+# ==============================================================================
+
+import json
+import re
+import shutil
+from pathlib import Path
+
+import numpy
+import pytest
+
+from strobewave import plan
+from strobewave.qa import constraints, kitcell
+from strobewave.qa.constraints import CheckError, Point, TableCheck
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLE = ROOT / "lib" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
+CELL = "DFFHQNx1_ASAP7_75t_R"
+
+
+@pytest.fixture(scope="module")
+def config():
+    return constraints.read_config()
+
+
+def table(*points):
+    check = TableCheck(name="D setup_rising rise_constraint", key="arc:x", kind="setup", pin="D",
+                       related="CLK", edge="rise", timing_type="setup_rising")
+    for above, below in points:
+        check.points.append(Point(check.name, 20.5, 30.5, 10.0, 2.0, 50.0, above, below))
+    return check
+
+
+def without_group(text, timing_type):
+    """The sample Liberty with the timing group of one timing_type cut out."""
+    start = text.index(f"timing_type : {timing_type};")
+    start = text.rindex("timing ()", 0, start)
+    depth, end = 0, start
+    for end in range(start, len(text)):
+        if text[end] == "{":
+            depth += 1
+        elif text[end] == "}":
+            depth -= 1
+            if depth == 0:
+                break
+    return text[:start] + text[end + 1:]
+
+
+# ------------------------------------------------------------------------------
+# Verdicts
+# ------------------------------------------------------------------------------
+
+def test_two_sided_pass():
+    assert constraints.judge([table((True, False), (True, False))]) == []
+
+
+def test_missed_above_fails():
+    misses = constraints.judge([table((False, False))])
+    assert len(misses) == 1 and "missed at 12.00 ps, 2 ps above" in misses[0]
+
+
+def test_met_below_fails():
+    misses = constraints.judge([table((True, True))])
+    assert len(misses) == 1 and "met at 8.00 ps, 2 ps below" in misses[0]
+
+
+@pytest.mark.parametrize("points", [[(False, False), (True, False)], [(True, False), (False, False)]])
+def test_one_miss_of_two_fails_in_either_order(points):
+    assert len(constraints.judge([table(*points)])) == 1
+
+
+def test_point_not_run_fails():
+    assert "not run" in constraints.judge([table((None, False))])[0]
+
+
+# ------------------------------------------------------------------------------
+# Tables from the description against the written Liberty
+# ------------------------------------------------------------------------------
+
+def test_every_described_table_drawn(header, config):
+    cell = plan.load_cell("DFFHQNx1")
+    written = constraints.written_tables(SAMPLE.read_text(), CELL)
+    checks = constraints.plan_checks(cell, header, written, {}, CELL, "tt", config)
+    assert [check.name for check in checks] == [
+        "D setup_rising rise_constraint", "D setup_rising fall_constraint",
+        "D hold_rising rise_constraint", "D hold_rising fall_constraint"]
+    for check in checks:
+        assert check.found and len(check.points) == config["points"]
+
+
+def test_missing_table_is_a_miss(header, config):
+    cell = plan.load_cell("DFFHQNx1")
+    text = without_group(SAMPLE.read_text(), "hold_rising")
+    written = constraints.written_tables(text, CELL)
+    checks = constraints.plan_checks(cell, header, written, {}, CELL, "tt", config)
+    # the drawn points of the written tables have not been run here
+    misses = [miss for miss in constraints.judge(checks) if not miss.endswith("not run")]
+    assert sorted(misses) == [
+        "D hold_rising fall_constraint: the table is missing from the written Liberty",
+        "D hold_rising rise_constraint: the table is missing from the written Liberty"]
+
+    key = f"arc:{CELL}/tt/D/hold_rising/rise_constraint"
+    checks = constraints.plan_checks(cell, header, written, {key: "3.1 ps missed"}, CELL, "tt",
+                                     config)
+    assert [miss for miss in constraints.judge(checks) if not miss.endswith("not run")] == [
+        "D hold_rising fall_constraint: the table is missing from the written Liberty"]
+
+
+def test_garbled_liberty_fails():
+    with pytest.raises(CheckError, match="does not parse"):
+        constraints.written_tables("library (x) { cell (", CELL)
+    with pytest.raises(CheckError, match="holds 0 cells named nokit_cell"):
+        constraints.written_tables(SAMPLE.read_text(), "nokit_cell")
+
+
+def test_written_values_read(header):
+    written = constraints.written_tables(SAMPLE.read_text(), CELL)
+    index_1, index_2, values = written[("D", "CLK", "setup_rising", "rise_constraint")]
+    grid = header.template("constraint").indices
+    assert index_1 == list(grid[0]) and index_2 == list(grid[1])
+    first = re.search(r"rise_constraint.*?values \( \\\s*\"([^\"]+)\"", SAMPLE.read_text(), re.S)
+    assert values[0] == [float(value) for value in first.group(1).split(",")]
+
+
+# ------------------------------------------------------------------------------
+# Point draw
+# ------------------------------------------------------------------------------
+
+def test_draw_off_grid_and_last_interval(config):
+    index_1 = [5, 10, 20, 40, 80, 160, 320]
+    index_2 = [5, 10, 20, 40, 80, 160, 320]
+    points = constraints.draw(numpy.random.default_rng(config["seed"]), index_1, index_2, config)
+    assert len(points) == config["points"]
+    assert 160 < points[0][0] < 320 and 160 < points[0][1] < 320
+    for x, y in points:
+        assert x not in index_1 and y not in index_2
+        assert 5 < x < 320 and 5 < y < 320
+    again = constraints.draw(numpy.random.default_rng(config["seed"]), index_1, index_2, config)
+    assert again == points
+
+
+def test_config_errors(tmp_path):
+    with pytest.raises(CheckError, match="configuration missing"):
+        constraints.read_config(tmp_path / "none.toml")
+    path = tmp_path / "short.toml"
+    path.write_text("seed = 1\npoints = 3\n")
+    with pytest.raises(CheckError, match="lacks 'margin_ps'"):
+        constraints.read_config(path)
+
+
+# ------------------------------------------------------------------------------
+# Inputs of a whole run
+# ------------------------------------------------------------------------------
+
+class GarbledRunner:
+    """Returns a transient end and nothing else for every point."""
+
+    hashes = set()
+
+    def run(self, decks, label=""):
+        return [{point: {"t_stop": 1e-9} for point in deck.points} for deck in decks]
+
+    def close(self):
+        pass
+
+
+def test_missing_model_fails(tmp_path):
+    with pytest.raises(CheckError, match="model file missing"):
+        constraints.check_cell("DFFHQNx1", "tt", tmp_path, pending=ROOT / "signoff" / "pending")
+
+
+def test_garbled_run_result_fails(tmp_path):
+    (tmp_path / "model" / "tt").mkdir(parents=True)
+    (tmp_path / "model" / "tt" / f"{CELL}.json").write_text(json.dumps({"provenance": {"run": "r"}}))
+    (tmp_path / "lib" / "tt").mkdir(parents=True)
+    shutil.copy(SAMPLE, tmp_path / "lib" / "tt")
+    with pytest.raises(CheckError, match="no value for t_related"):
+        constraints.check_cell("DFFHQNx1", "tt", tmp_path, pending=ROOT / "signoff" / "pending",
+                               runner=GarbledRunner())
+
+
+def test_missing_liberty_fails(tmp_path):
+    (tmp_path / "model" / "tt").mkdir(parents=True)
+    (tmp_path / "model" / "tt" / f"{CELL}.json").write_text(json.dumps({"provenance": {"run": "r"}}))
+    with pytest.raises(CheckError, match="written Liberty missing"):
+        constraints.check_cell("DFFHQNx1", "tt", tmp_path, pending=ROOT / "signoff" / "pending")
+
+
+# ------------------------------------------------------------------------------
+# Own netlist path
+# ------------------------------------------------------------------------------
+
+def test_own_netlist_path(kit):
+    text = kitcell.cell_text(kit.netlist, CELL)
+    cards = text.splitlines()
+    assert cards[1].startswith(f".subckt {CELL} ")
+    assert kitcell.ports(text, CELL) == ["VSS", "VDD", "CLK", "D", "QN"]
+    assert not any(card[:1] in ("M", "m") for card in cards)
+    assert not any(word.lower().startswith("w=") for card in cards for word in card.split())
+    devices = [card for card in cards if card.startswith("N")]
+    assert len(devices) == 24 and all("nfin=" in card for card in devices)
+    with pytest.raises(kitcell.KitCellError, match="nokit_cell is not a subcircuit"):
+        kitcell.cell_text(kit.netlist, "nokit_cell")
