@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import __version__, header as headers, kit as kits, model as models, netlist, plan
 from .deck import ngspice_version
-from .measure import capacitance, constraint, edge
+from .measure import capacitance, constraint, edge, window
 from .runner import Runner
 
 GENERATOR = f"strobewave {__version__}"
@@ -36,6 +36,10 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
     stages = {}
 
     with Runner(build, kit.osdi, jobs=jobs, progress=progress) as runner:
+        began = time.monotonic()
+        windows = window.calibrate(cell, header, runner, netlist_path, str(modelcard), includes)
+        stages["windows"] = time.monotonic() - began
+
         began = time.monotonic()
         arcs = []
         for arc in cell.arcs:
@@ -108,6 +112,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
             "decks_run": ran,
             "cache_hits": hits,
             "constraint_rounds": rounds,
+            "windows": windows.record,
             "stage_seconds": {key: round(value, 1) for key, value in stages.items()},
         },
     }

@@ -82,6 +82,8 @@ class Header:
     input_voltage: dict = field(default_factory=dict)
     output_voltage: dict = field(default_factory=dict)
     slew_derate: float = 1.0
+    # settling windows measured at this corner, set by the build (plan.Windows)
+    windows: object = None
 
     @property
     def vdd(self):

@@ -13,8 +13,6 @@ CELLS = Path(__file__).resolve().parent / "cells"
 
 # stimulus timing, in seconds
 START = 10e-12          # first preconditioning edge
-SETTLE = 80e-12         # settling after an edge at the lightest load
-SETTLE_PER_FARAD = 20e-12 / 1e-15
 STEP_FLOOR = 0.5e-12
 STEP_CEILING = 1e-12
 STEP_PER_SLEW = 1 / 8
@@ -154,10 +152,33 @@ def seconds(value, header):
     return value / header.unit_scale["time_unit"]
 
 
+@dataclass
+class Windows:
+    """Settling time after an input edge ends, linear in load, in time_unit.
+
+    The figures come from a measured run of the corner (measure/window.py),
+    never from constants, because an edge at ss takes far longer than at tt.
+    """
+    base: float
+    per_load: float
+    record: dict = field(default_factory=dict)
+
+    def settle(self, load):
+        return self.base + self.per_load * load
+
+    @classmethod
+    def from_record(cls, record):
+        try:
+            return cls(float(record["base"]), float(record["per_load"]), dict(record))
+        except (KeyError, TypeError, ValueError):
+            raise PlanError("the model file holds no settling windows") from None
+
+
 def settle(header, load):
     """Time for an output to settle at a load, in time_unit."""
-    farads = load * header.unit_scale["capacitive_load_unit"]
-    return seconds(SETTLE + SETTLE_PER_FARAD * farads, header)
+    if header.windows is None:
+        raise PlanError(f"{header.path.name}: the settling windows of this corner are not measured")
+    return header.windows.settle(load)
 
 
 def max_step(header, slew):

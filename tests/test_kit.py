@@ -29,7 +29,7 @@ def test_unknown_kit():
 def test_unknown_corner(kit):
     with pytest.raises(KitError, match="unknown corner 'xx'"):
         kit.header("xx")
-    with pytest.raises(KitError, match="unknown corner 'xx'"):
+    with pytest.raises(KitError, match="unknown corner 'xx'; the kit has ff, ss, tt"):
         kit.model_card("xx")
 
 

@@ -17,6 +17,7 @@ from strobewave.qa.constraints import CheckError, Point, TableCheck
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "lib" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
+MODEL = {"provenance": {"run": "r", "windows": {"base": 150, "per_load": 12}}}
 
 
 @pytest.fixture(scope="module")
@@ -172,7 +173,7 @@ def test_missing_model_fails(tmp_path):
 
 def test_garbled_run_result_fails(tmp_path):
     (tmp_path / "model" / "tt").mkdir(parents=True)
-    (tmp_path / "model" / "tt" / f"{CELL}.json").write_text(json.dumps({"provenance": {"run": "r"}}))
+    (tmp_path / "model" / "tt" / f"{CELL}.json").write_text(json.dumps(MODEL))
     (tmp_path / "lib" / "tt").mkdir(parents=True)
     shutil.copy(SAMPLE, tmp_path / "lib" / "tt")
     with pytest.raises(CheckError, match="no value for t_related"):
@@ -182,7 +183,7 @@ def test_garbled_run_result_fails(tmp_path):
 
 def test_missing_liberty_fails(tmp_path):
     (tmp_path / "model" / "tt").mkdir(parents=True)
-    (tmp_path / "model" / "tt" / f"{CELL}.json").write_text(json.dumps({"provenance": {"run": "r"}}))
+    (tmp_path / "model" / "tt" / f"{CELL}.json").write_text(json.dumps(MODEL))
     with pytest.raises(CheckError, match="written Liberty missing"):
         constraints.check_cell("DFFHQNx1", "tt", tmp_path, pending=ROOT / "signoff" / "pending")
 

@@ -318,7 +318,8 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
     try:
         model = json.loads(model_path.read_text())
         made_by = model["provenance"]["run"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        header.windows = plan.Windows.from_record(model["provenance"]["windows"])
+    except (json.JSONDecodeError, KeyError, TypeError, plan.PlanError) as error:
         raise CheckError(f"{model_path}: not a model file ({error})") from None
     lib_path = Path(build) / "lib" / corner / f"{found.kit_cell}.lib"
     if not lib_path.is_file():
