@@ -1,0 +1,214 @@
+Design review findings
+======================
+
+The table below gives every finding of the design review (R1 to R12 from the first plan, S1 to S7 from
+its second reading and T1 to T5 from the review of the changed plan) with its severity, the fix taken and
+what covers it now. Severity is judged by the effect on the written library, and a part that is not built
+yet is covered by its plan: row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The first budget guessed the cost of a transient and left out the scans and the minimum D-to-Q method,
+       so characterising the CI sample would have taken far longer than an hour on two cores.
+     - medium
+     - Transients stop once the output has settled, the largest time step is tied to the slew, and every
+       search starts from a bracket around its converged neighbour. Every run records what each deck cost, and
+       the CI sample is sized from those figures. The minimum D-to-Q method is to run at the datasheet points
+       only.
+     - reports/cost.md (12.3 core-minutes for DFFHQNx1 at tt, run 4856a43b5332), section 4 of the README, the
+       stage times that .ci/run prints, plan:constraints:min-dq
+   * - R2
+     - Planting the doubled channel length gives DFFHQNx1 a new netlist hash, so none of its cached decks is
+       reused and the fault copy characterises the whole cell again.
+     - low
+     - The fault's build remakes only the points that its catching check reads and takes the rest from the
+       cache. Its effect on each figure is measured before it is planted.
+     - plan:faults:doubled-length
+   * - R3
+     - The charlib peer step had no cost estimate, although charlib starts one ngspice process for every
+       search run and caches nothing between landings.
+     - low
+     - charlib's cost is taken from a timed run of one DFFHQNx1 table at tt, and the number of jobs of the
+       peer step follows from it.
+     - plan:checks:peer
+   * - R4
+     - All six cells, and then three corners, cost hours of CPU, so the work-plan steps that called for them
+       could not end in three hours.
+     - medium
+     - Issues are planned against the CI sample only. make builds the whole library, the README gives the
+       measured time of that build, and its sign-off verdict is kept with the run that made it.
+     - plan:corners:ff, plan:corners:ss and the plan:cells: rows
+   * - R5
+     - A search that writes the failing end of its bracket is wrong by at most the 0.1 ps bracket, which
+       neither the 2 ps direct check nor sign-off can resolve.
+     - medium
+     - Both ends of every search's last bracket, their verdicts and the number of runs are kept in the model
+       file. The writer and the searches check refuse a written value other than the passing end, and the
+       search's unit test feeds it synthetic criteria with a known flip. The direct check keeps its 2 ps
+       margin on both sides.
+     - tests/test_liberty.py, tests/test_search.py, ``make check-searches`` (tests/test_qa_searches.py,
+       reports/searches.md), the fault tests/faults/late-setup.patch in signoff/sample.toml, ``make
+       check-constraints``
+   * - R6
+     - A transparent latch with D settled makes no output edge at its closing edge, so a clock-to-Q pushout
+       never flips and every D table of DLLx2 fails, as does removal of RESETN on DFFASRHQNx1.
+     - high
+     - Every kind of constraint gets a criterion and a reference run of its own: D-to-Q pushout with the
+       stored level checked after closing for the latch, no glitch past half swing for hold and removal, and
+       the GCLK pulse for the clock gate. The flip-flop criterion is built in
+       strobewave/measure/constraint.py, and the planner refuses any other until it is built.
+     - plan:constraints:latch-criterion, plan:constraints:recovery-removal, plan:constraints:icg-criterion
+   * - R7
+     - Because the least D-to-Q sits only a few ps above the separation where capture is lost, the
+       golden-section probes fall where Q does not switch, and the search had no test of convergence.
+     - medium
+     - Probes stay on the passing side of the flip found by the scan, where a lost capture reads as an
+       infinite D-to-Q. Convergence needs a bracket of 0.1 ps or less whose middle point is the lowest, and a
+       minimum at either end of the range fails.
+     - plan:constraints:min-dq
+   * - R8
+     - With rise and fall of CLK-to-QN swapped, DFFHQNx1 at a light load can still fall within sign-off's 5 %
+       or 2 ps at the one point that it draws.
+     - high
+     - A second-source delay and slew check is made at the point of each arc with the largest difference
+       between rise and fall, to 1 %, and it catches the swapped-edges fault.
+     - plan:checks:second-source, plan:faults:swapped-edges
+   * - R9
+     - An operating point with CLK low gave DFFHQNx1 the same QN for either level of D, so half of its leakage
+       states were never reached.
+     - high
+     - Every state is clocked in before it is measured, as edge.sp, constraint.sp and capacitance.sp already
+       do (strobewave.plan.clock_in). Leakage is to be read at the settled end of that transient.
+     - plan:outputs:leakage
+   * - R10
+     - OpenSTA writes SDF but no SPEF, so the test design's SPEF could not come from it.
+     - low
+     - A short writer of the project's own produces the SPEF from the wire capacitances that the project
+       assigns, and OpenSTA reads the file back.
+     - plan:outputs:sdf-spef, plan:checks:views
+   * - R11
+     - Sign-off might judge a correct pushout constraint too pessimistic when it disturbs the cell 30 % short
+       of the written value.
+     - low
+     - No fix is needed. Sign-off finds a value too pessimistic only if the cell still works at the shorter
+       separation without a glitch and with less than 1 % push-out, and 2 ps short of a 10 % pushout value the
+       push-out already exceeds 10 %.
+     - ``make signoff`` on the CI sample of characterisation run 4856a43b5332 passed its four setup and hold
+       items. Setup of D rising is written as 15.05 ps at CLK 40 ps and D 80 ps, the cell works at 17.05 ps
+       and it is disturbed at 9.722 ps.
+   * - R12
+     - Doubling L of M3 of DFFHQNx1 (the n-device of the master's clocked input inverter) shifts setup and
+       clock-to-QN by less than the 2 ps that the direct check resolves, so no timing check sees it.
+     - medium
+     - The netlist check compares every device and parasitic element of the prepared netlist with the kit
+       netlist, which it reads by a path of its own, and it catches this fault. How far the fault moves each
+       figure is to be measured and reported with it, and the direct check's bound stays as it is.
+     - plan:checks:netlist, plan:faults:doubled-length
+   * - S1
+     - Held (reports/review_cases.md, case E). SE rising setup of SDFHx1 is 16.9 ps when it stores 1 (D = 0,
+       SI = 1) and 29.7 ps when it stores 0 (D = 1, SI = 0), so a table searched for one level can be 12.8 ps
+       short.
+     - high
+     - Every constraint of SDFHx1 is searched with each complement of the other select input, and the larger
+       requirement is written at each point. The planner refuses the description until that is built.
+     - tests/test_plan.py (the refusal), plan:constraints:sdfh-se, plan:cells:SDFHx1
+   * - S2
+     - Held (reports/review_cases.md, case B). Over a clock cycle that leaves QN unchanged, DFFHQNx1 takes
+       1.18 fJ from VDD (0.47 fJ rising, 0.71 fJ falling), which an arc-only model writes as zero.
+     - high
+     - quiet.sp is to measure every edge that leaves the output unchanged, by state, and the writer enters it
+       as input-pin internal power. The DFFHQNx1 description lists these edges and the planner reports them as
+       not built.
+     - tests/test_plan.py (the edges listed), plan:outputs:internal-power
+   * - S3
+     - Held in part (reports/review_cases.md, case C). D-to-Q of DLLx2 stays within 0.01 ps of its floor for
+       separations of 1000 ps down to 50 ps, has one 0.66 ps dip near 21 ps and loses capture at 14 ps, so a
+       golden-section search over the range can settle anywhere on the floor.
+     - medium
+     - Where a dip deeper than the stated resolution exists, its bottom is the result, bracketed from the flip
+       of the scan. Otherwise the result is the least separation whose D-to-Q lies on the floor within that
+       resolution.
+     - plan:constraints:min-dq
+   * - S4
+     - Not seen (reports/review_cases.md, case D). At 20 ps slews and 2.88 fF, DFFHQNx1 starts to capture at a
+       CLK pulse between 35.1468 ps and 35.1469 ps wide and no width crossed half swing and fell back, though
+       the plan had no criterion or check that would catch such a width.
+     - medium
+     - A width counts as passing only if the level clocked in is still there after the pulse (for ICGx2, one
+       whole GCLK pulse), and the written width gets a two-sided check like a setup. The DFFHQNx1 description
+       gives this level-held criterion.
+     - tests/test_plan.py (the width listed), plan:outputs:min-pulse-width
+   * - S5
+     - Not simulated. constraint.sp had no clock period, so the five period columns of the datasheet would
+       repeat one value, and the 1.25 ns column would hold a value never simulated at that period.
+     - medium
+     - Datasheet setup and hold are run with the clock running at each of the five periods, and each result
+       keeps its period and deck hash.
+     - plan:outputs:datasheet
+   * - S6
+     - The unseen-point and timed-path checks stood as open rows while CI passed, so an accuracy miss could
+       wait on the list instead of failing CI.
+     - high
+     - The own unseen-point check gives way to sign-off's arcs check, the direct constraint check is built for
+       the tables that exist, and the remaining gates are built with the parts that they guard. The list holds
+       no accuracy-gate row, and its locked copy, which every sign-off run compares, refuses one.
+     - ``make check-constraints`` in CI (strobewave/qa/constraints.py, tests/test_qa_constraints.py,
+       tests/test_interpolate.py, reports/constraints.md), the locked-list item of ``make signoff``
+   * - S7
+     - The settling window was a constant set at tt (80 ps plus 20 ps per fF), so at ss DFFHQNx1 stopped at
+       its first edge table with the output at 5 ps slew and 2.88 fF still short of its last ECSM fraction.
+     - medium
+     - Each corner's windows are to be scaled from a measured run of its slowest edge into the largest load,
+       kept with that run's deck hash. Until then an output that has not settled to within 10 % of a rail
+       fails its point.
+     - plan:corners:ss, plan:corners:ff
+   * - T1
+     - With SE setup of SDFHx1 written at 29.7 ps (case E), the store-1 complement still passes at 27.7 ps, so
+       a two-sided check over both complements rejects a correct table, and the searches check finds the
+       store-1 record's passing end (16.9 ps) unequal to the written value.
+     - medium
+     - The model file names the complement that set the value (the governing one). At the written value plus 2
+       ps both complements must pass, at less 2 ps the governing one must fail, and the searches check reads
+       the governing record.
+     - plan:constraints:sdfh-se, plan:cells:SDFHx1
+   * - T2
+     - ICGx2 latches the OR of ENA and SE while CLK is low, so when ENA is high an SE edge has no effect and
+       the scan at the corner points of a table finds no flip.
+     - medium
+     - SE of ICGx2 is characterised with ENA held low and written under the condition !ENA, and only SDFHx1
+       takes the two-complement rule.
+     - plan:cells:ICGx2, plan:constraints:icg-criterion
+   * - T3
+     - The energy check failed a correct build, because the writer took C V squared off rising outputs only
+       while OpenSTA adds half of it for every transition, so a single 1-to-0 cycle of DFFHQNx1 came out
+       short.
+     - medium
+     - The writer follows the reader's convention for the load's share and states it once, and the energy
+       check adds up a 0-to-1-to-0 pair and the 0-to-0 and 1-to-1 cycles the way that the reader does.
+     - plan:outputs:internal-power
+   * - T4
+     - A hold-fall table that missed its run at plus 2 ps could be dropped from the Liberty and parked as an
+       arc: row, and a check that reads only written tables would never draw it again.
+     - high
+     - Gates read their list of tables from the cell description, so a table absent from the Liberty counts as
+       a miss unless an arc: row carries the error that the gate measured. For cells of the CI sample an arc:
+       row can come only from a gate's report.
+     - ``make check-constraints`` (tests/test_qa_constraints.py, a missing table)
+   * - T5
+     - A CI sample with one cell of each kind and all of its tables holds 44 constraint tables at 2.8
+       core-minutes each (run 4856a43b5332), about 123 core-minutes, more than two cores give in an hour with
+       nothing else run.
+     - medium
+     - CI characterises DFFHQNx1 whole, each cell that a fault touches, and the tables of each later kind on
+       the cell that carries it. The remaining cells and tables are built by make and judged by
+       signoff/library.toml with the verdict recorded, and ff and ss join CI only when the README's arithmetic
+       leaves room.
+     - section 4 of the README, plan:corners:ff, plan:corners:ss and the plan:cells: rows
