@@ -1,6 +1,6 @@
 strobewave capacitance deck
 * ==============================================================================
-* capacitance.sp      Input pin charge over a slow edge
+* capacitance.sp      Input pin charge over two slow toggles
 * ==============================================================================
 
 .include "{{MODELCARD}}"
@@ -25,15 +25,28 @@ echo "point {{ID}}"
 {{ALTERS}}
 tran {{STEP}} {{STOP}} 0 {{STEP}}
 let t_stop = time[length(time) - 1]
-meas tran t_rise when v({{PIN}})={{LEVEL}} rise=LAST
-meas tran t_fall when v({{PIN}})={{LEVEL}} fall=LAST
-meas tran q_rise integ i(v{{PIN}}) from={{RISE_FROM}} to={{RISE_TO}}
-meas tran q_fall integ i(v{{PIN}}) from={{FALL_FROM}} to={{FALL_TO}}
+
+* threshold crossing of each edge of the pin
+meas tran t_rise_first when v({{PIN}})={{LEVEL_RISE}} td={{FIRST_RISE_FROM}} rise=1
+meas tran t_fall_first when v({{PIN}})={{LEVEL_FALL}} td={{FIRST_FALL_FROM}} fall=1
+meas tran t_rise_second when v({{PIN}})={{LEVEL_RISE}} td={{SECOND_RISE_FROM}} rise=1
+meas tran t_fall_second when v({{PIN}})={{LEVEL_FALL}} td={{SECOND_FALL_FROM}} fall=1
+
+* charge into the pin over each edge and its settling
+meas tran q_rise_first integ i(v{{PIN}}) from={{FIRST_RISE_FROM}} to={{FIRST_RISE_TO}}
+meas tran q_fall_first integ i(v{{PIN}}) from={{FIRST_FALL_FROM}} to={{FIRST_FALL_TO}}
+meas tran q_rise_second integ i(v{{PIN}}) from={{SECOND_RISE_FROM}} to={{SECOND_RISE_TO}}
+meas tran q_fall_second integ i(v{{PIN}}) from={{SECOND_FALL_FROM}} to={{SECOND_FALL_TO}}
+
 print t_stop
-print t_rise
-print t_fall
-print q_rise
-print q_fall
+print t_rise_first
+print t_fall_first
+print t_rise_second
+print t_fall_second
+print q_rise_first
+print q_fall_first
+print q_rise_second
+print q_fall_second
 echo "end {{ID}}"
 destroy all
 *@end

@@ -14,7 +14,7 @@ from .plan import PlanError
 from .runner import RunError
 
 ERRORS = (kits.KitError, headers.HeaderError, models.ModelError, PlanError, DeckError,
-          MeasureError, RunError, LogicError)
+          MeasureError, RunError, LogicError, report.ReportError)
 
 
 def model_path(root, corner, cell):
@@ -79,6 +79,28 @@ def command_report(args):
     return 0
 
 
+def command_capreport(args):
+    cell, _, corner = args.model.partition("/")
+    if not corner:
+        raise report.ReportError(f"'{args.model}' is not CELL/CORNER")
+    found, _ = kit_cell(argparse.Namespace(cell=cell))
+    model = models.read(model_path(args.build, corner, found.kit_cell))
+    command = f"python -m strobewave capreport {args.model}"
+    previous = None
+    if args.previous:
+        committed = f"lib/{corner}/{found.kit_cell}.lib"
+        pins = [name for name in model["pin_order"] if model["pins"][name]["direction"] == "input"]
+        previous = report.liberty_capacitance(report.committed_text(args.previous, committed),
+                                              found.kit_cell, pins)
+        command += f" --previous {args.previous}"
+    command += f" -o {args.output}"
+    text = report.capacitance_report(model, build.GENERATOR, command, previous, args.previous)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output}")
+    return 0
+
+
 def command_kit(args):
     found, _ = kit_cell(args)
     print(found.kit_cell)
@@ -107,6 +129,12 @@ def main(argv=None):
     sub.add_argument("models", nargs="+", help="CELL/CORNER, such as DFFHQNx1/tt")
     sub.add_argument("-o", "--output", default="reports/cost.md")
     sub.set_defaults(function=command_report)
+    sub = commands.add_parser("capreport", help="write the input capacitance report of a built model")
+    sub.add_argument("model", help="CELL/CORNER, such as DFFHQNx1/tt")
+    sub.add_argument("--previous", default="",
+                     help="git revision whose committed Liberty file is compared")
+    sub.add_argument("-o", "--output", default="reports/capacitance.md")
+    sub.set_defaults(function=command_capreport)
     args = parser.parse_args(argv)
     try:
         return args.function(args)

@@ -6,7 +6,7 @@ import copy
 
 import pytest
 
-from strobewave import build, deck as decks
+from strobewave import build
 from strobewave.measure import MeasureError, capacitance
 from strobewave.runner import Runner
 
@@ -28,24 +28,26 @@ def built(prepared):
                                    [netlist, modelcard, kit.osdi], dut=DUT)
 
 
-def fake_results(header, built, values):
-    """Results that a clean run would print, with the given capacitance of each state."""
+def fake_results(header, built, values, first=None):
+    """Results that a clean run would print, with the given capacitance of each state.
+
+    The first toggle gives the same values unless its own are given.
+    """
     unit = header.unit_scale["time_unit"]
     charge = header.vdd * header.unit_scale["capacitive_load_unit"]
-    slew = capacitance.slow(header)
     results = []
     for deck in built:
         points = {}
         for meta, point in zip(deck.meta["points"], deck.points):
-            rise, fall = values[point]
-            crossing = decks.crossing(header, "rise", slew, header.fraction("input_threshold_pct_rise"))
-            points[point] = {
-                "t_stop": meta["schedule"].stop * unit,
-                "t_rise": (meta["window"][0] + crossing) * unit,
-                "t_fall": meta["window"][2] * unit,
-                "q_rise": -rise * charge,
-                "q_fall": fall * charge,
-            }
+            toggles = {"second": values[point], "first": (first or values)[point]}
+            printed = {"t_stop": meta["schedule"].stop * unit}
+            for (toggle, direction), (start, _) in meta["windows"].items():
+                rise, fall = toggles[toggle]
+                printed[f"t_{direction}_{toggle}"] = \
+                    capacitance.crossing_at(header, start, direction) * unit
+                printed[f"q_{direction}_{toggle}"] = \
+                    -rise * charge if direction == "rise" else fall * charge
+            points[point] = printed
         results.append(points)
     return results
 
@@ -63,8 +65,8 @@ def test_known_capacitors(prepared, built, tmp_path):
     assert sorted(found) == ["CLK", "D"]
     for pin, want in KNOWN.items():
         for state in found[pin]["states"]:
-            assert state["rise"] == pytest.approx(want, rel=0.01)
-            assert state["fall"] == pytest.approx(want, rel=0.01)
+            for name in ("rise", "fall", "first_rise", "first_fall"):
+                assert state[name] == pytest.approx(want, rel=0.01)
         assert found[pin]["capacitance"] == pytest.approx(want, rel=0.01)
 
 
@@ -92,16 +94,44 @@ def test_greatest_of_rise_and_fall(prepared, built):
     assert found["D"]["capacitance"] == pytest.approx(1.0)
 
 
+def test_first_toggle_not_written(prepared, built):
+    header = prepared[1]
+    values = {"CLK_0": (0.4, 0.4), "CLK_1": (0.4, 0.4), "D_0": (0.5, 0.5), "D_1": (0.45, 0.45)}
+    first = {"CLK_0": (0.4, 0.4), "CLK_1": (0.4, 0.4), "D_0": (0.6, 0.5), "D_1": (0.55, 0.45)}
+    data = capacitance.collect(header, built, fake_results(header, built, values, first))["D"]
+    assert data["capacitance"] == pytest.approx(0.5)
+    assert data["rise_capacitance_range"] == pytest.approx([0.45, 0.5])
+    assert [state["first_rise"] for state in data["states"]] == pytest.approx([0.6, 0.55])
+    assert [state["rise"] for state in data["states"]] == pytest.approx([0.5, 0.45])
+
+
 @pytest.fixture
 def clean(prepared, built):
     values = {point: (0.5, 0.5) for point in ("CLK_0", "CLK_1", "D_0", "D_1")}
     return fake_results(prepared[1], built, values)
 
 
-def test_missing_value(prepared, built, clean):
+@pytest.mark.parametrize("name", capacitance.names())
+def test_missing_value(prepared, built, clean, name):
     broken = copy.deepcopy(clean)
-    del broken[1]["D_1"]["q_fall"]
-    with pytest.raises(MeasureError, match="no value for q_fall"):
+    del broken[1]["D_1"][name]
+    with pytest.raises(MeasureError, match=f"no value for {name}"):
+        capacitance.collect(prepared[1], built, broken)
+
+
+def test_missing_point(prepared, built, clean):
+    broken = copy.deepcopy(clean)
+    del broken[0]["CLK_1"]
+    with pytest.raises(MeasureError, match="point CLK_1 has no results"):
+        capacitance.collect(prepared[1], built, broken)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf"), "3.2e-16x", None, True])
+@pytest.mark.parametrize("name", ["q_rise_second", "q_fall_first", "t_fall_second", "t_stop"])
+def test_garbled_value(prepared, built, clean, name, value):
+    broken = copy.deepcopy(clean)
+    broken[1]["D_0"][name] = value
+    with pytest.raises(MeasureError, match=f"{name} is .*, not a finite number"):
         capacitance.collect(prepared[1], built, broken)
 
 
@@ -117,8 +147,51 @@ def test_short_transient(prepared, built, clean, offset, fails):
         capacitance.collect(header, built, changed)
 
 
-def test_wrong_sign(prepared, built, clean):
+@pytest.mark.parametrize("offset, fails", [(0.9e-2, False), (1.1e-2, True), (-1.1e-2, True)])
+@pytest.mark.parametrize("toggle", capacitance.TOGGLES)
+@pytest.mark.parametrize("direction", capacitance.EDGES)
+def test_crossing_off_schedule(prepared, built, clean, toggle, direction, offset, fails):
+    header = prepared[1]
+    changed = copy.deepcopy(clean)
+    changed[1]["D_1"][f"t_{direction}_{toggle}"] += offset * header.unit_scale["time_unit"]
+    if fails:
+        with pytest.raises(MeasureError, match=f"{toggle} {direction} of the pin"):
+            capacitance.collect(header, built, changed)
+    else:
+        capacitance.collect(header, built, changed)
+
+
+@pytest.mark.parametrize("name", ["q_rise_second", "q_fall_second", "q_rise_first", "q_fall_first"])
+def test_wrong_sign(prepared, built, clean, name):
     broken = copy.deepcopy(clean)
-    broken[0]["CLK_1"]["q_rise"] *= -1
+    broken[0]["CLK_1"][name] *= -1
     with pytest.raises(MeasureError, match="charge over swing"):
         capacitance.collect(prepared[1], built, broken)
+
+
+def test_zero_charge(prepared, built, clean):
+    broken = copy.deepcopy(clean)
+    broken[0]["CLK_0"]["q_fall_second"] = 0.0
+    with pytest.raises(MeasureError, match="charge over swing gives 0 on the second fall"):
+        capacitance.collect(prepared[1], built, broken)
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def test_two_slow_toggles(prepared, built):
+    header = prepared[1]
+    slew = capacitance.slow(header)
+    for deck in built:
+        for meta in deck.meta["points"]:
+            windows = meta["windows"]
+            edges = meta["schedule"].edges[meta["pin"]]
+            toggles = [(start, direction, rate) for start, direction, rate in edges
+                       if start >= windows["first", "rise"][0]]
+            assert toggles == [(windows[key][0], key[1], slew) for key in
+                               (("first", "rise"), ("first", "fall"),
+                                ("second", "rise"), ("second", "fall"))]
+            ends = [windows[key] for key in windows]
+            assert all(end == start for (_, end), (start, _) in zip(ends, ends[1:]))
+            assert meta["schedule"].stop == windows["second", "fall"][1]

@@ -2,11 +2,15 @@
 # capacitance.py      Input pin capacitance by charge over swing
 # ==============================================================================
 
+import math
+
 from .. import deck as decks
 from ..plan import clock_in, max_step, settle
-from . import MeasureError, alters, close, common_fields, dut_line
+from . import MeasureError, alters, close, common_fields
 
 TEMPLATE = "capacitance.sp"
+TOGGLES = ("first", "second")
+EDGES = ("rise", "fall")
 
 
 def slow(header):
@@ -18,7 +22,10 @@ def light(header):
 
 
 def stimulus(cell, header, pin, state):
-    """The side state set up and held, then a slow rise and fall of the pin."""
+    """The side state set up and held, then two slow rise and fall pairs of the pin.
+
+    Returns the stimulus and the integration window (start, end) of each toggle and edge.
+    """
     quick = header.template("delay").indices[0][0]
     clock = cell.clock()
     data = {name: level for name, level in state.items() if name != clock}
@@ -29,17 +36,34 @@ def stimulus(cell, header, pin, state):
     if pin != clock and state.get(clock):
         schedule.add(clock, ready, "rise", quick)
         ready += decks.duration(header, "rise", quick) + rest
+
+    # The first pair is not written. It runs at the measured slew, because the
+    # charge that a quicker pair leaves on the floating stack node moves the second rise.
     edge = slow(header)
-    rise_from = ready
-    rise_to = ready + decks.duration(header, "rise", edge) + rest
-    fall_from = rise_to
-    fall_to = fall_from + decks.duration(header, "fall", edge) + rest
-    schedule.add(pin, rise_from, "rise", edge)
-    schedule.add(pin, fall_from, "fall", edge)
-    schedule.window = rise_from
-    schedule.stop = fall_to
+    windows = {}
+    start = ready
+    for toggle in TOGGLES:
+        for direction in EDGES:
+            end = start + decks.duration(header, direction, edge) + rest
+            schedule.add(pin, start, direction, edge)
+            windows[toggle, direction] = (start, end)
+            start = end
+    schedule.window = windows["second", "rise"][0]
+    schedule.stop = start
     schedule.step = max_step(header, edge)
-    return schedule, (rise_from, rise_to, fall_from, fall_to)
+    return schedule, windows
+
+
+def threshold(header, direction):
+    return header.fraction(f"input_threshold_pct_{direction}")
+
+
+def crossing_at(header, start, direction):
+    """Scheduled time at which an edge of the pin crosses its input threshold."""
+    fraction = threshold(header, direction)
+    if direction == "fall":
+        fraction = 1.0 - fraction
+    return start + decks.crossing(header, direction, slow(header), fraction)
 
 
 def build_decks(cell, header, netlist, modelcard, includes, dut=None):
@@ -55,24 +79,47 @@ def build_decks(cell, header, netlist, modelcard, includes, dut=None):
         pin = entry["pin"]
         points, meta = [], []
         for number, state in enumerate(entry["states"]):
-            schedule, window = stimulus(cell, header, pin, state)
-            points.append({
+            schedule, windows = stimulus(cell, header, pin, state)
+            point = {
                 "ID": f"{pin}_{number}",
                 "PIN": pin,
                 "ALTERS": alters(schedule, header),
                 "STEP": decks.si(schedule.step * unit),
                 "STOP": decks.si(schedule.stop * unit),
-                "LEVEL": decks.si(header.fraction("input_threshold_pct_rise") * header.vdd),
-                "RISE_FROM": decks.si(window[0] * unit),
-                "RISE_TO": decks.si(window[1] * unit),
-                "FALL_FROM": decks.si(window[2] * unit),
-                "FALL_TO": decks.si(window[3] * unit),
-            })
-            meta.append({"pin": pin, "state": state, "schedule": schedule, "window": window})
+                "LEVEL_RISE": decks.si(threshold(header, "rise") * header.vdd),
+                "LEVEL_FALL": decks.si(threshold(header, "fall") * header.vdd),
+            }
+            for (toggle, direction), (start, end) in windows.items():
+                key = f"{toggle}_{direction}".upper()
+                point[f"{key}_FROM"] = decks.si(start * unit)
+                point[f"{key}_TO"] = decks.si(end * unit)
+            points.append(point)
+            meta.append({"pin": pin, "state": state, "schedule": schedule, "windows": windows})
         deck = decks.fill(TEMPLATE, {**fields, "PIN": pin}, points, includes)
         deck.meta = {"points": meta}
         built.append(deck)
     return built
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+def names():
+    found = ["t_stop"]
+    for toggle in TOGGLES:
+        for direction in EDGES:
+            found += [f"t_{direction}_{toggle}", f"q_{direction}_{toggle}"]
+    return found
+
+
+def measured(values, where):
+    for name in names():
+        if name not in values:
+            raise MeasureError(f"{where}: no value for {name}; the run failed")
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{where}: {name} is {value!r}, not a finite number")
 
 
 def collect(header, built, results):
@@ -81,22 +128,33 @@ def collect(header, built, results):
     pins = {}
     for deck, result in zip(built, results):
         for meta, point in zip(deck.meta["points"], deck.points):
-            values = result[point]
             where = f"capacitance of {meta['pin']} in {meta['state']}"
-            for name in ("t_stop", "t_rise", "t_fall", "q_rise", "q_fall"):
-                if name not in values:
-                    raise MeasureError(f"{where}: no value for {name}; the run failed")
+            if point not in result:
+                raise MeasureError(f"{where}: point {point} has no results; the run failed")
+            values = result[point]
+            measured(values, where)
             close(values["t_stop"] / unit, meta["schedule"].stop, 1e-3, f"{where}: transient end")
-            slew = slow(header)
-            rise_at = meta["window"][0] + decks.crossing(
-                header, "rise", slew, header.fraction("input_threshold_pct_rise"))
-            close(values["t_rise"] / unit, rise_at, 1e-2, f"{where}: rising edge")
-            rise = -values["q_rise"] / header.vdd / farad
-            fall = values["q_fall"] / header.vdd / farad
-            if rise <= 0 or fall <= 0:
-                raise MeasureError(f"{where}: charge over swing gives {rise:.4g} and {fall:.4g}")
-            pins.setdefault(meta["pin"], []).append(
-                {"state": meta["state"], "rise": rise, "fall": fall})
+
+            found = {}
+            for (toggle, direction), (start, _) in meta["windows"].items():
+                name = f"{direction}_{toggle}"
+                close(values[f"t_{name}"] / unit, crossing_at(header, start, direction), 1e-2,
+                      f"{where}: {toggle} {direction} of the pin")
+                # charge leaves the source into the pin on a rise
+                charge = values[f"q_{name}"] if direction == "fall" else -values[f"q_{name}"]
+                found[toggle, direction] = charge / header.vdd / farad
+            wrong = [f"{value:.4g} on the {toggle} {direction}"
+                     for (toggle, direction), value in found.items() if value <= 0]
+            if wrong:
+                raise MeasureError(f"{where}: charge over swing gives {', '.join(wrong)}")
+            pins.setdefault(meta["pin"], []).append({
+                "state": meta["state"],
+                "rise": found["second", "rise"],
+                "fall": found["second", "fall"],
+                "first_rise": found["first", "rise"],
+                "first_fall": found["first", "fall"],
+            })
+
     out = {}
     for pin, states in pins.items():
         rises = [state["rise"] for state in states]
