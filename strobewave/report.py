@@ -194,14 +194,18 @@ def capacitance_report(model, generator, command, previous=None, revision=""):
         for name in pins:
             for key in CAPACITANCES:
                 old, new = previous[name][key], written[name][key]
-                lines.append(f"| {name} | {key} | {old:.4f} | {new:.4f} | "
-                             f"{100.0 * (new - old) / old:+.1f} % |")
+                lines.append(f"| {name} | {key} | {old:.4f} | {new:.4f} | {change(old, new)} |")
             for key in RANGES:
                 old, new = previous[name][key], written[name][key]
                 lines.append(f"| {name} | {key} | {old[0]:.4f} to {old[1]:.4f} | "
                              f"{new[0]:.4f} to {new[1]:.4f} | |")
     lines.append("")
     return "\n".join(lines)
+
+
+def change(old, new):
+    percent = round(100.0 * (new - old) / old, 2)
+    return f"{percent + 0.0:+.2f} %"
 
 
 def cells(data):
