@@ -61,3 +61,20 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ------------------------------------------------------------------------------
+# Model file from the cache, and the searches check
+# ------------------------------------------------------------------------------
+
+CELL     ?= DFFHQNx1
+CORNER   ?= tt
+MODELS   := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/model/$(corner)/$(cell)_ASAP7_75t_R.json))
+
+.PHONY: model-only check-searches
+
+# decks found in the cache are read back, so only missing ones reach ngspice
+model-only: | $(VENV)/ready
+	$(PY) -m strobewave --build $(BUILD) model $(CELL) $(CORNER) -j $(JOBS)
+
+check-searches: | $(VENV)/ready
+	$(PY) -m strobewave.qa.searches $(MODELS)

@@ -34,8 +34,12 @@ def assert_found(search, flip):
     assert search.status == "converged", search.reason
     assert search.fail < flip <= search.passing
     assert search.passing - search.fail <= RESOLUTION
+
+    # the returned value meets the criterion and lies within the resolution of the flip
+    assert flip <= search.result <= flip + RESOLUTION
+    assert search.result == search.passing
     record = search.record()
-    assert record["value"] == search.passing
+    assert record["value"] == search.result
     assert record["bracket"]["pass_verdict"] is True
     assert record["bracket"]["fail_verdict"] is False
 
@@ -87,6 +91,7 @@ def test_met_over_whole_scan():
     search = drive(Search(scan=SCAN), step(-1000))
     assert search.status == "failed"
     assert "met over the whole scan" in search.reason
+    assert search.result is None
     assert "value" not in search.record()
 
 

@@ -311,7 +311,7 @@ def table_record(table):
             record = search.record()
             row_records.append(record)
             if search.status == "converged":
-                row_values.append(search.passing)
+                row_values.append(search.result)
             else:
                 row_values.append(None)
                 failed.append(f"({table.index_1[i]:g}, {table.index_2[j]:g}): {search.reason}")

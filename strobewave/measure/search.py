@@ -51,6 +51,13 @@ class Search:
     def count(self):
         return len(self.runs)
 
+    @property
+    def result(self):
+        """The written value: the passing end of a converged bracket."""
+        if self.status != "converged":
+            return None
+        return self.passing
+
     def wanted(self):
         """Separations to simulate in the next round."""
         if self.status != "open":
@@ -185,6 +192,7 @@ class Search:
             "status": self.status,
             "runs": self.count,
             "limit": self.limit,
+            "resolution": self.resolution,
             "probes": [[value, self.runs[value][0], self.runs[value][1]] for value in self.order],
         }
         if self.fail is not None:
@@ -192,7 +200,7 @@ class Search:
                 "fail": self.fail, "fail_verdict": self.runs[self.fail][0],
                 "pass": self.passing, "pass_verdict": self.runs[self.passing][0]}
         if self.status == "converged":
-            record["value"] = self.passing
+            record["value"] = self.result
         if self.reason:
             record["reason"] = self.reason
         return record
