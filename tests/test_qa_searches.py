@@ -332,6 +332,14 @@ def test_short_grid_fails(run, model):
     assert any("D setup_rising rise_constraint: 'values' is not a 2 by 2 grid" in line for line in lines)
 
 
+@pytest.mark.parametrize("index", [[], [5.0, "20"]])
+def test_garbled_index_fails(run, model, index):
+    model["constraints"][0]["tables"]["fall_constraint"]["index_2"] = index
+    status, lines = run(model)
+    assert status == 1
+    assert any("fall_constraint: an index is empty or holds something other" in line for line in lines)
+
+
 @pytest.mark.parametrize("edit", ["no constraints", "empty constraints", "no tables", "no time unit"])
 def test_model_without_tables_fails(run, model, edit):
     if edit == "no constraints":

@@ -173,8 +173,8 @@ def check_table(table, name, bound, scale):
     index_2 = need(table, "index_2", "list")
     values = need(table, "values", "list")
     searches = need(table, "searches", "list")
-    if not index_1 or not index_2:
-        raise CutShort("an index is empty")
+    if not index_1 or not index_2 or not all(real(value) for value in index_1 + index_2):
+        raise CutShort("an index is empty or holds something other than numbers")
     for grid, what in ((values, "values"), (searches, "searches")):
         if len(grid) != len(index_1) or any(
                 not isinstance(row, list) or len(row) != len(index_2) for row in grid):
