@@ -56,7 +56,7 @@ pytest: $(VENV)/ready
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # own checks of the sample, each an accuracy or record gate
-check: check-constraints
+check: check-searches check-constraints
 
 check-constraints: all
 	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) --build $(BUILD) -j $(JOBS) \
