@@ -9,7 +9,7 @@ Two commands set up and run the project. Both need $PDK_ROOT and $FLOW_HOME set 
 | command | does |
 |---|---|
 | `make` | creates .venv, installs the package, and characterises every cell and corner built so far into build/ |
-| `make test` | runs the tests (pytest) and `signoff run signoff/sample.toml` on the build |
+| `make test` | runs the tests (pytest), the project's own checks of the sample (`make check`) and `signoff run signoff/sample.toml` on the build |
 
 `make JOBS=N` sets the number of ngspice workers (default: every core). The CI script, .ci/run, empties build/ and then runs `make setup`, `make` and `make test`, and prints the open items and the time of each stage.
 
@@ -35,7 +35,18 @@ Open items stand in signoff/pending, one row each with its reason. CI prints the
 
 The CI sample is DFFHQNx1 at tt, which is every cell and corner built so far. It holds CLK-to-QN delay and transition (rise and fall, 7 slews by 7 loads), setup and hold of D by pushout (rise and fall, 7 by 7), and the capacitance of CLK and D. The rest of the specification stands in signoff/pending.
 
-## 4. Cost
+## 4. Own checks
+
+The checks below judge what sign-off does not re-simulate. Each fails CI when missed, and each writes a short report that names the characterisation run it read.
+
+| command | judges | bound | report |
+|---|---|---|---|
+| `make check-searches` | every search record of each model file: converged bracket, passing end written, count of runs within its limit | exact, 0.1 ps bracket | reports/searches.md |
+| `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/constraints.md |
+
+The planted fault of the late-end setup search (tests/faults/late-setup.patch) is a [[fault]] entry of signoff/sample.toml, caught by the searches check.
+
+## 5. Cost
 
 The figures below come from characterisation run 4856a43b5332 of DFFHQNx1 at tt, made by .ci/run on a clean clone held to two cores (reports/cost.md, written by `python -m strobewave report DFFHQNx1/tt`). Each ngspice process runs one thread, and its wall time is counted.
 
