@@ -8,19 +8,24 @@ PY       := $(VENV)/bin/python
 BUILD    := build
 JOBS     ?= $(shell nproc)
 
-# cells and corners built so far; the CI sample is all of them
-CELLS    := DFFHQNx1
-CORNERS  := tt
+# cells and corners built so far, and the CI sample among them
+CELLS          := DFFHQNx1
+CORNERS        := ff tt ss
+SAMPLE_CELLS   := DFFHQNx1
+SAMPLE_CORNERS := tt
 
 SOURCES  := $(wildcard strobewave/*.py strobewave/measure/*.py decks/*.sp) pyproject.toml
-VIEWS    := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/stamp/$(corner)/$(cell).views))
-SAMPLE   := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner)))
+views     = $(foreach corner,$(2),$(foreach cell,$(1),$(BUILD)/stamp/$(corner)/$(cell).views))
+VIEWS    := $(call views,$(CELLS),$(CORNERS))
+SAMPLE   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(cell)/$(corner)))
 
-.PHONY: all setup test pytest check check-constraints signoff clean
+.PHONY: all sample setup test pytest check check-constraints signoff signoff-library clean
 .SECONDEXPANSION:
 .SECONDARY:
 
 all: $(VIEWS)
+
+sample: $(call views,$(SAMPLE_CELLS),$(SAMPLE_CORNERS))
 
 setup: $(VENV)/ready
 
@@ -46,7 +51,7 @@ $(BUILD)/stamp/%.views: $(BUILD)/stamp/%.model
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: all
+test: sample
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory signoff
@@ -58,16 +63,26 @@ pytest: $(VENV)/ready
 # own checks of the sample, each an accuracy or record gate
 check: check-searches check-constraints
 
-check-constraints: all
+check-constraints: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) --build $(BUILD) -j $(JOBS) \
 	    --report reports/constraints.md; status=$$?; \
 	echo "stage check-constraints: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # only SIGNOFF PASS on the last line is signed off
-signoff: all
+signoff: sample
 	@start=$$(date +%s); signoff run signoff/sample.toml | tee $(BUILD)/signoff.txt; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
 	tail -n 1 $(BUILD)/signoff.txt | grep -q '^SIGNOFF PASS'
+
+# every cell and corner of the library, judged by signoff/library.toml; its
+# verdict and figures go to reports/library.md
+signoff-library: all
+	@start=$$(date +%s); signoff run signoff/library.toml > $(BUILD)/signoff-library.txt; \
+	cat $(BUILD)/signoff-library.txt; \
+	$(PY) -m strobewave signoff-report build/signoff/library/report.json \
+	    $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) -o reports/library.md; \
+	echo "stage signoff-library: $$(( $$(date +%s) - start )) s"; \
+	tail -n 1 $(BUILD)/signoff-library.txt | grep -q '^SIGNOFF PASS'
 
 clean:
 	rm -rf $(BUILD)
@@ -78,7 +93,7 @@ clean:
 
 CELL     ?= DFFHQNx1
 CORNER   ?= tt
-MODELS   := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(BUILD)/model/$(corner)/$(cell)_ASAP7_75t_R.json))
+MODELS   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(BUILD)/model/$(corner)/$(cell)_ASAP7_75t_R.json))
 
 .PHONY: model-only check-searches
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -109,6 +110,29 @@ def command_kit(args):
     return 0
 
 
+def command_signoff_report(args):
+    path = Path(args.report)
+    if not path.is_file():
+        raise report.ReportError(f"sign-off report missing: {path}")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise report.ReportError(f"{path}: not a sign-off report ({error})") from None
+    found = []
+    for pair in args.models:
+        cell, _, corner = pair.partition("/")
+        if not corner:
+            raise report.ReportError(f"'{pair}' is not CELL/CORNER")
+        kit_name, _ = kit_cell(argparse.Namespace(cell=cell))
+        found.append(models.read(model_path(args.build, corner, kit_name.kit_cell)))
+    command = f"python -m strobewave signoff-report {args.report} {' '.join(args.models)}"
+    text = report.signoff_report(data, found, build.GENERATOR, command)
+    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.output).write_text(text)
+    print(f"wrote {args.output}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="strobewave")
     parser.add_argument("--build", default="build", help="build folder (default build)")
@@ -135,6 +159,11 @@ def main(argv=None):
                      help="git revision whose committed Liberty file is compared")
     sub.add_argument("-o", "--output", default="reports/capacitance.md")
     sub.set_defaults(function=command_capreport)
+    sub = commands.add_parser("signoff-report", help="write the report of a sign-off run")
+    sub.add_argument("report", help="report.json of the sign-off run")
+    sub.add_argument("models", nargs="+", help="CELL/CORNER of every model it judged")
+    sub.add_argument("-o", "--output", default="reports/library.md")
+    sub.set_defaults(function=command_signoff_report)
     args = parser.parse_args(argv)
     try:
         return args.function(args)

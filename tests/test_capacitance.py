@@ -6,7 +6,7 @@ import copy
 
 import pytest
 
-from strobewave import build
+from strobewave import build, plan
 from strobewave.measure import MeasureError, capacitance
 from strobewave.runner import Runner
 
@@ -17,7 +17,10 @@ DUT = "cknown CLK 0 0.5f\ncknown2 D 0 1.25f\nrq QN 0 1k"
 
 @pytest.fixture(scope="module")
 def prepared(tmp_path_factory):
-    return build.prepare("DFFHQNx1", "tt", tmp_path_factory.mktemp("capacitance"))
+    kit, header, cell, netlist = build.prepare("DFFHQNx1", "tt", tmp_path_factory.mktemp("capacitance"))
+    # windows of a made-up corner, in ps: the known capacitors settle at once
+    header.windows = plan.Windows(150, 12)
+    return kit, header, cell, netlist
 
 
 @pytest.fixture(scope="module")
