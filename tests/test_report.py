@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_report.py      Capacitance report from a synthetic model
+# test_report.py      Capacitance and sign-off reports from made-up inputs
 # ==============================================================================
 
 import pytest
@@ -111,3 +111,56 @@ def test_liberty_garbled(written):
 def test_unknown_revision():
     with pytest.raises(ReportError, match="no lib/tt/none.lib at revision"):
         report.committed_text("0" * 40, "lib/tt/none.lib")
+
+
+# ------------------------------------------------------------------------------
+# Sign-off report of the whole library
+# ------------------------------------------------------------------------------
+
+def arcs_item(name, table, spice):
+    return {"name": name, "status": "pass", "text": "", "gate": True, "table_ps": table,
+            "ngspice_ps": [spice, spice]}
+
+
+def signoff_data(items):
+    return {"verdict": "PASS", "name": "library", "figures": {"kit_median_error_tt_plain_pct": 4.2},
+            "checks": {"arcs": {"status": "pass", "items": items}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_arc_in_either_order(order):
+    # 3 % of 100 ps is nearer its 5 ps bound than 1.5 ps is to its 2 ps bound at 20 ps
+    items = [arcs_item("C/tt/delay/CLK-QN/rise", 103.0, 100.0),
+             arcs_item("C/tt/slew/CLK-QN/fall", 21.5, 20.0)][::order]
+    found = report.arc_errors(signoff_data(items))
+    entry = report.worst(found["tt"])
+    assert entry["name"] == "C/tt/slew/CLK-QN/fall"
+    assert entry["pct"] == pytest.approx(7.5) and entry["ps"] == pytest.approx(1.5)
+    assert entry["share"] == pytest.approx(0.75)
+
+
+def test_arc_errors_by_corner():
+    items = [arcs_item("C/tt/delay/CLK-QN/rise", 50.0, 51.0),
+             arcs_item("C/ss/delay/CLK-QN/rise", 90.0, 80.0)]
+    found = report.arc_errors(signoff_data(items))
+    assert sorted(found) == ["ss", "tt"]
+    assert found["ss"][0]["pct"] == pytest.approx(12.5)
+
+
+def test_signoff_report_needs_its_sections():
+    with pytest.raises(report.ReportError, match="no arcs section"):
+        report.arc_errors({"checks": {}})
+    with pytest.raises(report.ReportError, match="lacks 'figures'"):
+        report.signoff_report({"verdict": "PASS", "name": "library", "checks": {}}, [], "g", "c")
+    garbled = arcs_item("C/tt/delay/CLK-QN/rise", 50.0, 51.0)
+    garbled["ngspice_ps"] = ["x"]
+    with pytest.raises(report.ReportError, match="cannot be read"):
+        report.arc_errors(signoff_data([garbled]))
+
+
+def test_signoff_report_lists_failures():
+    item = arcs_item("C/tt/delay/CLK-QN/rise", 60.0, 50.0)
+    item["status"] = "fail"
+    text = report.signoff_report(signoff_data([item]), [], "g", "c")
+    assert "| tt | 1 | C/tt/delay/CLK-QN/rise | 60.00 | 50.00 | 20.00 % (10.00 ps) | 4.2 % |" in text
+    assert "- arcs: C/tt/delay/CLK-QN/rise" in text
