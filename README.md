@@ -8,10 +8,10 @@ Two commands set up and run the project. Both need $PDK_ROOT and $FLOW_HOME set 
 
 | command | does |
 |---|---|
-| `make` | creates .venv, installs the package, and characterises every cell and corner built so far into build/ |
+| `make` | creates .venv, installs the package, and characterises every cell and corner built so far into build/ (DFFHQNx1 at ff, tt and ss) |
 | `make test` | runs the tests (pytest), the project's own checks of the sample (`make check`) and `signoff run signoff/sample.toml` on the build |
 
-`make JOBS=N` sets the number of ngspice workers (default: every core). The CI script, .ci/run, empties build/ and then runs `make setup`, `make` and `make test`, and prints the open items and the time of each stage.
+`make JOBS=N` sets the number of ngspice workers (default: every core). `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner with signoff/library.toml and writes its verdict to reports/library.md. The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
 
 The outputs land under build/, as listed below.
 
@@ -33,7 +33,7 @@ Open items stand in signoff/pending, one row each with its reason. CI prints the
 
 ## 3. Built so far
 
-The CI sample is DFFHQNx1 at tt, which is every cell and corner built so far. It holds CLK-to-QN delay and transition (rise and fall, 7 slews by 7 loads), setup and hold of D by pushout (rise and fall, 7 by 7), and the capacitance of CLK and D. The rest of the specification stands in signoff/pending.
+DFFHQNx1 is built at ff, tt and ss, each corner from its own SEQ header's supply, temperature, grid and thresholds, and the CI sample is DFFHQNx1 at tt. Each holds CLK-to-QN delay and transition (rise and fall, 7 slews by 7 loads), setup and hold of D by pushout (rise and fall, 7 by 7), and the capacitance of CLK and D. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py), and the windows are stored in the model file with their deck hashes. ff and ss stay out of CI until its arithmetic below shows room. The rest of the specification stands in signoff/pending.
 
 ## 4. Own checks
 
@@ -58,3 +58,13 @@ The figures below come from characterisation run 4856a43b5332 of DFFHQNx1 at tt,
 | all | 475 | 1879 | | 12.3 |
 
 The constraint runs are the four 7 by 7 setup and hold tables at 9.0 runs a point on average (the four corner points scan 11 separations first), and 14 reference runs. On two cores the sample therefore needs 12.3 / 2 = 6.2 minutes of ngspice, and the build stage took 6.5 minutes (389 s) in that CI run. Setup took 18 s and the tests with sign-off 10 s, so CI ended in about 7 minutes, well inside its 60. Each further cell and corner of this size adds about 6 minutes on two cores; the architecture's estimate for SDFHx1, with 12 constraint tables, is about three times that.
+
+The three corners of DFFHQNx1 were built by `make all JOBS=8` from an empty cache in 7 min 47 s on this machine (eight cores, shared with other work at the time, 41 core-minutes of CPU). Each corner's cost, from its own model file, is listed below. The seconds a run were taken with eight workers on a loaded machine, so they read higher than on two idle cores.
+
+| corner | run | windows (ps) | edge.sp runs | constraint.sp runs | seconds a constraint run | core-minutes |
+|---|---|---|---:|---:|---:|---:|
+| ff | 16ed8fada1f0 | 52 + 12.38 per fF | 106 | 1628 | 0.38 | 11.9 |
+| tt | 43c8955ad665 | 75 + 18.28 per fF | 114 | 1774 | 0.45 | 15.1 |
+| ss | 337861395654 | 118 + 30.03 per fF | 122 | 1780 | 0.40 | 14.5 |
+
+signoff/library.toml judged the three corners with SIGNOFF PASS (reports/library.md, from the same runs): the worst arcs item was 1.14 % at ff, 0.90 % (1.00 ps) at tt and 0.81 % at ss, and the median error against the kit's tables was 2.9 %, 4.2 % and 6.5 %.
