@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import __version__, header as headers, kit as kits, model as models, netlist, plan
 from .deck import ngspice_version
-from .measure import capacitance, constraint, edge, window
+from .measure import capacitance, constraint, edge, leakage, window
 from .runner import Runner
 
 GENERATOR = f"strobewave {__version__}"
@@ -59,6 +59,10 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         built = capacitance.build_decks(cell, header, netlist_path, str(modelcard), includes)
         caps = capacitance.collect(header, built, runner.run(built, "capacitance"))
         stages["capacitance"] = time.monotonic() - began
+
+        began = time.monotonic()
+        static = leakage.run(cell, header, runner, netlist_path, str(modelcard), includes)
+        stages["leakage"] = time.monotonic() - began
         costs, ran, hits = runner.costs, runner.ran, runner.hits
         run = run_id(runner.hashes)
 
@@ -98,6 +102,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         "pins": pins,
         "arcs": arcs,
         "constraints": constraints,
+        "leakage": static,
         "failed": failed,
         "unbuilt": cell.unbuilt,
         "provenance": {

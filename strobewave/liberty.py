@@ -129,6 +129,19 @@ def driver_names(header):
     return names
 
 
+def write_leakage(out, model, header):
+    """Static power of each state; every source that delivers power is counted."""
+    scale = header.unit_scale["leakage_power_unit"]
+    static = model["leakage"]
+    out.attribute("cell_leakage_power", number(static["cell_leakage_power"] / scale))
+    for entry in static["states"]:
+        out.open("leakage_power")
+        out.attribute("when", entry["when"], quoted=True)
+        out.attribute("value", number(entry["power"] / scale))
+        out.attribute("related_pg_pin", "VDD")
+        out.close()
+
+
 def write_cell(out, model, header):
     out.open("cell", model["cell"])
     out.attribute("area", number(model["area"]))
@@ -137,6 +150,8 @@ def write_cell(out, model, header):
         out.attribute("pg_type", kind)
         out.attribute("voltage_name", rail, quoted=True)
         out.close()
+
+    write_leakage(out, model, header)
 
     if model["storage"] == "ff":
         ff = model["ff"]

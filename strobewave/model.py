@@ -86,6 +86,15 @@ def check(model, where="model"):
                     if table["values"][i][j] != bracket["pass"]:
                         raise ModelError(f"{point}: the written value is not the passing end")
             _grid(table, f"{name} {key}", len(table["index_1"]), len(table["index_2"]))
+    static = model.get("leakage")
+    if not isinstance(static, dict) or not static.get("states"):
+        raise ModelError(f"{where} has no leakage states")
+    for entry in static["states"]:
+        power = entry.get("power")
+        if isinstance(power, bool) or not isinstance(power, (int, float)) or not math.isfinite(power):
+            raise ModelError(f"{where}: leakage of {entry.get('when', '?')} is {power!r}")
+        if not entry.get("when"):
+            raise ModelError(f"{where}: a leakage state has no when condition")
     for name, pin in model["pins"].items():
         if pin.get("direction") == "input" and "capacitance" not in pin:
             raise ModelError(f"{where}: input {name} has no capacitance")

@@ -140,6 +140,12 @@ def build_model(header):
         },
         "arcs": [arc],
         "constraints": [setup],
+        "leakage": {"cell_leakage_power": 1.5e-10, "states": [
+            {"state": {"CLK": clock, "D": data, "IQN": stored},
+             "when": " & ".join([("" if clock else "!") + "CLK", ("" if data else "!") + "D",
+                                 ("" if stored else "!") + "QN"]),
+             "power": (140 + 10 * clock + 5 * data + 2 * stored) * 1e-12}
+            for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]},
         "failed": [],
     }
 
