@@ -9,6 +9,7 @@ from pathlib import Path
 from . import __version__, header as headers, kit as kits, model as models, netlist, plan
 from .deck import ngspice_version
 from .measure import capacitance, constraint, edge, window
+from .measure import power, quiet
 from .runner import Runner
 
 GENERATOR = f"strobewave {__version__}"
@@ -59,6 +60,10 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         built = capacitance.build_decks(cell, header, netlist_path, str(modelcard), includes)
         caps = capacitance.collect(header, built, runner.run(built, "capacitance"))
         stages["capacitance"] = time.monotonic() - began
+
+        began = time.monotonic()
+        found = quiet_edges(cell, header, runner, netlist_path, str(modelcard), includes)
+        stages["quiet"] = time.monotonic() - began
         costs, ran, hits = runner.costs, runner.ran, runner.hits
         run = run_id(runner.hashes)
 
@@ -72,6 +77,9 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         else:
             pin["max_capacitance"] = header.template("delay").indices[1][-1]
         pins[name] = pin
+
+    # no leakage is built on this branch yet, so none is subtracted from the energies
+    energies = power.internal_power(cell, header, arcs, found, leakage=None)
 
     failed = [line for record in constraints for table in record["tables"].values()
               for line in table["failed"]]
@@ -98,6 +106,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         "pins": pins,
         "arcs": arcs,
         "constraints": constraints,
+        "internal_power": energies,
         "failed": failed,
         "unbuilt": cell.unbuilt,
         "provenance": {
@@ -145,6 +154,11 @@ def arc_record(header, arc, tables):
         record["crossings"][edge] = {**axes, "levels": found["levels"], "times": found["crossings"]}
         record["charge"][edge] = {**axes, "values": found["charge"]}
     return record
+
+
+def quiet_edges(cell, header, runner, netlist, modelcard, includes):
+    built = quiet.build_decks(cell, header, netlist, modelcard, includes)
+    return quiet.collect(cell, header, built, runner.run(built, "quiet edges"))
 
 
 def constraint_records(header, tables):

@@ -29,7 +29,10 @@ NOMINAL = ("nom_voltage", "nom_temperature", "nom_process")
 ROLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("constrained_pin_transition", "related_pin_transition"),
+    "power": ("input_transition_time", "total_output_net_capacitance"),
+    "passive_power": ("input_transition_time",),
 }
+KINDS = {"power": "power_lut_template", "passive_power": "power_lut_template"}
 
 
 @dataclass
@@ -94,7 +97,7 @@ class Header:
         return self.nominal["nom_temperature"]
 
     def template(self, role):
-        """The lu_table_template of a role (delay or constraint)."""
+        """The template of a role (delay, constraint, power or passive_power)."""
         return find_template(self.templates, role, self.path.name)
 
     def waveform(self, direction):
@@ -109,11 +112,17 @@ class Header:
     def fraction(self, key):
         return self.thresholds[key] / 100.0
 
+    @property
+    def energy_unit(self):
+        """Joules of one unit of a power table: voltage_unit squared times capacitive_load_unit."""
+        return self.unit_scale["voltage_unit"] ** 2 * self.unit_scale["capacitive_load_unit"]
+
 
 def find_template(templates, role, where):
     variables = ROLES[role]
+    kind = KINDS.get(role, "lu_table_template")
     found = [template for template in templates.values()
-             if template.kind == "lu_table_template" and tuple(template.variables) == variables]
+             if template.kind == kind and tuple(template.variables) == variables]
     if len(found) != 1:
         count = "no" if not found else "more than one"
         raise HeaderError(f"header {where} has {count} {role} template "

@@ -191,8 +191,56 @@ def write_cell(out, model, header):
                 out.table(group, table["template"], table["index_1"], table["index_2"],
                           table["values"])
             out.close()
+        write_internal_power(out, model, header, name)
         out.close()
     out.close()
+
+
+# ------------------------------------------------------------------------------
+# Internal power
+# ------------------------------------------------------------------------------
+
+# Load share of output edges. OpenSTA adds half C V squared of the load for every
+# output transition, so that share is taken off the supply energy of both the
+# rise and the fall. A rising and falling pair then sums to the supply energy.
+# Tables are in voltage_unit squared times capacitive_load_unit, the energy unit
+# that readers derive.
+
+def load_share(header, load, vdd):
+    return 0.5 * load * header.unit_scale["capacitive_load_unit"] * vdd ** 2
+
+
+def write_internal_power(out, model, header, pin):
+    section = model.get("internal_power")
+    if not section:
+        return
+    unit = header.energy_unit
+    for arc in section["arcs"]:
+        if arc["pin"] != pin:
+            continue
+        out.open("internal_power")
+        out.attribute("related_pin", arc["related"], quoted=True)
+        out.attribute("related_pg_pin", "VDD")
+        for edge in models.EDGES:
+            values = [[(energy - load_share(header, load, section["vdd"])) / unit
+                       for energy, load in zip(row, arc["index_2"])]
+                      for row in arc["energy"][edge]]
+            out.table(f"{edge}_power", section["template"], arc["index_1"], arc["index_2"], values)
+        out.close()
+
+    # A clock edge that stores a new level is written as zero on the clock pin,
+    # because its whole energy is the output arc's.
+    for group in section["pins"]:
+        if group["pin"] != pin:
+            continue
+        out.open("internal_power")
+        out.attribute("when", group["when"], quoted=True)
+        out.attribute("related_pg_pin", "VDD")
+        for edge in models.EDGES:
+            energies = group[edge] if group[edge] is not None else [0.0] * len(group["index_1"])
+            out.table(f"{edge}_power", section["passive_template"], group["index_1"], None,
+                      [[energy / unit for energy in energies]])
+        out.close()
 
 
 def write(models_, header, library, generator):

@@ -89,4 +89,33 @@ def check(model, where="model"):
     for name, pin in model["pins"].items():
         if pin.get("direction") == "input" and "capacitance" not in pin:
             raise ModelError(f"{where}: input {name} has no capacitance")
+    if "internal_power" in model:
+        check_internal_power(model["internal_power"], where)
     return model
+
+
+def _energies(values, where, count):
+    if not isinstance(values, list) or len(values) != count:
+        raise ModelError(f"{where}: {count} energies wanted")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{where}: energy {value!r} is not a finite number")
+
+
+def check_internal_power(section, where="model"):
+    """Energies of every arc edge and every pin group whole and finite."""
+    for arc in section.get("arcs", []):
+        name = f"{where}: internal power of {arc.get('related')} to {arc.get('pin')}"
+        for edge in EDGES:
+            if edge not in arc.get("energy", {}):
+                raise ModelError(f"{name} lacks its {edge} energies")
+            _grid({"values": arc["energy"][edge]}, f"{name} {edge}", len(arc["index_1"]),
+                  len(arc["index_2"]))
+    for group in section.get("pins", []):
+        name = f"{where}: internal power of {group.get('pin')} when {group.get('when')}"
+        if group.get("rise") is None and group.get("fall") is None:
+            raise ModelError(f"{name} has neither a rise nor a fall")
+        for edge in EDGES:
+            if group.get(edge) is not None:
+                _energies(group[edge], f"{name} {edge}", len(group["index_1"]))
+    return section

@@ -19,8 +19,9 @@ STEP_PER_SLEW = 1 / 8
 
 
 # sections of a description; the second set is described and not built yet
-SECTIONS = {"requested", "storage", "pins", "ff", "arc", "constraint", "capacitance"}
-DESCRIBED = {"pulse_width", "internal_power"}
+SECTIONS = {"requested", "storage", "pins", "ff", "arc", "constraint", "capacitance",
+            "internal_power"}
+DESCRIBED = {"pulse_width"}
 
 
 class PlanError(Exception):
@@ -41,6 +42,7 @@ class Cell:
     ports: list = field(default_factory=list)
     substitution: str = ""
     unbuilt: list = field(default_factory=list)
+    internal_power: list = field(default_factory=list)
 
     def inputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
@@ -94,7 +96,9 @@ def load_cell(requested, folder=CELLS):
         unbuilt=[f"{section} of {entry.get('pin', '?')}" for section in sorted(DESCRIBED)
                  for entry in data.get(section, [])],
     )
+    cell.internal_power = data.get("internal_power", [])
     check_cell(cell)
+    check_internal_power(cell)
     return cell
 
 
@@ -130,6 +134,27 @@ def check_cell(cell):
             if key in constraint:
                 raise PlanError(f"{where}: constraints of {constraint['pin']} with {key} "
                                 "are not built yet")
+
+
+def check_internal_power(cell):
+    where = cell.path.name
+    for entry in cell.internal_power:
+        pin = entry.get("pin")
+        if pin not in cell.inputs():
+            raise PlanError(f"{where}: internal_power of '{pin}', which is not an input")
+        if not entry.get("states"):
+            raise PlanError(f"{where}: internal_power of {pin} names no side state")
+        for state in entry["states"]:
+            wrong = sorted(set(state) - set(cell.inputs()) | ({pin} & set(state)))
+            if wrong:
+                raise PlanError(f"{where}: a side state of internal_power of {pin} "
+                                f"names {', '.join(wrong)}")
+            unset = sorted(set(cell.inputs()) - set(state) - {pin})
+            if unset:
+                raise PlanError(f"{where}: side state {state} of {pin} leaves "
+                                f"{', '.join(unset)} unset")
+            if any(level not in (0, 1) for level in state.values()):
+                raise PlanError(f"{where}: side state {state} of {pin} is not 0 or 1")
 
 
 def bind_ports(cell, ports, kit_cell, substitution=""):

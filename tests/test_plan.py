@@ -20,7 +20,7 @@ def test_flop_description():
     assert cell.inputs() == ["CLK", "D"]
     assert cell.outputs() == ["QN"]
     assert cell.captured({"D": 1}) == {"IQN": 0, "IQNN": 1}
-    assert cell.unbuilt == ["internal_power of CLK", "internal_power of D", "pulse_width of CLK"]
+    assert cell.unbuilt == ["pulse_width of CLK"]
 
 
 def test_unbuilt_constraints_refused():
@@ -65,3 +65,30 @@ def test_ports_must_match(tmp_path):
     assert cell.ports == ["VSS", "VDD", "CLK", "D", "QN"]
     with pytest.raises(plan.PlanError, match="differ from the kit"):
         plan.bind_ports(plan.load_cell("DFFHQNx1"), ["VSS", "VDD", "CLK", "D", "Q"], "other")
+
+
+# ------------------------------------------------------------------------------
+# Internal power entries
+# ------------------------------------------------------------------------------
+
+def test_internal_power_entries():
+    cell = plan.load_cell("DFFHQNx1")
+    assert [(entry["pin"], entry["states"]) for entry in cell.internal_power] == [
+        ("CLK", [{"D": 0}, {"D": 1}]), ("D", [{"CLK": 0}, {"CLK": 1}])]
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('pin    = "D"', 'pin    = "QN"', "not an input"),
+    ("{ CLK = 1 }", "{ D = 1 }", "names D"),
+    ("{ CLK = 1 }", "{ CLK = 2 }", "not 0 or 1"),
+    ("{ CLK = 1 }", "{ }", "leaves CLK unset"),
+    ("[{ CLK = 0 }, { CLK = 1 }]", "[]", "no side state"),
+])
+def test_internal_power_refused(tmp_path, old, new, says):
+    # the edit is made in the last internal_power entry alone
+    start = DESCRIPTION.rindex("[[internal_power]]")
+    entry = DESCRIPTION[start:]
+    assert entry.count(old) == 1
+    folder = write(tmp_path, DESCRIPTION[:start] + entry.replace(old, new))
+    with pytest.raises(plan.PlanError, match=says):
+        plan.load_cell("DFFHQNx1", folder)
