@@ -19,7 +19,7 @@ views     = $(foreach corner,$(2),$(foreach cell,$(1),$(BUILD)/stamp/$(corner)/$
 VIEWS    := $(call views,$(CELLS),$(CORNERS))
 SAMPLE   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(cell)/$(corner)))
 
-.PHONY: all sample setup test pytest check check-constraints signoff signoff-library clean
+.PHONY: all sample setup test pytest check check-constraints check-energy signoff signoff-library clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -61,12 +61,17 @@ pytest: $(VENV)/ready
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # own checks of the sample, each an accuracy or record gate
-check: check-searches check-constraints
+check: check-searches check-constraints check-energy
 
 check-constraints: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) --build $(BUILD) -j $(JOBS) \
 	    --report reports/constraints.md; status=$$?; \
 	echo "stage check-constraints: $$(( $$(date +%s) - start )) s"; exit $$status
+
+check-energy: sample
+	@start=$$(date +%s); $(PY) -m strobewave.qa.energy $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	    --report reports/energy.md; status=$$?; \
+	echo "stage check-energy: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # only SIGNOFF PASS on the last line is signed off
 signoff: sample

@@ -158,3 +158,21 @@ def test_waveform_rows(header):
 def test_waveform_outside_rows(header, slew):
     with pytest.raises(HeaderError, match=f"slew {slew:g} lies outside"):
         header.waveform("fall").edge(slew)
+
+
+# ------------------------------------------------------------------------------
+# Power templates
+# ------------------------------------------------------------------------------
+
+def test_power_templates(header):
+    slews, loads = header.template("delay").indices
+    assert header.template("power").indices == [slews, loads]
+    assert header.template("passive_power").indices == [slews]
+    assert header.template("power").kind == "power_lut_template"
+
+
+def test_missing_passive_power_template(edited_header):
+    path = edited_header("power_lut_template (passive_power_template_7x1)",
+                         "power_lut_template_unused (passive_power_template_7x1)")
+    with pytest.raises(HeaderError, match="no passive_power template"):
+        headers.read_header(path)

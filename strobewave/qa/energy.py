@@ -328,6 +328,7 @@ def liberty_sum(library, units, cycle, slew, load, outputs):
         entry = only(entries, what)
         if entry[step.direction] is None:
             raise SumError(f"no {step.direction}_power for {what}")
+        entry.setdefault("used", set()).add(step.direction)
         value = lookup_1(entry[step.direction], slew) * energy
         parts["pins"] += value
         items.append((f"{number}. {step.pin} {step.direction} ({entry['when'] or 'always'})", value))
@@ -340,6 +341,7 @@ def liberty_sum(library, units, cycle, slew, load, outputs):
             arc = only(arcs, f"{output} {direction} from {what}")
             if arc[direction] is None:
                 raise SumError(f"no {direction}_power of {output} from {step.pin}")
+            arc.setdefault("used", set()).add(direction)
             value = lookup_2(arc[direction], slew, load) * energy
             parts["arcs"] += value
             parts["load"] += share
@@ -376,9 +378,27 @@ def worst(cycles):
     return best
 
 
-def judge(cycles, bound):
+def unused(library):
+    """Written tables that no cycle read, apart from tables of zeros."""
+    found = []
+    for pin, entries in library["powers"].items():
+        for entry in entries:
+            for direction in DIRECTIONS:
+                table = entry[direction]
+                if table is None or direction in entry.get("used", set()):
+                    continue
+                if all(value == 0 for row in table[2] for value in row):
+                    continue
+                name = f"{pin} {direction}_power"
+                if entry["related"]:
+                    name += f" from {entry['related']}"
+                found.append(f"{name} when {entry['when']}" if entry["when"] else name)
+    return found
+
+
+def judge(cycles, bound, idle=()):
     """Lines naming each miss; none where the check passes."""
-    misses = []
+    misses = [f"{name} is written and no cycle reads it" for name in idle]
     if not cycles:
         misses.append("no cycle was run")
     for cycle in cycles:
@@ -470,7 +490,7 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", {deck.hash}))).encode())
     return {"cell": found.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "cycles": cycles, "slew": slew, "load": load,
-            "bound": config["bound"], "misses": judge(cycles, config["bound"]),
+            "bound": config["bound"], "misses": judge(cycles, config["bound"], unused(library)),
             "leakage_subtracted": model.get("internal_power", {}).get("leakage_subtracted")}
 
 
