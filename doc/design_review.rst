@@ -124,10 +124,11 @@ yet is covered by its plan: row in signoff/pending.
      - Held (reports/review_cases.md, case B). Over a clock cycle that leaves QN unchanged, DFFHQNx1 takes
        1.18 fJ from VDD (0.47 fJ rising, 0.71 fJ falling), which an arc-only model writes as zero.
      - high
-     - quiet.sp is to measure every edge that leaves the output unchanged, by state, and the writer enters it
-       as input-pin internal power. The DFFHQNx1 description lists these edges and the planner reports them as
-       not built.
-     - tests/test_plan.py (the edges listed), plan:outputs:internal-power
+     - quiet.sp measures every edge that leaves the output unchanged, in each side state with either stored
+       level, and the writer enters it as input-pin internal power under a when condition on CLK, D and QN.
+       The clock rise that stores a new level is written as zero on CLK, because its energy is the QN arc's.
+     - tests/test_quiet.py (the edges, the held output, the ideal switch), tests/test_power_liberty.py, the
+       energy check (reports/energy.md)
    * - S3
      - Held in part (reports/review_cases.md, case C). D-to-Q of DLLx2 stays within 0.01 ps of its floor for
        separations of 1000 ps down to 50 ps, has one 0.66 ps dip near 21 ps and loses capture at 14 ps, so a
@@ -193,7 +194,8 @@ yet is covered by its plan: row in signoff/pending.
      - medium
      - The writer follows the reader's convention for the load's share and states it once, and the energy
        check adds up a 0-to-1-to-0 pair and the 0-to-0 and 1-to-1 cycles the way that the reader does.
-     - plan:outputs:internal-power
+     - tests/test_power_liberty.py (the pair sums to the supply energy), tests/test_qa_energy.py (the pair
+       against a hand sum), the energy check (reports/energy.md)
    * - T4
      - A hold-fall table that missed its run at plus 2 ps could be dropped from the Liberty and parked as an
        arc: row, and a check that reads only written tables would never draw it again.

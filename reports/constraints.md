@@ -5,7 +5,7 @@ Each setup and hold table that a cell description names is interpolated bilinear
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Tables written by characterisation run 06d436d77c62; direct runs of check run 6fecc48a50dd (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run 5221d70b98ce; direct runs of check run 5b6af52061f8 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
@@ -13,31 +13,31 @@ Tables written by characterisation run 06d436d77c62; direct runs of check run 6f
 | D setup_rising rise_constraint | 16.8 | 230.7 | -5.15 | 89.88 | yes | no | -5.40 | +0.25 | 8 | pass |
 | D setup_rising rise_constraint | 16.7 | 130.1 | -0.44 | 77.28 | yes | no | -0.54 | +0.10 | 6 | pass |
 | D setup_rising rise_constraint | 61 | 52 | 11.63 | 63.14 | yes | no | 11.53 | +0.10 | 6 | pass |
-| D setup_rising rise_constraint | 99.6 | 27.5 | 19.19 | 56.50 | yes | no | 19.14 | +0.05 | 8 | pass |
+| D setup_rising rise_constraint | 99.6 | 27.5 | 19.19 | 56.50 | yes | no | 19.19 | -0.00 | 8 | pass |
 | D setup_rising rise_constraint | 11.9 | 294.9 | -8.82 | 96.39 | yes | no | -8.93 | +0.11 | 9 | pass |
 | D setup_rising rise_constraint | 211.5 | 17.6 | 30.36 | 53.15 | yes | no | 30.71 | -0.35 | 7 | pass |
 | D setup_rising rise_constraint | 33.6 | 35.3 | 10.06 | 58.83 | yes | no | 10.06 | +0.00 | 5 | pass |
-| D setup_rising fall_constraint | 250.9 | 249.6 | -11.85 | 91.36 | yes | no | -12.30 | +0.46 | 7 | pass |
-| D setup_rising fall_constraint | 26.1 | 115.3 | -19.30 | 75.13 | yes | no | -19.88 | +0.58 | 6 | pass |
-| D setup_rising fall_constraint | 8.6 | 17.2 | -1.18 | 53.69 | yes | no | -1.12 | -0.07 | 7 | pass |
-| D setup_rising fall_constraint | 33.8 | 12.6 | 6.65 | 52.04 | yes | no | 6.74 | -0.09 | 7 | pass |
-| D setup_rising fall_constraint | 64.5 | 24.6 | 8.12 | 56.19 | yes | no | 8.19 | -0.07 | 7 | pass |
-| D setup_rising fall_constraint | 277.2 | 61.1 | 20.26 | 65.56 | yes | no | 20.31 | -0.04 | 7 | pass |
-| D setup_rising fall_constraint | 11.6 | 52.2 | -10.78 | 63.62 | yes | no | -11.18 | +0.40 | 6 | pass |
-| D setup_rising fall_constraint | 7.7 | 70.5 | -16.08 | 67.46 | yes | no | -16.34 | +0.25 | 7 | pass |
-| D hold_rising rise_constraint | 260.4 | 185.1 | -7.95 | 84.40 | yes | no | -7.85 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 8.4 | 27.5 | -0.88 | 57.10 | yes | no | -0.74 | -0.14 | 6 | pass |
-| D hold_rising rise_constraint | 6.8 | 141.8 | 7.84 | 78.93 | yes | no | 8.01 | -0.17 | 6 | pass |
-| D hold_rising rise_constraint | 62.8 | 16.4 | -9.83 | 53.40 | yes | no | -9.93 | +0.10 | 8 | pass |
-| D hold_rising rise_constraint | 15.3 | 17.4 | -3.73 | 53.76 | yes | no | -3.78 | +0.05 | 7 | pass |
+| D setup_rising fall_constraint | 250.9 | 249.6 | -11.88 | 91.36 | yes | no | -12.32 | +0.45 | 7 | pass |
+| D setup_rising fall_constraint | 26.1 | 115.3 | -19.31 | 75.13 | yes | no | -19.89 | +0.58 | 6 | pass |
+| D setup_rising fall_constraint | 8.6 | 17.2 | -1.20 | 53.69 | yes | no | -1.14 | -0.06 | 7 | pass |
+| D setup_rising fall_constraint | 33.8 | 12.6 | 6.67 | 52.04 | yes | no | 6.72 | -0.05 | 7 | pass |
+| D setup_rising fall_constraint | 64.5 | 24.6 | 8.11 | 56.19 | yes | no | 8.17 | -0.07 | 7 | pass |
+| D setup_rising fall_constraint | 277.2 | 61.1 | 20.24 | 65.56 | yes | no | 20.28 | -0.05 | 7 | pass |
+| D setup_rising fall_constraint | 11.6 | 52.2 | -10.80 | 63.62 | yes | no | -11.19 | +0.39 | 6 | pass |
+| D setup_rising fall_constraint | 7.7 | 70.5 | -16.09 | 67.46 | yes | no | -16.35 | +0.26 | 7 | pass |
+| D hold_rising rise_constraint | 260.4 | 185.1 | -7.94 | 84.40 | yes | no | -7.84 | -0.10 | 5 | pass |
+| D hold_rising rise_constraint | 8.4 | 27.5 | -0.84 | 57.10 | yes | no | -0.74 | -0.10 | 5 | pass |
+| D hold_rising rise_constraint | 6.8 | 141.8 | 7.86 | 78.93 | yes | no | 8.01 | -0.15 | 6 | pass |
+| D hold_rising rise_constraint | 62.8 | 16.4 | -9.81 | 53.40 | yes | no | -9.90 | +0.10 | 8 | pass |
+| D hold_rising rise_constraint | 15.3 | 17.4 | -3.69 | 53.76 | yes | no | -3.74 | +0.05 | 7 | pass |
 | D hold_rising rise_constraint | 265.7 | 136.2 | -10.61 | 78.16 | yes | no | -10.61 | +0.00 | 6 | pass |
-| D hold_rising rise_constraint | 6.6 | 48 | 1.75 | 62.64 | yes | no | 1.86 | -0.11 | 6 | pass |
-| D hold_rising rise_constraint | 14 | 36.2 | -1.02 | 59.63 | yes | no | -1.02 | +0.00 | 6 | pass |
+| D hold_rising rise_constraint | 6.6 | 48 | 1.76 | 62.64 | yes | no | 1.89 | -0.13 | 6 | pass |
+| D hold_rising rise_constraint | 14 | 36.2 | -1.01 | 59.63 | yes | no | -1.01 | +0.00 | 6 | pass |
 | D hold_rising fall_constraint | 251.3 | 197.5 | 33.12 | 86.12 | yes | no | 33.91 | -0.79 | 6 | pass |
-| D hold_rising fall_constraint | 17.9 | 11.7 | 10.92 | 51.00 | yes | no | 10.82 | +0.11 | 7 | pass |
-| D hold_rising fall_constraint | 58.2 | 26 | 11.55 | 56.02 | yes | no | 11.61 | -0.07 | 7 | pass |
-| D hold_rising fall_constraint | 197.4 | 31.8 | 5.55 | 57.81 | yes | no | 5.69 | -0.14 | 7 | pass |
-| D hold_rising fall_constraint | 14.4 | 64.3 | 25.28 | 65.89 | yes | no | 25.48 | -0.20 | 9 | pass |
-| D hold_rising fall_constraint | 6.6 | 61 | 26.43 | 65.18 | yes | no | 26.73 | -0.30 | 9 | pass |
-| D hold_rising fall_constraint | 143.6 | 7.9 | -0.03 | 49.61 | yes | no | -0.19 | +0.15 | 6 | pass |
-| D hold_rising fall_constraint | 5.9 | 25.8 | 18.36 | 55.95 | yes | no | 18.59 | -0.23 | 9 | pass |
+| D hold_rising fall_constraint | 17.9 | 11.7 | 10.94 | 51.00 | yes | no | 10.83 | +0.11 | 7 | pass |
+| D hold_rising fall_constraint | 58.2 | 26 | 11.56 | 56.02 | yes | no | 11.63 | -0.07 | 7 | pass |
+| D hold_rising fall_constraint | 197.4 | 31.8 | 5.56 | 57.81 | yes | no | 5.69 | -0.14 | 7 | pass |
+| D hold_rising fall_constraint | 14.4 | 64.3 | 25.28 | 65.89 | yes | no | 25.49 | -0.20 | 9 | pass |
+| D hold_rising fall_constraint | 6.6 | 61 | 26.44 | 65.18 | yes | no | 26.73 | -0.30 | 9 | pass |
+| D hold_rising fall_constraint | 143.6 | 7.9 | -0.03 | 49.61 | yes | no | -0.18 | +0.15 | 6 | pass |
+| D hold_rising fall_constraint | 5.9 | 25.8 | 18.37 | 55.96 | yes | no | 18.60 | -0.23 | 9 | pass |
