@@ -141,7 +141,7 @@ def test_unread_tables_named(model, header, timed, cell):
     cycle = cycle_of(cell, timed, PAIR)
     energy.liberty_sum(library, energy.units_of(header), cycle, SLEW, LOAD, ["QN"])
     idle = energy.unused(library)
-    # the pair reads four quiet edges of eight groups and both arc tables;
+    # the pair reads four quiet edges of eight groups and both arc tables, and
     # the zero rises of the switching clock are never named
     assert "CLK rise_power when D&!QN" in idle
     assert "D rise_power when CLK&QN" in idle
@@ -230,7 +230,7 @@ def test_garbled_run_value(timed, cell, value):
 def test_output_off_plan(timed, cell, share, fails):
     cycle = cycle_of(cell, timed, PAIR)
     values = clean_values(cell, timed, cycle)
-    # before the second edge QN is high; it sags by the share of the supply
+    # QN is high before the second edge and sags by the share of the supply
     values["v_0_1"] = (1 - share) * timed.vdd
     if fails:
         with pytest.raises(energy.CheckError, match="before edge 2"):

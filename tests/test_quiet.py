@@ -12,7 +12,7 @@ from strobewave.runner import Runner
 
 # A switch from VDD charges a known capacitor when D rises. A second switch
 # holds the capacitor at ground while D is low, because roff alone would
-# charge it to VDD in the operating point; the two are never on together. The
+# charge it to VDD in the operating point. The two are never on together. The
 # output is held high through a resistor, so that no node floats.
 KNOWN = 10e-15
 SWITCH = ("scharge VDD nknown D 0 upper\nsclear nknown 0 0 D lower\ncknown nknown 0 10f\n"

@@ -5,8 +5,8 @@
 from . import MeasureError, edge as edges
 from .quiet import edges_of
 
-# the energy after a quiet edge's window, as a share of the largest energy of
-# the same pin at the same slew; more means the window missed part of the edge
+# Largest energy after a quiet edge's window, as a share of the largest energy of
+# the same pin at the same slew. More means that the window missed part of the edge.
 TAIL_SHARE = 0.02
 
 

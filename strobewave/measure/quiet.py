@@ -110,7 +110,8 @@ def stimulus(cell, header, edge, slew):
     schedule, _, ready = clock_in(cell, header, capture, light(header), quick)
     rest = settle(header, light(header))
 
-    # the clock rises again where it must be high; the data still stores the same level
+    # The clock rises again where the edge needs it high. The data still stores the
+    # same level, so this edge is quiet too.
     if before[clock]:
         schedule.add(clock, ready, "rise", quick)
         ready += decks.duration(header, "rise", quick) + rest
