@@ -2,6 +2,7 @@
 # build.py      One cell at one corner, from kit to model file
 # ==============================================================================
 
+import functools
 import hashlib
 import time
 from pathlib import Path
@@ -9,6 +10,7 @@ from pathlib import Path
 from . import __version__, header as headers, kit as kits, model as models, netlist, plan
 from .deck import ngspice_version
 from .measure import capacitance, constraint, edge, leakage, window
+from .measure import power, quiet
 from .runner import Runner
 
 GENERATOR = f"strobewave {__version__}"
@@ -63,6 +65,10 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         began = time.monotonic()
         static = leakage.run(cell, header, runner, netlist_path, str(modelcard), includes)
         stages["leakage"] = time.monotonic() - began
+
+        began = time.monotonic()
+        found = quiet_edges(cell, header, runner, netlist_path, str(modelcard), includes)
+        stages["quiet"] = time.monotonic() - began
         costs, ran, hits = runner.costs, runner.ran, runner.hits
         run = run_id(runner.hashes)
 
@@ -76,6 +82,9 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         else:
             pin["max_capacitance"] = header.template("delay").indices[1][-1]
         pins[name] = pin
+
+    energies = power.internal_power(cell, header, arcs, found,
+                                    leakage=functools.partial(leakage.state_power, static))
 
     failed = [line for record in constraints for table in record["tables"].values()
               for line in table["failed"]]
@@ -103,6 +112,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         "arcs": arcs,
         "constraints": constraints,
         "leakage": static,
+        "internal_power": energies,
         "failed": failed,
         "unbuilt": cell.unbuilt,
         "provenance": {
@@ -150,6 +160,11 @@ def arc_record(header, arc, tables):
         record["crossings"][edge] = {**axes, "levels": found["levels"], "times": found["crossings"]}
         record["charge"][edge] = {**axes, "values": found["charge"]}
     return record
+
+
+def quiet_edges(cell, header, runner, netlist, modelcard, includes):
+    built = quiet.build_decks(cell, header, netlist, modelcard, includes)
+    return quiet.collect(cell, header, built, runner.run(built, "quiet edges"))
 
 
 def constraint_records(header, tables):
