@@ -4,6 +4,8 @@
 
 import copy
 
+import re
+
 import pytest
 
 from strobewave import liberty, plan
@@ -39,6 +41,9 @@ def cycle_of(cell, header, edges, data=None, name="pair"):
 def library_of(model, header, extra=""):
     text = liberty.write([model], header, "strobewave_tt_test", GENERATOR)
     if extra:
+        # the given leakage groups stand in place of the written ones
+        text = re.sub(r"    cell_leakage_power : [^;]*;\n", "", text)
+        text = re.sub(r"    leakage_power \(\) \{\n(      [^\n]*\n)*?    \}\n", "", text)
         text = text.replace("    pin (CLK) {", extra + "    pin (CLK) {", 1)
     return energy.read_library(text, model["cell"])
 
@@ -69,9 +74,12 @@ def test_pair_matches_hand_sum(model, header, timed, cell):
     assert parts["pins"] == pytest.approx(pins, rel=1e-5, abs=0)
     assert parts["arcs"] == pytest.approx(arcs, rel=1e-5, abs=0)
     assert parts["load"] == pytest.approx(2 * share, rel=1e-9, abs=0)
-    assert parts["leakage"] == 0 and not parts["leakage_written"]
-    assert total == pytest.approx(pins + arc_fall(SLEW, LOAD) + arc_rise(SLEW, LOAD),
-                                  rel=1e-5, abs=0)
+    # the synthetic model's states leak 140 to 157 pW over the whole cycle
+    seconds = (cycle.stop - cycle.start) * energy.units_of(header)["second"]
+    assert parts["leakage_written"]
+    assert 140e-12 * seconds <= parts["leakage"] <= 157e-12 * seconds
+    assert total == pytest.approx(pins + arc_fall(SLEW, LOAD) + arc_rise(SLEW, LOAD)
+                                  + parts["leakage"], rel=1e-5, abs=0)
     # the switching clock rises add nothing on the clock pin
     assert [value for what, value in items if "CLK rise" in what] == [0.0, 0.0]
     assert sum(1 for what, _ in items if "QN fall from CLK" in what) == 1
