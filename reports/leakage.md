@@ -5,7 +5,7 @@ Each state that the cell's function allows is clocked in, its inputs are set and
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run 2953a966daeb; direct runs of check run 0a2ff3b08951, each state held 40000 settling windows. Verdict: PASS.
+Leakage written by characterisation run 6dc3b24f7a30; direct runs of check run 0a2ff3b08951, each state held 40000 settling windows. Verdict: PASS.
 
 | state | written (pW) | direct run (pW) | difference (pW) | drift (pW) |
 |---|---:|---:|---:|---:|
