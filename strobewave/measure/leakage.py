@@ -13,10 +13,12 @@ TEMPLATE = "leakage.sp"
 
 # The held state lasts HOLD settling windows at first, and its power is the
 # mean over the last share of the hold. Stack nodes between two off devices
-# charge through leakage alone, so some states need microseconds to settle. A
-# state whose power still moves between the last two shares is run again at
-# four times the hold, up to TRIALS holds, and then fails.
-HOLD = 10000
+# charge through leakage alone, so some states need microseconds to settle,
+# and not always monotonically (CLK & D & !QN of DFFHQNx1 at tt reads 135.7 pW
+# after 0.9 us and 145.8 pW after 3.5 us). A state whose power still moves
+# between the last two shares is run again at four times the hold, up to
+# TRIALS holds, and then fails.
+HOLD = 40000
 TRIALS = 2
 GROWTH = 4
 AVERAGE = 0.25

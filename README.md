@@ -33,7 +33,7 @@ Open items stand in signoff/pending, one row each with its reason. CI prints the
 
 ## 3. Built so far
 
-DFFHQNx1 is built at ff, tt and ss, each corner from its own SEQ header's supply, temperature, grid and thresholds, and the CI sample is DFFHQNx1 at tt. Each holds CLK-to-QN delay and transition (rise and fall, 7 slews by 7 loads), setup and hold of D by pushout (rise and fall, 7 by 7), and the capacitance of CLK and D. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py), and the windows are stored in the model file with their deck hashes. ff and ss stay out of CI until its arithmetic below shows room. The rest of the specification stands in signoff/pending.
+DFFHQNx1 is built at ff, tt and ss, each corner from its own SEQ header's supply, temperature, grid and thresholds, and the CI sample is DFFHQNx1 at tt. Each holds CLK-to-QN delay and transition (rise and fall, 7 slews by 7 loads), setup and hold of D by pushout (rise and fall, 7 by 7), the capacitance of CLK and D (measured on a second toggle, reports/capacitance.md), the leakage of each of the eight states that the function allows (each clocked in and held until its power settles, every source that delivers power counted), and internal power: the CLK-to-QN output edges from the supply charge of the edge runs, and every input edge that leaves QN unchanged (quiet.sp) as input-pin internal_power under its when condition. The load's share follows OpenSTA's convention of half C V squared per output transition. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py), and the windows are stored in the model file with their deck hashes. ff and ss stay out of CI until its arithmetic below shows room. The rest of the specification stands in signoff/pending.
 
 ## 4. Own checks
 
@@ -43,6 +43,8 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 |---|---|---|---|
 | `make check-searches` | every search record of each model file: converged bracket, passing end written, count of runs within its limit | exact, 0.1 ps bracket | reports/searches.md |
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/constraints.md |
+| `make check-leakage` | every state of the cell's function, held twice as long as in characterisation (strobewave/qa/leakage.toml) on the kit netlist read through the check's own path, against the written leakage_power | 5 % or 10 pW | reports/leakage.md |
+| `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
 
 The planted fault of the late-end setup search (tests/faults/late-setup.patch) is a [[fault]] entry of signoff/sample.toml, caught by the searches check.
 

@@ -5,7 +5,7 @@ Whole clock cycles of each cell are run at transistor level on the kit netlist, 
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Liberty and model of characterisation run 6dc3b24f7a30 (energies less leakage). Direct runs of check run 8574b21a5102 at 20 ps slew and 2.88 fF, bound 5%. Verdict: PASS.
+Liberty and model of characterisation run 2e633cb26548 (energies less leakage). Direct runs of check run 8574b21a5102 at 20 ps slew and 2.88 fF, bound 5%. Verdict: PASS.
 
 The cycles are listed below with the parts of the Liberty sum in fJ.
 
@@ -16,8 +16,8 @@ The cycles are listed below with the parts of the Liberty sum in fJ.
 | 0-to-1-to-0 | D rise, CLK rise, CLK fall, D fall, CLK rise, CLK fall | 5.5748 | 2.1789 | 1.9521 | 1.4112 | 0.00016 | 5.5424 | -0.58% |
 | 0-to-1-to-0, data moved with the clock high | CLK rise, D rise, CLK fall, CLK rise, D fall, CLK fall, CLK rise, CLK fall | 6.7158 | 3.3154 | 1.9521 | 1.4112 | 0.00020 | 6.6790 | -0.55% |
 | 1-to-0-to-1 | D fall, CLK rise, CLK fall, D rise, CLK rise, CLK fall | 5.5750 | 2.1789 | 1.9521 | 1.4112 | 0.00016 | 5.5424 | -0.59% |
-| 1-to-0-to-1, data moved with the clock high | CLK rise, D fall, CLK fall, CLK rise, D rise, CLK fall, CLK rise, CLK fall | 6.7055 | 3.3145 | 1.9521 | 1.4112 | 0.00020 | 6.6780 | -0.41% |
+| 1-to-0-to-1, data moved with the clock high | CLK rise, D fall, CLK fall, CLK rise, D rise, CLK fall, CLK rise, CLK fall | 6.7055 | 3.3145 | 1.9521 | 1.4112 | 0.00021 | 6.6780 | -0.41% |
 | 0-to-0 with a data pulse in each phase | D rise, D fall, CLK rise, D rise, D fall, CLK fall | 2.0138 | 1.9485 | 0.0000 | 0.0000 | 0.00015 | 1.9486 | -3.24% |
-| 1-to-1 with a data pulse in each phase | D fall, D rise, CLK rise, D fall, D rise, CLK fall | 1.9808 | 1.9553 | 0.0000 | 0.0000 | 0.00015 | 1.9555 | -1.28% |
+| 1-to-1 with a data pulse in each phase | D fall, D rise, CLK rise, D fall, D rise, CLK fall | 1.9808 | 1.9553 | 0.0000 | 0.0000 | 0.00016 | 1.9555 | -1.28% |
 
 The worst cycle is 0-to-0 with a data pulse in each phase at -3.24%.

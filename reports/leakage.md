@@ -5,15 +5,15 @@ Each state that the cell's function allows is clocked in, its inputs are set and
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run 6dc3b24f7a30; direct runs of check run 0a2ff3b08951, each state held 40000 settling windows. Verdict: PASS.
+Leakage written by characterisation run 2e633cb26548; direct runs of check run 6dc49f7133fe, each state held 80000 settling windows. Verdict: PASS.
 
 | state | written (pW) | direct run (pW) | difference (pW) | drift (pW) |
 |---|---:|---:|---:|---:|
-| !CLK & !D & !QN | 196.81 | 196.64 | +0.17 | +0.02 |
-| !CLK & !D & QN | 163.17 | 164.56 | -1.39 | -0.14 |
-| !CLK & D & !QN | 177.02 | 175.63 | +1.39 | -0.38 |
-| !CLK & D & QN | 188.30 | 188.03 | +0.27 | +0.12 |
-| CLK & !D & !QN | 172.08 | 171.13 | +0.95 | -0.26 |
-| CLK & !D & QN | 144.95 | 144.95 | +0.00 | -0.89 |
-| CLK & D & !QN | 135.75 | 145.67 | -9.93 | -0.24 |
-| CLK & D & QN | 157.91 | 161.59 | -3.68 | +0.01 |
+| !CLK & !D & !QN | 196.64 | 196.63 | +0.01 | -0.03 |
+| !CLK & !D & QN | 164.56 | 164.62 | -0.05 | -0.01 |
+| !CLK & D & !QN | 175.63 | 176.19 | -0.56 | +0.70 |
+| !CLK & D & QN | 188.03 | 187.81 | +0.22 | -0.00 |
+| CLK & !D & !QN | 171.13 | 171.26 | -0.13 | +0.28 |
+| CLK & !D & QN | 144.95 | 146.89 | -1.94 | +2.32 |
+| CLK & D & !QN | 145.67 | 145.64 | +0.03 | +0.18 |
+| CLK & D & QN | 161.59 | 161.59 | -0.00 | +0.00 |
