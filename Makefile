@@ -61,12 +61,19 @@ pytest: $(VENV)/ready
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # own checks of the sample, each an accuracy or record gate
-check: check-searches check-constraints
+check: check-searches check-constraints check-pulse
 
 check-constraints: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) --build $(BUILD) -j $(JOBS) \
 	    --report reports/constraints.md; status=$$?; \
 	echo "stage check-constraints: $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: check-pulse
+
+check-pulse: sample
+	@start=$$(date +%s); $(PY) -m strobewave.qa.pulse $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	    --report reports/pulse.md; status=$$?; \
+	echo "stage check-pulse: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # only SIGNOFF PASS on the last line is signed off
 signoff: sample

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import __version__, header as headers, kit as kits, model as models, netlist, plan
 from .deck import ngspice_version
-from .measure import capacitance, constraint, edge, window
+from .measure import capacitance, constraint, edge, pulse, window
 from .runner import Runner
 
 GENERATOR = f"strobewave {__version__}"
@@ -56,6 +56,13 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         stages["constraint"] = time.monotonic() - began
 
         began = time.monotonic()
+        widths = pulse.tables_of(cell, header)
+        pulse_rounds = pulse.run_tables(cell, header, widths, runner, netlist_path, str(modelcard),
+                                        includes)
+        pulse_widths = pulse.records(header, widths)
+        stages["pulse"] = time.monotonic() - began
+
+        began = time.monotonic()
         built = capacitance.build_decks(cell, header, netlist_path, str(modelcard), includes)
         caps = capacitance.collect(header, built, runner.run(built, "capacitance"))
         stages["capacitance"] = time.monotonic() - began
@@ -75,6 +82,8 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
 
     failed = [line for record in constraints for table in record["tables"].values()
               for line in table["failed"]]
+    failed += [line for record in pulse_widths for table in record["tables"].values()
+               for line in table["failed"]]
     model = {
         "format": models.FORMAT,
         "generator": GENERATOR,
@@ -98,6 +107,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         "pins": pins,
         "arcs": arcs,
         "constraints": constraints,
+        "pulse_widths": pulse_widths,
         "failed": failed,
         "unbuilt": cell.unbuilt,
         "provenance": {
@@ -112,6 +122,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
             "decks_run": ran,
             "cache_hits": hits,
             "constraint_rounds": rounds,
+            "pulse_rounds": pulse_rounds,
             "windows": windows.record,
             "stage_seconds": {key: round(value, 1) for key, value in stages.items()},
         },

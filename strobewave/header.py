@@ -29,6 +29,7 @@ NOMINAL = ("nom_voltage", "nom_temperature", "nom_process")
 ROLES = {
     "delay": ("input_net_transition", "total_output_net_capacitance"),
     "constraint": ("constrained_pin_transition", "related_pin_transition"),
+    "pulse_width": ("constrained_pin_transition",),
 }
 
 
@@ -94,7 +95,7 @@ class Header:
         return self.nominal["nom_temperature"]
 
     def template(self, role):
-        """The lu_table_template of a role (delay or constraint)."""
+        """The lu_table_template of a role (delay, constraint or pulse_width)."""
         return find_template(self.templates, role, self.path.name)
 
     def waveform(self, direction):

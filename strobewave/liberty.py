@@ -151,6 +151,9 @@ def write_cell(out, model, header):
     arcs = {}
     for arc in model["arcs"]:
         arcs.setdefault(arc["pin"], []).append(arc)
+    pulse_widths = {}
+    for record in model.get("pulse_widths", []):
+        pulse_widths.setdefault(record["pin"], []).append(record)
 
     for name in model["pin_order"]:
         pin = model["pins"][name]
@@ -172,6 +175,8 @@ def write_cell(out, model, header):
         else:
             out.attribute("function", pin["function"], quoted=True)
             out.attribute("max_capacitance", number(pin["max_capacitance"]))
+        for record in pulse_widths.get(name, []):
+            write_pulse_width(out, record)
         for constraint in constraints.get(name, []):
             out.open("timing")
             out.attribute("related_pin", constraint["related"], quoted=True)
@@ -192,6 +197,18 @@ def write_cell(out, model, header):
                           table["values"])
             out.close()
         out.close()
+    out.close()
+
+
+def write_pulse_width(out, record):
+    """High pulse in rise_constraint, low pulse in fall_constraint, one group a state."""
+    out.open("timing")
+    out.attribute("related_pin", record["related"], quoted=True)
+    out.attribute("timing_type", record["timing_type"])
+    out.attribute("when", record["when"], quoted=True)
+    for group in ("rise_constraint", "fall_constraint"):
+        table = record["tables"][group]
+        out.table(group, table["template"], table["index_1"], None, [table["values"]])
     out.close()
 
 

@@ -89,4 +89,52 @@ def check(model, where="model"):
     for name, pin in model["pins"].items():
         if pin.get("direction") == "input" and "capacitance" not in pin:
             raise ModelError(f"{where}: input {name} has no capacitance")
+    check_pulse_widths(model, where)
     return model
+
+
+# ------------------------------------------------------------------------------
+# Pulse widths
+# ------------------------------------------------------------------------------
+
+# Liberty's rise_constraint holds the high pulse and fall_constraint the low one
+PULSE_GROUPS = {"rise_constraint": "high", "fall_constraint": "low"}
+
+
+def check_pulse_widths(model, where="model"):
+    """Every pulse-width table whole, each width the passing end of a converged search."""
+    records = model.get("pulse_widths", [])
+    if not isinstance(records, list):
+        raise ModelError(f"{where}: pulse_widths is not a list")
+    for record in records:
+        name = f"{where}: {record.get('pin')} min_pulse_width when {record.get('when')}"
+        if record.get("timing_type") != "min_pulse_width" or not record.get("when"):
+            raise ModelError(f"{name}: not a min_pulse_width record with a when condition")
+        for key, level in PULSE_GROUPS.items():
+            table = record.get("tables", {}).get(key)
+            if table is None:
+                raise ModelError(f"{name} lacks {key}")
+            if table.get("level") != level:
+                raise ModelError(f"{name} {key} holds the {table.get('level')} pulse, "
+                                 f"not the {level} one")
+            index, values, searches = table.get("index_1"), table.get("values"), table.get("searches")
+            if not isinstance(index, list) or not index:
+                raise ModelError(f"{name} {key}: no index_1")
+            if not isinstance(values, list) or len(values) != len(index) \
+                    or not isinstance(searches, list) or len(searches) != len(index):
+                raise ModelError(f"{name} {key}: {len(index)} values and searches wanted")
+            for slew, value, search in zip(index, values, searches):
+                point = f"{name} {key} ({slew:g})"
+                if search.get("status") != "converged":
+                    raise ModelError(f"{point}: search {search.get('status')}: "
+                                     f"{search.get('reason', 'no reason recorded')}")
+                if not search.get("runs", 0) <= search.get("limit", -1):
+                    raise ModelError(f"{point}: {search.get('runs')} runs exceed the limit "
+                                     f"of {search.get('limit')}")
+                bracket = search.get("bracket", {})
+                if not (bracket.get("pass_verdict") is True and bracket.get("fail_verdict") is False):
+                    raise ModelError(f"{point}: the bracket lacks a passing and a failing end")
+                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                    raise ModelError(f"{point}: width {value!r} is not a positive number")
+                if value != bracket["pass"]:
+                    raise ModelError(f"{point}: the written width is not the passing end")

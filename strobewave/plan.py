@@ -19,8 +19,8 @@ STEP_PER_SLEW = 1 / 8
 
 
 # sections of a description; the second set is described and not built yet
-SECTIONS = {"requested", "storage", "pins", "ff", "arc", "constraint", "capacitance"}
-DESCRIBED = {"pulse_width", "internal_power"}
+SECTIONS = {"requested", "storage", "pins", "ff", "arc", "constraint", "capacitance", "pulse_width"}
+DESCRIBED = {"internal_power"}
 
 
 class PlanError(Exception):
@@ -41,6 +41,7 @@ class Cell:
     ports: list = field(default_factory=list)
     substitution: str = ""
     unbuilt: list = field(default_factory=list)
+    pulse_widths: list = field(default_factory=list)
 
     def inputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
@@ -90,6 +91,7 @@ def load_cell(requested, folder=CELLS):
         arcs=data.get("arc", []),
         constraints=data.get("constraint", []),
         capacitance=data.get("capacitance", []),
+        pulse_widths=data.get("pulse_width", []),
         path=path,
         unbuilt=[f"{section} of {entry.get('pin', '?')}" for section in sorted(DESCRIBED)
                  for entry in data.get(section, [])],
@@ -130,6 +132,38 @@ def check_cell(cell):
             if key in constraint:
                 raise PlanError(f"{where}: constraints of {constraint['pin']} with {key} "
                                 "are not built yet")
+    check_pulse_widths(cell)
+
+
+PULSE_LEVELS = ("high", "low")
+
+
+def check_pulse_widths(cell):
+    where = cell.path.name
+    clock = cell.clock()
+    for entry in cell.pulse_widths:
+        pin = entry.get("pin")
+        if pin != clock:
+            raise PlanError(f"{where}: pulse width of {pin} is not built yet (only the clock's)")
+        if entry.get("criterion") != "level_held":
+            raise PlanError(f"{where}: pulse width criterion '{entry.get('criterion')}' is not built")
+        levels = entry.get("levels", [])
+        if not levels or any(level not in PULSE_LEVELS for level in levels) \
+                or len(set(levels)) != len(levels):
+            raise PlanError(f"{where}: pulse width levels {levels} are not a set of high and low")
+        states = entry.get("states", [])
+        if not states:
+            raise PlanError(f"{where}: pulse width of {pin} has no side state")
+        for state in states:
+            others = [name for name in state if name not in cell.inputs() or name == clock]
+            if others:
+                raise PlanError(f"{where}: pulse width side state names {', '.join(others)}, "
+                                "not a data input")
+            flipped = {name: 1 - value for name, value in state.items()}
+            full = lambda levels: {name: 0 for name in cell.inputs() if name != clock} | levels
+            if cell.captured(full(state)) == cell.captured(full(flipped)):
+                raise PlanError(f"{where}: pulse width side state {state} and its complement "
+                                "store the same level")
 
 
 def bind_ports(cell, ports, kit_cell, substitution=""):

@@ -1,12 +1,12 @@
 # ==============================================================================
-# test_interpolate.py      Bilinear lookup against hand calculations
+# test_interpolate.py      Table lookups against hand calculations
 # ==============================================================================
 
 import math
 
 import pytest
 
-from strobewave.qa.interpolate import InterpolateError, bilinear
+from strobewave.qa.interpolate import InterpolateError, bilinear, linear
 
 # every corner differs, and the rows and columns are spaced unevenly
 INDEX_1 = [5, 10, 40]
@@ -56,3 +56,47 @@ def test_bad_tables_refused():
         bilinear(INDEX_1, INDEX_2, [[1, 2, 4], [3, math.nan, 11], [6, 13, 30]], 7, 3)
     with pytest.raises(InterpolateError, match="rise strictly"):
         bilinear([5, 5, 40], INDEX_2, VALUES, 7, 3)
+
+
+# ------------------------------------------------------------------------------
+# One axis
+# ------------------------------------------------------------------------------
+
+# every value differs, and the points are spaced unevenly
+SLEWS = [5, 10, 20, 40, 80, 160, 320]
+WIDTHS = [31.2, 32.0, 33.9, 37.5, 44.1, 58.6, 89.3]
+
+
+@pytest.mark.parametrize("x, want", [
+    # last interval, share 0.25: 58.6 + 0.25 * 30.7
+    (200, 66.275),
+    # last interval, share 0.875: 58.6 + 0.875 * 30.7
+    (300, 85.4625),
+    # first interval, share 0.6: 31.2 + 0.6 * 0.8
+    (8, 31.68),
+    # share 0.3 of 20 to 40: 33.9 + 0.3 * 3.6
+    (26, 34.98),
+    # grid points and both ends
+    (40, 37.5),
+    (5, 31.2),
+    (320, 89.3),
+])
+def test_linear_hand_values(x, want):
+    assert linear(SLEWS, WIDTHS, x) == pytest.approx(want, abs=1e-12)
+
+
+@pytest.mark.parametrize("x", [4.9, 320.5])
+def test_linear_outside_refused(x):
+    with pytest.raises(InterpolateError, match="lies outside"):
+        linear(SLEWS, WIDTHS, x)
+
+
+def test_linear_bad_tables_refused():
+    with pytest.raises(InterpolateError, match="do not hold 7 points"):
+        linear(SLEWS, WIDTHS[:6], 30)
+    with pytest.raises(InterpolateError, match="not finite"):
+        linear(SLEWS, WIDTHS[:3] + [math.inf] + WIDTHS[4:], 30)
+    with pytest.raises(InterpolateError, match="not finite"):
+        linear(SLEWS, WIDTHS[:3] + [None] + WIDTHS[4:], 30)
+    with pytest.raises(InterpolateError, match="rise strictly"):
+        linear([5, 10, 10, 40, 80, 160, 320], WIDTHS, 30)

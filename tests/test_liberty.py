@@ -140,3 +140,102 @@ def test_model_file_round_trip(model, tmp_path):
     path.write_text(path.read_text()[:100])
     with pytest.raises(ModelError, match="not a model file"):
         models.read(path)
+
+
+# ------------------------------------------------------------------------------
+# Minimum pulse width
+# ------------------------------------------------------------------------------
+
+def pulse_search(value):
+    return {"status": "converged", "runs": 9, "limit": 24, "probes": [],
+            "bracket": {"fail": value - 0.05, "fail_verdict": False,
+                        "pass": value, "pass_verdict": True},
+            "value": value}
+
+
+def pulse_widths(header):
+    """High and low widths that differ in every state and slew."""
+    template = header.template("pulse_width")
+    index = list(template.indices[0])
+    records = []
+    for data, condition in ((0, "!D"), (1, "D")):
+        tables = {}
+        for group, level, base in (("rise_constraint", "high", 30.0), ("fall_constraint", "low", 20.0)):
+            values = [round(base + 3 * data + 0.125 * slew, 3) for slew in index]
+            tables[group] = {"level": level, "template": template.name, "index_1": index,
+                             "values": values, "searches": [pulse_search(v) for v in values]}
+        records.append({"pin": "CLK", "related": "CLK", "timing_type": "min_pulse_width",
+                        "when": condition, "state": {"D": data}, "tables": tables})
+    return records
+
+
+def test_pulse_width_groups(model, header):
+    model["pulse_widths"] = pulse_widths(header)
+    library = parse_liberty(write(model, header))
+    cell = library.get_groups("cell")[0]
+    found = [group for group in cell.get_group("pin", "CLK").get_groups("timing")
+             if group["timing_type"] == "min_pulse_width"]
+    assert sorted(str(group["when"]).strip('"') for group in found) == ["!D", "D"]
+    for group in found:
+        assert str(group["related_pin"]).strip('"') == "CLK"
+        data = 1 if str(group["when"]).strip('"') == "D" else 0
+        rise, fall = group.get_groups("rise_constraint"), group.get_groups("fall_constraint")
+        assert len(rise) == len(fall) == 1
+        assert str(rise[0].args[0]) == header.template("pulse_width").name
+        high = [round(30.0 + 3 * data + 0.125 * slew, 3) for slew in header.template("pulse_width").indices[0]]
+        low = [round(20.0 + 3 * data + 0.125 * slew, 3) for slew in header.template("pulse_width").indices[0]]
+        assert values(rise[0]) == [high]
+        assert values(fall[0]) == [low]
+    # no pulse width on D or QN
+    for pin in ("D", "QN"):
+        assert not any(group["timing_type"] == "min_pulse_width"
+                       for group in cell.get_group("pin", pin).get_groups("timing"))
+
+
+def test_pulse_width_levels_swapped_refused(model, header):
+    model["pulse_widths"] = pulse_widths(header)
+    tables = model["pulse_widths"][1]["tables"]
+    tables["rise_constraint"], tables["fall_constraint"] = tables["fall_constraint"], tables["rise_constraint"]
+    with pytest.raises(ModelError, match="when D rise_constraint holds the low pulse, not the high one"):
+        write(model, header)
+
+
+def test_pulse_width_search_failed_refused(model, header):
+    model["pulse_widths"] = pulse_widths(header)
+    table = model["pulse_widths"][0]["tables"]["fall_constraint"]
+    table["searches"][6].update(status="failed", reason="no convergence within 24 runs")
+    table["values"][6] = None
+    with pytest.raises(ModelError, match=r"when !D fall_constraint \(320\): search failed: no convergence"):
+        write(model, header)
+
+
+def test_pulse_width_not_passing_end_refused(model, header):
+    model["pulse_widths"] = pulse_widths(header)
+    table = model["pulse_widths"][1]["tables"]["rise_constraint"]
+    table["values"][2] = table["searches"][2]["bracket"]["fail"]
+    with pytest.raises(ModelError, match=r"\(20\): the written width is not the passing end"):
+        write(model, header)
+
+
+@pytest.mark.parametrize("edit, message", [
+    ("short", "7 values and searches wanted"), ("no when", "with a when condition"),
+    ("no table", "lacks fall_constraint"), ("runs", "25 runs exceed the limit of 24"),
+    ("bracket", "lacks a passing and a failing end"), ("negative", "is not a positive number")])
+def test_pulse_width_record_refused(model, header, edit, message):
+    model["pulse_widths"] = pulse_widths(header)
+    record = model["pulse_widths"][0]
+    table = record["tables"]["rise_constraint"]
+    if edit == "short":
+        table["values"].pop()
+    elif edit == "no when":
+        del record["when"]
+    elif edit == "no table":
+        del record["tables"]["fall_constraint"]
+    elif edit == "runs":
+        table["searches"][1]["runs"] = 25
+    elif edit == "bracket":
+        table["searches"][1]["bracket"]["fail_verdict"] = True
+    else:
+        table["searches"][0]["bracket"]["pass"] = table["values"][0] = -1.0
+    with pytest.raises(ModelError, match=message):
+        write(model, header)

@@ -20,7 +20,9 @@ def test_flop_description():
     assert cell.inputs() == ["CLK", "D"]
     assert cell.outputs() == ["QN"]
     assert cell.captured({"D": 1}) == {"IQN": 0, "IQNN": 1}
-    assert cell.unbuilt == ["internal_power of CLK", "internal_power of D", "pulse_width of CLK"]
+    assert cell.unbuilt == ["internal_power of CLK", "internal_power of D"]
+    assert cell.pulse_widths == [{"pin": "CLK", "levels": ["high", "low"], "criterion": "level_held",
+                                  "states": [{"D": 0}, {"D": 1}]}]
 
 
 def test_unbuilt_constraints_refused():
@@ -65,3 +67,41 @@ def test_ports_must_match(tmp_path):
     assert cell.ports == ["VSS", "VDD", "CLK", "D", "QN"]
     with pytest.raises(plan.PlanError, match="differ from the kit"):
         plan.bind_ports(plan.load_cell("DFFHQNx1"), ["VSS", "VDD", "CLK", "D", "Q"], "other")
+
+
+# ------------------------------------------------------------------------------
+# Pulse width
+# ------------------------------------------------------------------------------
+
+PULSE = """[[pulse_width]]
+pin       = "CLK"
+levels    = ["high", "low"]
+criterion = "level_held"
+states    = [{ D = 0 }, { D = 1 }]
+"""
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('pin       = "CLK"', 'pin       = "D"', "pulse width of D is not built yet"),
+    ('criterion = "level_held"', 'criterion = "crossing"', "criterion 'crossing' is not built"),
+    ('levels    = ["high", "low"]', 'levels    = ["high", "middle"]', "not a set of high and low"),
+    ('levels    = ["high", "low"]', 'levels    = ["low", "low"]', "not a set of high and low"),
+    ('levels    = ["high", "low"]', 'levels    = []', "not a set of high and low"),
+    ("states    = [{ D = 0 }, { D = 1 }]", "states    = []", "has no side state"),
+    ("states    = [{ D = 0 }, { D = 1 }]", "states    = [{ CLK = 0 }]", "names CLK, not a data input"),
+    ("states    = [{ D = 0 }, { D = 1 }]", "states    = [{ Q = 0 }]", "names Q, not a data input"),
+])
+def test_pulse_width_refused(tmp_path, old, new, message):
+    assert DESCRIPTION.count(PULSE) == 1 and PULSE.count(old) == 1
+    folder = write(tmp_path, DESCRIPTION.replace(PULSE, PULSE.replace(old, new)))
+    with pytest.raises(plan.PlanError, match=message):
+        plan.load_cell("DFFHQNx1", folder)
+
+
+def test_pulse_width_state_that_stores_nothing(tmp_path):
+    # the arc is cut out, since its own check would refuse the description first
+    start = DESCRIPTION.index("[[arc]]")
+    text = DESCRIPTION[:start] + DESCRIPTION[DESCRIPTION.index("[[constraint]]"):]
+    text = text.replace('next_state = "!D"', 'next_state = "D & !D"')
+    with pytest.raises(plan.PlanError, match="store the same level"):
+        plan.load_cell("DFFHQNx1", write(tmp_path, text))

@@ -120,7 +120,8 @@ def test_written_values_read(header):
     index_1, index_2, values = written[("D", "CLK", "setup_rising", "rise_constraint")]
     grid = header.template("constraint").indices
     assert index_1 == list(grid[0]) and index_2 == list(grid[1])
-    first = re.search(r"rise_constraint.*?values \( \\\s*\"([^\"]+)\"", SAMPLE.read_text(), re.S)
+    first = re.search(r"setup_rising;.*?rise_constraint.*?values \( \\\s*\"([^\"]+)\"",
+                      SAMPLE.read_text(), re.S)
     assert values[0] == [float(value) for value in first.group(1).split(",")]
 
 

@@ -439,3 +439,75 @@ def test_fault_shift_of_another_cell_fails(run, model, tmp_path):
     status, lines = run(model, extra=["--fault", "tests/faults/late-setup.patch", str(fault_path)])
     assert status == 2
     assert "another cell or corner" in lines[-1]
+
+
+# ------------------------------------------------------------------------------
+# Pulse-width records (one axis)
+# ------------------------------------------------------------------------------
+
+def row(brackets, level):
+    entries = [record(*bracket) for bracket in brackets]
+    return {"level": level, "index_1": INDEX, "values": [entry["value"] for entry in entries],
+            "searches": entries, "limit": 24, "resolution": 0.1}
+
+
+@pytest.fixture
+def widths(model):
+    model["pulse_widths"] = [{
+        "pin": "CLK", "related": "CLK", "timing_type": "min_pulse_width", "when": "!D",
+        "tables": {"rise_constraint": row([(30.0, 30.1), (35.5, 35.55)], "high"),
+                   "fall_constraint": row([(20.0, 20.08), (24.9, 25.0)], "low")},
+    }]
+    return model
+
+
+def test_pulse_widths_pass(run, widths):
+    status, lines = run(widths)
+    assert status == 0
+    assert lines[-1] == "searches check: PASS"
+    assert any(line.endswith("model0.json: CLK min_pulse_width when !D rise_constraint: 2 points, "
+                             "worst bracket 0.1000 ps, most runs 13, 0 failures") for line in lines)
+
+
+def test_pulse_width_not_passing_end_fails(run, widths):
+    table = widths["pulse_widths"][0]["tables"]["fall_constraint"]
+    table["values"][1] = table["searches"][1]["bracket"]["fail"]
+    status, lines = run(widths)
+    assert status == 1
+    assert lines[-1] == "searches check: FAIL (1 point)"
+    assert any("CLK min_pulse_width when !D fall_constraint (20): the written value 24.9 is not "
+               "the passing end 25" in line for line in lines)
+
+
+@pytest.mark.parametrize("fail, passing", [(30.0, 30.11), (29.99, 30.1)])
+def test_pulse_width_wide_bracket_fails(run, widths, fail, passing):
+    table = widths["pulse_widths"][0]["tables"]["rise_constraint"]
+    table["searches"][0] = record(fail, passing)
+    table["values"][0] = passing
+    status, lines = run(widths)
+    assert status == 1
+    assert any("rise_constraint (5): the bracket" in line and "past 0.1 ps" in line for line in lines)
+
+
+def test_pulse_width_cut_short_fails(run, widths):
+    del widths["pulse_widths"][0]["tables"]["rise_constraint"]["searches"][1]["bracket"]
+    status, lines = run(widths)
+    assert status == 1
+    assert any("rise_constraint (20): cut short: no 'bracket'" in line for line in lines)
+
+
+@pytest.mark.parametrize("edit", ["short values", "not a list", "no when"])
+def test_pulse_widths_garbled_fail(run, widths, edit):
+    if edit == "short values":
+        widths["pulse_widths"][0]["tables"]["fall_constraint"]["values"].pop()
+        want = "fall_constraint: 'values' does not hold 2 points"
+    elif edit == "not a list":
+        widths["pulse_widths"] = {"CLK": 1}
+        want = "'pulse_widths' is not a list"
+    else:
+        del widths["pulse_widths"][0]["when"]
+        want = "pulse width 0: cut short: no 'when'"
+    status, lines = run(widths)
+    assert status == 1
+    assert lines[-1] == "searches check: FAIL (0 points, 1 file)"
+    assert any(want in line for line in lines)

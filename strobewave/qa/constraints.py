@@ -108,6 +108,9 @@ def written_tables(text, cell_name):
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
             timing_type = str(timing["timing_type"])
+            # pulse widths have their own check (qa/pulse.py)
+            if timing_type == "min_pulse_width":
+                continue
             for group in timing.groups:
                 if group.group_name not in ("rise_constraint", "fall_constraint"):
                     continue

@@ -1,5 +1,5 @@
 # ==============================================================================
-# interpolate.py      Bilinear lookup in a two-axis table
+# interpolate.py      Linear and bilinear table lookup
 # ==============================================================================
 
 import bisect
@@ -30,3 +30,13 @@ def bilinear(index_1, index_2, values, x, y):
     j0, j1, t = _interval(list(index_2), y, "index_2")
     return ((1 - s) * (1 - t) * values[i0][j0] + (1 - s) * t * values[i0][j1]
             + s * (1 - t) * values[i1][j0] + s * t * values[i1][j1])
+
+
+def linear(index, values, x):
+    """Value of a one-axis table at x."""
+    if len(values) != len(index):
+        raise InterpolateError(f"values do not hold {len(index)} points")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise InterpolateError("values hold a number that is not finite")
+    i0, i1, s = _interval(list(index), x, "index_1")
+    return (1 - s) * values[i0] + s * values[i1]
