@@ -145,7 +145,8 @@ yet is covered by its plan: row in signoff/pending.
      - A width counts as passing only if the level clocked in is still there after the pulse (for ICGx2, one
        whole GCLK pulse), and the written width gets a two-sided check like a setup. The DFFHQNx1 description
        gives this level-held criterion.
-     - tests/test_plan.py (the width listed), plan:outputs:min-pulse-width
+     - tests/test_pulse.py (synthetic outputs that cross and fall back are misses), the direct pulse-width
+       check (reports/pulse.md, characterisation run 03643824a313, check run 3cdbd9606017)
    * - S5
      - Not simulated. constraint.sp had no clock period, so the five period columns of the datasheet would
        repeat one value, and the 1.25 ns column would hold a value never simulated at that period.
