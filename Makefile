@@ -61,7 +61,7 @@ pytest: $(VENV)/ready
 	echo "stage pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # own checks of the sample, each an accuracy or record gate
-check: check-searches check-constraints check-leakage check-energy
+check: check-searches check-constraints check-pulse check-leakage check-energy
 
 check-constraints: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) --build $(BUILD) -j $(JOBS) \
@@ -77,6 +77,13 @@ check-energy: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.energy $(SAMPLE) --build $(BUILD) -j $(JOBS) \
 	    --report reports/energy.md; status=$$?; \
 	echo "stage check-energy: $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: check-pulse
+
+check-pulse: sample
+	@start=$$(date +%s); $(PY) -m strobewave.qa.pulse $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	    --report reports/pulse.md; status=$$?; \
+	echo "stage check-pulse: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # only SIGNOFF PASS on the last line is signed off
 signoff: sample

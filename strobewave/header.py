@@ -31,6 +31,7 @@ ROLES = {
     "constraint": ("constrained_pin_transition", "related_pin_transition"),
     "power": ("input_transition_time", "total_output_net_capacitance"),
     "passive_power": ("input_transition_time",),
+    "pulse_width": ("constrained_pin_transition",),
 }
 KINDS = {"power": "power_lut_template", "passive_power": "power_lut_template"}
 
@@ -97,7 +98,7 @@ class Header:
         return self.nominal["nom_temperature"]
 
     def template(self, role):
-        """The template of a role (delay, constraint, power or passive_power)."""
+        """The template of a role (delay, constraint, pulse_width, power or passive_power)."""
         return find_template(self.templates, role, self.path.name)
 
     def waveform(self, direction):
