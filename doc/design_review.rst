@@ -45,7 +45,8 @@ yet is covered by its plan: row in signoff/pending.
      - medium
      - Issues are planned against the CI sample only. make builds the whole library, the README gives the
        measured time of that build, and its sign-off verdict is kept with the run that made it.
-     - plan:corners:ff, plan:corners:ss and the plan:cells: rows
+     - ``make signoff-library`` (signoff/library.toml, reports/library.md: DFFHQNx1 at ff, tt and ss), the
+       three-corner build time in the README, and the plan:cells: rows
    * - R5
      - A search that writes the failing end of its bracket is wrong by at most the 0.1 ps bracket, which
        neither the 2 ps direct check nor sign-off can resolve.
@@ -85,9 +86,10 @@ yet is covered by its plan: row in signoff/pending.
      - An operating point with CLK low gave DFFHQNx1 the same QN for either level of D, so half of its leakage
        states were never reached.
      - high
-     - Every state is clocked in before it is measured, as edge.sp, constraint.sp and capacitance.sp already
-       do (strobewave.plan.clock_in). Leakage is to be read at the settled end of that transient.
-     - plan:outputs:leakage
+     - Every state is clocked in before it is measured (strobewave.plan.clock_in). Leakage is read at the
+       settled end of a held transient, and the output must sit at the level of the state.
+     - decks/leakage.sp, tests/test_leakage.py (a wrong stored level fails), ``make check-leakage``
+       (reports/leakage.md)
    * - R10
      - OpenSTA writes SDF but no SPEF, so the test design's SPEF could not come from it.
      - low
@@ -168,10 +170,11 @@ yet is covered by its plan: row in signoff/pending.
      - The settling window was a constant set at tt (80 ps plus 20 ps per fF), so at ss DFFHQNx1 stopped at
        its first edge table with the output at 5 ps slew and 2.88 fF still short of its last ECSM fraction.
      - medium
-     - Each corner's windows are to be scaled from a measured run of its slowest edge into the largest load,
-       kept with that run's deck hash. Until then an output that has not settled to within 10 % of a rail
-       fails its point.
-     - plan:corners:ss, plan:corners:ff
+     - Each corner's windows are scaled from measured runs of its fastest and slowest clock edge into the
+       lightest and heaviest load, kept in the model file with their deck hashes, and an output that has not
+       completed its edge still fails its point.
+     - strobewave/measure/window.py, tests/test_window.py, DFFHQNx1 at ss built by ``make`` and signed off in
+       reports/library.md
    * - T1
      - With SE setup of SDFHx1 written at 29.7 ps (case E), the store-1 complement still passes at 27.7 ps, so
        a two-sided check over both complements rejects a correct table, and the searches check finds the
@@ -214,4 +217,4 @@ yet is covered by its plan: row in signoff/pending.
        the cell that carries it. The remaining cells and tables are built by make and judged by
        signoff/library.toml with the verdict recorded, and ff and ss join CI only when the README's arithmetic
        leaves room.
-     - section 4 of the README, plan:corners:ff, plan:corners:ss and the plan:cells: rows
+     - the cost sections of the README, reports/library.md and the plan:cells: rows

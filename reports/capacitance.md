@@ -5,23 +5,23 @@
 
 Each input pin is measured in every side state that its cell description lists. The state is clocked in and held, and the pin then makes two rise and fall pairs at the slowest slew of the delay template (320 ps), each edge followed by its settling time. The charge into the pin over an edge and its settling, divided by the supply (0.7 V), gives the capacitance of that edge. Only the second pair is written to Liberty. The first edge after the state is clocked in also moves the charge that clocking in left on the internal stack nodes, and the second pair sees the levels that steady toggling leaves there. The capacitance, rise_capacitance and fall_capacitance of a pin are the largest over its states, and the ranges span its states.
 
-## 2. DFFHQNx1_ASAP7_75t_R at tt, run 06d436d77c62
+## 2. DFFHQNx1_ASAP7_75t_R at tt, run fb7e75f6507e
 
-The values of each pin and state in run 06d436d77c62 are listed below, in fF.
+The values of each pin and state in run fb7e75f6507e are listed below, in fF.
 
 | pin | state | first rise | first fall | second rise | second fall |
 |---|---|---:|---:|---:|---:|
-| CLK | D = 0 | 0.4697 | 0.4697 | 0.4697 | 0.4698 |
-| CLK | D = 1 | 0.4698 | 0.4697 | 0.4697 | 0.4698 |
-| D | CLK = 0 | 0.5610 | 0.5450 | 0.5451 | 0.5451 |
-| D | CLK = 1 | 0.5176 | 0.4441 | 0.4441 | 0.4441 |
+| CLK | D = 0 | 0.4698 | 0.4697 | 0.4697 | 0.4697 |
+| CLK | D = 1 | 0.4698 | 0.4698 | 0.4697 | 0.4698 |
+| D | CLK = 0 | 0.5609 | 0.5449 | 0.5449 | 0.5449 |
+| D | CLK = 1 | 0.5176 | 0.4441 | 0.4442 | 0.4441 |
 
 The values written to Liberty are listed below, in fF.
 
 | pin | capacitance | rise_capacitance | fall_capacitance | rise_capacitance_range | fall_capacitance_range |
 |---|---:|---:|---:|---:|---:|
-| CLK | 0.4698 | 0.4697 | 0.4698 | 0.4697 to 0.4697 | 0.4698 to 0.4698 |
-| D | 0.5451 | 0.5451 | 0.5451 | 0.4441 to 0.5451 | 0.4441 to 0.5451 |
+| CLK | 0.4698 | 0.4697 | 0.4698 | 0.4697 to 0.4697 | 0.4697 to 0.4698 |
+| D | 0.5449 | 0.5449 | 0.5449 | 0.4442 to 0.5449 | 0.4441 to 0.5449 |
 
 ## 3. Change from revision 943b2ed
 
@@ -33,9 +33,9 @@ The Liberty file committed at revision 943b2ed is compared below with the writte
 | CLK | rise_capacitance | 0.4698 | 0.4697 | +0.00 % |
 | CLK | fall_capacitance | 0.4697 | 0.4698 | +0.01 % |
 | CLK | rise_capacitance_range | 0.4697 to 0.4698 | 0.4697 to 0.4697 | |
-| CLK | fall_capacitance_range | 0.4697 to 0.4697 | 0.4698 to 0.4698 | |
-| D | capacitance | 0.5610 | 0.5451 | -2.84 % |
-| D | rise_capacitance | 0.5610 | 0.5451 | -2.84 % |
-| D | fall_capacitance | 0.5450 | 0.5451 | +0.01 % |
-| D | rise_capacitance_range | 0.5176 to 0.5610 | 0.4441 to 0.5451 | |
-| D | fall_capacitance_range | 0.4441 to 0.5450 | 0.4441 to 0.5451 | |
+| CLK | fall_capacitance_range | 0.4697 to 0.4697 | 0.4697 to 0.4698 | |
+| D | capacitance | 0.5610 | 0.5449 | -2.87 % |
+| D | rise_capacitance | 0.5610 | 0.5449 | -2.87 % |
+| D | fall_capacitance | 0.5450 | 0.5449 | -0.03 % |
+| D | rise_capacitance_range | 0.5176 to 0.5610 | 0.4442 to 0.5449 | |
+| D | fall_capacitance_range | 0.4441 to 0.5450 | 0.4441 to 0.5449 | |

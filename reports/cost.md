@@ -3,22 +3,25 @@
 
 Each figure below comes from the characterisation run named with it. A run is named by the hash of every deck it used, so two runs of the same decks share a name. Seconds are the wall time of each one-thread ngspice process, measured when the deck ran (a cache hit keeps the figure of the run that filled it).
 
-## DFFHQNx1_ASAP7_75t_R at tt, run 4856a43b5332
+## DFFHQNx1_ASAP7_75t_R at tt, run fb7e75f6507e
 
-The run used 475 ngspice sessions (0 from the cache) and 49 rounds of constraint searches. The cost of each deck is listed below.
+The run used 668 ngspice sessions (668 from the cache) and 48 rounds of constraint searches. The cost of each deck is listed below.
 
 | deck | sessions | runs | seconds a run | core-minutes |
 |---|---:|---:|---:|---:|
-| capacitance.sp | 2 | 4 | 0.96 | 0.1 |
-| constraint.sp | 459 | 1777 | 0.37 | 11.1 |
-| edge.sp | 14 | 98 | 0.68 | 1.1 |
-| all | | | | 12.3 |
+| capacitance.sp | 2 | 4 | 2.18 | 0.1 |
+| constraint.sp | 462 | 1774 | 0.45 | 13.4 |
+| edge.sp | 22 | 114 | 0.84 | 1.6 |
+| leakage.sp | 8 | 8 | 44.46 | 5.9 |
+| pulse.sp | 158 | 295 | 0.57 | 2.8 |
+| quiet.sp | 14 | 98 | 0.42 | 0.7 |
+| all | | | | 24.5 |
 
 The pushout searches took the runs below (limit 24 a point).
 
 | table | points | runs | runs a point | most at one point | failed |
 |---|---:|---:|---:|---:|---:|
-| D setup_rising fall_constraint | 49 | 449 | 9.2 | 19 | 0 |
+| D setup_rising fall_constraint | 49 | 451 | 9.2 | 19 | 0 |
 | D setup_rising rise_constraint | 49 | 424 | 8.7 | 19 | 0 |
 | D hold_rising fall_constraint | 49 | 413 | 8.4 | 17 | 0 |
-| D hold_rising rise_constraint | 49 | 477 | 9.7 | 19 | 0 |
+| D hold_rising rise_constraint | 49 | 472 | 9.6 | 19 | 0 |

@@ -5,7 +5,7 @@ Whole clock cycles of each cell are run at transistor level on the kit netlist, 
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Liberty and model of characterisation run 2e633cb26548 (energies less leakage). Direct runs of check run 8574b21a5102 at 20 ps slew and 2.88 fF, bound 5%. Verdict: PASS.
+Liberty and model of characterisation run fb7e75f6507e (energies less leakage). Direct runs of check run 8574b21a5102 at 20 ps slew and 2.88 fF, bound 5%. Verdict: PASS.
 
 The cycles are listed below with the parts of the Liberty sum in fJ.
 

@@ -5,7 +5,7 @@ Each state that the cell's function allows is clocked in, its inputs are set and
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run 2e633cb26548; direct runs of check run 6dc49f7133fe, each state held 80000 settling windows. Verdict: PASS.
+Leakage written by characterisation run fb7e75f6507e; direct runs of check run 6dc49f7133fe, each state held 80000 settling windows. Verdict: PASS.
 
 | state | written (pW) | direct run (pW) | difference (pW) | drift (pW) |
 |---|---:|---:|---:|---:|

@@ -5,7 +5,7 @@ Each minimum pulse-width table that a cell description names is interpolated lin
 
 ## 1. DFFHQNx1_ASAP7_75t_R at tt
 
-The tables were written by characterisation run 03643824a313, and the direct runs are check run 3cdbd9606017 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run fb7e75f6507e, and the direct runs are check run 3cdbd9606017 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
