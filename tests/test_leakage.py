@@ -166,3 +166,42 @@ def test_missing_run_fails(cell, header):
 
     with pytest.raises(MeasureError, match="leakage of !CLK & !D & !QN: no result"):
         leakage.collect(cell, header, [Deck()], [{}])
+
+
+class StopsOnce:
+    """A runner on which ngspice stops the first deck once."""
+
+    def __init__(self, header):
+        self.header = header
+        self.calls = 0
+        self.first = None
+        runner = self
+
+        class Cache:
+            def get(self, digest):
+                return None if digest == runner.first else {"points": {}}
+        self.cache = Cache()
+
+    def run(self, built, label=""):
+        self.calls += 1
+        if self.calls == 1:
+            self.first = built[0].hash
+            raise leakage.RunError("ngspice reported 'timestep too small'")
+        found = []
+        for deck in built:
+            meta = deck.meta["points"][0]
+            found.append({deck.points[0]: values(meta["schedule"], self.header, meta["state"],
+                                                 -2e-10)})
+        return found
+
+
+def test_stopped_deck_runs_again_at_a_finer_step(cell, header):
+    runner = StopsOnce(header)
+    wanted = leakage.states(cell)[:2]
+    entries, again = leakage.run_states(cell, header, runner, "cell.sp", str(header.path),
+                                        [header.path], wanted, 100, "leakage")
+    assert again == [leakage.when(cell, wanted[0])]
+    assert [entry["when"] for entry in entries] == [leakage.when(cell, wanted[1]),
+                                                    leakage.when(cell, wanted[0])]
+    retried = leakage.stimulus(cell, header, wanted[0], 100, leakage.HOLD_STEP_AGAIN)
+    assert retried.step < leakage.stimulus(cell, header, wanted[0], 100).step

@@ -7,6 +7,7 @@ import math
 
 from .. import deck as decks
 from ..plan import clock_in, max_step, settle
+from ..runner import RunError
 from . import MeasureError, alters, close, common_fields
 
 TEMPLATE = "leakage.sp"
@@ -22,8 +23,10 @@ HOLD = 40000
 TRIALS = 2
 GROWTH = 4
 AVERAGE = 0.25
-# largest time step over the hold, in settling windows
+# largest time step over the hold, in settling windows, and the finer one of a
+# state run again after ngspice stopped it
 HOLD_STEP = 1.0
+HOLD_STEP_AGAIN = 0.25
 # settled: the power of the last share and of the share before it agree
 SETTLED = 0.005
 SETTLED_FLOOR = 0.5e-12
@@ -70,7 +73,7 @@ def light(header):
     return header.template("delay").indices[1][0]
 
 
-def stimulus(cell, header, state, hold=HOLD):
+def stimulus(cell, header, state, hold=HOLD, step=HOLD_STEP):
     """The stored level clocked in, then the inputs moved to the state and held."""
     clock = cell.clock()
     # slow edges let the hold take long steps without losing the solver
@@ -95,7 +98,7 @@ def stimulus(cell, header, state, hold=HOLD):
     schedule.early = at + (1 - 2 * AVERAGE) * length
     schedule.window = at + (1 - AVERAGE) * length
     schedule.stop = at + length
-    schedule.step = HOLD_STEP * rest
+    schedule.step = step * rest
     return schedule
 
 
@@ -103,7 +106,8 @@ def sources(cell):
     return [("VDD", "vdd")] + [(pin, f"v{pin}") for pin in cell.inputs()]
 
 
-def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HOLD, dut=None):
+def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HOLD, dut=None,
+                step=HOLD_STEP):
     """One deck a state, so that the long holds run side by side."""
     unit = header.unit_scale["time_unit"]
     output = cell.outputs()[0]
@@ -113,7 +117,7 @@ def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HO
         fields["DUT"] = dut
     built = []
     for state in wanted or states(cell):
-        schedule = stimulus(cell, header, state, hold)
+        schedule = stimulus(cell, header, state, hold, step)
         measures, prints = [], []
         for name, source in sources(cell):
             for share, begin, finish in (("late", schedule.window, schedule.stop),
@@ -177,14 +181,37 @@ def measure_state(cell, header, state, schedule, values):
     return entry
 
 
+def run_states(cell, header, runner, netlist, modelcard, includes, wanted, hold, label):
+    """Held states, each deck that ngspice stops run once more at a finer step.
+
+    ngspice can stop a long hold of this kit with "timestep too small" at a
+    clock edge of the preconditioning (DFFHQNx1 at ff, at node n_m0_g), so a
+    failed deck is run again with HOLD_STEP_AGAIN, and a second failure stands.
+    Returns the entries and the when conditions that were run again.
+    """
+    built = build_decks(cell, header, netlist, modelcard, includes, wanted, hold)
+    try:
+        results = runner.run(built, label)
+    except RunError:
+        good = [deck for deck in built if runner.cache.get(deck.hash) is not None]
+        again = [deck.meta["points"][0]["state"] for deck in built if deck not in good]
+        if not again:
+            raise
+        retried = build_decks(cell, header, netlist, modelcard, includes, again, hold,
+                              step=HOLD_STEP_AGAIN)
+        results = (runner.run(good, label) if good else []) + runner.run(retried, f"{label}, again")
+        built = good + retried
+        return collect(cell, header, built, results), [when(cell, state) for state in again]
+    return collect(cell, header, built, results), []
+
+
 def run(cell, header, runner, netlist, modelcard, includes, hold=HOLD, trials=TRIALS):
     """Every state, each held until its power settles."""
     wanted, found, history = states(cell), {}, []
     for trial in range(trials):
-        built = build_decks(cell, header, netlist, modelcard, includes, wanted, hold)
-        results = runner.run(built, f"leakage, hold {hold:g}")
-        entries = collect(cell, header, built, results)
-        history.append({"hold": hold, "states": len(wanted),
+        entries, again = run_states(cell, header, runner, netlist, modelcard, includes, wanted,
+                                    hold, f"leakage, hold {hold:g}")
+        history.append({"hold": hold, "states": len(wanted), "run_again": again,
                         "open": [entry["when"] for entry in entries if not entry["settled"]]})
         for entry in entries:
             entry["hold"] = hold

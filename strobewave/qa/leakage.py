@@ -117,9 +117,9 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
     own = runner is None
     runner = runner or Runner(build, kit.osdi, jobs=jobs, progress=True)
     try:
-        built = leakage.build_decks(cell, header, f"../../qa/netlist/{netlist_file.name}",
-                                    str(modelcard), includes, hold=config["hold"])
-        measured = leakage.collect(cell, header, built, runner.run(built, "leakage check"))
+        measured, _ = leakage.run_states(cell, header, runner, f"../../qa/netlist/{netlist_file.name}",
+                                         str(modelcard), includes, leakage.states(cell),
+                                         config["hold"], "leakage check")
     except (MeasureError, RunError) as error:
         raise CheckError(str(error)) from None
     finally:
