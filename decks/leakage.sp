@@ -5,7 +5,7 @@ strobewave leakage deck
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit
+.option klu noinit{{OPTIONS}}
 .temp {{TEMP}}
 
 * supplies and stimulus

@@ -203,5 +203,9 @@ def test_stopped_deck_runs_again_at_a_finer_step(cell, header):
     assert again == [leakage.when(cell, wanted[0])]
     assert [entry["when"] for entry in entries] == [leakage.when(cell, wanted[1]),
                                                     leakage.when(cell, wanted[0])]
-    retried = leakage.stimulus(cell, header, wanted[0], 100, leakage.HOLD_STEP_AGAIN)
-    assert retried.step < leakage.stimulus(cell, header, wanted[0], 100).step
+    first = leakage.build_decks(cell, header, "cell.sp", str(header.path), [header.path],
+                                wanted[:1], 100)[0]
+    retried = leakage.build_decks(cell, header, "cell.sp", str(header.path), [header.path],
+                                  wanted[:1], 100, again=True)[0]
+    assert ".option klu noinit maxord=1\n" in retried.text
+    assert ".option klu noinit\n" in first.text

@@ -23,10 +23,11 @@ HOLD = 40000
 TRIALS = 2
 GROWTH = 4
 AVERAGE = 0.25
-# largest time step over the hold, in settling windows, and the finer one of a
-# state run again after ngspice stopped it
+# largest time step over the hold, in settling windows
 HOLD_STEP = 1.0
-HOLD_STEP_AGAIN = 0.25
+# integration of a state run again after ngspice stopped it: first order
+# (backward Euler), which is enough for a state held still
+AGAIN = " maxord=1"
 # settled: the power of the last share and of the share before it agree
 SETTLED = 0.005
 SETTLED_FLOOR = 0.5e-12
@@ -107,7 +108,7 @@ def sources(cell):
 
 
 def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HOLD, dut=None,
-                step=HOLD_STEP):
+                again=False):
     """One deck a state, so that the long holds run side by side."""
     unit = header.unit_scale["time_unit"]
     output = cell.outputs()[0]
@@ -117,7 +118,7 @@ def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HO
         fields["DUT"] = dut
     built = []
     for state in wanted or states(cell):
-        schedule = stimulus(cell, header, state, hold, step)
+        schedule = stimulus(cell, header, state, hold)
         measures, prints = [], []
         for name, source in sources(cell):
             for share, begin, finish in (("late", schedule.window, schedule.stop),
@@ -126,6 +127,7 @@ def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HO
                 measures.append(f"meas tran {label} avg i({source}) from={decks.si(begin * unit)} "
                                 f"to={decks.si(finish * unit)}")
                 prints.append(f"print {label}")
+        fields["OPTIONS"] = AGAIN if again else ""
         point = {
             "ID": "s" + "".join(str(state[key]) for key in sorted(state)),
             "ALTERS": alters(schedule, header),
@@ -182,11 +184,12 @@ def measure_state(cell, header, state, schedule, values):
 
 
 def run_states(cell, header, runner, netlist, modelcard, includes, wanted, hold, label):
-    """Held states, each deck that ngspice stops run once more at a finer step.
+    """Held states, each deck that ngspice stops run once more at first order.
 
-    ngspice can stop a long hold of this kit with "timestep too small" at a
-    clock edge of the preconditioning (DFFHQNx1 at ff, at node n_m0_g), so a
-    failed deck is run again with HOLD_STEP_AGAIN, and a second failure stands.
+    ngspice can stop a long hold of this kit with "timestep too small" at an
+    edge of the preconditioning (DFFHQNx1 at ff and ss, at node n_m0_g, at any
+    largest step tried), so a failed deck is run again with first-order
+    integration, and a second failure stands.
     Returns the entries and the when conditions that were run again.
     """
     built = build_decks(cell, header, netlist, modelcard, includes, wanted, hold)
@@ -198,7 +201,7 @@ def run_states(cell, header, runner, netlist, modelcard, includes, wanted, hold,
         if not again:
             raise
         retried = build_decks(cell, header, netlist, modelcard, includes, again, hold,
-                              step=HOLD_STEP_AGAIN)
+                              again=True)
         results = (runner.run(good, label) if good else []) + runner.run(retried, f"{label}, again")
         built = good + retried
         return collect(cell, header, built, results), [when(cell, state) for state in again]
