@@ -4,7 +4,6 @@
 
 import argparse
 import hashlib
-import json
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -18,6 +17,7 @@ from ..measure import MeasureError, constraint
 from ..measure.search import Search
 from ..runner import RunError, Runner
 from . import kitcell
+from .built import open_built
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("constraints.toml")
@@ -310,37 +310,13 @@ def plan_checks(cell, header, written, rows, kit_cell, corner, config):
 def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
                pending="signoff/pending", runner=None):
     config = read_config(config_path)
-    kit = kits.open_kit()
-    header = headers.read_header(kit.header(corner))
-    found = kits.resolve(requested, kits.subckt_names(kit.netlist))
-    cell = plan.load_cell(requested)
+    built = open_built(requested, corner, build, CheckError)
+    kit, header, cell, model = built.kit, built.header, built.cell, built.model
+    made_by, lib_path = built.made_by, built.lib_path
+    netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
 
-    model_path = Path(build) / "model" / corner / f"{found.kit_cell}.json"
-    if not model_path.is_file():
-        raise CheckError(f"model file missing: {model_path}")
-    try:
-        model = json.loads(model_path.read_text())
-        made_by = model["provenance"]["run"]
-        header.windows = plan.Windows.from_record(model["provenance"]["windows"])
-    except (json.JSONDecodeError, KeyError, TypeError, plan.PlanError) as error:
-        raise CheckError(f"{model_path}: not a model file ({error})") from None
-    lib_path = Path(build) / "lib" / corner / f"{found.kit_cell}.lib"
-    if not lib_path.is_file():
-        raise CheckError(f"written Liberty missing: {lib_path}")
-
-    # the kit netlist through this check's own path
-    text = kitcell.cell_text(kit.netlist, found.kit_cell)
-    folder = Path(build) / "qa" / "netlist"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist_file = folder / f"{found.kit_cell}.sp"
-    netlist_file.write_text(text)
-    plan.bind_ports(cell, kitcell.ports(text, found.kit_cell), found.kit_cell, found.substitution)
-    netlist = f"../../qa/netlist/{netlist_file.name}"
-    modelcard = kit.model_card(corner)
-    includes = [netlist_file.resolve(), modelcard, kit.osdi]
-
-    written = written_tables(lib_path.read_text(), found.kit_cell)
-    checks = plan_checks(cell, header, written, excusing_rows(pending), found.kit_cell, corner,
+    written = written_tables(lib_path.read_text(), built.kit_cell)
+    checks = plan_checks(cell, header, written, excusing_rows(pending), built.kit_cell, corner,
                          config)
 
     wanted = {(check.pin, check.related, point.related_slew, capture_of(check.kind, check.edge))
@@ -360,7 +336,7 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
         if own:
             runner.close()
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", set()))).encode())
-    return {"cell": found.kit_cell, "corner": corner, "model_run": made_by,
+    return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "checks": checks, "config": config,
             "misses": judge(checks)}
 

@@ -5,7 +5,6 @@
 import argparse
 import bisect
 import hashlib
-import json
 import math
 import sys
 import tomllib
@@ -18,6 +17,7 @@ from .. import __version__, deck as decks, header as headers, kit as kits, logic
 from ..measure import MeasureError, alters, common_fields
 from ..runner import RunError, Runner
 from . import kitcell
+from .built import open_built
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("energy.toml")
@@ -425,43 +425,19 @@ def units_of(header):
 
 def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None):
     config = read_config(config_path)
-    kit = kits.open_kit()
-    header = headers.read_header(kit.header(corner))
-    found = kits.resolve(requested, kits.subckt_names(kit.netlist))
-    cell = plan.load_cell(requested)
+    built = open_built(requested, corner, build, CheckError)
+    kit, header, cell, model = built.kit, built.header, built.cell, built.model
+    made_by, lib_path = built.made_by, built.lib_path
+    netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
     cycles = [Cycle(entry["name"], dict(entry["data"]), parse_edges(entry["edges"], cell))
               for entry in config["cycle"] if entry["cell"] == requested]
     if not cycles:
         raise CheckError(f"{config_path}: no cycle of {requested}")
-
-    model_path = Path(build) / "model" / corner / f"{found.kit_cell}.json"
-    if not model_path.is_file():
-        raise CheckError(f"model file missing: {model_path}")
-    try:
-        model = json.loads(model_path.read_text())
-        made_by = model["provenance"]["run"]
-        header.windows = plan.Windows.from_record(model["provenance"]["windows"])
-    except (json.JSONDecodeError, KeyError, TypeError, plan.PlanError) as error:
-        raise CheckError(f"{model_path}: not a model file ({error})") from None
-    lib_path = Path(build) / "lib" / corner / f"{found.kit_cell}.lib"
-    if not lib_path.is_file():
-        raise CheckError(f"written Liberty missing: {lib_path}")
-    library = read_library(lib_path.read_text(), found.kit_cell)
+    library = read_library(lib_path.read_text(), built.kit_cell)
     try:
         units = units_of(headers.read_header(lib_path))
     except headers.HeaderError as error:
         raise CheckError(f"{lib_path}: {error}") from None
-
-    # the kit netlist through this check's own path
-    text = kitcell.cell_text(kit.netlist, found.kit_cell)
-    folder = Path(build) / "qa" / "netlist"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist_file = folder / f"{found.kit_cell}.sp"
-    netlist_file.write_text(text)
-    plan.bind_ports(cell, kitcell.ports(text, found.kit_cell), found.kit_cell, found.substitution)
-    netlist = f"../../qa/netlist/{netlist_file.name}"
-    modelcard = kit.model_card(corner)
-    includes = [netlist_file.resolve(), modelcard, kit.osdi]
 
     grid = header.template("delay").indices
     slew, load = grid[0][config["slew_index"]], grid[1][config["load_index"]]
@@ -488,7 +464,7 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
         except SumError as error:
             cycle.problem = f"the Liberty cannot be summed: {error}"
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", {deck.hash}))).encode())
-    return {"cell": found.kit_cell, "corner": corner, "model_run": made_by,
+    return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "cycles": cycles, "slew": slew, "load": load,
             "bound": config["bound"], "misses": judge(cycles, config["bound"], unused(library)),
             "leakage_subtracted": model.get("internal_power", {}).get("leakage_subtracted")}

@@ -4,7 +4,6 @@
 
 import argparse
 import hashlib
-import json
 import re
 import sys
 import tomllib
@@ -16,6 +15,7 @@ from .. import __version__, header as headers, kit as kits, plan
 from ..measure import MeasureError, leakage
 from ..runner import RunError, Runner
 from . import kitcell
+from .built import open_built
 
 CONFIG = Path(__file__).with_name("leakage.toml")
 GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.leakage)"
@@ -86,38 +86,16 @@ def judge(rows, config):
 
 def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None):
     config = read_config(config_path)
-    kit = kits.open_kit()
-    header = headers.read_header(kit.header(corner))
-    found = kits.resolve(requested, kits.subckt_names(kit.netlist))
-    cell = plan.load_cell(requested)
-    model_path = Path(build) / "model" / corner / f"{found.kit_cell}.json"
-    if not model_path.is_file():
-        raise CheckError(f"model file missing: {model_path}")
-    try:
-        model = json.loads(model_path.read_text())
-        made_by = model["provenance"]["run"]
-        header.windows = plan.Windows.from_record(model["provenance"]["windows"])
-    except (json.JSONDecodeError, KeyError, TypeError, plan.PlanError) as error:
-        raise CheckError(f"{model_path}: not a model file ({error})") from None
-    lib_path = Path(build) / "lib" / corner / f"{found.kit_cell}.lib"
-    if not lib_path.is_file():
-        raise CheckError(f"written Liberty missing: {lib_path}")
-    written = written_leakage(lib_path.read_text(), found.kit_cell)
-
-    # the kit netlist through this check's own path
-    text = kitcell.cell_text(kit.netlist, found.kit_cell)
-    folder = Path(build) / "qa" / "netlist"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist_file = folder / f"{found.kit_cell}.sp"
-    netlist_file.write_text(text)
-    plan.bind_ports(cell, kitcell.ports(text, found.kit_cell), found.kit_cell, found.substitution)
-    modelcard = kit.model_card(corner)
-    includes = [netlist_file.resolve(), modelcard, kit.osdi]
+    built = open_built(requested, corner, build, CheckError)
+    kit, header, cell, model = built.kit, built.header, built.cell, built.model
+    made_by, lib_path = built.made_by, built.lib_path
+    netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
+    written = written_leakage(lib_path.read_text(), built.kit_cell)
 
     own = runner is None
     runner = runner or Runner(build, kit.osdi, jobs=jobs, progress=True)
     try:
-        measured, _ = leakage.run_states(cell, header, runner, f"../../qa/netlist/{netlist_file.name}",
+        measured, _ = leakage.run_states(cell, header, runner, netlist,
                                          str(modelcard), includes, leakage.states(cell),
                                          config["hold"], "leakage check")
     except (MeasureError, RunError) as error:
@@ -130,7 +108,7 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
         rows.append({"when": entry["when"], "measured": entry["power"], "drift": entry["drift"],
                      "written": written.get(normal(entry["when"]))})
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", set()))).encode())
-    return {"cell": found.kit_cell, "corner": corner, "model_run": made_by,
+    return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "rows": rows, "config": config,
             "misses": judge(rows, config)}
 

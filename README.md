@@ -51,16 +51,19 @@ The planted fault of the late-end setup search (tests/faults/late-setup.patch) i
 
 ## 5. Cost
 
-The figures below come from characterisation run 4856a43b5332 of DFFHQNx1 at tt, made by .ci/run on a clean clone held to two cores (reports/cost.md, written by `python -m strobewave report DFFHQNx1/tt`). Each ngspice process runs one thread, and its wall time is counted.
+The figures below come from characterisation run fb7e75f6507e of DFFHQNx1 at tt, made by .ci/run on a clean clone held to two cores with `taskset -c 0,1` (reports/cost.md, written by `python -m strobewave report DFFHQNx1/tt`). Each ngspice process runs one thread, and its wall time is counted.
 
 | deck | sessions | runs | seconds a run | core-minutes |
 |---|---:|---:|---:|---:|
-| edge.sp | 14 | 98 | 0.68 | 1.1 |
-| constraint.sp | 459 | 1777 | 0.37 | 11.1 |
-| capacitance.sp | 2 | 4 | 0.96 | 0.1 |
-| all | 475 | 1879 | | 12.3 |
+| edge.sp (with the window runs) | 22 | 114 | 0.71 | 1.4 |
+| constraint.sp | 462 | 1774 | 0.32 | 9.5 |
+| pulse.sp | 158 | 295 | 0.52 | 2.6 |
+| capacitance.sp | 2 | 4 | 1.50 | 0.1 |
+| leakage.sp | 8 | 8 | 43.07 | 5.7 |
+| quiet.sp | 14 | 98 | 0.44 | 0.7 |
+| all | 666 | 2293 | | 19.9 |
 
-The constraint runs are the four 7 by 7 setup and hold tables at 9.0 runs a point on average (the four corner points scan 11 separations first), and 14 reference runs. On two cores the sample therefore needs 12.3 / 2 = 6.2 minutes of ngspice, and the build stage took 6.5 minutes (389 s) in that CI run. Setup took 18 s and the tests with sign-off 10 s, so CI ended in about 7 minutes, well inside its 60. Each further cell and corner of this size adds about 6 minutes on two cores; the architecture's estimate for SDFHx1, with 12 constraint tables, is about three times that.
+The constraint runs are the four 7 by 7 setup and hold tables at about 9 runs a point (the four corner points scan 11 separations first) and their reference runs. Each leakage state is held 40,000 settling windows (3.5 us at tt), so eight long runs cost as much as a third of the searches. On two cores the sample needs 19.9 / 2 = 10 minutes of ngspice, and the build stage took 658 s in that CI run. The tests and checks took 534 s, of which the leakage check, which holds every state twice as long, took 401 s, and sign-off 19 s. With 17 s of setup, CI ended in 20 min 9 s, inside the 45 minutes that leave 15 in reserve. Adding ff and ss to the sample would add about 2 x 10 minutes of build on two cores; that fits now, but the next step's SDFHx1 (about three times DFFHQNx1's constraint searches) is priced first, so ff and ss stay out of CI.
 
 The three corners of DFFHQNx1 were built by `make all JOBS=8` from an empty cache in 7 min 47 s on this machine (eight cores, shared with other work at the time, 41 core-minutes of CPU). Each corner's cost, from its own model file, is listed below. The seconds a run were taken with eight workers on a loaded machine, so they read higher than on two idle cores.
 

@@ -5,17 +5,17 @@ Each figure below comes from the characterisation run named with it. A run is na
 
 ## DFFHQNx1_ASAP7_75t_R at tt, run fb7e75f6507e
 
-The run used 668 ngspice sessions (668 from the cache) and 48 rounds of constraint searches. The cost of each deck is listed below.
+The run used 668 ngspice sessions (2 from the cache) and 48 rounds of constraint searches. The cost of each deck is listed below.
 
 | deck | sessions | runs | seconds a run | core-minutes |
 |---|---:|---:|---:|---:|
-| capacitance.sp | 2 | 4 | 2.18 | 0.1 |
-| constraint.sp | 462 | 1774 | 0.45 | 13.4 |
-| edge.sp | 22 | 114 | 0.84 | 1.6 |
-| leakage.sp | 8 | 8 | 44.46 | 5.9 |
-| pulse.sp | 158 | 295 | 0.57 | 2.8 |
-| quiet.sp | 14 | 98 | 0.42 | 0.7 |
-| all | | | | 24.5 |
+| capacitance.sp | 2 | 4 | 1.50 | 0.1 |
+| constraint.sp | 462 | 1774 | 0.32 | 9.5 |
+| edge.sp | 22 | 114 | 0.71 | 1.4 |
+| leakage.sp | 8 | 8 | 43.07 | 5.7 |
+| pulse.sp | 158 | 295 | 0.52 | 2.6 |
+| quiet.sp | 14 | 98 | 0.44 | 0.7 |
+| all | | | | 19.9 |
 
 The pushout searches took the runs below (limit 24 a point).
 
