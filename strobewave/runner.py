@@ -50,7 +50,10 @@ def parse(output, points):
             continue
         match = LINE.match(line)
         if match:
-            results[current][match.group(1)] = float(match.group(2))
+            try:
+                results[current][match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise RunError(f"point {current}: cannot read '{stripped}'") from None
     missing = [point for point in points if point not in results]
     if missing:
         raise RunError(f"{len(missing)} points never started, first {missing[0]}")

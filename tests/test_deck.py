@@ -50,10 +50,10 @@ def test_pwl_fall_mirrors_rise(header):
     values = [float(item) for item in text.strip("[] ").split()]
     pairs = list(zip(values[::2], values[1::2]))
     assert pairs[0] == (0.0, 0.7)
-    assert pairs[1] == pytest.approx((100e-12, 0.7))
-    assert pairs[-1] == pytest.approx((126.625e-12, 0.0))
+    assert pairs[1] == pytest.approx((100e-12, 0.7), rel=1e-9, abs=0)
+    assert pairs[-1] == pytest.approx((126.625e-12, 0.0), rel=1e-9, abs=0)
     middle = pairs[1 + FRACTIONS.index(0.437223)]
-    assert middle == pytest.approx((108.5e-12, 0.7 * (1 - 0.437223)))
+    assert middle == pytest.approx((108.5e-12, 0.7 * (1 - 0.437223)), rel=1e-9, abs=0)
 
 
 def test_pwl_refuses_overlap_and_no_change(header):

@@ -34,9 +34,9 @@ def test_thresholds(header):
 
 def test_units(header):
     assert header.units["time_unit"] == "1ps"
-    assert header.unit_scale["time_unit"] == pytest.approx(1e-12)
+    assert header.unit_scale["time_unit"] == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header.units["capacitive_load_unit"] == [1.0, "ff"]
-    assert header.unit_scale["capacitive_load_unit"] == pytest.approx(1e-15)
+    assert header.unit_scale["capacitive_load_unit"] == pytest.approx(1e-15, rel=1e-9, abs=0)
     assert header.unit_scale["voltage_unit"] == 1.0
     assert header.vdd == 0.7
     assert header.temperature == 25

@@ -127,6 +127,7 @@ def test_parse():
     ("point a\nx = 1\nend a\npoint b\nx = 1\n", "never ended, first b"),
     ("point a\nend a\npoint a\nend a\npoint b\nend b\n", "point a printed twice"),
     ("point a\npoint b\nend a\n", "point a ended inside point b"),
+    ("point a\nx = 1.2.3\nend a\npoint b\nend b\n", "point a: cannot read 'x = 1.2.3'"),
 ])
 def test_parse_garbled(output, message):
     with pytest.raises(RunError, match=message):

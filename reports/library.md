@@ -5,9 +5,9 @@
 
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
-| DFFHQNx1_ASAP7_75t_R | ff | 16ed8fada1f0 | 443 | 443 | 52 + 12.38 per fF |
-| DFFHQNx1_ASAP7_75t_R | tt | 43c8955ad665 | 486 | 486 | 75 + 18.28 per fF |
-| DFFHQNx1_ASAP7_75t_R | ss | 337861395654 | 491 | 491 | 118 + 30.03 per fF |
+| DFFHQNx1_ASAP7_75t_R | ff | 7472343fc61a | 621 | 4 | 52 + 12.38 per fF |
+| DFFHQNx1_ASAP7_75t_R | tt | fb7e75f6507e | 666 | 0 | 75 + 18.28 per fF |
+| DFFHQNx1_ASAP7_75t_R | ss | 8a0ec6089695 | 672 | 15 | 118 + 30.03 per fF |
 
 The checks gave the results below.
 
@@ -16,7 +16,7 @@ The checks gave the results below.
 | lock | pass | 2 of 2 |
 | logic | pass | 6 of 6 |
 | liberty | pass | 22 of 22 |
-| arcs | pass | 42 of 42 |
+| arcs | pass | 73 of 73 |
 | reference | pass | 3 of 3 |
 | spec | n/a | 0 of 0 |
 | rebuilt | n/a | 0 of 0 |
