@@ -65,12 +65,12 @@ The figures below come from characterisation run fb7e75f6507e of DFFHQNx1 at tt,
 
 The constraint runs are the four 7 by 7 setup and hold tables at about 9 runs a point (the four corner points scan 11 separations first) and their reference runs. Each leakage state is held 40,000 settling windows (3.5 us at tt), so eight long runs cost as much as a third of the searches. On two cores the sample needs 19.9 / 2 = 10 minutes of ngspice, and the build stage took 658 s in that CI run. The tests and checks took 534 s, of which the leakage check, which holds every state twice as long, took 401 s, and sign-off 19 s. With 17 s of setup, CI ended in 20 min 9 s, inside the 45 minutes that leave 15 in reserve. Adding ff and ss to the sample would add about 2 x 10 minutes of build on two cores; that fits now, but the next step's SDFHx1 (about three times DFFHQNx1's constraint searches) is priced first, so ff and ss stay out of CI.
 
-The three corners of DFFHQNx1 were built by `make all JOBS=8` from an empty cache in 7 min 47 s on this machine (eight cores, shared with other work at the time, 41 core-minutes of CPU). Each corner's cost, from its own model file, is listed below. The seconds a run were taken with eight workers on a loaded machine, so they read higher than on two idle cores.
+The three corners of DFFHQNx1 were built by `make all JOBS=8` in a clean clone from an empty cache in 25 min 2 s on this machine (eight cores, nothing else running, at most 585 MB resident). make builds the corners one after another, so a corner's long leakage holds leave cores idle: at ff one state (CLK & !D & QN) needed the second hold of 160,000 windows and four states were run again at first order, and that stage alone took 583 s. Each corner's cost, from its own model file of that build, is listed below.
 
-| corner | run | windows (ps) | edge.sp runs | constraint.sp runs | seconds a constraint run | core-minutes |
+| corner | run | windows (ps) | constraint.sp runs | pulse.sp runs | leakage.sp seconds | core-minutes |
 |---|---|---|---:|---:|---:|---:|
-| ff | 16ed8fada1f0 | 52 + 12.38 per fF | 106 | 1628 | 0.38 | 11.9 |
-| tt | 43c8955ad665 | 75 + 18.28 per fF | 114 | 1774 | 0.45 | 15.1 |
-| ss | 337861395654 | 118 + 30.03 per fF | 122 | 1780 | 0.40 | 14.5 |
+| ff | 7472343fc61a | 52 + 12.38 per fF | 1628 | 290 | 690 | 23.2 |
+| tt | fb7e75f6507e | 75 + 18.28 per fF | 1774 | 295 | 417 | 24.2 |
+| ss | 8a0ec6089695 | 118 + 30.03 per fF | 1780 | 299 | 201 | 24.3 |
 
-signoff/library.toml judged the three corners with SIGNOFF PASS (reports/library.md, from the same runs): the worst arcs item was 1.14 % at ff, 0.90 % (1.00 ps) at tt and 0.81 % at ss, and the median error against the kit's tables was 2.9 %, 4.2 % and 6.5 %.
+signoff/library.toml judged the three corners with SIGNOFF PASS, 73 of 73 arcs items (reports/library.md, from the same runs): the worst delay or slew item was 1.14 % (0.25 ps) at ff, 0.90 % (1.00 ps) at tt and 0.81 % (0.29 ps) at ss, and the median error against the kit's tables was 2.9 %, 4.2 % and 6.5 %. The project's own checks (constraints, pulse width, leakage, energy) run on the CI sample only, so ff and ss are judged by sign-off alone.
