@@ -59,3 +59,14 @@ def open_built(requested, corner, build, error):
     return Built(kit, header, cell, found.kit_cell, model, made_by, lib_path,
                  f"../../qa/netlist/{netlist_file.name}", modelcard,
                  [netlist_file.resolve(), modelcard, kit.osdi])
+
+
+def finish(name, models, results, misses, path, report):
+    """The report, if one is asked for, and the verdict line of a check."""
+    if path:
+        command = f"python -m strobewave.qa.{name} " + " ".join(models)
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(report(results, command))
+        print(f"wrote {path}")
+    print(f"{name} check: {'PASS' if not misses else f'FAIL ({misses} misses)'}")
+    return 0 if not misses else 1

@@ -17,7 +17,7 @@ from .. import __version__, deck as decks, header as headers, kit as kits, logic
 from ..measure import MeasureError, alters, common_fields
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import open_built
+from .built import finish, open_built
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("energy.toml")
@@ -552,13 +552,7 @@ def main(argv=None):
         for miss in result["misses"]:
             print(f"miss: {result['cell']}/{result['corner']} {miss}")
         misses += len(result["misses"])
-    if args.report:
-        command = "python -m strobewave.qa.energy " + " ".join(args.models)
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(report(results, command))
-        print(f"wrote {args.report}")
-    print(f"energy check: {'PASS' if not misses else f'FAIL ({misses} misses)'}")
-    return 0 if not misses else 1
+    return finish("energy", args.models, results, misses, args.report, report)
 
 
 if __name__ == "__main__":

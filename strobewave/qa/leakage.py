@@ -15,7 +15,7 @@ from .. import __version__, header as headers, kit as kits, plan
 from ..measure import MeasureError, leakage
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import open_built
+from .built import finish, open_built
 
 CONFIG = Path(__file__).with_name("leakage.toml")
 GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.leakage)"
@@ -168,13 +168,7 @@ def main(argv=None):
         for miss in result["misses"]:
             print(f"miss: {result['cell']}/{result['corner']} {miss}")
         misses += len(result["misses"])
-    if args.report:
-        command = "python -m strobewave.qa.leakage " + " ".join(args.models)
-        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(report(results, command))
-        print(f"wrote {args.report}")
-    print(f"leakage check: {'PASS' if not misses else f'FAIL ({misses} misses)'}")
-    return 0 if not misses else 1
+    return finish("leakage", args.models, results, misses, args.report, report)
 
 
 if __name__ == "__main__":
