@@ -38,7 +38,7 @@ $(VENV)/ready: pyproject.toml
 # One cell at one corner
 # ------------------------------------------------------------------------------
 
-$(BUILD)/stamp/%.model: $(SOURCES) strobewave/cells/$$(notdir $$*).toml $(VENV)/ready
+$(BUILD)/stamp/%.model: $(SOURCES) $(wildcard strobewave/cells/*.toml) $(VENV)/ready
 	$(PY) -m strobewave --build $(BUILD) model $(notdir $*) $(patsubst %/,%,$(dir $*)) -j $(JOBS)
 	mkdir -p $(dir $@) && touch $@
 

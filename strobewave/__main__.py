@@ -25,6 +25,7 @@ def model_path(root, corner, cell):
 def command_model(args):
     model = build.characterise(args.cell, args.corner, args.build, args.jobs)
     path = models.write(model, model_path(args.build, args.corner, model["cell"]))
+    print(f"description: {model['description']} for {model['cell']}")
     if model["substitution"]:
         print(f"substitution: {model['substitution']}")
     for item in model["unbuilt"]:

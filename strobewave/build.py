@@ -21,7 +21,7 @@ def prepare(requested, corner, build):
     kit = kits.open_kit()
     header = headers.read_header(kit.header(corner))
     found = kits.resolve(requested, kits.subckt_names(kit.netlist))
-    cell = plan.load_cell(requested)
+    cell = plan.load_cell(found.kit_cell, requested=requested)
     prepared = netlist.write(kit.netlist, found.kit_cell, Path(build) / "netlist")
     ports = netlist.ports(prepared.read_text(), found.kit_cell)
     plan.bind_ports(cell, ports, found.kit_cell, found.substitution)
@@ -87,7 +87,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
                 raise models.ModelError(f"{cell.requested}: input {name} has no capacitance run")
             pin["capacitance"] = caps[name]
         else:
-            pin["max_capacitance"] = header.template("delay").indices[1][-1]
+            pin["max_capacitance"] = edge.max_capacitance(header, arcs, name)
         pins[name] = pin
 
     energies = power.internal_power(cell, header, arcs, found,
@@ -103,6 +103,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         "cell": cell.kit_cell,
         "requested": cell.requested,
         "substitution": cell.substitution,
+        "description": f"strobewave/cells/{cell.path.name}",
         "corner": corner,
         "conditions": {
             "vdd": header.vdd,

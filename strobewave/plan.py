@@ -2,6 +2,8 @@
 # plan.py      Cell descriptions expanded into arcs and stimulus
 # ==============================================================================
 
+import difflib
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,7 +21,7 @@ STEP_PER_SLEW = 1 / 8
 
 
 # sections of a description; the second set is described and not built yet
-SECTIONS = {"requested", "storage", "pins", "ff", "arc", "constraint", "capacitance",
+SECTIONS = {"family", "storage", "pins", "ff", "arc", "constraint", "capacitance",
             "internal_power", "pulse_width"}
 DESCRIBED = set()
 
@@ -68,23 +70,45 @@ class Cell:
         return {first: value, second: 1 - value}
 
 
-def load_cell(requested, folder=CELLS):
-    path = Path(folder) / f"{requested}.toml"
+def family_of(name):
+    """Family of a requested or kit cell name (DFFHQNx2_ASAP7_75t_R is DFFHQN)."""
+    stem = re.sub(r"_ASAP7_75t_[A-Z]+$", "", name)
+    match = re.match(r"^(?P<family>.+?)(x\d+(p\d+)?|xp\d+)(?P<tail>[A-Z]*)$", stem)
+    if not match:
+        raise PlanError(f"'{name}' is not a cell name of family and drive (such as DFFHQNx1)")
+    # a suffix after the drive (ICGx4DC) names a family of its own
+    return match["family"] + match["tail"]
+
+
+def description_path(name, folder=CELLS):
+    """The description that serves a cell: one file for every drive of a family."""
+    family = family_of(name)
+    path = Path(folder) / f"{family}.toml"
     if not path.is_file():
-        known = ", ".join(sorted(item.stem for item in Path(folder).glob("*.toml")))
-        raise PlanError(f"no description for cell '{requested}' (described: {known})")
+        known = sorted(item.stem for item in Path(folder).glob("*.toml"))
+        nearest = difflib.get_close_matches(family, known, n=1, cutoff=0.0)
+        hint = f"; the nearest described family is {nearest[0]}" if nearest else ""
+        raise PlanError(f"no description for family '{family}' of cell '{name}' "
+                        f"(described: {', '.join(known) or 'none'}){hint}")
+    return path
+
+
+def load_cell(name, folder=CELLS, requested=None):
+    """The description of a cell's family, for a kit or requested cell name."""
+    path = description_path(name, folder)
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PlanError(f"{path.name}: {error}") from None
-    for key in ("requested", "storage", "pins"):
+    for key in ("family", "storage", "pins"):
         if key not in data:
             raise PlanError(f"{path.name} lacks '{key}'")
     unknown = sorted(set(data) - SECTIONS - DESCRIBED)
     if unknown:
         raise PlanError(f"{path.name}: unknown section {', '.join(unknown)}")
-    if data["requested"] != requested:
-        raise PlanError(f"{path.name} describes '{data['requested']}', not '{requested}'")
+    if data["family"] != path.stem:
+        raise PlanError(f"{path.name} describes family '{data['family']}', not '{path.stem}'")
+    requested = requested or re.sub(r"_ASAP7_75t_[A-Z]+$", "", name)
     cell = Cell(
         requested=requested,
         storage=data["storage"],
@@ -129,6 +153,12 @@ def check_cell(cell):
                                 f"moves the output {before} to {after}")
         if arc["related"] != clock:
             raise PlanError(f"{where}: arc from {arc['related']} is not built yet")
+        if arc["timing_type"] not in EDGE_TYPES:
+            raise PlanError(f"{where}: timing_type {arc['timing_type']} is not built yet")
+        sense = implied_sense(arc)
+        if arc.setdefault("timing_sense", sense) != sense:
+            raise PlanError(f"{where}: arc {arc['related']} to {arc['pin']} is {sense} by its "
+                            f"side states, not {arc['timing_sense']}")
     for constraint in cell.constraints:
         if constraint["criterion"] != "flip_flop":
             raise PlanError(f"{where}: criterion '{constraint['criterion']}' is not built yet")
@@ -137,6 +167,26 @@ def check_cell(cell):
                 raise PlanError(f"{where}: constraints of {constraint['pin']} with {key} "
                                 "are not built yet")
     check_pulse_widths(cell)
+
+
+# direction of the related pin in an arc of each timing_type
+EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
+
+
+def implied_sense(arc):
+    """timing_sense from the directions of input and output over the arc's states.
+
+    The output follows the input in a positive_unate arc and opposes it in a
+    negative_unate one. A clock edge that makes the output rise in one state and
+    fall in another is non_unate.
+    """
+    related = EDGE_TYPES[arc["timing_type"]]
+    same = {edge == related for edge in ("rise", "fall") if edge in arc}
+    if same == {True}:
+        return "positive_unate"
+    if same == {False}:
+        return "negative_unate"
+    return "non_unate"
 
 
 PULSE_LEVELS = ("high", "low")

@@ -6,10 +6,10 @@ import pytest
 
 from strobewave import plan
 
-DESCRIPTION = (plan.CELLS / "DFFHQNx1.toml").read_text()
+DESCRIPTION = (plan.CELLS / "DFFHQN.toml").read_text()
 
 
-def write(tmp_path, text, name="DFFHQNx1"):
+def write(tmp_path, text, name="DFFHQN"):
     (tmp_path / f"{name}.toml").write_text(text)
     return tmp_path
 
@@ -31,8 +31,33 @@ def test_unbuilt_constraints_refused():
 
 
 def test_missing_description():
-    with pytest.raises(plan.PlanError, match="no description for cell 'QQQx1'"):
+    with pytest.raises(plan.PlanError, match="no description for family 'QQQ' of cell 'QQQx1'"):
         plan.load_cell("QQQx1")
+
+
+# one description serves every drive of its family, and says which file it is
+@pytest.mark.parametrize("name", ["DFFHQNx1", "DFFHQNx2_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R"])
+def test_family_description(name):
+    cell = plan.load_cell(name)
+    assert cell.path.name == "DFFHQN.toml"
+    assert cell.requested == name.removesuffix("_ASAP7_75t_R")
+
+
+def test_nearest_described_family():
+    with pytest.raises(plan.PlanError, match="the nearest described family is DFFHQN"):
+        plan.load_cell("DFFLQNx1_ASAP7_75t_R")
+
+
+@pytest.mark.parametrize("name", ["DFFHQN", "x1", ""])
+def test_garbled_cell_name(name):
+    with pytest.raises(plan.PlanError, match="not a cell name of family and drive"):
+        plan.load_cell(name)
+
+
+def test_description_of_another_family(tmp_path):
+    folder = write(tmp_path, DESCRIPTION.replace('family    = "DFFHQN"', 'family    = "DFFHQ"'))
+    with pytest.raises(plan.PlanError, match="describes family 'DFFHQ', not 'DFFHQN'"):
+        plan.load_cell("DFFHQNx1", folder)
 
 
 def test_unknown_section(tmp_path):
@@ -43,7 +68,7 @@ def test_unknown_section(tmp_path):
 
 def test_garbled_description(tmp_path):
     folder = write(tmp_path, DESCRIPTION.replace('storage   = "ff"', "storage = ff"))
-    with pytest.raises(plan.PlanError, match="DFFHQNx1.toml"):
+    with pytest.raises(plan.PlanError, match="DFFHQN.toml"):
         plan.load_cell("DFFHQNx1", folder)
 
 

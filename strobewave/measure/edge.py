@@ -157,3 +157,44 @@ def deck_meta_load(built, edge, column):
             if meta["edge"] == edge and meta["column"] == column:
                 return meta["load"]
     raise MeasureError(f"no load for column {column}")
+
+
+# ------------------------------------------------------------------------------
+# Largest load
+# ------------------------------------------------------------------------------
+
+def max_capacitance(header, arcs, pin):
+    """Largest load at which every output transition of a pin stays in the slew axis.
+
+    The worst transition over input slews and edges is taken at each load of
+    the grid and interpolated linearly between loads. The limit is the last
+    input slew of the header's delay template, the largest slew that a reader
+    can look up without extrapolating. A pin that stays inside it up to the last
+    load gets that load, since nothing past the grid was measured.
+    """
+    limit = header.template("delay").indices[0][-1]
+    worst = None
+    for arc in arcs:
+        if arc["pin"] != pin:
+            continue
+        for edge in ("rise", "fall"):
+            table = arc["tables"][f"{edge}_transition"]
+            loads = table["index_2"]
+            columns = [max(row[j] for row in table["values"]) for j in range(len(loads))]
+            if worst is not None and worst[0] != loads:
+                raise MeasureError(f"{pin}: transition tables differ in their loads")
+            worst = (loads, columns if worst is None else [max(a, b) for a, b in
+                                                           zip(worst[1], columns)])
+    if worst is None:
+        raise MeasureError(f"{pin}: no arc drives it, so it has no max_capacitance")
+    loads, columns = worst
+    if any(b <= a for a, b in zip(columns, columns[1:])):
+        raise MeasureError(f"{pin}: worst transition {columns} does not grow with load")
+    if columns[0] > limit:
+        raise MeasureError(f"{pin}: transition {columns[0]:g} at the lightest load is past "
+                           f"the slew axis ({limit:g})")
+    for j in range(1, len(loads)):
+        if columns[j] > limit:
+            share = (limit - columns[j - 1]) / (columns[j] - columns[j - 1])
+            return loads[j - 1] + share * (loads[j] - loads[j - 1])
+    return loads[-1]

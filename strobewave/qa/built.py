@@ -33,7 +33,7 @@ def open_built(requested, corner, build, error):
     kit = kits.open_kit()
     header = headers.read_header(kit.header(corner))
     found = kits.resolve(requested, kits.subckt_names(kit.netlist))
-    cell = plan.load_cell(requested)
+    cell = plan.load_cell(found.kit_cell, requested=requested)
 
     model_path = Path(build) / "model" / corner / f"{found.kit_cell}.json"
     if not model_path.is_file():
