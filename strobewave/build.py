@@ -181,16 +181,19 @@ def quiet_edges(cell, header, runner, netlist, modelcard, includes):
 
 def constraint_records(header, tables):
     template = header.template("constraint").name
-    records = {}
+    records, groups = {}, {}
     for table in tables:
         key = (table.pin, table.timing_type)
         record = records.setdefault(key, {
             "pin": table.pin, "related": table.related, "timing_type": table.timing_type,
-            "tables": {},
-            "references": {f"{slew:g}/{capture}": delay
-                           for (slew, capture), delay in sorted(table.references.items())},
+            "tables": {}, "references": {},
         })
-        found = constraint.table_record(table)
-        found["template"] = template
-        record["tables"][f"{table.edge}_constraint"] = found
+        prefix = "" if table.complements == 1 else f"{constraint.label(table.levels)}/"
+        record["references"].update({f"{prefix}{slew:g}/{capture}": delay for (slew, capture), delay
+                                     in sorted(table.references.items())})
+        groups.setdefault(table.group, []).append(table)
+    for (pin, timing_type, edge), found in groups.items():
+        merged = constraint.governed_record(found)
+        merged["template"] = template
+        records[(pin, timing_type)]["tables"][f"{edge}_constraint"] = merged
     return list(records.values())

@@ -86,6 +86,8 @@ def check(model, where="model"):
                     if table["values"][i][j] != bracket["pass"]:
                         raise ModelError(f"{point}: the written value is not the passing end")
             _grid(table, f"{name} {key}", len(table["index_1"]), len(table["index_2"]))
+            if "complements" in table:
+                check_complements(table, f"{name} {key}")
     static = model.get("leakage")
     if not isinstance(static, dict) or not static.get("states"):
         raise ModelError(f"{where} has no leakage states")
@@ -102,6 +104,35 @@ def check(model, where="model"):
         check_internal_power(model["internal_power"], where)
     check_pulse_widths(model, where)
     return model
+
+
+def check_complements(table, where):
+    """A table written from several complements: the largest of them, its governor named."""
+    complements = table["complements"]
+    labels = [entry.get("label") for entry in complements]
+    if len(complements) < 2 or len(set(labels)) != len(labels):
+        raise ModelError(f"{where}: complements {labels} are not two or more distinct ones")
+    governing = table.get("governing")
+    for entry in complements:
+        _grid(entry, f"{where} ({entry['label']})", len(table["index_1"]), len(table["index_2"]))
+        for row in entry["searches"]:
+            for search in row:
+                if search.get("status") != "converged":
+                    raise ModelError(f"{where} ({entry['label']}): search {search.get('status')}: "
+                                     f"{search.get('reason', 'no reason recorded')}")
+    for i, row in enumerate(table["values"]):
+        for j, value in enumerate(row):
+            point = f"{where} ({table['index_1'][i]:g}, {table['index_2'][j]:g})"
+            found = {entry["label"]: entry for entry in complements}
+            name = governing[i][j] if governing else None
+            if name not in found:
+                raise ModelError(f"{point}: governing complement {name!r} is not one of {labels}")
+            if value != max(entry["values"][i][j] for entry in complements) \
+                    or value != found[name]["values"][i][j]:
+                raise ModelError(f"{point}: the written value is not the governing complement's "
+                                 "largest requirement")
+            if table["searches"][i][j] != found[name]["searches"][i][j]:
+                raise ModelError(f"{point}: the search record is not the governing complement's")
 
 
 def _energies(values, where, count):

@@ -162,11 +162,42 @@ def check_cell(cell):
     for constraint in cell.constraints:
         if constraint["criterion"] != "flip_flop":
             raise PlanError(f"{where}: criterion '{constraint['criterion']}' is not built yet")
-        for key in ("side", "complements"):
-            if key in constraint:
-                raise PlanError(f"{where}: constraints of {constraint['pin']} with {key} "
-                                "are not built yet")
+        check_complements(cell, constraint)
     check_pulse_widths(cell)
+
+
+def check_complements(cell, constraint):
+    """Side state and complements of a constraint: each must let the pin store its level.
+
+    A select pin is searched once for each complement of the inputs it selects
+    between, and the largest requirement is written, so a complement in which
+    the pin's edge leaves the stored level alone could never be searched.
+    """
+    where, pin = cell.path.name, constraint["pin"]
+    side = constraint.get("side", {})
+    complements = constraint.get("complements", [{}])
+    if not isinstance(side, dict) or not isinstance(complements, list) or not complements:
+        raise PlanError(f"{where}: constraint of {pin} needs a side table and a list of complements")
+    others = set(cell.inputs()) - {pin, cell.clock()}
+    seen = []
+    for complement in complements:
+        levels = side | complement if isinstance(complement, dict) else None
+        if levels is None or set(side) & set(complement):
+            raise PlanError(f"{where}: complement {complement} of {pin} overlaps its side state "
+                            "or is not a table")
+        wrong = sorted(set(levels) - others)
+        if wrong:
+            raise PlanError(f"{where}: constraint of {pin} sets {', '.join(wrong)}, "
+                            "not another data input")
+        if any(level not in (0, 1) for level in levels.values()):
+            raise PlanError(f"{where}: constraint of {pin} sets a level other than 0 or 1")
+        if levels in seen:
+            raise PlanError(f"{where}: constraint of {pin} lists complement {complement} twice")
+        seen.append(levels)
+        full = {name: 0 for name in others} | levels
+        if cell.captured(full | {pin: 0}) == cell.captured(full | {pin: 1}):
+            raise PlanError(f"{where}: with {levels or 'every other input low'}, an edge of {pin} "
+                            "does not change the stored level")
 
 
 # direction of the related pin in an arc of each timing_type

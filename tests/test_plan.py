@@ -25,9 +25,36 @@ def test_flop_description():
                                   "states": [{"D": 0}, {"D": 1}]}]
 
 
-def test_unbuilt_constraints_refused():
-    with pytest.raises(plan.PlanError, match="not built yet"):
-        plan.load_cell("SDFHx1")
+def test_scan_flop_complements():
+    cell = plan.load_cell("SDFHx1")
+    found = {entry["pin"]: (entry.get("side", {}), entry["complements"]) for entry in cell.constraints}
+    assert found == {"D": ({"SE": 0}, [{"SI": 0}, {"SI": 1}]),
+                     "SI": ({"SE": 1}, [{"D": 0}, {"D": 1}]),
+                     "SE": ({}, [{"D": 0, "SI": 1}, {"D": 1, "SI": 0}])}
+
+
+SCAN = (plan.CELLS / "SDFH.toml").read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # SE cannot move the stored level when D and SI agree
+    ("complements = [{ D = 0, SI = 1 }, { D = 1, SI = 0 }]",
+     "complements = [{ D = 0, SI = 1 }, { D = 1, SI = 1 }]", "does not change the stored level"),
+    # D is not selected while SE is high
+    ("side        = { SE = 0 }", "side        = { SE = 1 }", "does not change the stored level"),
+    ("complements = [{ SI = 0 }, { SI = 1 }]", "complements = [{ SI = 0 }, { SI = 0 }]", "twice"),
+    ("complements = [{ SI = 0 }, { SI = 1 }]", "complements = [{ SI = 0 }, { SE = 1 }]", "overlaps"),
+    ("complements = [{ SI = 0 }, { SI = 1 }]", "complements = [{ SI = 0 }, { CLK = 1 }]",
+     "sets CLK, not another data input"),
+    ("complements = [{ SI = 0 }, { SI = 1 }]", "complements = [{ SI = 0 }, { SI = 2 }]",
+     "other than 0 or 1"),
+    ("complements = [{ SI = 0 }, { SI = 1 }]", "complements = []", "list of complements"),
+])
+def test_complement_refusals(tmp_path, old, new, message):
+    assert SCAN.count(old) == 1
+    (tmp_path / "SDFH.toml").write_text(SCAN.replace(old, new))
+    with pytest.raises(plan.PlanError, match=message):
+        plan.load_cell("SDFHx1", tmp_path)
 
 
 def test_missing_description():
@@ -148,9 +175,10 @@ def test_pulse_width_refused(tmp_path, old, new, message):
 
 
 def test_pulse_width_state_that_stores_nothing(tmp_path):
-    # the arc is cut out, since its own check would refuse the description first
+    # the arc and the constraint are cut out, since their own checks would refuse
+    # the description first
     start = DESCRIPTION.index("[[arc]]")
-    text = DESCRIPTION[:start] + DESCRIPTION[DESCRIPTION.index("[[constraint]]"):]
+    text = DESCRIPTION[:start] + DESCRIPTION[DESCRIPTION.index("[[capacitance]]"):]
     text = text.replace('next_state = "!D"', 'next_state = "D & !D"')
     with pytest.raises(plan.PlanError, match="store the same level"):
         plan.load_cell("DFFHQNx1", write(tmp_path, text))

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from .. import deck as decks
 from ..plan import clock_in, max_step, settle
 from . import MeasureError, alters, close, common_fields
-from .search import LIMIT, RESOLUTION, Search
+from .search import LIMIT, RESOLUTION, WIDTH, Search
 
 TEMPLATE = "constraint.sp"
 PUSHOUT = 0.10          # clock-to-output may exceed its reference by this share
@@ -30,6 +30,7 @@ class Probe:
     separation: float = 0.0
     reference: float = 0.0  # clock-to-output with unlimited separation
     capture: int = 0        # data level that the clock edge must capture
+    levels: dict = field(default_factory=dict)  # other inputs: side state and complement
     meta: dict = field(default_factory=dict)
 
 
@@ -41,9 +42,15 @@ def fast(header):
     return header.template("delay").indices[0][0]
 
 
-def data_levels(cell, pin, level):
-    # other data pins stay low
-    return {name: 0 for name in cell.inputs() if name not in (pin, cell.clock())} | {pin: level}
+def data_levels(cell, pin, level, levels=None):
+    # data pins that neither the side state nor the complement names stay low
+    others = {name: 0 for name in cell.inputs() if name not in (pin, cell.clock())}
+    return others | dict(levels or {}) | {pin: level}
+
+
+def label(levels):
+    """Name of a complement, such as D=0,SI=1."""
+    return ",".join(f"{name}={value}" for name, value in sorted(levels.items())) or "-"
 
 
 def schedule(cell, header, probe):
@@ -63,18 +70,21 @@ def schedule(cell, header, probe):
     related_cross = decks.crossing(header, "rise", probe.related_slew, up)
 
     if probe.kind == "setup":
-        stimulus, fall, ready = clock_in(cell, header, data_levels(cell, pin, old), load(header), quick)
+        stimulus, fall, ready = clock_in(cell, header, data_levels(cell, pin, old, probe.levels),
+                                         load(header), quick)
         related_at = ready + max(related_cross, probe.separation + pin_cross)
         pin_start = related_at - probe.separation - pin_cross
         capture = new
     elif probe.kind == "hold":
-        stimulus, fall, ready = clock_in(cell, header, data_levels(cell, pin, new), load(header), quick)
+        stimulus, fall, ready = clock_in(cell, header, data_levels(cell, pin, new, probe.levels),
+                                         load(header), quick)
         stimulus.add(pin, fall, "fall" if new else "rise", quick)
         related_at = ready + max(related_cross, pin_cross - probe.separation)
         pin_start = related_at + probe.separation - pin_cross
         capture = old
     elif probe.kind == "reference":
-        stimulus, fall, ready = clock_in(cell, header, data_levels(cell, pin, old), load(header), quick)
+        stimulus, fall, ready = clock_in(cell, header, data_levels(cell, pin, old, probe.levels),
+                                         load(header), quick)
         pin_start = fall
         related_at = ready + related_cross
         capture = new
@@ -90,7 +100,7 @@ def schedule(cell, header, probe):
     stimulus.stop = max(related_end + rest, pin_end + rest, related_at + patience)
     stimulus.step = COARSER * max_step(header, min(probe.slew, probe.related_slew))
 
-    state = cell.captured(data_levels(cell, pin, capture))
+    state = cell.captured(data_levels(cell, pin, capture, probe.levels))
     output = cell.outputs()[0]
     expected = cell.output_level(output, state)
     return stimulus, {
@@ -188,12 +198,22 @@ class Table:
     edge: str
     index_1: list           # constrained pin transition
     index_2: list           # related pin transition
+    levels: dict = field(default_factory=dict)      # side state and complement
+    complement: int = 0     # place among the complements of its constraint
+    complements: int = 1    # how many the constraint has
     searches: dict = field(default_factory=dict)
     references: dict = field(default_factory=dict)
+    first: "Table" = None   # the first complement's table, which warm-starts this one
 
     @property
     def name(self):
-        return f"{self.pin} {self.timing_type} {self.edge}_constraint"
+        name = f"{self.pin} {self.timing_type} {self.edge}_constraint"
+        return f"{name} ({label(self.levels)})" if self.complements > 1 else name
+
+    @property
+    def group(self):
+        """The written table that this one's complements share."""
+        return (self.pin, self.timing_type, self.edge)
 
     def corners(self):
         last_1, last_2 = len(self.index_1) - 1, len(self.index_2) - 1
@@ -207,22 +227,37 @@ class Table:
 
 
 def tables_of(cell, header):
+    """One table for each constraint, kind, edge and complement of the description."""
     template = header.template("constraint")
     tables = []
     for constraint in cell.constraints:
+        side = constraint.get("side", {})
+        complements = constraint.get("complements", [{}])
         for timing_type in constraint["kinds"]:
             if timing_type not in KINDS:
                 raise MeasureError(f"timing_type {timing_type} is not built yet")
             for edge in ("rise", "fall"):
-                tables.append(Table(timing_type, KINDS[timing_type], constraint["pin"],
-                                    constraint["related"], edge,
-                                    list(template.indices[0]), list(template.indices[1])))
+                first = None
+                for number, complement in enumerate(complements):
+                    table = Table(timing_type, KINDS[timing_type], constraint["pin"],
+                                  constraint["related"], edge,
+                                  list(template.indices[0]), list(template.indices[1]),
+                                  levels=side | complement, complement=number,
+                                  complements=len(complements), first=first)
+                    first = first or table
+                    tables.append(table)
     return tables
+
+
+def converged(table, i, j):
+    return (i, j) in table.searches and table.searches[(i, j)].status == "converged"
 
 
 def warm_start(table, i, j):
     """Start value from converged neighbours, extrapolated along a line where two exist."""
-    done = lambda a, b: (a, b) in table.searches and table.searches[(a, b)].status == "converged"
+    if table.first is not None:
+        return complement_start(table, i, j)
+    done = lambda a, b: converged(table, a, b)
     for a, b, di, dj in table.neighbours(i, j):
         if done(a, b):
             value = table.searches[(a, b)].passing
@@ -234,42 +269,107 @@ def warm_start(table, i, j):
     return None
 
 
-def run_tables(cell, header, tables, runner, netlist, modelcard, includes):
-    unit = header.unit_scale["time_unit"]
-    scan = [value / unit for value in SCAN]
+def complement_start(table, i, j):
+    """A later complement starts from the first complement's bracket at the same point.
 
-    # references, one for each related slew and captured level
-    references = []
-    for related_slew in sorted({slew for table in tables for slew in table.index_2}):
-        for capture in (0, 1):
-            pin = tables[0].pin
-            references.append(Probe("reference", pin, tables[0].related, "rise", fast(header),
-                                    related_slew, capture=capture))
-    built = build_decks(cell, header, references, netlist, modelcard, includes)
+    Where a neighbour of this complement has converged, the first's value is
+    moved by the difference found there, since the complements of a select pin
+    can differ by tens of ps. A point whose first complement failed is not
+    searched, because that point has failed already.
+    """
+    if (i, j) not in table.first.searches or table.first.searches[(i, j)].status == "open":
+        return None
+    first = table.first.searches[(i, j)]
+    if first.status != "converged":
+        return "failed"
+    for a, b, _, _ in table.neighbours(i, j):
+        if converged(table, a, b) and converged(table.first, a, b):
+            offset = table.searches[(a, b)].passing - table.first.searches[(a, b)].passing
+            return first.passing + offset, max(0.5, 0.5 * (first.passing - first.fail))
+    return first.passing, WIDTH
+
+
+def reference_key(table, related_slew, capture):
+    return (table.pin, label(table.levels), related_slew, capture)
+
+
+def run_references(cell, header, tables, runner, netlist, modelcard, includes):
+    """Clock-to-output with unlimited separation for each table's pin and levels."""
+    wanted = {}
+    for table in tables:
+        for related_slew in table.index_2:
+            for capture in (0, 1):
+                key = reference_key(table, related_slew, capture)
+                wanted.setdefault(key, Probe("reference", table.pin, table.related, "rise",
+                                             fast(header), related_slew, capture=capture,
+                                             levels=dict(table.levels)))
+    probes = [wanted[key] for key in sorted(wanted, key=lambda key: (key[0], key[1], key[2], key[3]))]
+    built = build_decks(cell, header, probes, netlist, modelcard, includes)
     results = runner.run(built, "constraint references")
     found = {}
     for deck, result in zip(built, results):
         for (probe, stimulus, times), point in zip(deck.meta["probes"], deck.points):
             ok, _, delay = verdict(header, probe, stimulus, times, result[point])
             if not ok:
-                raise MeasureError(f"reference run at related slew {probe.related_slew:g} "
-                                   f"did not capture {probe.capture}")
-            found[(probe.related_slew, probe.capture)] = delay
+                raise MeasureError(f"reference run of {probe.pin} ({label(probe.levels)}) at "
+                                   f"related slew {probe.related_slew:g} did not capture "
+                                   f"{probe.capture}")
+            found[(probe.pin, label(probe.levels), probe.related_slew, probe.capture)] = delay
     for table in tables:
-        table.references = found
+        table.references = {(slew, capture): found[reference_key(table, slew, capture)]
+                            for slew in table.index_2 for capture in (0, 1)}
 
+
+def run_tables(cell, header, tables, runner, netlist, modelcard, includes):
+    unit = header.unit_scale["time_unit"]
+    run_references(cell, header, tables, runner, netlist, modelcard, includes)
+    rounds = [0]
+
+    def simulate(probes):
+        rounds[0] += 1
+        batch = []
+        for table, (i, j), separation in probes:
+            new = 1 if table.edge == "rise" else 0
+            capture = new if table.kind == "setup" else 1 - new
+            reference = table.references[(table.index_2[j], capture)]
+            batch.append(Probe(table.kind, table.pin, table.related, table.edge,
+                               table.index_1[i], table.index_2[j], separation, reference,
+                               levels=dict(table.levels)))
+        built = build_decks(cell, header, batch, netlist, modelcard, includes)
+        results = runner.run(built, f"constraint round {rounds[0]}")
+        verdicts = []
+        for deck, result in zip(built, results):
+            for (probe, stimulus, times), point in zip(deck.meta["probes"], deck.points):
+                passed, metric, _ = verdict(header, probe, stimulus, times, result[point])
+                verdicts.append((passed, metric))
+        return verdicts
+
+    search_tables(tables, [value / unit for value in SCAN], simulate)
+    return rounds[0]
+
+
+def search_tables(tables, scan, simulate):
+    """Every point of every table searched in rounds until each search has ended.
+
+    `simulate` takes a list of (table, point, separation) and returns the
+    verdict and metric of each. A first complement's corners scan; its other
+    points and every later complement's points are warm-started.
+    """
     for table in tables:
-        for corner in table.corners():
-            table.searches[corner] = Search(scan=scan)
+        if table.first is None:
+            for corner in table.corners():
+                table.searches[corner] = Search(scan=scan)
 
-    rounds = 0
     while True:
         for table in tables:
             for i in range(len(table.index_1)):
                 for j in range(len(table.index_2)):
                     if (i, j) not in table.searches:
                         start = warm_start(table, i, j)
-                        if start:
+                        if start == "failed":
+                            table.searches[(i, j)] = Search.not_searched(
+                                "the first complement's search at this point failed")
+                        elif start:
                             table.searches[(i, j)] = Search(start=start[0], width=start[1])
         probes = []
         for table in tables:
@@ -278,28 +378,17 @@ def run_tables(cell, header, tables, runner, netlist, modelcard, includes):
                     probes.append((table, (i, j), separation))
         if not probes:
             break
-        rounds += 1
-        batch = []
-        for table, (i, j), separation in probes:
-            new = 1 if table.edge == "rise" else 0
-            capture = new if table.kind == "setup" else 1 - new
-            reference = table.references[(table.index_2[j], capture)]
-            batch.append(Probe(table.kind, table.pin, table.related, table.edge,
-                               table.index_1[i], table.index_2[j], separation, reference,
-                               meta={"table": table, "point": (i, j)}))
-        built = build_decks(cell, header, batch, netlist, modelcard, includes)
-        results = runner.run(built, f"constraint round {rounds}")
-        for deck, result in zip(built, results):
-            for (probe, stimulus, times), point in zip(deck.meta["probes"], deck.points):
-                passed, metric, _ = verdict(header, probe, stimulus, times, result[point])
-                probe.meta["table"].searches[probe.meta["point"]].feed(probe.separation, passed, metric)
+        verdicts = simulate(probes)
+        if len(verdicts) != len(probes):
+            raise MeasureError(f"{len(probes)} probes ran, {len(verdicts)} verdicts came back")
+        for (table, point, separation), (passed, metric) in zip(probes, verdicts):
+            table.searches[point].feed(separation, passed, metric)
 
     for table in tables:
         missing = [(i, j) for i in range(len(table.index_1)) for j in range(len(table.index_2))
                    if (i, j) not in table.searches]
         if missing:
             raise MeasureError(f"{table.name}: points {missing} were never searched")
-    return rounds
 
 
 def table_record(table):
@@ -324,3 +413,50 @@ def table_record(table):
         "values": values, "searches": records, "failed": failed,
         "limit": LIMIT, "resolution": RESOLUTION,
     }
+
+
+def governed_record(tables):
+    """The written table of a constraint searched in several complements.
+
+    Each point takes the largest requirement of its complements, and names the
+    complement that set it (the governing one); a tie goes to the complement
+    listed first in the description. A point where any complement failed has
+    failed. The governing complement's search records stand as the table's own,
+    and every complement's table is kept whole beside them.
+    """
+    tables = sorted(tables, key=lambda table: table.complement)
+    records = [table_record(table) for table in tables]
+    if len(records) == 1:
+        return records[0]
+    first = records[0]
+    merged = {key: first[key] for key in ("timing_type", "pin", "related", "edge", "criterion",
+                                          "pushout", "index_1", "index_2", "limit", "resolution")}
+    values, searches, governing, failed = [], [], [], []
+    for i, slew in enumerate(first["index_1"]):
+        row_values, row_searches, row_governing = [], [], []
+        for j, related_slew in enumerate(first["index_2"]):
+            found = [(record["values"][i][j], number) for number, record in enumerate(records)]
+            missing = [label(tables[number].levels) for value, number in found if value is None]
+            if missing:
+                row_values.append(None)
+                row_searches.append(records[0]["searches"][i][j])
+                row_governing.append(None)
+                failed.append(f"({slew:g}, {related_slew:g}): the search of complement "
+                              f"{', '.join(missing)} failed")
+                continue
+            best = max(value for value, _ in found)
+            number = next(number for value, number in found if value == best)
+            row_values.append(best)
+            row_searches.append(records[number]["searches"][i][j])
+            row_governing.append(label(tables[number].levels))
+        values.append(row_values)
+        searches.append(row_searches)
+        governing.append(row_governing)
+    merged.update({
+        "values": values, "searches": searches, "failed": failed, "governing": governing,
+        "complements": [{"levels": dict(table.levels), "label": label(table.levels),
+                         "values": record["values"], "searches": record["searches"],
+                         "failed": record["failed"]}
+                        for table, record in zip(tables, records)],
+    })
+    return merged

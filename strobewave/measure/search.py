@@ -45,6 +45,13 @@ class Search:
         else:
             self._pending = [start - width, start + width]
 
+    @classmethod
+    def not_searched(cls, reason):
+        """A failed search with no run, for a point that cannot be searched."""
+        search = cls(start=0.0)
+        search._stop(reason)
+        return search
+
     # --------------------------------------------------------------------------
 
     @property
