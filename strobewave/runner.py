@@ -2,6 +2,7 @@
 # runner.py      Ngspice worker pool with a deck-hash cache
 # ==============================================================================
 
+import fcntl
 import json
 import multiprocessing
 import os
@@ -108,14 +109,31 @@ class Cache:
 _WORKER = {}
 
 
-def _start_worker(root, osdi, counter):
-    with counter.get_lock():
-        number = counter.value
-        counter.value += 1
-    folder = Path(root) / f"w{number:02d}"
-    folder.mkdir(parents=True, exist_ok=True)
+def claim_folder(root):
+    """The first run folder under root that no other worker holds, locked for this one.
+
+    Two builds in one build folder (make -j over cells) would otherwise write
+    the same deck.sp and deck.log. The lock is released when the process ends.
+    """
+    number = 0
+    while True:
+        folder = Path(root) / f"w{number:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        handle = open(folder / ".lock", "w")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            number += 1
+            continue
+        return folder, handle
+
+
+def _start_worker(root, osdi):
+    folder, handle = claim_folder(root)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
     _WORKER["folder"] = folder
+    _WORKER["lock"] = handle
 
 
 def run_in(folder, deck):
@@ -173,11 +191,10 @@ class Runner:
 
     def _ensure_pool(self):
         if self._pool is None:
-            counter = multiprocessing.Value("i", 0)
             root = self.build / "run"
             root.mkdir(parents=True, exist_ok=True)
             self._pool = multiprocessing.get_context("fork").Pool(
-                self.jobs, initializer=_start_worker, initargs=(str(root), self.osdi, counter))
+                self.jobs, initializer=_start_worker, initargs=(str(root), self.osdi))
         return self._pool
 
     def close(self):

@@ -9,6 +9,7 @@ import pytest
 
 from strobewave import deck as decks
 from strobewave.deck import DeckError
+from strobewave import runner as runner_module
 from strobewave.runner import Cache, Runner, RunError, parse
 
 VERSION = "ngspice-45 : Circuit level simulation program"
@@ -173,3 +174,15 @@ def test_failed_run_leaves_no_entry(rc, runner, tmp_path, netlist, message):
     assert runner.ran == 0
     assert runner.cache.get(deck.hash) is None
     assert not list(runner.cache.folder.glob("*.json"))
+
+
+def test_run_folders_are_claimed_once(tmp_path):
+    # a second build in the same folder takes the next free run folder
+    first, first_lock = runner_module.claim_folder(tmp_path)
+    second, second_lock = runner_module.claim_folder(tmp_path)
+    assert (first.name, second.name) == ("w00", "w01")
+    first_lock.close()
+    third, third_lock = runner_module.claim_folder(tmp_path)
+    assert third.name == "w00"
+    second_lock.close()
+    third_lock.close()
