@@ -511,3 +511,106 @@ def test_pulse_widths_garbled_fail(run, widths, edit):
     assert status == 1
     assert lines[-1] == "searches check: FAIL (0 points, 1 file)"
     assert any(want in line for line in lines)
+
+
+# ------------------------------------------------------------------------------
+# Tables searched in two complements
+# ------------------------------------------------------------------------------
+
+LOW = [[(16.8, 16.9), (18.0, 18.05)], [(20.0, 20.1), (21.5, 21.6)]]
+HIGH = [[(29.6, 29.7), (30.0, 30.1)], [(31.0, 31.05), (32.2, 32.3)]]
+
+
+def governed(first, second):
+    """SE setup rise over two complements, the larger written, in the order given."""
+    entries = []
+    for label, brackets in ((first, LOW if first == "D=0,SI=1" else HIGH),
+                            (second, LOW if second == "D=0,SI=1" else HIGH)):
+        found = table(brackets)
+        entries.append({"label": label, "values": found["values"], "searches": found["searches"]})
+    high = next(entry for entry in entries if entry["label"] == "D=1,SI=0")
+    written = table(HIGH)
+    written.update({"complements": entries, "governing": [["D=1,SI=0"] * 2] * 2,
+                    "values": copy.deepcopy(high["values"]),
+                    "searches": copy.deepcopy(high["searches"])})
+    return written
+
+
+@pytest.fixture(params=[("D=0,SI=1", "D=1,SI=0"), ("D=1,SI=0", "D=0,SI=1")])
+def scan_model(request):
+    found = build()
+    found["constraints"][0]["pin"] = "SE"
+    found["constraints"][0]["tables"]["rise_constraint"] = governed(*request.param)
+    return found
+
+
+def se_table(found):
+    return found["constraints"][0]["tables"]["rise_constraint"]
+
+
+def test_complements_pass(run, scan_model):
+    status, lines = run(scan_model)
+    assert status == 0, lines
+    assert len([line for line in lines if "points," in line]) == 4
+
+
+def test_governing_must_be_the_larger(run, scan_model):
+    # the smaller complement named governing, with its own value written
+    found = se_table(scan_model)
+    low = next(entry for entry in found["complements"] if entry["label"] == "D=0,SI=1")
+    found["governing"][1] = ["D=1,SI=0", "D=0,SI=1"]
+    found["values"][1][1] = low["values"][1][1]
+    found["searches"][1][1] = copy.deepcopy(low["searches"][1][1])
+    status, lines = run(scan_model)
+    assert status == 1
+    assert any("complement D=1,SI=0 needs 32.3, more than the written 21.6" in line for line in lines)
+
+
+def test_written_value_not_the_governing_end(run, scan_model):
+    found = se_table(scan_model)
+    found["values"][0][1] = 30.2
+    found["searches"][0][1] = record(30.1, 30.2)
+    status, lines = run(scan_model)
+    assert status == 1
+    assert any("is not the passing end 30.1 of the governing D=1,SI=0" in line for line in lines)
+
+
+def test_governing_names_an_unknown_complement(run, scan_model):
+    se_table(scan_model)["governing"][0][0] = "D=1,SI=1"
+    status, lines = run(scan_model)
+    assert status == 1
+    assert any("governing complement 'D=1,SI=1' is not recorded" in line for line in lines)
+
+
+def test_other_complement_just_past_the_written_value(run, scan_model):
+    # the other complement's passing end 1e-6 above the written value
+    found = se_table(scan_model)
+    low = next(entry for entry in found["complements"] if entry["label"] == "D=0,SI=1")
+    low["searches"][0][0] = record(29.6, 29.700001)
+    low["values"][0][0] = 29.700001
+    status, lines = run(scan_model)
+    assert status == 1
+    assert any("complement D=0,SI=1 needs 29.7" in line for line in lines)
+
+
+def test_complement_record_failing_alone(run, scan_model):
+    # a non-governing complement's own bracket too wide is a miss of that complement
+    found = se_table(scan_model)
+    low = next(entry for entry in found["complements"] if entry["label"] == "D=0,SI=1")
+    low["searches"][1][0] = record(19.8, 20.1)
+    low["values"][1][0] = 20.1
+    status, lines = run(scan_model)
+    assert status == 1
+    assert any(line.startswith("FAIL") and "rise_constraint (D=0,SI=1) (20, 5): the bracket "
+               "19.8 to 20.1 is 0.3 ps wide" in line for line in lines)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda found: found.pop("governing"),
+    lambda found: found["complements"].pop(),
+    lambda found: found.__setitem__("governing", [["D=1,SI=0"]]),
+])
+def test_garbled_complements_fail(run, scan_model, edit):
+    edit(se_table(scan_model))
+    status, lines = run(scan_model)
+    assert status == 1

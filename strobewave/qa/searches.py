@@ -283,11 +283,66 @@ def check_model(path):
             continue
         for key, table in sorted(tables.items()):
             try:
-                result.tables.append(check_table(table, f"{name} {key}", bound, scale))
+                found = check_table(table, f"{name} {key}", bound, scale)
+                result.tables.append(found)
+                if isinstance(table, dict) and "complements" in table:
+                    result.tables += check_complements(table, found, bound, scale)
             except CutShort as error:
                 result.problems.append(f"{name} {key}: {error}")
     check_pulse_widths(model, result, bound, scale)
     return result
+
+
+def check_complements(table, found, bound, scale):
+    """Each complement's own records, and the written value against the governing one.
+
+    The written value must be the governing complement's passing end, and no
+    other complement may need more: its passing end lies at or below it.
+    """
+    complements = need(table, "complements", "list")
+    governing = need(table, "governing", "list")
+    values = need(table, "values", "list")
+    searches = need(table, "searches", "list")
+    index_1, index_2 = need(table, "index_1", "list"), need(table, "index_2", "list")
+    if len(complements) < 2:
+        raise CutShort(f"{len(complements)} complement recorded, two or more wanted")
+    results, by_label = [], {}
+    for entry in complements:
+        label = need(entry, "label")
+        if label in by_label:
+            raise CutShort(f"garbled: complement {label} is recorded twice")
+        by_label[label] = entry
+        axes = {"index_1": index_1, "index_2": index_2}
+        results.append(check_table(entry | axes, f"{found.name} ({label})", bound, scale))
+    if len(governing) != len(index_1) or any(
+            not isinstance(row, list) or len(row) != len(index_2) for row in governing):
+        raise CutShort(f"'governing' is not a {len(index_1)} by {len(index_2)} grid")
+
+    for i, first in enumerate(index_1):
+        for j, second in enumerate(index_2):
+            point = f"({first:g}, {second:g})"
+            label = governing[i][j]
+            if label not in by_label:
+                found.failures.append((point, f"the governing complement {label!r} is not recorded"))
+                continue
+            try:
+                ends = {name: need(need(entry["searches"][i][j], "bracket"), "pass", "number")
+                        for name, entry in by_label.items()}
+            except (CutShort, IndexError, TypeError) as error:
+                found.failures.append((point, f"a complement's record is unreadable ({error})"))
+                continue
+            written = values[i][j]
+            if written != ends[label]:
+                found.failures.append((point, f"the written value {written!r} is not the passing "
+                                              f"end {ends[label]:g} of the governing {label}"))
+            if searches[i][j] != by_label[label]["searches"][i][j]:
+                found.failures.append((point, f"the table's record is not that of the "
+                                              f"governing {label}"))
+            for name, end in sorted(ends.items()):
+                if real(written) and end > written:
+                    found.failures.append((point, f"complement {name} needs {end:g}, more than "
+                                                  f"the written {written:g}"))
+    return results
 
 
 # ------------------------------------------------------------------------------
