@@ -204,3 +204,104 @@ def test_own_netlist_path(kit):
     assert len(devices) == 24 and all("nfin=" in card for card in devices)
     with pytest.raises(kitcell.KitCellError, match="nokit_cell is not a subcircuit"):
         kitcell.cell_text(kit.netlist, "nokit_cell")
+
+
+# ------------------------------------------------------------------------------
+# Complements of a select pin
+# ------------------------------------------------------------------------------
+
+def se_table(*points):
+    """SE setup rise at one point in two complements: (label, governs, above, below)."""
+    check = TableCheck(name="SE setup_rising rise_constraint", key="arc:x", kind="setup",
+                       pin="SE", related="CLK", edge="rise", timing_type="setup_rising")
+    for label, governs, above, below in points:
+        check.points.append(Point(check.name, 20.5, 30.5, 29.7, 2.0, 50.0, above, below,
+                                  complement=label, governs=governs))
+    return check
+
+
+def test_non_governing_met_below_passes():
+    # store 1 needs 16.9 ps, so it is still met at 27.7 ps; store 0 governs
+    check = se_table(("D=0,SI=1", False, True, True), ("D=1,SI=0", True, True, False))
+    assert constraints.judge([check]) == []
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_governing_met_below_fails_in_either_order(order):
+    points = [("D=0,SI=1", False, True, True), ("D=1,SI=0", True, True, True)]
+    misses = constraints.judge([se_table(*(points if order == 0 else points[::-1]))])
+    assert misses == ["SE setup_rising rise_constraint (D=1,SI=0) at (20.5, 30.5): met at "
+                      "27.70 ps, 2 ps below the written 29.70 ps"]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_non_governing_missed_above_fails_in_either_order(order):
+    points = [("D=0,SI=1", False, False, False), ("D=1,SI=0", True, True, False)]
+    misses = constraints.judge([se_table(*(points if order == 0 else points[::-1]))])
+    assert misses == ["SE setup_rising rise_constraint (D=0,SI=1) at (20.5, 30.5): missed at "
+                      "31.70 ps, 2 ps above the written 29.70 ps"]
+
+
+def complement_model(low, high, first="D=0,SI=1"):
+    """A model record of SE setup rise whose two complements hold flat tables."""
+    grid = [5.0, 20.0, 80.0]
+    entries = [{"label": "D=0,SI=1", "values": [[low] * 3] * 3},
+               {"label": "D=1,SI=0", "values": [[high] * 3] * 3}]
+    if first != "D=0,SI=1":
+        entries.reverse()
+    return {"constraints": [{"pin": "SE", "timing_type": "setup_rising", "tables": {
+        "rise_constraint": {"index_1": grid, "index_2": grid, "complements": entries}}}]}
+
+
+@pytest.mark.parametrize("first", ["D=0,SI=1", "D=1,SI=0"])
+@pytest.mark.parametrize("low, high, governor", [(16.9, 29.7, "D=1,SI=0"),
+                                                 (31.0, 29.7, "D=0,SI=1")])
+def test_governing_label_is_the_larger_in_both_orders(first, low, high, governor):
+    tables = constraints.complement_tables(complement_model(low, high, first), "SE",
+                                           "setup_rising", "rise_constraint")
+    assert constraints.governing_label(tables, 12.5, 50.0) == governor
+
+
+def test_model_without_complements_fails():
+    model = {"constraints": [{"pin": "SE", "timing_type": "setup_rising", "tables": {
+        "rise_constraint": {"index_1": [5.0, 20.0], "index_2": [5.0, 20.0],
+                            "values": [[1.0, 1.0], [1.0, 1.0]]}}}]}
+    with pytest.raises(CheckError, match="holds no complements"):
+        constraints.complement_tables(model, "SE", "setup_rising", "rise_constraint")
+    with pytest.raises(CheckError, match="not in the model file"):
+        constraints.complement_tables(model, "SI", "setup_rising", "rise_constraint")
+    with pytest.raises(CheckError, match="not in the model file"):
+        constraints.complement_tables(model, "SE", "setup_rising", "fall_constraint")
+
+
+def test_every_complement_drawn_at_the_same_points(header, config):
+    cell = plan.load_cell("SDFHx1")
+    grid = header.template("constraint").indices
+    flat = [[10.0] * len(grid[1]) for _ in grid[0]]
+    written, model = {}, {"constraints": []}
+    for entry in cell.constraints:
+        record = {"pin": entry["pin"], "timing_type": "", "tables": {}}
+        for timing_type in entry["kinds"]:
+            tables = {}
+            for edge in ("rise", "fall"):
+                group = f"{edge}_constraint"
+                written[(entry["pin"], "CLK", timing_type, group)] = (list(grid[0]), list(grid[1]),
+                                                                      flat)
+                labels = [",".join(f"{k}={v}" for k, v in sorted((entry.get("side", {}) | c).items()))
+                          for c in entry["complements"]]
+                tables[group] = {"index_1": list(grid[0]), "index_2": list(grid[1]),
+                                 "complements": [{"label": label, "values": flat}
+                                                 for label in labels]}
+            model["constraints"].append({"pin": entry["pin"], "timing_type": timing_type,
+                                         "tables": tables})
+    checks = constraints.plan_checks(cell, header, written, {}, "SDFHx1_ASAP7_75t_R", "tt", config,
+                                     model)
+    assert len(checks) == 12
+    for check in checks:
+        assert len(check.points) == 2 * config["points"]
+        labels = {point.complement for point in check.points}
+        assert len(labels) == 2
+        for first, second in zip(check.points[::2], check.points[1::2]):
+            assert (first.slew, first.related_slew) == (second.slew, second.related_slew)
+            # equal tables: the first listed complement governs
+            assert first.governs and not second.governs

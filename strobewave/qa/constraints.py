@@ -41,12 +41,15 @@ class Point:
     flip: float | None = None   # passing end of the search from the two runs
     runs: int = 0
     note: str = ""
+    levels: dict = field(default_factory=dict)  # side state and complement
+    complement: str = ""        # label where the table has complements
+    governs: bool = True        # its requirement sets the written value here
 
     @property
     def verdict(self):
         if self.above is None or self.below is None:
             return "not run"
-        if self.above and not self.below:
+        if self.above and (not self.below or not self.governs):
             return "pass"
         return "miss"
 
@@ -180,10 +183,13 @@ def capture_of(kind, edge):
 
 
 def run_references(cell, header, wanted, runner, netlist, modelcard, includes):
-    """Clock-to-output with unlimited separation at each (related slew, captured level)."""
+    """Clock-to-output with unlimited separation at each (related slew, captured level).
+
+    `wanted` maps (pin, related, levels label, related slew, capture) to the levels.
+    """
     probes = [constraint.Probe("reference", pin, related, "rise", constraint.fast(header),
-                               related_slew, capture=capture)
-              for (pin, related, related_slew, capture) in sorted(wanted)]
+                               related_slew, capture=capture, levels=dict(wanted[key]))
+              for key in sorted(wanted) for (pin, related, _, related_slew, capture) in [key]]
     built = constraint.build_decks(cell, header, probes, netlist, modelcard, includes)
     results = runner.run(built, "direct references")
     found = {}
@@ -196,7 +202,8 @@ def run_references(cell, header, wanted, runner, netlist, modelcard, includes):
             if not ok:
                 raise CheckError(f"reference at related slew {probe.related_slew:g} did not "
                                  f"capture {probe.capture}")
-            found[(probe.pin, probe.related, probe.related_slew, probe.capture)] = delay
+            found[(probe.pin, probe.related, constraint.label(probe.levels), probe.related_slew,
+                   probe.capture)] = delay
     return found
 
 
@@ -213,7 +220,7 @@ def run_points(cell, header, checks, runner, netlist, modelcard, includes):
             for separation in search.wanted():
                 batch.append(constraint.Probe(
                     check.kind, check.pin, check.related, check.edge, point.slew,
-                    point.related_slew, separation, point.reference,
+                    point.related_slew, separation, point.reference, levels=dict(point.levels),
                     meta={"point": point, "search": search}))
         if not batch:
             break
@@ -222,8 +229,8 @@ def run_points(cell, header, checks, runner, netlist, modelcard, includes):
         results = runner.run(built, f"direct round {rounds}")
         for deck, result in zip(built, results):
             for (probe, stimulus, times), name in zip(deck.meta["probes"], deck.points):
-                where = (f"{probe.meta['point'].table} at ({probe.slew:g}, {probe.related_slew:g}), "
-                         f"separation {probe.separation:g}")
+                where = (f"{probe.meta['point'].table}{complement_tag(probe.meta['point'])} at "
+                         f"({probe.slew:g}, {probe.related_slew:g}), separation {probe.separation:g}")
                 if name not in result:
                     raise CheckError(f"{where}: no result for {name}")
                 try:
@@ -235,8 +242,8 @@ def run_points(cell, header, checks, runner, netlist, modelcard, includes):
     for check, point, search in searches:
         above, below = point.written + point.margin, point.written - point.margin
         if above not in search.runs or below not in search.runs:
-            raise CheckError(f"{point.table} at ({point.slew:g}, {point.related_slew:g}): "
-                             "the two direct runs were not both made")
+            raise CheckError(f"{point.table}{complement_tag(point)} at ({point.slew:g}, "
+                             f"{point.related_slew:g}): the two direct runs were not both made")
         point.above = search.runs[above][0]
         point.below = search.runs[below][0]
         point.runs = search.count
@@ -251,8 +258,17 @@ def run_points(cell, header, checks, runner, netlist, modelcard, includes):
 # Verdict
 # ------------------------------------------------------------------------------
 
+def complement_tag(point):
+    return f" ({point.complement})" if point.complement else ""
+
+
 def judge(checks):
-    """Lines naming each miss; none where the check passes."""
+    """Lines naming each miss; none where the check passes.
+
+    Every complement must meet the criterion at the written value plus the
+    margin. Only the governing complement must miss it at less the margin, since
+    another complement may need far less than the written value.
+    """
     misses = []
     for check in checks:
         if not check.found:
@@ -263,14 +279,14 @@ def judge(checks):
         if not check.points:
             misses.append(f"{check.name}: no point was drawn")
         for point in check.points:
-            where = f"{check.name} at ({point.slew:g}, {point.related_slew:g})"
+            where = f"{check.name}{complement_tag(point)} at ({point.slew:g}, {point.related_slew:g})"
             if point.above is None or point.below is None:
                 misses.append(f"{where}: not run")
                 continue
             if not point.above:
                 misses.append(f"{where}: missed at {point.written + point.margin:.2f} ps, "
                               f"{point.margin:g} ps above the written {point.written:.2f} ps")
-            if point.below:
+            if point.below and point.governs:
                 misses.append(f"{where}: met at {point.written - point.margin:.2f} ps, "
                               f"{point.margin:g} ps below the written {point.written:.2f} ps")
     return misses
@@ -280,11 +296,48 @@ def judge(checks):
 # One cell and corner
 # ------------------------------------------------------------------------------
 
-def plan_checks(cell, header, written, rows, kit_cell, corner, config):
-    """The tables of the description, with points drawn where the table is written."""
+def complement_tables(model, pin, timing_type, group):
+    """Each complement's own table from the model file, by label, where it has them."""
+    for record in model.get("constraints", []):
+        if record.get("pin") == pin and record.get("timing_type") == timing_type:
+            table = record.get("tables", {}).get(group)
+            if table is None:
+                raise CheckError(f"{pin} {timing_type} {group}: not in the model file")
+            if "complements" not in table:
+                raise CheckError(f"{pin} {timing_type} {group}: the model file holds no "
+                                 "complements, while the description names them")
+            axes = (table["index_1"], table["index_2"])
+            return {entry["label"]: (axes[0], axes[1], entry["values"])
+                    for entry in table["complements"]}
+    raise CheckError(f"{pin} {timing_type}: not in the model file")
+
+
+def governing_label(tables, slew, related_slew):
+    """The complement whose own table is largest at an off-grid point (first listed on a tie)."""
+    best = None
+    for label, (index_1, index_2, values) in tables.items():
+        try:
+            value = bilinear(index_1, index_2, values, slew, related_slew)
+        except InterpolateError as error:
+            raise CheckError(f"complement {label}: {error}") from None
+        if best is None or value > best[1]:
+            best = (label, value)
+    return best[0]
+
+
+def plan_checks(cell, header, written, rows, kit_cell, corner, config, model=None):
+    """The tables of the description, with points drawn where the table is written.
+
+    A table searched over complements is drawn once; each drawn point is run in
+    every complement, and the complement whose own table is largest there governs.
+    """
     generator = numpy.random.default_rng(config["seed"])
-    checks = []
+    groups = {}
     for table in constraint.tables_of(cell, header):
+        groups.setdefault(table.group, []).append(table)
+    checks = []
+    for found_tables in groups.values():
+        table = found_tables[0]
         group = f"{table.edge}_constraint"
         key = f"arc:{kit_cell}/{corner}/{table.pin}/{table.timing_type}/{group}"
         check = TableCheck(name=f"{table.pin} {table.timing_type} {group}", key=key,
@@ -296,13 +349,25 @@ def plan_checks(cell, header, written, rows, kit_cell, corner, config):
             check.excused = rows.get(key, "")
             checks.append(check)
             continue
+        own = None
+        if len(found_tables) > 1:
+            own = complement_tables(model or {}, table.pin, table.timing_type, group)
+            labels = {constraint.label(entry.levels) for entry in found_tables}
+            if set(own) != labels:
+                raise CheckError(f"{check.name}: the model file's complements {sorted(own)} "
+                                 f"are not the description's {sorted(labels)}")
         index_1, index_2, values = found
         for slew, related_slew in draw(generator, index_1, index_2, config):
             try:
                 value = bilinear(index_1, index_2, values, slew, related_slew)
             except InterpolateError as error:
                 raise CheckError(f"{check.name}: {error}") from None
-            check.points.append(Point(check.name, slew, related_slew, value, config["margin_ps"]))
+            governor = governing_label(own, slew, related_slew) if own else ""
+            for entry in found_tables:
+                label = constraint.label(entry.levels) if own else ""
+                check.points.append(Point(check.name, slew, related_slew, value,
+                                          config["margin_ps"], levels=dict(entry.levels),
+                                          complement=label, governs=label == governor))
         checks.append(check)
     return checks
 
@@ -317,9 +382,10 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
 
     written = written_tables(lib_path.read_text(), built.kit_cell)
     checks = plan_checks(cell, header, written, excusing_rows(pending), built.kit_cell, corner,
-                         config)
+                         config, model)
 
-    wanted = {(check.pin, check.related, point.related_slew, capture_of(check.kind, check.edge))
+    wanted = {(check.pin, check.related, constraint.label(point.levels), point.related_slew,
+               capture_of(check.kind, check.edge)): point.levels
               for check in checks for point in check.points}
     own = runner is None
     runner = runner or Runner(build, kit.osdi, jobs=jobs, progress=True)
@@ -328,7 +394,9 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
         for check in checks:
             capture = capture_of(check.kind, check.edge)
             for point in check.points:
-                point.reference = references[(check.pin, check.related, point.related_slew, capture)]
+                point.reference = references[(check.pin, check.related,
+                                              constraint.label(point.levels), point.related_slew,
+                                              capture)]
         run_points(cell, header, checks, runner, netlist, str(modelcard), includes)
     except (MeasureError, RunError) as error:
         raise CheckError(str(error)) from None
@@ -353,6 +421,9 @@ def report(results, command):
         "bilinearly at points drawn off the grid, and the constraint deck is run at the "
         "written value plus and less the margin, with the reference clock-to-output run "
         "at the drawn related slew. The criterion must be met above and missed below. "
+        "A table searched over complements of the other inputs is run in each of them "
+        "at the same points: every complement must meet the criterion above, and the "
+        "governing one, whose own table is largest at the point, must miss it below. "
         "A search from the two runs then brackets the flip to 0.1 ps. Its distance "
         "from the written value is a score that does not gate; a negative distance is a "
         "written value below the flip, where the cell already fails the criterion.")
@@ -375,8 +446,10 @@ def report(results, command):
             for point in check.points:
                 flip = f"{point.flip:.2f}" if point.flip is not None else point.note or "-"
                 distance = f"{point.written - point.flip:+.2f}" if point.flip is not None else "-"
+                governs = " governing" if point.complement and point.governs else ""
                 lines.append(
-                    f"| {check.name} | {point.slew:g} | {point.related_slew:g} | "
+                    f"| {check.name}{complement_tag(point)}{governs} | {point.slew:g} | "
+                    f"{point.related_slew:g} | "
                     f"{point.written:.2f} | {point.reference:.2f} | "
                     f"{'yes' if point.above else 'no'} | {'yes' if point.below else 'no'} | "
                     f"{flip} | {distance} | {point.runs} | {point.verdict} |")
