@@ -76,7 +76,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         began = time.monotonic()
         found = quiet_edges(cell, header, runner, netlist_path, str(modelcard), includes)
         stages["quiet"] = time.monotonic() - began
-        costs, ran, hits = runner.costs, runner.ran, runner.hits
+        costs, ran, hits, reruns = runner.costs, runner.ran, runner.hits, runner.reruns
         run = run_id(runner.hashes)
 
     pins = {}
@@ -137,6 +137,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
             "decks": costs,
             "decks_run": ran,
             "cache_hits": hits,
+            "reruns": reruns,
             "constraint_rounds": rounds,
             "pulse_rounds": pulse_rounds,
             "windows": windows.record,

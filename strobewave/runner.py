@@ -136,7 +136,36 @@ def _start_worker(root, osdi):
     _WORKER["lock"] = handle
 
 
+# Gear integration for a deck that ngspice stopped with "timestep too small".
+# SDFHx1's first clock edge at tt stopped this way at node n_m2_g, 10 ps after
+# its operating point, and ran with any small change of integration or
+# tolerance; Gear keeps second order and is tried once, and the result records it.
+RERUN = "method=gear"
+STALLED = "timestep too small"
+
+
+def with_option(text, option):
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        if line.lower().startswith(".option"):
+            lines[number] = f"{line} {option}"
+            return "\n".join(lines) + "\n"
+    raise RunError(f"the deck has no .option line to add {option} to")
+
+
 def run_in(folder, deck):
+    try:
+        return run_once(folder, deck)
+    except RunError as error:
+        if STALLED not in str(error).splitlines()[0].lower():
+            raise
+        first = str(error).splitlines()[0]
+    result = run_once(folder, dict(deck, text=with_option(deck["text"], RERUN)))
+    result["rerun"] = {"option": RERUN, "first": first}
+    return result
+
+
+def run_once(folder, deck):
     folder = Path(folder)
     path = folder / "deck.sp"
     path.write_text(deck["text"])
@@ -187,6 +216,7 @@ class Runner:
         self.points_done = 0
         self.costs = {}
         self.hashes = set()
+        self.reruns = {}
         self._pool = None
 
     def _ensure_pool(self):
@@ -239,6 +269,8 @@ class Runner:
             entry["decks"] += 1
             entry["points"] += len(deck.points)
             entry["seconds"] += results[deck.hash]["seconds"]
+            if "rerun" in results[deck.hash]:
+                self.reruns[deck.hash] = {"deck": deck.name, **results[deck.hash]["rerun"]}
         return [results[deck.hash]["points"] for deck in decks]
 
     def _report(self, label, left):

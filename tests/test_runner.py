@@ -186,3 +186,54 @@ def test_run_folders_are_claimed_once(tmp_path):
     assert third.name == "w00"
     second_lock.close()
     third_lock.close()
+
+
+# ------------------------------------------------------------------------------
+# Rerun of a stalled transient
+# ------------------------------------------------------------------------------
+
+STALL = ("ngspice reported 'doAnalyses: TRAN:  Timestep too small; time = 9.99996e-12, "
+         "timestep = 7.8125e-25: trouble with node \"xdut.n_m2_g\"' on edge.sp (log x)")
+DECK = {"name": "edge.sp", "text": "title\n.option klu noinit\n.end\n", "hash": "h", "points": []}
+
+
+def test_option_added():
+    assert runner_module.with_option(DECK["text"], "method=gear") == \
+        "title\n.option klu noinit method=gear\n.end\n"
+    with pytest.raises(RunError, match="no .option line"):
+        runner_module.with_option("title\n.end\n", "method=gear")
+
+
+def fake_runs(monkeypatch, outcomes):
+    texts = []
+
+    def run_once(folder, deck):
+        texts.append(deck["text"])
+        outcome = outcomes[len(texts) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return dict(outcome)
+    monkeypatch.setattr(runner_module, "run_once", run_once)
+    return texts
+
+
+def test_stalled_deck_runs_again_with_gear(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, [RunError(STALL + "\ntail"), {"points": {}, "seconds": 1.0}])
+    result = runner_module.run_in(tmp_path, DECK)
+    assert texts == [DECK["text"], "title\n.option klu noinit method=gear\n.end\n"]
+    assert result["rerun"]["option"] == "method=gear"
+    assert "Timestep too small" in result["rerun"]["first"]
+
+
+def test_other_failure_not_run_again(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, [RunError("ngspice reported 'unknown subckt' on edge.sp")])
+    with pytest.raises(RunError, match="unknown subckt"):
+        runner_module.run_in(tmp_path, DECK)
+    assert len(texts) == 1
+
+
+def test_stall_twice_fails(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, [RunError(STALL), RunError(STALL)])
+    with pytest.raises(RunError, match="Timestep too small"):
+        runner_module.run_in(tmp_path, DECK)
+    assert len(texts) == 2
