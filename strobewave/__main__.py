@@ -112,22 +112,26 @@ def command_kit(args):
 
 
 def command_signoff_report(args):
-    path = Path(args.report)
-    if not path.is_file():
-        raise report.ReportError(f"sign-off report missing: {path}")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise report.ReportError(f"{path}: not a sign-off report ({error})") from None
-    found = []
-    for pair in args.models:
-        cell, _, corner = pair.partition("/")
+    runs = []
+    for item in args.items:
+        if item.endswith(".json"):
+            path = Path(item)
+            if not path.is_file():
+                raise report.ReportError(f"sign-off report missing: {path}")
+            try:
+                runs.append((json.loads(path.read_text()), []))
+            except json.JSONDecodeError as error:
+                raise report.ReportError(f"{path}: not a sign-off report ({error})") from None
+            continue
+        cell, _, corner = item.partition("/")
         if not corner:
-            raise report.ReportError(f"'{pair}' is not CELL/CORNER")
+            raise report.ReportError(f"'{item}' is not CELL/CORNER or a report.json")
+        if not runs:
+            raise report.ReportError(f"{item} comes before any report.json")
         kit_name, _ = kit_cell(argparse.Namespace(cell=cell))
-        found.append(models.read(model_path(args.build, corner, kit_name.kit_cell)))
-    command = f"python -m strobewave signoff-report {args.report} {' '.join(args.models)}"
-    text = report.signoff_report(data, found, build.GENERATOR, command)
+        runs[-1][1].append(models.read(model_path(args.build, corner, kit_name.kit_cell)))
+    command = f"python -m strobewave signoff-report {' '.join(args.items)}"
+    text = report.signoff_report(runs, build.GENERATOR, command)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
@@ -160,9 +164,10 @@ def main(argv=None):
                      help="git revision whose committed Liberty file is compared")
     sub.add_argument("-o", "--output", default="reports/capacitance.md")
     sub.set_defaults(function=command_capreport)
-    sub = commands.add_parser("signoff-report", help="write the report of a sign-off run")
-    sub.add_argument("report", help="report.json of the sign-off run")
-    sub.add_argument("models", nargs="+", help="CELL/CORNER of every model it judged")
+    sub = commands.add_parser("signoff-report", help="write the report of sign-off runs")
+    sub.add_argument("items", nargs="+",
+                     help="each sign-off run's report.json followed by the CELL/CORNER of "
+                          "every model it judged")
     sub.add_argument("-o", "--output", default="reports/library.md")
     sub.set_defaults(function=command_signoff_report)
     args = parser.parse_args(argv)

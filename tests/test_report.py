@@ -133,25 +133,28 @@ def test_worst_arc_in_either_order(order):
     items = [arcs_item("C/tt/delay/CLK-QN/rise", 103.0, 100.0),
              arcs_item("C/tt/slew/CLK-QN/fall", 21.5, 20.0)][::order]
     found = report.arc_errors(signoff_data(items))
-    entry = report.worst(found["tt"])
+    entry = report.worst(found[("C", "tt")])
     assert entry["name"] == "C/tt/slew/CLK-QN/fall"
     assert entry["pct"] == pytest.approx(7.5) and entry["ps"] == pytest.approx(1.5)
     assert entry["share"] == pytest.approx(0.75)
 
 
-def test_arc_errors_by_corner():
+def test_arc_errors_by_cell_and_corner():
     items = [arcs_item("C/tt/delay/CLK-QN/rise", 50.0, 51.0),
-             arcs_item("C/ss/delay/CLK-QN/rise", 90.0, 80.0)]
+             arcs_item("C/ss/delay/CLK-QN/rise", 90.0, 80.0),
+             arcs_item("S/tt/delay/CLK-QN/rise", 40.0, 40.5)]
     found = report.arc_errors(signoff_data(items))
-    assert sorted(found) == ["ss", "tt"]
-    assert found["ss"][0]["pct"] == pytest.approx(12.5)
+    assert sorted(found) == [("C", "ss"), ("C", "tt"), ("S", "tt")]
+    assert found[("C", "ss")][0]["pct"] == pytest.approx(12.5)
 
 
 def test_signoff_report_needs_its_sections():
     with pytest.raises(report.ReportError, match="no arcs section"):
         report.arc_errors({"checks": {}})
     with pytest.raises(report.ReportError, match="lacks 'figures'"):
-        report.signoff_report({"verdict": "PASS", "name": "library", "checks": {}}, [], "g", "c")
+        report.signoff_report([({"verdict": "PASS", "name": "library", "checks": {}}, [])], "g", "c")
+    with pytest.raises(report.ReportError, match="no sign-off run"):
+        report.signoff_report([], "g", "c")
     garbled = arcs_item("C/tt/delay/CLK-QN/rise", 50.0, 51.0)
     garbled["ngspice_ps"] = ["x"]
     with pytest.raises(report.ReportError, match="cannot be read"):
@@ -161,6 +164,7 @@ def test_signoff_report_needs_its_sections():
 def test_signoff_report_lists_failures():
     item = arcs_item("C/tt/delay/CLK-QN/rise", 60.0, 50.0)
     item["status"] = "fail"
-    text = report.signoff_report(signoff_data([item]), [], "g", "c")
-    assert "| tt | 1 | C/tt/delay/CLK-QN/rise | 60.00 | 50.00 | 20.00 % (10.00 ps) | 4.2 % |" in text
+    text = report.signoff_report([(signoff_data([item]), [])], "g", "c")
+    assert "| C | tt | 1 | C/tt/delay/CLK-QN/rise | 60.00 | 50.00 | 20.00 % (10.00 ps) | 4.2 % |" \
+        in text
     assert "- arcs: C/tt/delay/CLK-QN/rise" in text
