@@ -9,7 +9,7 @@ strobewave capacitance deck
 .temp {{TEMP}}
 
 * supplies and stimulus
-vdd VDD 0 {{VDD}}
+vdd VDD 0 pwl(0 0 {{RAMP}} {{VDD}})
 vss VSS 0 0
 {{SOURCES}}
 

@@ -14,7 +14,11 @@ from .deck import duration
 CELLS = Path(__file__).resolve().parent / "cells"
 
 # stimulus timing, in seconds
-START = 10e-12          # first preconditioning edge
+# The supply ramps up from zero at the start of every run, so that the
+# operating point is the trivial one with every node at ground. With the supply
+# up at time zero, SDFHx1's operating point failed in KLU for some input levels
+# and, in a session of several points, from the previous point's end state.
+RAMP = 10e-12           # supply ramp, then one settling window before the first edge
 STEP_FLOOR = 0.5e-12
 STEP_CEILING = 1e-12
 STEP_PER_SLEW = 1 / 8
@@ -338,6 +342,11 @@ class Stimulus:
         self.edges.setdefault(pin, []).append((start, direction, slew))
 
 
+def first_edge(header, load):
+    """Time of the first preconditioning edge: the supply ramp, then a settling window."""
+    return seconds(RAMP, header) + settle(header, load)
+
+
 def clock_in(cell, header, data, load, fast):
     """Preconditioning: the data levels are clocked in and the clock returns low.
 
@@ -349,7 +358,7 @@ def clock_in(cell, header, data, load, fast):
     stimulus.initial.update(data)
     stimulus.initial[clock] = 0
     rest = settle(header, load)
-    start = seconds(START, header)
+    start = first_edge(header, load)
     stimulus.add(clock, start, "rise", fast)
     fall = start + duration(header, "rise", fast) + rest
     stimulus.add(clock, fall, "fall", fast)

@@ -5,6 +5,7 @@
 import numpy
 
 from .. import deck as decks
+from ..plan import RAMP
 
 
 class MeasureError(Exception):
@@ -46,6 +47,7 @@ def common_fields(cell, header, netlist, modelcard):
         "NETLIST": netlist,
         "TEMP": decks.si(header.temperature),
         "VDD": decks.si(header.vdd),
+        "RAMP": decks.si(RAMP),
         "SOURCES": sources(cell),
         "DUT": dut_line(cell),
     }

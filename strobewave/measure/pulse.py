@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy
 
 from .. import deck as decks
-from ..plan import START, Stimulus, max_step, seconds, settle
+from ..plan import Stimulus, first_edge, max_step, settle
 from ..runner import RunError
 from . import MeasureError, close, common_fields
 from .constraint import fast, load
@@ -129,7 +129,7 @@ def schedule(cell, header, probe):
 
     # old level clocked in
     stimulus = Stimulus(initial={**old, clock: 0}, edges={}, window=0.0, stop=0.0, step=0.0)
-    start = seconds(START, header)
+    start = first_edge(header, load(header))
     stimulus.add(clock, start, "rise", quick)
     moved = start + decks.duration(header, "rise", quick) + rest
     for name, value in new.items():
