@@ -4,7 +4,7 @@
 
 import pytest
 
-from strobewave import kit as kits
+from strobewave import kit as kits, plan
 from strobewave.kit import KitError
 
 SMALL = ["DFFHQNx1_ASAP7_75t_R", "DFFHQNx3_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_L", "INVxp33_ASAP7_75t_R"]
@@ -59,6 +59,24 @@ def test_exact_name(kit_names):
     found = kits.resolve("DFFHQNx1", kit_names)
     assert found.kit_cell == "DFFHQNx1_ASAP7_75t_R"
     assert found.substitution == ""
+
+
+@pytest.mark.parametrize("requested, kit_cell, family", [
+    ("DFFHQx4", "DFFHQx4_ASAP7_75t_R", "DFFHQ.toml"),
+    ("SDFHx1", "SDFHx1_ASAP7_75t_R", "SDFH.toml"),
+])
+def test_exact_names_and_descriptions(kit_names, requested, kit_cell, family):
+    found = kits.resolve(requested, kit_names)
+    assert found.kit_cell == kit_cell and found.substitution == ""
+    cell = plan.load_cell(found.kit_cell, requested=requested)
+    assert cell.path.name == family and cell.requested == requested
+
+
+def test_nearest_drive_of_the_positive_flop(kit_names):
+    # the kit holds DFFHQx4 alone in its family, so every requested drive takes it
+    found = kits.resolve("DFFHQx1", kit_names)
+    assert found.kit_cell == "DFFHQx4_ASAP7_75t_R"
+    assert found.substitution == "DFFHQx1 is not in the kit; the nearest drive DFFHQx4_ASAP7_75t_R is taken"
 
 
 def test_no_parasitic_names(kit_names):
