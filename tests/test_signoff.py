@@ -15,6 +15,7 @@ SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 @pytest.mark.parametrize("configuration, corners", [
     ("sample.toml", ["tt"]),
     ("library.toml", ["ff", "tt", "ss"]),
+    ("cells-tt.toml", ["tt"]),
 ])
 def test_corners_match_headers(kit, configuration, corners):
     found = tomllib.loads((SIGNOFF / configuration).read_text())["corner"]
