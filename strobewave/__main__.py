@@ -7,7 +7,8 @@ import json
 import sys
 from pathlib import Path
 
-from . import build, header as headers, kit as kits, liberty, model as models, report, verilog
+from . import build, header as headers, kit as kits, liberty, model as models, parts, report
+from . import verilog
 from .deck import DeckError
 from .logic import LogicError
 from .measure import MeasureError
@@ -23,11 +24,15 @@ def model_path(root, corner, cell):
 
 
 def command_model(args):
-    model = build.characterise(args.cell, args.corner, args.build, args.jobs)
-    path = models.write(model, model_path(args.build, args.corner, model["cell"]))
+    wanted = parts.parse(args.parts) if args.parts is not None else None
+    model = build.characterise(args.cell, args.corner, args.build, args.jobs, wanted=wanted)
+    path = models.write(model, model_path(args.out, args.corner, model["cell"]))
     print(f"description: {model['description']} for {model['cell']}")
     if model["substitution"]:
         print(f"substitution: {model['substitution']}")
+    print(f"parts: {', '.join(model['parts'])}")
+    for item in model["left_out"]:
+        print(f"left out: {item}")
     for item in model["unbuilt"]:
         print(f"described, not built yet: {item}")
     if model["failed"]:
@@ -46,11 +51,11 @@ def kit_cell(args):
 
 def command_liberty(args):
     found, kit = kit_cell(args)
-    model = models.read(model_path(args.build, args.corner, found.kit_cell))
+    model = models.read(model_path(args.out, args.corner, found.kit_cell))
     header = headers.read_header(kit.header(args.corner))
     text = liberty.write([model], header, f"strobewave_{args.corner}_{found.kit_cell}",
                          build.GENERATOR)
-    target = Path(args.build) / "lib" / args.corner / f"{found.kit_cell}.lib"
+    target = Path(args.out) / "lib" / args.corner / f"{found.kit_cell}.lib"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"wrote {target}")
@@ -59,8 +64,8 @@ def command_liberty(args):
 
 def command_verilog(args):
     found, _ = kit_cell(args)
-    model = models.read(model_path(args.build, args.corner, found.kit_cell))
-    target = Path(args.build) / "verilog" / f"{found.kit_cell}.v"
+    model = models.read(model_path(args.out, args.corner, found.kit_cell))
+    target = Path(args.out) / "verilog" / f"{found.kit_cell}.v"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(verilog.write(model, build.GENERATOR))
     print(f"wrote {target}")
@@ -72,8 +77,8 @@ def command_report(args):
     for pair in args.models:
         cell, _, corner = pair.partition("/")
         kit_name, _ = kit_cell(argparse.Namespace(cell=cell))
-        found.append(models.read(model_path(args.build, corner, kit_name.kit_cell)))
-    command = "python -m strobewave report " + " ".join(args.models)
+        found.append(models.read(model_path(args.out, corner, kit_name.kit_cell)))
+    command = "python -m strobewave " + root_options(args) + "report " + " ".join(args.models)
     text = report.cost_report(found, build.GENERATOR, command)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
@@ -86,8 +91,8 @@ def command_capreport(args):
     if not corner:
         raise report.ReportError(f"'{args.model}' is not CELL/CORNER")
     found, _ = kit_cell(argparse.Namespace(cell=cell))
-    model = models.read(model_path(args.build, corner, found.kit_cell))
-    command = f"python -m strobewave capreport {args.model}"
+    model = models.read(model_path(args.out, corner, found.kit_cell))
+    command = f"python -m strobewave {root_options(args)}capreport {args.model}"
     previous = None
     if args.previous:
         committed = f"lib/{corner}/{found.kit_cell}.lib"
@@ -101,6 +106,12 @@ def command_capreport(args):
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
     return 0
+
+
+def root_options(args):
+    """The folder options of a command line that differ from their defaults."""
+    text = f"--build {args.build} " if args.build != "build" else ""
+    return text + (f"--out {args.out} " if args.out != args.build else "")
 
 
 def command_kit(args):
@@ -125,8 +136,9 @@ def command_signoff_report(args):
         if not corner:
             raise report.ReportError(f"'{pair}' is not CELL/CORNER")
         kit_name, _ = kit_cell(argparse.Namespace(cell=cell))
-        found.append(models.read(model_path(args.build, corner, kit_name.kit_cell)))
-    command = f"python -m strobewave signoff-report {args.report} {' '.join(args.models)}"
+        found.append(models.read(model_path(args.out, corner, kit_name.kit_cell)))
+    command = (f"python -m strobewave {root_options(args)}signoff-report {args.report} "
+               f"{' '.join(args.models)}")
     text = report.signoff_report(data, found, build.GENERATOR, command)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
@@ -136,7 +148,10 @@ def command_signoff_report(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="strobewave")
-    parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--build", default="build",
+                        help="build folder of the cache and the run folders (default build)")
+    parser.add_argument("--out", default=None,
+                        help="folder of models, Liberty and Verilog (default the build folder)")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function, helptext in (
             ("model", command_model, "characterise a cell at a corner into its model file"),
@@ -146,6 +161,10 @@ def main(argv=None):
         sub.add_argument("cell", help="requested cell name, such as DFFHQNx1")
         sub.add_argument("corner", help="tt, ff or ss")
         sub.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers")
+        if name == "model":
+            sub.add_argument("--parts", default=None,
+                             help="parts to build, such as arc,capacitance,constraint:SI "
+                                  "(default every part)")
         sub.set_defaults(function=function)
     sub = commands.add_parser("kit", help="print the kit's exact name of a requested cell")
     sub.add_argument("cell")
@@ -166,6 +185,8 @@ def main(argv=None):
     sub.add_argument("-o", "--output", default="reports/library.md")
     sub.set_defaults(function=command_signoff_report)
     args = parser.parse_args(argv)
+    if args.out is None:
+        args.out = args.build
     try:
         return args.function(args)
     except ERRORS as error:

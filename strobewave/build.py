@@ -7,7 +7,7 @@ import hashlib
 import time
 from pathlib import Path
 
-from . import __version__, header as headers, kit as kits, model as models, netlist, plan
+from . import __version__, header as headers, kit as kits, model as models, netlist, parts, plan
 from .deck import ngspice_version
 from .measure import capacitance, constraint, edge, leakage, pulse, window
 from .measure import power, quiet
@@ -28,8 +28,10 @@ def prepare(requested, corner, build):
     return kit, header, cell, prepared.resolve()
 
 
-def characterise(requested, corner, build="build", jobs=None, progress=True):
-    kit, header, cell, prepared = prepare(requested, corner, build)
+def characterise(requested, corner, build="build", jobs=None, progress=True, wanted=None):
+    """Model of one cell and corner, of every part or of the wanted ones."""
+    kit, header, whole, prepared = prepare(requested, corner, build)
+    cell, chosen, left_out = parts.select(whole, wanted)
     modelcard = kit.model_card(corner)
     includes = [prepared, modelcard, kit.osdi]
     # decks name the netlist from their run folder (build/run/wNN), so that a
@@ -39,7 +41,8 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
 
     with Runner(build, kit.osdi, jobs=jobs, progress=progress) as runner:
         began = time.monotonic()
-        windows = window.calibrate(cell, header, runner, netlist_path, str(modelcard), includes)
+        # the windows come from the first arc, whether or not the arcs are built
+        windows = window.calibrate(whole, header, runner, netlist_path, str(modelcard), includes)
         stages["windows"] = time.monotonic() - began
 
         began = time.monotonic()
@@ -64,18 +67,24 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         pulse_widths = pulse.records(header, widths)
         stages["pulse"] = time.monotonic() - began
 
-        began = time.monotonic()
-        built = capacitance.build_decks(cell, header, netlist_path, str(modelcard), includes)
-        caps = capacitance.collect(header, built, runner.run(built, "capacitance"))
-        stages["capacitance"] = time.monotonic() - began
+        caps = {}
+        if "capacitance" in chosen:
+            began = time.monotonic()
+            built = capacitance.build_decks(cell, header, netlist_path, str(modelcard), includes)
+            caps = capacitance.collect(header, built, runner.run(built, "capacitance"))
+            stages["capacitance"] = time.monotonic() - began
 
-        began = time.monotonic()
-        static = leakage.run(cell, header, runner, netlist_path, str(modelcard), includes)
-        stages["leakage"] = time.monotonic() - began
+        static = None
+        if "leakage" in chosen:
+            began = time.monotonic()
+            static = leakage.run(cell, header, runner, netlist_path, str(modelcard), includes)
+            stages["leakage"] = time.monotonic() - began
 
-        began = time.monotonic()
-        found = quiet_edges(cell, header, runner, netlist_path, str(modelcard), includes)
-        stages["quiet"] = time.monotonic() - began
+        found = None
+        if "internal_power" in chosen:
+            began = time.monotonic()
+            found = quiet_edges(cell, header, runner, netlist_path, str(modelcard), includes)
+            stages["quiet"] = time.monotonic() - began
         costs, ran, hits = runner.costs, runner.ran, runner.hits
         run = run_id(runner.hashes)
 
@@ -83,15 +92,18 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
     for name in cell.pins:
         pin = dict(cell.pins[name])
         if pin["direction"] == "input":
-            if name not in caps:
-                raise models.ModelError(f"{cell.requested}: input {name} has no capacitance run")
-            pin["capacitance"] = caps[name]
-        else:
+            if "capacitance" in chosen:
+                if name not in caps:
+                    raise models.ModelError(f"{cell.requested}: input {name} has no capacitance run")
+                pin["capacitance"] = caps[name]
+        elif arcs:
             pin["max_capacitance"] = edge.max_capacitance(header, arcs, name)
         pins[name] = pin
 
-    energies = power.internal_power(cell, header, arcs, found,
-                                    leakage=functools.partial(leakage.state_power, static))
+    energies = None
+    if found is not None:
+        energies = power.internal_power(cell, header, arcs, found,
+                                        leakage=functools.partial(leakage.state_power, static))
 
     failed = [line for record in constraints for table in record["tables"].values()
               for line in table["failed"]]
@@ -121,9 +133,10 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         "pins": pins,
         "arcs": arcs,
         "constraints": constraints,
-        "leakage": static,
-        "internal_power": energies,
         "pulse_widths": pulse_widths,
+        "parts": chosen,
+        "described": parts.described(whole),
+        "left_out": left_out,
         "failed": failed,
         "unbuilt": cell.unbuilt,
         "provenance": {
@@ -143,6 +156,10 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
             "stage_seconds": {key: round(value, 1) for key, value in stages.items()},
         },
     }
+    if static is not None:
+        model["leakage"] = static
+    if energies is not None:
+        model["internal_power"] = energies
     return model
 
 

@@ -144,6 +144,9 @@ def write_leakage(out, model, header):
 
 def write_cell(out, model, header):
     out.open("cell", model["cell"])
+    if model["left_out"]:
+        out.line(f"/* parts {', '.join(model['parts'])}; left out: "
+                 f"{', '.join(model['left_out'])} */")
     out.attribute("area", number(model["area"]))
     for rail, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
         out.open("pg_pin", rail)
@@ -151,7 +154,8 @@ def write_cell(out, model, header):
         out.attribute("voltage_name", rail, quoted=True)
         out.close()
 
-    write_leakage(out, model, header)
+    if "leakage" in model["parts"]:
+        write_leakage(out, model, header)
 
     if model["storage"] == "ff":
         ff = model["ff"]
@@ -181,15 +185,18 @@ def write_cell(out, model, header):
                 out.attribute("clock", "true")
             for key, label in driver_names(header).items():
                 out.attribute(key, label, quoted=True)
-            cap = pin["capacitance"]
-            out.attribute("capacitance", number(cap["capacitance"]))
-            out.attribute("rise_capacitance", number(cap["rise_capacitance"]))
-            out.complex("rise_capacitance_range", *map(number, cap["rise_capacitance_range"]))
-            out.attribute("fall_capacitance", number(cap["fall_capacitance"]))
-            out.complex("fall_capacitance_range", *map(number, cap["fall_capacitance_range"]))
+            if "capacitance" in model["parts"]:
+                cap = pin["capacitance"]
+                out.attribute("capacitance", number(cap["capacitance"]))
+                out.attribute("rise_capacitance", number(cap["rise_capacitance"]))
+                out.complex("rise_capacitance_range", *map(number, cap["rise_capacitance_range"]))
+                out.attribute("fall_capacitance", number(cap["fall_capacitance"]))
+                out.complex("fall_capacitance_range", *map(number, cap["fall_capacitance_range"]))
         else:
             out.attribute("function", pin["function"], quoted=True)
-            out.attribute("max_capacitance", number(pin["max_capacitance"]))
+            # the largest load comes from the arcs' transitions
+            if "arc" in model["parts"]:
+                out.attribute("max_capacitance", number(pin["max_capacitance"]))
         for record in pulse_widths.get(name, []):
             write_pulse_width(out, record)
         for constraint in constraints.get(name, []):
@@ -231,9 +238,9 @@ def load_share(header, load, vdd):
 
 
 def write_internal_power(out, model, header, pin):
-    section = model.get("internal_power")
-    if not section:
+    if "internal_power" not in model["parts"]:
         return
+    section = model["internal_power"]
     unit = header.energy_unit
     for arc in section["arcs"]:
         if arc["pin"] != pin:

@@ -48,14 +48,18 @@ def _grid(table, where, rows, columns):
 
 
 def check(model, where="model"):
-    """A model the writers may use: every table whole, every search converged."""
+    """A model the writers may use: every built part whole, every search converged."""
     for key in ("format", "cell", "corner", "conditions", "pins", "arcs", "constraints"):
         if key not in model:
             raise ModelError(f"{where} lacks '{key}'")
     if model["format"] != FORMAT:
         raise ModelError(f"{where}: format {model['format']} is not {FORMAT}")
-    if not model["arcs"]:
+    built = check_parts(model, where)
+
+    if "arc" in built and not model["arcs"]:
         raise ModelError(f"{where} has no timing arc")
+    if "arc" not in built and model["arcs"]:
+        raise ModelError(f"{where} holds timing arcs, and its parts leave arc out")
     for arc in model["arcs"]:
         name = f"{where}: arc {arc.get('related')} to {arc.get('pin')}"
         for edge in EDGES:
@@ -64,8 +68,15 @@ def check(model, where="model"):
                     raise ModelError(f"{name} lacks {table}")
                 found = arc["tables"][table]
                 _grid(found, f"{name} {table}", len(found["index_1"]), len(found["index_2"]))
+
+    constrained = {constraint.get("pin") for constraint in model["constraints"]}
+    for part in sorted(built):
+        if part.startswith("constraint:") and part.partition(":")[2] not in constrained:
+            raise ModelError(f"{where} lacks the constraints of its part {part}")
     for constraint in model["constraints"]:
         name = f"{where}: {constraint.get('pin')} {constraint.get('timing_type')}"
+        if f"constraint:{constraint.get('pin')}" not in built:
+            raise ModelError(f"{name}: its parts leave constraint:{constraint.get('pin')} out")
         for edge in EDGES:
             key = f"{edge}_constraint"
             if key not in constraint.get("tables", {}):
@@ -86,22 +97,89 @@ def check(model, where="model"):
                     if table["values"][i][j] != bracket["pass"]:
                         raise ModelError(f"{point}: the written value is not the passing end")
             _grid(table, f"{name} {key}", len(table["index_1"]), len(table["index_2"]))
-    static = model.get("leakage")
-    if not isinstance(static, dict) or not static.get("states"):
-        raise ModelError(f"{where} has no leakage states")
-    for entry in static["states"]:
-        power = entry.get("power")
-        if isinstance(power, bool) or not isinstance(power, (int, float)) or not math.isfinite(power):
-            raise ModelError(f"{where}: leakage of {entry.get('when', '?')} is {power!r}")
-        if not entry.get("when"):
-            raise ModelError(f"{where}: a leakage state has no when condition")
+
+    if "leakage" in built:
+        static = model.get("leakage")
+        if not isinstance(static, dict) or not static.get("states"):
+            raise ModelError(f"{where} has no leakage states")
+        for entry in static["states"]:
+            power = entry.get("power")
+            if isinstance(power, bool) or not isinstance(power, (int, float)) or not math.isfinite(power):
+                raise ModelError(f"{where}: leakage of {entry.get('when', '?')} is {power!r}")
+            if not entry.get("when"):
+                raise ModelError(f"{where}: a leakage state has no when condition")
+    elif model.get("leakage") is not None:
+        raise ModelError(f"{where} holds leakage, and its parts leave leakage out")
+
     for name, pin in model["pins"].items():
-        if pin.get("direction") == "input" and "capacitance" not in pin:
+        if pin.get("direction") != "input":
+            largest = pin.get("max_capacitance")
+            if "arc" in built and (isinstance(largest, bool) or not isinstance(largest, (int, float))
+                                   or not math.isfinite(largest)):
+                raise ModelError(f"{where}: output {name} has max_capacitance {largest!r}")
+            continue
+        if "capacitance" in built and "capacitance" not in pin:
             raise ModelError(f"{where}: input {name} has no capacitance")
-    if "internal_power" in model:
+        if "capacitance" not in built and "capacitance" in pin:
+            raise ModelError(f"{where}: input {name} has a capacitance, and its parts leave "
+                             "capacitance out")
+
+    if "internal_power" in built:
+        if not isinstance(model.get("internal_power"), dict):
+            raise ModelError(f"{where} has no internal power")
         check_internal_power(model["internal_power"], where)
+    elif model.get("internal_power") is not None:
+        raise ModelError(f"{where} holds internal power, and its parts leave internal_power out")
+
+    if "pulse_width" in built and not model.get("pulse_widths"):
+        raise ModelError(f"{where} has no pulse-width record")
+    if "pulse_width" not in built and model.get("pulse_widths"):
+        raise ModelError(f"{where} holds pulse widths, and its parts leave pulse_width out")
     check_pulse_widths(model, where)
     return model
+
+
+# ------------------------------------------------------------------------------
+# Parts
+# ------------------------------------------------------------------------------
+
+PART_KINDS = ("arc", "capacitance", "pulse_width", "leakage", "internal_power")
+
+
+def _part_names(model, key, where):
+    names = model.get(key)
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise ModelError(f"{where}: '{key}' is not a list of part names")
+    for name in names:
+        kind, colon, pin = name.partition(":")
+        if not (kind in PART_KINDS and not colon or kind == "constraint" and pin):
+            raise ModelError(f"{where}: '{key}' names the unknown part '{name}'")
+    if len(set(names)) != len(names):
+        raise ModelError(f"{where}: '{key}' names a part twice")
+    return set(names)
+
+
+def check_parts(model, where="model"):
+    """The parts built, against the description's parts and the entries left out.
+
+    A model that leaves nothing out must hold every part of its description.
+    """
+    for key in ("parts", "described", "left_out"):
+        if key not in model:
+            raise ModelError(f"{where} lacks '{key}'")
+    built = _part_names(model, "parts", where)
+    every = _part_names(model, "described", where)
+    left_out = model["left_out"]
+    if not isinstance(left_out, list) or not all(isinstance(name, str) and name
+                                                 for name in left_out):
+        raise ModelError(f"{where}: 'left_out' is not a list of entry names")
+    if built - every:
+        raise ModelError(f"{where}: parts {', '.join(sorted(built - every))} are not described")
+    if not left_out and built != every:
+        raise ModelError(f"{where} is whole and lacks the parts {', '.join(sorted(every - built))}")
+    if left_out and built == every:
+        raise ModelError(f"{where} builds every part and still leaves out {left_out[0]}")
+    return built
 
 
 def _energies(values, where, count):

@@ -146,8 +146,24 @@ def build_model(header):
                                  ("" if stored else "!") + "QN"]),
              "power": (140 + 10 * clock + 5 * data + 2 * stored) * 1e-12}
             for clock in (0, 1) for data in (0, 1) for stored in (0, 1)]},
+        "parts": list(PARTS),
+        "described": list(PARTS),
+        "left_out": [],
         "failed": [],
     }
+
+
+# parts of the synthetic model, which is whole
+PARTS = ("arc", "constraint:D", "capacitance", "leakage")
+
+
+def add_part(model, part, key, value):
+    """The synthetic model with one more part, still whole."""
+    model[key] = value
+    for names in (model["parts"], model["described"]):
+        if part not in names:
+            names.append(part)
+    return model
 
 
 @pytest.fixture

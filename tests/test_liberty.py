@@ -8,6 +8,8 @@ from liberty.parser import parse_liberty
 from strobewave import header as headers, liberty, model as models
 from strobewave.model import ModelError
 
+from conftest import add_part
+
 GENERATOR = "strobewave test"
 
 
@@ -170,7 +172,7 @@ def pulse_widths(header):
 
 
 def test_pulse_width_groups(model, header):
-    model["pulse_widths"] = pulse_widths(header)
+    add_part(model, "pulse_width", "pulse_widths", pulse_widths(header))
     library = parse_liberty(write(model, header))
     cell = library.get_groups("cell")[0]
     found = [group for group in cell.get_group("pin", "CLK").get_groups("timing")
@@ -193,7 +195,7 @@ def test_pulse_width_groups(model, header):
 
 
 def test_pulse_width_levels_swapped_refused(model, header):
-    model["pulse_widths"] = pulse_widths(header)
+    add_part(model, "pulse_width", "pulse_widths", pulse_widths(header))
     tables = model["pulse_widths"][1]["tables"]
     tables["rise_constraint"], tables["fall_constraint"] = tables["fall_constraint"], tables["rise_constraint"]
     with pytest.raises(ModelError, match="when D rise_constraint holds the low pulse, not the high one"):
@@ -201,7 +203,7 @@ def test_pulse_width_levels_swapped_refused(model, header):
 
 
 def test_pulse_width_search_failed_refused(model, header):
-    model["pulse_widths"] = pulse_widths(header)
+    add_part(model, "pulse_width", "pulse_widths", pulse_widths(header))
     table = model["pulse_widths"][0]["tables"]["fall_constraint"]
     table["searches"][6].update(status="failed", reason="no convergence within 24 runs")
     table["values"][6] = None
@@ -210,7 +212,7 @@ def test_pulse_width_search_failed_refused(model, header):
 
 
 def test_pulse_width_not_passing_end_refused(model, header):
-    model["pulse_widths"] = pulse_widths(header)
+    add_part(model, "pulse_width", "pulse_widths", pulse_widths(header))
     table = model["pulse_widths"][1]["tables"]["rise_constraint"]
     table["values"][2] = table["searches"][2]["bracket"]["fail"]
     with pytest.raises(ModelError, match=r"\(20\): the written width is not the passing end"):
@@ -222,7 +224,7 @@ def test_pulse_width_not_passing_end_refused(model, header):
     ("no table", "lacks fall_constraint"), ("runs", "25 runs exceed the limit of 24"),
     ("bracket", "lacks a passing and a failing end"), ("negative", "is not a positive number")])
 def test_pulse_width_record_refused(model, header, edit, message):
-    model["pulse_widths"] = pulse_widths(header)
+    add_part(model, "pulse_width", "pulse_widths", pulse_widths(header))
     record = model["pulse_widths"][0]
     table = record["tables"]["rise_constraint"]
     if edit == "short":

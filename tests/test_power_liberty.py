@@ -10,6 +10,8 @@ from liberty.parser import parse_liberty
 from strobewave import header as headers, liberty, logic, model as models, plan
 from strobewave.measure import power, quiet
 
+from conftest import add_part
+
 GENERATOR = "strobewave test"
 FEMTO = 1e-15
 
@@ -48,7 +50,7 @@ def power_section(header, cell=None):
 
 def add_power(model, header):
     model = copy.deepcopy(model)
-    model["internal_power"] = power_section(header)
+    add_part(model, "internal_power", "internal_power", power_section(header))
     return model
 
 

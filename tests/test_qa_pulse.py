@@ -12,6 +12,8 @@ from strobewave import liberty, plan
 from strobewave.qa import pulse as check
 from strobewave.qa.pulse import CheckError, Point, TableCheck
 
+from conftest import add_part
+
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -48,7 +50,7 @@ def rule(level, data, slew):
 
 
 def written(model, header):
-    model["pulse_widths"] = widths(header, rule)
+    add_part(model, "pulse_width", "pulse_widths", widths(header, rule))
     return liberty.write([model], header, "strobewave_tt_test", "strobewave test")
 
 
