@@ -17,7 +17,7 @@ from ..measure import MeasureError, constraint
 from ..measure.search import Search
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import finish, open_built
+from .built import add_options, finish, open_built, parts_of
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("constraints.toml")
@@ -308,9 +308,9 @@ def plan_checks(cell, header, written, rows, kit_cell, corner, config):
 
 
 def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
-               pending="signoff/pending", runner=None):
+               pending="signoff/pending", runner=None, out=None, parts=None):
     config = read_config(config_path)
-    built = open_built(requested, corner, build, CheckError)
+    built = open_built(requested, corner, build, CheckError, out, parts)
     kit, header, cell, model = built.kit, built.header, built.cell, built.model
     made_by, lib_path = built.made_by, built.lib_path
     netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
@@ -393,15 +393,17 @@ def main(argv=None):
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--report", default=None, help="Markdown report to write")
+    add_options(parser)
     args = parser.parse_args(argv)
     results = []
     try:
+        parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")
             if not corner:
                 raise CheckError(f"'{pair}' is not CELL/CORNER")
             results.append(check_cell(cell, corner, args.build, args.jobs, args.config,
-                                      args.pending))
+                                      args.pending, out=args.out, parts=parts.get(cell)))
     except (CheckError, kits.KitError, headers.HeaderError, plan.PlanError,
             kitcell.KitCellError) as error:
         print(f"constraints check: {error}", file=sys.stderr)

@@ -17,7 +17,7 @@ from .. import __version__, deck as decks, header as headers, kit as kits, logic
 from ..measure import MeasureError, alters, common_fields
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import finish, open_built
+from .built import add_options, finish, open_built, parts_of
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("energy.toml")
@@ -423,12 +423,16 @@ def units_of(header):
             "second": header.unit_scale["time_unit"]}
 
 
-def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None):
+def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None,
+               out=None, parts=None):
     config = read_config(config_path)
-    built = open_built(requested, corner, build, CheckError)
+    built = open_built(requested, corner, build, CheckError, out, parts)
     kit, header, cell, model = built.kit, built.header, built.cell, built.model
     made_by, lib_path = built.made_by, built.lib_path
     netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
+    if "internal_power" not in built.parts:
+        return {"cell": built.kit_cell, "corner": corner, "model_run": made_by, "check_run": "",
+                "cycles": [], "misses": [], "parts": built.parts, "judged": False}
     cycles = [Cycle(entry["name"], dict(entry["data"]), parse_edges(entry["edges"], cell))
               for entry in config["cycle"] if entry["cell"] == requested]
     if not cycles:
@@ -467,7 +471,8 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
     return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "cycles": cycles, "slew": slew, "load": load,
             "bound": config["bound"], "misses": judge(cycles, config["bound"], unused(library)),
-            "leakage_subtracted": model.get("internal_power", {}).get("leakage_subtracted")}
+            "leakage_subtracted": model.get("internal_power", {}).get("leakage_subtracted"),
+            "parts": built.parts, "judged": True}
 
 
 # ------------------------------------------------------------------------------
@@ -487,6 +492,11 @@ def report(results, command):
         "edges follow one another once the previous one has settled.")
     for result in results:
         lines += ["", f"## {result['cell']} at {result['corner']}", ""]
+        if not result["judged"]:
+            lines.append(f"The parts judged here ({', '.join(result['parts'])}) leave internal "
+                         f"power out, so nothing of characterisation run {result['model_run']} "
+                         "is judged.")
+            continue
         leakage = {True: "energies less leakage", False: "energies with no leakage subtracted, "
                    "because the model holds no leakage yet", None: "no internal power section"}
         verdict = "PASS" if not result["misses"] else "FAIL"
@@ -526,14 +536,17 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--report", default=None, help="Markdown report to write")
+    add_options(parser)
     args = parser.parse_args(argv)
     results = []
     try:
+        parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")
             if not corner:
                 raise CheckError(f"'{pair}' is not CELL/CORNER")
-            results.append(check_cell(cell, corner, args.build, args.jobs, args.config))
+            results.append(check_cell(cell, corner, args.build, args.jobs, args.config,
+                                      out=args.out, parts=parts.get(cell)))
     except (CheckError, kits.KitError, headers.HeaderError, plan.PlanError, decks.DeckError,
             kitcell.KitCellError) as error:
         print(f"energy check: {error}", file=sys.stderr)
@@ -541,6 +554,9 @@ def main(argv=None):
         return 2
     misses = 0
     for result in results:
+        if not result["judged"]:
+            print(f"{result['cell']}/{result['corner']}: internal_power is not among its parts "
+                  f"({', '.join(result['parts'])})")
         for cycle in result["cycles"]:
             if cycle.error is not None:
                 print(f"{result['cell']}/{result['corner']} {cycle.name}: "

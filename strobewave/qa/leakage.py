@@ -15,7 +15,7 @@ from .. import __version__, header as headers, kit as kits, plan
 from ..measure import MeasureError, leakage
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import finish, open_built
+from .built import add_options, finish, open_built, parts_of
 
 CONFIG = Path(__file__).with_name("leakage.toml")
 GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.leakage)"
@@ -84,13 +84,18 @@ def judge(rows, config):
     return misses
 
 
-def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None):
+def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None,
+               out=None, parts=None):
     config = read_config(config_path)
-    built = open_built(requested, corner, build, CheckError)
+    built = open_built(requested, corner, build, CheckError, out, parts)
     kit, header, cell, model = built.kit, built.header, built.cell, built.model
     made_by, lib_path = built.made_by, built.lib_path
     netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
     written = written_leakage(lib_path.read_text(), built.kit_cell)
+    if "leakage" not in built.parts:
+        return {"cell": built.kit_cell, "corner": corner, "model_run": made_by, "check_run": "",
+                "rows": [], "config": config, "misses": [], "parts": built.parts,
+                "judged": False}
 
     own = runner is None
     runner = runner or Runner(build, kit.osdi, jobs=jobs, progress=True)
@@ -110,7 +115,7 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", set()))).encode())
     return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "rows": rows, "config": config,
-            "misses": judge(rows, config)}
+            "misses": judge(rows, config), "parts": built.parts, "judged": True}
 
 
 def report(results, command):
@@ -122,8 +127,13 @@ def report(results, command):
              "power from the quarter before, a measure of how far the state has settled."]
     for result in results:
         config = result["config"]
-        lines += ["", f"## {result['cell']} at {result['corner']}", "",
-                  f"Leakage written by characterisation run {result['model_run']}; direct runs of "
+        lines += ["", f"## {result['cell']} at {result['corner']}", ""]
+        if not result["judged"]:
+            lines.append(f"The parts judged here ({', '.join(result['parts'])}) leave leakage "
+                         f"out, so nothing of characterisation run {result['model_run']} is "
+                         "judged.")
+            continue
+        lines += [f"Leakage written by characterisation run {result['model_run']}; direct runs of "
                   f"check run {result['check_run']}, each state held {config['hold']} settling "
                   f"windows. Verdict: {'PASS' if not result['misses'] else 'FAIL'}.", "",
                   "| state | written (pW) | direct run (pW) | difference (pW) | drift (pW) |",
@@ -146,14 +156,17 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=None)
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--report", default=None)
+    add_options(parser)
     args = parser.parse_args(argv)
     results = []
     try:
+        parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")
             if not corner:
                 raise CheckError(f"'{pair}' is not CELL/CORNER")
-            results.append(check_cell(cell, corner, args.build, args.jobs, args.config))
+            results.append(check_cell(cell, corner, args.build, args.jobs, args.config,
+                                      out=args.out, parts=parts.get(cell)))
     except (CheckError, kits.KitError, headers.HeaderError, plan.PlanError,
             kitcell.KitCellError) as error:
         print(f"leakage check: {error}", file=sys.stderr)
@@ -161,6 +174,9 @@ def main(argv=None):
         return 2
     misses = 0
     for result in results:
+        if not result["judged"]:
+            print(f"{result['cell']}/{result['corner']}: leakage is not among its parts "
+                  f"({', '.join(result['parts'])})")
         for row in result["rows"]:
             written = f"{row['written'] * 1e12:.2f}" if row["written"] is not None else "missing"
             print(f"{result['cell']}/{result['corner']} {row['when']}: written {written} pW, "

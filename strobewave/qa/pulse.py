@@ -17,7 +17,7 @@ from ..measure import MeasureError, pulse
 from ..measure.search import Search
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import finish, open_built
+from .built import add_options, finish, open_built, parts_of
 from .constraints import _draw_axis, excusing_rows
 from .interpolate import InterpolateError, linear
 
@@ -236,9 +236,9 @@ def judge(checks):
 # ------------------------------------------------------------------------------
 
 def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
-               pending="signoff/pending", runner=None):
+               pending="signoff/pending", runner=None, out=None, parts=None):
     config = read_config(config_path)
-    built = open_built(requested, corner, build, CheckError)
+    built = open_built(requested, corner, build, CheckError, out, parts)
     kit, header, cell, model = built.kit, built.header, built.cell, built.model
     made_by, lib_path = built.made_by, built.lib_path
     netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
@@ -259,7 +259,8 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
     digest = hashlib.sha256("\n".join(hashes).encode())
     return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "checks": checks, "config": config,
-            "decks": len(hashes), "misses": judge(checks)}
+            "decks": len(hashes), "misses": judge(checks), "parts": built.parts,
+            "judged": bool(checks)}
 
 
 # ------------------------------------------------------------------------------
@@ -279,8 +280,13 @@ def report(results, command):
         "width is a score that does not gate.")
     for number, result in enumerate(results, 1):
         config = result["config"]
-        lines += ["", f"## {number}. {result['cell']} at {result['corner']}", "",
-                  f"The tables were written by characterisation run {result['model_run']}, and the "
+        lines += ["", f"## {number}. {result['cell']} at {result['corner']}", ""]
+        if not result["judged"]:
+            lines.append(f"The parts judged here ({', '.join(result['parts'])}) hold no "
+                         "pulse-width table of this cell, so nothing of characterisation run "
+                         f"{result['model_run']} is judged.")
+            continue
+        lines += [f"The tables were written by characterisation run {result['model_run']}, and the "
                   f"direct runs are check run {result['check_run']} (seed {config['seed']}, "
                   f"{config['points']} slews a table, margin {config['margin_ps']:g} ps). "
                   f"Verdict: {'PASS' if not result['misses'] else 'FAIL'}. The points gave the "
@@ -317,15 +323,17 @@ def main(argv=None):
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--report", default=None, help="Markdown report to write")
+    add_options(parser)
     args = parser.parse_args(argv)
     results = []
     try:
+        parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")
             if not corner:
                 raise CheckError(f"'{pair}' is not CELL/CORNER")
             results.append(check_cell(cell, corner, args.build, args.jobs, args.config,
-                                      args.pending))
+                                      args.pending, out=args.out, parts=parts.get(cell)))
     except (CheckError, kits.KitError, headers.HeaderError, plan.PlanError,
             kitcell.KitCellError) as error:
         print(f"pulse check: {error}", file=sys.stderr)
@@ -333,6 +341,9 @@ def main(argv=None):
         return 2
     misses = 0
     for result in results:
+        if not result["judged"]:
+            print(f"{result['cell']}/{result['corner']}: no pulse-width table among its parts "
+                  f"({', '.join(result['parts'])})")
         for check in result["checks"]:
             state = "missing" if not check.found else f"{len(check.points)} points"
             worst = max((abs(p.written - p.flip) for p in check.points if p.flip is not None),

@@ -11,7 +11,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import __version__
+from .. import __version__, plan
+from .built import add_described
 
 RESOLUTION_PS = 0.1     # widest converged bracket
 LIMIT = 24              # runs a point
@@ -449,9 +450,18 @@ def main(argv=None):
     parser.add_argument("--report", help="Markdown report to write")
     parser.add_argument("--fault", nargs=2, metavar=("PATCH", "MODEL"),
                         help="a model built with a planted fault, compared with the checked one")
+    parser.add_argument("--described", action="store_true",
+                        help="every table of each model's description must be in the model")
+    parser.add_argument("--parts", action="append", default=[], metavar="CELL=PARTS",
+                        help="with --described, only these parts of a cell (default every part)")
     args = parser.parse_args(argv)
 
     results = [check_model(path) for path in args.models]
+    try:
+        add_described(results, args.parts, args.described)
+    except plan.PlanError as error:
+        print(f"FAIL: the described tables cannot be listed ({error})")
+        return 2
     print_results(results)
 
     fault = None
