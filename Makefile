@@ -11,21 +11,34 @@ JOBS     ?= $(shell nproc)
 # cells and corners built so far, and the CI sample among them
 CELLS          := DFFHQNx1
 CORNERS        := ff tt ss
-SAMPLE_CELLS   := DFFHQNx1
+SAMPLE_CELLS   := DFFHQNx1 SDFHx1
 SAMPLE_CORNERS := tt
 
+# Parts of each sample cell that is not built whole, as CELL=PARTS. The build
+# takes them from here, and so does every own check, which lists its tables
+# from the cell description restricted to these parts.
+SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SI,constraint:SE
+
+# the sample's models and views stay apart from the library's; both share the cache
+SAMPLE_OUT     := $(BUILD)/sample
+
 SOURCES  := $(wildcard strobewave/*.py strobewave/measure/*.py decks/*.sp) pyproject.toml
-views     = $(foreach corner,$(2),$(foreach cell,$(1),$(BUILD)/stamp/$(corner)/$(cell).views))
-VIEWS    := $(call views,$(CELLS),$(CORNERS))
+MODEL_INPUTS := $(SOURCES) $(wildcard strobewave/cells/*.toml) $(VENV)/ready
+views     = $(foreach corner,$(3),$(foreach cell,$(2),$(1)/stamp/$(corner)/$(cell).views))
+VIEWS    := $(call views,$(BUILD),$(CELLS),$(CORNERS))
 SAMPLE   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(cell)/$(corner)))
 
-.PHONY: all sample setup test pytest check check-constraints check-leakage check-energy signoff signoff-library clean
+sample_parts  = $(patsubst $(1)=%,%,$(filter $(1)=%,$(SAMPLE_PARTS)))
+parts_option  = $(if $(call sample_parts,$(1)),--parts $(call sample_parts,$(1)))
+SAMPLE_OPTIONS := --build $(BUILD) --out $(SAMPLE_OUT) $(addprefix --parts ,$(SAMPLE_PARTS))
+
+.PHONY: all sample setup test pytest check check-constraints check-leakage check-energy signoff signoff-library clean FORCE
 .SECONDEXPANSION:
 .SECONDARY:
 
 all: $(VIEWS)
 
-sample: $(call views,$(SAMPLE_CELLS),$(SAMPLE_CORNERS))
+sample: $(call views,$(SAMPLE_OUT),$(SAMPLE_CELLS),$(SAMPLE_CORNERS))
 
 setup: $(VENV)/ready
 
@@ -38,13 +51,29 @@ $(VENV)/ready: pyproject.toml
 # One cell at one corner
 # ------------------------------------------------------------------------------
 
-$(BUILD)/stamp/%.model: $(SOURCES) $(wildcard strobewave/cells/*.toml) $(VENV)/ready
+$(BUILD)/stamp/%.model: $(MODEL_INPUTS)
 	$(PY) -m strobewave --build $(BUILD) model $(notdir $*) $(patsubst %/,%,$(dir $*)) -j $(JOBS)
 	mkdir -p $(dir $@) && touch $@
 
 $(BUILD)/stamp/%.views: $(BUILD)/stamp/%.model
 	$(PY) -m strobewave --build $(BUILD) liberty $(notdir $*) $(patsubst %/,%,$(dir $*))
 	$(PY) -m strobewave --build $(BUILD) verilog $(notdir $*) $(patsubst %/,%,$(dir $*))
+	touch $@
+
+# The file of a sample cell's parts is rewritten only when they change, so
+# that its model is remade then and only then.
+$(SAMPLE_OUT)/parts/%: FORCE
+	@mkdir -p $(dir $@)
+	@echo '$(call sample_parts,$*)' | cmp -s - $@ || echo '$(call sample_parts,$*)' > $@
+
+$(SAMPLE_OUT)/stamp/%.model: $(MODEL_INPUTS) $(SAMPLE_OUT)/parts/$$(notdir $$*)
+	$(PY) -m strobewave --build $(BUILD) --out $(SAMPLE_OUT) model $(notdir $*) \
+	    $(patsubst %/,%,$(dir $*)) $(call parts_option,$(notdir $*)) -j $(JOBS)
+	mkdir -p $(dir $@) && touch $@
+
+$(SAMPLE_OUT)/stamp/%.views: $(SAMPLE_OUT)/stamp/%.model
+	$(PY) -m strobewave --build $(BUILD) --out $(SAMPLE_OUT) liberty $(notdir $*) $(patsubst %/,%,$(dir $*))
+	$(PY) -m strobewave --build $(BUILD) --out $(SAMPLE_OUT) verilog $(notdir $*) $(patsubst %/,%,$(dir $*))
 	touch $@
 
 # ------------------------------------------------------------------------------
@@ -64,24 +93,24 @@ pytest: $(VENV)/ready
 check: check-searches check-constraints check-pulse check-leakage check-energy
 
 check-constraints: sample
-	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	@start=$$(date +%s); $(PY) -m strobewave.qa.constraints $(SAMPLE) $(SAMPLE_OPTIONS) -j $(JOBS) \
 	    --report reports/constraints.md; status=$$?; \
 	echo "stage check-constraints: $$(( $$(date +%s) - start )) s"; exit $$status
 
 check-leakage: sample
-	@start=$$(date +%s); $(PY) -m strobewave.qa.leakage $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	@start=$$(date +%s); $(PY) -m strobewave.qa.leakage $(SAMPLE) $(SAMPLE_OPTIONS) -j $(JOBS) \
 	    --report reports/leakage.md; status=$$?; \
 	echo "stage check-leakage: $$(( $$(date +%s) - start )) s"; exit $$status
 
 check-energy: sample
-	@start=$$(date +%s); $(PY) -m strobewave.qa.energy $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	@start=$$(date +%s); $(PY) -m strobewave.qa.energy $(SAMPLE) $(SAMPLE_OPTIONS) -j $(JOBS) \
 	    --report reports/energy.md; status=$$?; \
 	echo "stage check-energy: $$(( $$(date +%s) - start )) s"; exit $$status
 
 .PHONY: check-pulse
 
 check-pulse: sample
-	@start=$$(date +%s); $(PY) -m strobewave.qa.pulse $(SAMPLE) --build $(BUILD) -j $(JOBS) \
+	@start=$$(date +%s); $(PY) -m strobewave.qa.pulse $(SAMPLE) $(SAMPLE_OPTIONS) -j $(JOBS) \
 	    --report reports/pulse.md; status=$$?; \
 	echo "stage check-pulse: $$(( $$(date +%s) - start )) s"; exit $$status
 
@@ -105,18 +134,20 @@ clean:
 	rm -rf $(BUILD)
 
 # ------------------------------------------------------------------------------
-# Model file from the cache, and the searches check
+# Sample model file from the cache, and the searches check
 # ------------------------------------------------------------------------------
 
 CELL     ?= DFFHQNx1
 CORNER   ?= tt
-MODELS   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(BUILD)/model/$(corner)/$(cell)_ASAP7_75t_R.json))
+MODELS   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(SAMPLE_OUT)/model/$(corner)/$(cell)_ASAP7_75t_R.json))
 
 .PHONY: model-only check-searches
 
-# decks found in the cache are read back, so only missing ones reach ngspice
+# the model that check-searches reads, with the sample's parts of CELL; decks
+# found in the cache are read back, so only missing ones reach ngspice
 model-only: | $(VENV)/ready
-	$(PY) -m strobewave --build $(BUILD) model $(CELL) $(CORNER) -j $(JOBS)
+	$(PY) -m strobewave --build $(BUILD) --out $(SAMPLE_OUT) model $(CELL) $(CORNER) \
+	    $(call parts_option,$(CELL)) -j $(JOBS)
 
 check-searches: | $(VENV)/ready
-	$(PY) -m strobewave.qa.searches $(MODELS)
+	$(PY) -m strobewave.qa.searches $(MODELS) --described $(addprefix --parts ,$(SAMPLE_PARTS))

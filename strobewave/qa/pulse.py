@@ -246,6 +246,10 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
     written = written_widths(lib_path.read_text(), built.kit_cell)
     checks = plan_checks(cell, header, written, excusing_rows(pending), built.kit_cell, corner,
                          config)
+    if not checks:
+        return {"cell": built.kit_cell, "corner": corner, "model_run": made_by, "check_run": "",
+                "checks": [], "config": config, "decks": 0, "misses": [], "parts": built.parts,
+                "judged": False}
     own = runner is None
     runner = runner or Runner(build, kit.osdi, jobs=jobs, progress=True)
     try:
@@ -260,7 +264,7 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG,
     return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "checks": checks, "config": config,
             "decks": len(hashes), "misses": judge(checks), "parts": built.parts,
-            "judged": bool(checks)}
+            "judged": True}
 
 
 # ------------------------------------------------------------------------------
