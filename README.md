@@ -13,6 +13,8 @@ Two commands set up and run the project. Both need $PDK_ROOT and $FLOW_HOME set 
 
 `make JOBS=N` sets the number of ngspice workers (default: every core). `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner with signoff/library.toml and writes its verdict to reports/library.md. The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
 
+The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part: its CLK-to-QN arc, the setup and hold of SI and SE, and the capacitance of its pins. SAMPLE_PARTS in the Makefile names these parts, and both the build and the own checks take them from there. The sample is built under build/sample, so it never overwrites the whole library under build/ and is never overwritten by it. Both share the cache.
+
 The outputs land under build/, as listed below.
 
 | path | content |
@@ -20,10 +22,24 @@ The outputs land under build/, as listed below.
 | build/model/CORNER/CELL.json | every measured figure of a cell and corner, with each search's bracket and the deck hashes |
 | build/lib/CORNER/CELL.lib | Liberty of one cell and corner |
 | build/verilog/CELL.v | Verilog model with a specify block at the nominal point |
+| build/sample/ | the CI sample's model/, lib/ and verilog/, laid out as above, with make's stamps |
 | build/cache/ | parsed ngspice results, keyed by the hash of the filled deck, its included files and the ngspice version |
 | build/run/wNN/ | the run folder of each worker, with the log of a failed run |
 
-The committed sample under lib/ is the Liberty that CI builds, and sign-off's rebuilt check compares the two.
+The committed sample under lib/ is the Liberty that CI builds under build/sample/lib/, and sign-off's rebuilt check compares the two.
+
+A model can hold part of a cell. `python -m strobewave model CELL CORNER --parts arc,capacitance,constraint:SI` builds only the parts named, and `python -m strobewave --out DIR` puts models, Liberty and Verilog under DIR while the cache and run folders stay under build/ (`--out` goes before the command, as `--build` does). Without `--parts` every part of the description is built. The parts are listed below.
+
+| part | builds |
+|---|---|
+| arc | every [[arc]] of the description, and the max_capacitance of its outputs |
+| constraint:PIN | every [[constraint]] of PIN |
+| capacitance | the capacitance of every input |
+| pulse_width | every [[pulse_width]] |
+| leakage | the leakage of every state that the function allows |
+| internal_power | the energies of every arc edge and every [[internal_power]] entry, and needs arc and leakage |
+
+An unknown part, or one that the description lacks, is an error that lists the parts the description has. The model file records the parts built and names every description entry left out, and `model` prints them. The Liberty of a partial model holds no group of a part left out (no leakage_power without leakage, for instance), and nothing is given a default. A model that leaves nothing out must hold every part of its description.
 
 ## 2. Tools
 
@@ -37,17 +53,17 @@ DFFHQNx1 is built at ff, tt and ss, each corner from its own SEQ header's supply
 
 ## 4. Own checks
 
-The checks below judge what sign-off does not re-simulate. Each fails CI when missed, and each writes a short report that names the characterisation run it read.
+The checks below judge what sign-off does not re-simulate. Each fails CI when missed, and each writes a short report that names the characterisation run it read. Each reads the sample under build/sample and takes its tables from the cell descriptions restricted to the sample's parts (passed on its command line as `--parts CELL=PARTS`), never from the written Liberty. A table of a selected part that is missing from the Liberty or the model file is therefore a miss. A cell whose parts hold nothing of a check's kind is named as such in its report, and a check that finds nothing to judge in any cell fails.
 
 | command | judges | bound | report |
 |---|---|---|---|
-| `make check-searches` | every search record of each model file: converged bracket, passing end written, count of runs within its limit | exact, 0.1 ps bracket | reports/searches.md |
+| `make check-searches` | every search record of each sample model file: converged bracket, passing end written, count of runs within its limit; every search table of the description among the sample's parts must be in the model | exact, 0.1 ps bracket | reports/searches.md |
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
 | `make check-leakage` | every state of the cell's function, held twice as long as in characterisation (strobewave/qa/leakage.toml) on the kit netlist read through the check's own path, against the written leakage_power | 5 % or 10 pW | reports/leakage.md |
 | `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
 
-The planted fault of the late-end setup search (tests/faults/late-setup.patch) is a [[fault]] entry of signoff/sample.toml, caught by the searches check.
+The planted fault of the late-end setup search (tests/faults/late-setup.patch) is a [[fault]] entry of signoff/sample.toml, caught by the searches check. Its build, `make model-only CELL=DFFHQNx1 CORNER=tt`, remakes from the cache the sample's model file that the searches check reads.
 
 ## 5. Cost
 
