@@ -64,6 +64,9 @@ def cost_report(models, generator, command):
         ]
         if model.get("substitution"):
             lines += [f"Substitution: {model['substitution']}", ""]
+        if model.get("left_out"):
+            lines += [f"The model holds part of the cell ({', '.join(model['parts'])}), so its "
+                      f"cost leaves out {', '.join(model['left_out'])}.", ""]
         lines += [
             f"The run used {provenance['decks_run'] + provenance['cache_hits']} ngspice sessions "
             f"({provenance['cache_hits']} from the cache) and {provenance['constraint_rounds']} "

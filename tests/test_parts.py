@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from strobewave import __main__ as command, liberty, model as models, parts, plan
+from strobewave import __main__ as command, liberty, model as models, parts, plan, report
 from strobewave.model import ModelError
 from strobewave.qa import built, constraints, energy, leakage, pulse, searches
 
@@ -255,6 +255,21 @@ def test_liberty_without_arcs_has_no_max_capacitance(model, header):
     output = parse_liberty(text).get_groups("cell")[0].get_group("pin", "QN")
     assert "max_capacitance" not in [attribute.name for attribute in output.attributes]
     assert "timing" not in text
+
+
+def test_cost_report_names_what_was_left_out(model):
+    whole = json.loads(json.dumps(model))
+    found = partial(model, ["arc", "capacitance"])
+    found["provenance"] = {"run": "0123456789ab", "decks_run": 2, "cache_hits": 3,
+                           "constraint_rounds": 0,
+                           "decks": {"edge.sp": {"decks": 4, "points": 8, "seconds": 6.0}}}
+    text = report.cost_report([found], "strobewave test", "python -m strobewave report")
+    assert ("The model holds part of the cell (arc, capacitance), so its cost leaves out "
+            "constraint:D entry, leakage entry." in text)
+    assert "| edge.sp | 4 | 8 | 0.75 | 0.1 |" in text
+    whole["provenance"] = found["provenance"]
+    whole["constraints"] = []
+    assert "part of the cell" not in report.cost_report([whole], "strobewave test", "command")
 
 
 # ------------------------------------------------------------------------------
