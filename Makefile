@@ -11,6 +11,7 @@ JOBS     ?= $(shell nproc)
 # cells and corners built so far, and the CI sample among them
 CELLS          := DFFHQNx1
 CORNERS        := ff tt ss
+TT_CELLS       := DFFHQx4 SDFHx1
 SAMPLE_CELLS   := DFFHQNx1 SDFHx1
 SAMPLE_CORNERS := tt
 
@@ -25,7 +26,7 @@ SAMPLE_OUT     := $(BUILD)/sample
 SOURCES  := $(wildcard strobewave/*.py strobewave/measure/*.py decks/*.sp) pyproject.toml
 MODEL_INPUTS := $(SOURCES) $(wildcard strobewave/cells/*.toml) $(VENV)/ready
 views     = $(foreach corner,$(3),$(foreach cell,$(2),$(1)/stamp/$(corner)/$(cell).views))
-VIEWS    := $(call views,$(BUILD),$(CELLS),$(CORNERS))
+VIEWS    := $(call views,$(BUILD),$(CELLS),$(CORNERS)) $(call views,$(BUILD),$(TT_CELLS),tt)
 SAMPLE   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(cell)/$(corner)))
 
 sample_parts  = $(patsubst $(1)=%,%,$(filter $(1)=%,$(SAMPLE_PARTS)))
@@ -120,15 +121,21 @@ signoff: sample
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
 	tail -n 1 $(BUILD)/signoff.txt | grep -q '^SIGNOFF PASS'
 
-# every cell and corner of the library, judged by signoff/library.toml; its
-# verdict and figures go to reports/library.md
+# every cell and corner of the library: signoff/library.toml judges the cells
+# built at every corner and signoff/cells-tt.toml those built at tt only; the
+# verdicts and figures of both go to reports/library.md
 signoff-library: all
-	@start=$$(date +%s); signoff run signoff/library.toml > $(BUILD)/signoff-library.txt; \
-	cat $(BUILD)/signoff-library.txt; \
-	$(PY) -m strobewave signoff-report build/signoff/library/report.json \
-	    $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) -o reports/library.md; \
-	echo "stage signoff-library: $$(( $$(date +%s) - start )) s"; \
-	tail -n 1 $(BUILD)/signoff-library.txt | grep -q '^SIGNOFF PASS'
+	@start=$$(date +%s); status=0; \
+	for name in library cells-tt; do \
+	    signoff run signoff/$$name.toml > $(BUILD)/signoff-$$name.txt; cat $(BUILD)/signoff-$$name.txt; \
+	    tail -n 1 $(BUILD)/signoff-$$name.txt | grep -q '^SIGNOFF PASS' || status=1; \
+	done; \
+	$(PY) -m strobewave signoff-report \
+	    build/signoff/library/report.json \
+	    $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) \
+	    build/signoff/cells-tt/report.json $(foreach cell,$(TT_CELLS),$(cell)/tt) \
+	    -o reports/library.md || status=1; \
+	echo "stage signoff-library: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:
 	rm -rf $(BUILD)
