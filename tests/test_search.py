@@ -177,3 +177,50 @@ def test_misuse():
     search = drive(search, step(5.0))
     with pytest.raises(ValueError, match="has ended"):
         search.feed(5.05, True, -0.1)
+
+
+# ------------------------------------------------------------------------------
+# Convex metric
+# ------------------------------------------------------------------------------
+
+def convex(flip):
+    """Small and nearly straight where met, steep where missed, as clock-to-output pushout is."""
+    def criterion(separation):
+        gap = flip - separation
+        return separation >= flip, (0.012 * gap if gap <= 0 else 0.06 * gap + 0.004 * gap ** 2)
+    return criterion
+
+
+@pytest.mark.parametrize("flip", [-123.456, -3.21, 0.0, 7.77, 9.95, 33.3])
+def test_convex_metric_from_scan(flip):
+    # a line through both ends of the bracket stalls at the passing end here;
+    # the line through two passing runs does not
+    search = drive(Search(scan=SCAN), convex(flip))
+    assert_found(search, flip)
+    assert search.count <= 11 + 6
+
+
+@pytest.mark.parametrize("flip", [12.345, 7.1, 20.0])
+def test_convex_metric_from_warm_start(flip):
+    search = drive(Search(start=10.0, width=1.0), convex(flip))
+    assert_found(search, flip)
+    assert search.count <= 9
+
+
+def test_passing_secant():
+    search = Search(start=2.44, width=1.0)
+    search.feed(1.44, True, -0.013)
+    search.feed(3.44, True, -0.033)
+    search.feed(-2.56, False, 0.198)
+    # zero of the line through (1.44, -0.013) and (3.44, -0.033)
+    assert search._passing_secant() == pytest.approx(0.14)
+    assert search.wanted() == [pytest.approx(0.14)]
+
+
+def test_passing_secant_needs_two_falling_metrics():
+    search = Search(start=2.44, width=1.0)
+    search.feed(1.44, True, -0.033)
+    search.feed(3.44, True, -0.013)
+    search.feed(-2.56, False, 0.198)
+    # the metric does not fall with the separation, so regula falsi places the run
+    assert search._passing_secant() is None

@@ -173,11 +173,32 @@ class Search:
             return
         self._pending = [self._place()]
 
+    def _passing_secant(self):
+        """Root of the line through the two passing runs nearest the bracket, or None.
+
+        The metric grows steeply once the separation is short of the flip, so a
+        line through both ends of the bracket lands near the passing end. On the
+        passing side it is close to straight, and two passing runs extrapolate
+        to its zero far better.
+        """
+        passed = sorted((value, metric) for value, (met, metric) in self.runs.items()
+                        if met and metric is not None and value >= self.passing)[:2]
+        if len(passed) < 2:
+            return None
+        (near, near_metric), (far, far_metric) = passed
+        if not far_metric < near_metric <= 0:
+            return None
+        return near - near_metric * (far - near) / (far_metric - near_metric)
+
     def _place(self):
         low, high = self.fail, self.passing
         middle = 0.5 * (low + high)
         if high - low <= 4 * self.resolution or self._moved_count >= 3:
             return middle
+        margin = 0.1 * (high - low)
+        guess = self._passing_secant()
+        if guess is not None and low < guess < high:
+            return min(max(guess, low + margin), high - margin)
         metric_low, metric_high = self.runs[low][1], self.runs[high][1]
         if metric_low is None or metric_high is None or not metric_low > 0 >= metric_high:
             return middle
