@@ -18,7 +18,7 @@ SAMPLE_CORNERS := tt
 # Parts of each sample cell that is not built whole, as CELL=PARTS. The build
 # takes them from here, and so does every own check, which lists its tables
 # from the cell description restricted to these parts.
-SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SI,constraint:SE
+SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SE
 
 # the sample's models and views stay apart from the library's; both share the cache
 SAMPLE_OUT     := $(BUILD)/sample
