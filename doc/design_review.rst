@@ -119,9 +119,13 @@ yet is covered by its plan: row in signoff/pending.
        SI = 1) and 29.7 ps when it stores 0 (D = 1, SI = 0), so a table searched for one level can be 12.8 ps
        short.
      - high
-     - Every constraint of SDFHx1 is searched with each complement of the other select input, and the larger
-       requirement is written at each point. The planner refuses the description until that is built.
-     - tests/test_plan.py (the refusal), plan:constraints:sdfh-se, plan:cells:SDFHx1
+     - Every constraint of SDFHx1 is searched in each complement of the inputs that the pin selects between
+       (D and SI over SI or D, SE over the two unequal pairs), the second complement warm-started from the
+       first one's bracket, and the larger requirement is written at each point with its complement named in
+       the model file. A complement whose search fails fails its point.
+     - tests/test_complements.py (larger written and named in both orders, failed complement),
+       tests/test_plan.py (complements that store nothing are refused), SE of SDFHx1 in the CI sample
+       (reports/constraints.md, reports/searches.md), SDFHx1 at tt in reports/library.md
    * - S2
      - Held (reports/review_cases.md, case B). Over a clock cycle that leaves QN unchanged, DFFHQNx1 takes
        1.18 fJ from VDD (0.47 fJ rising, 0.71 fJ falling), which an arc-only model writes as zero.
@@ -182,8 +186,10 @@ yet is covered by its plan: row in signoff/pending.
      - medium
      - The model file names the complement that set the value (the governing one). At the written value plus 2
        ps both complements must pass, at less 2 ps the governing one must fail, and the searches check reads
-       the governing record.
-     - plan:constraints:sdfh-se, plan:cells:SDFHx1
+       the governing record and requires every other complement's passing end to lie no higher.
+     - tests/test_qa_constraints.py (a non-governing complement met below passes, either miss fails in both
+       orders), tests/test_qa_searches.py (the complement records), ``make check-constraints`` and
+       ``make check-searches`` on SE of SDFHx1 in CI
    * - T2
      - ICGx2 latches the OR of ENA and SE while CLK is low, so when ENA is high an SE edge has no effect and
        the scan at the corner points of a table finds no flip.
