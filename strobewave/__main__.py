@@ -23,7 +23,8 @@ def model_path(root, corner, cell):
 
 
 def command_model(args):
-    model = build.characterise(args.cell, args.corner, args.build, args.jobs)
+    model = build.characterise(args.cell, args.corner, args.build, args.jobs,
+                               constraints=not args.no_constraints)
     path = models.write(model, model_path(args.build, args.corner, model["cell"]))
     print(f"description: {model['description']} for {model['cell']}")
     if model["substitution"]:
@@ -147,6 +148,9 @@ def main(argv=None):
         sub.add_argument("corner", help="tt, ff or ss")
         sub.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers")
         sub.set_defaults(function=function)
+        if name == "model":
+            sub.add_argument("--no-constraints", action="store_true",
+                             help="leave the description's setup and hold out of the model")
     sub = commands.add_parser("kit", help="print the kit's exact name of a requested cell")
     sub.add_argument("cell")
     sub.set_defaults(function=command_kit)

@@ -16,20 +16,20 @@ from .runner import Runner
 GENERATOR = f"strobewave {__version__}"
 
 
-def prepare(requested, corner, build):
+def prepare(requested, corner, build, constraints=True):
     """Kit, header, cell description and prepared netlist of one cell and corner."""
     kit = kits.open_kit()
     header = headers.read_header(kit.header(corner))
     found = kits.resolve(requested, kits.subckt_names(kit.netlist))
-    cell = plan.load_cell(found.kit_cell, requested=requested)
+    cell = plan.load_cell(found.kit_cell, requested=requested, constraints=constraints)
     prepared = netlist.write(kit.netlist, found.kit_cell, Path(build) / "netlist")
     ports = netlist.ports(prepared.read_text(), found.kit_cell)
     plan.bind_ports(cell, ports, found.kit_cell, found.substitution)
     return kit, header, cell, prepared.resolve()
 
 
-def characterise(requested, corner, build="build", jobs=None, progress=True):
-    kit, header, cell, prepared = prepare(requested, corner, build)
+def characterise(requested, corner, build="build", jobs=None, progress=True, constraints=True):
+    kit, header, cell, prepared = prepare(requested, corner, build, constraints)
     modelcard = kit.model_card(corner)
     includes = [prepared, modelcard, kit.osdi]
     # decks name the netlist from their run folder (build/run/wNN), so that a
@@ -45,15 +45,19 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         began = time.monotonic()
         arcs = []
         for arc in cell.arcs:
-            built = edge.build_decks(cell, header, arc, netlist_path, str(modelcard), includes)
-            results = runner.run(built, f"{arc['related']} to {arc['pin']}")
+            built, results, again = edge.run(cell, header, arc, runner, netlist_path,
+                                             str(modelcard), includes,
+                                             label=f"{arc['related']} to {arc['pin']}")
             arcs.append(arc_record(header, arc, edge.collect(header, arc, built, results)))
+            arcs[-1]["run_again"] = {"rows": again, "finer_step": edge.FINER}
         stages["edge"] = time.monotonic() - began
 
         began = time.monotonic()
         tables = constraint.tables_of(cell, header)
-        rounds = constraint.run_tables(cell, header, tables, runner, netlist_path, str(modelcard),
-                                       includes)
+        rounds = 0
+        if tables:
+            rounds = constraint.run_tables(cell, header, tables, runner, netlist_path,
+                                           str(modelcard), includes)
         constraints = constraint_records(header, tables)
         stages["constraint"] = time.monotonic() - began
 
@@ -118,6 +122,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True):
         "pin_order": [port for port in cell.ports if port in cell.pins],
         "storage": cell.storage,
         "ff": cell.ff,
+        "test_cell": plan.scan_model(cell),
         "pins": pins,
         "arcs": arcs,
         "constraints": constraints,

@@ -154,11 +154,7 @@ def write_cell(out, model, header):
     write_leakage(out, model, header)
 
     if model["storage"] == "ff":
-        ff = model["ff"]
-        out.open("ff", ",".join(ff["state"]))
-        out.attribute("clocked_on", ff["clocked_on"], quoted=True)
-        out.attribute("next_state", ff["next_state"], quoted=True)
-        out.close()
+        write_ff(out, model["ff"])
 
     constraints = {}
     for constraint in model["constraints"]:
@@ -212,6 +208,32 @@ def write_cell(out, model, header):
                           table["values"])
             out.close()
         write_internal_power(out, model, header, name)
+        out.close()
+    if model.get("test_cell"):
+        write_test_cell(out, model)
+    out.close()
+
+
+def write_ff(out, ff):
+    out.open("ff", ",".join(ff["state"]))
+    out.attribute("clocked_on", ff["clocked_on"], quoted=True)
+    out.attribute("next_state", ff["next_state"], quoted=True)
+    out.close()
+
+
+def write_test_cell(out, model):
+    """The cell in test mode: its scan pins by signal_type and the non-scan ff."""
+    test = model["test_cell"]
+    out.open("test_cell")
+    write_ff(out, test["ff"])
+    for name in model["pin_order"]:
+        pin = test["pins"][name]
+        out.open("pin", name)
+        out.attribute("direction", pin["direction"])
+        if "function" in pin:
+            out.attribute("function", pin["function"], quoted=True)
+        if "signal_type" in pin:
+            out.attribute("signal_type", pin["signal_type"])
         out.close()
     out.close()
 

@@ -101,7 +101,29 @@ def check(model, where="model"):
     if "internal_power" in model:
         check_internal_power(model["internal_power"], where)
     check_pulse_widths(model, where)
+    check_test_cell(model, where)
     return model
+
+
+def check_test_cell(model, where="model"):
+    """A test_cell with every pin of the cell, one scan input, one scan enable and an ff."""
+    test = model.get("test_cell")
+    if test is None:
+        return
+    name = f"{where}: test_cell"
+    if not isinstance(test, dict) or not isinstance(test.get("pins"), dict):
+        raise ModelError(f"{name} holds no pins")
+    if sorted(test["pins"]) != sorted(model["pins"]):
+        raise ModelError(f"{name} pins {sorted(test['pins'])} differ from the cell's "
+                         f"{sorted(model['pins'])}")
+    for kind in ("test_scan_in", "test_scan_enable"):
+        found = [pin for pin, entry in test["pins"].items() if entry.get("signal_type") == kind]
+        if len(found) != 1:
+            raise ModelError(f"{name} has {len(found)} pins of signal_type {kind}, not one")
+    ff = test.get("ff", {})
+    missing = [key for key in ("state", "clocked_on", "next_state") if not ff.get(key)]
+    if missing:
+        raise ModelError(f"{name} ff lacks {', '.join(missing)}")
 
 
 def _energies(values, where, count):

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import difflib
+import itertools
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -22,7 +23,7 @@ STEP_PER_SLEW = 1 / 8
 
 # sections of a description; the second set is described and not built yet
 SECTIONS = {"family", "storage", "pins", "ff", "arc", "constraint", "capacitance",
-            "internal_power", "pulse_width"}
+            "internal_power", "pulse_width", "test_cell"}
 DESCRIBED = set()
 
 
@@ -46,6 +47,7 @@ class Cell:
     unbuilt: list = field(default_factory=list)
     internal_power: list = field(default_factory=list)
     pulse_widths: list = field(default_factory=list)
+    test_cell: dict = field(default_factory=dict)
 
     def inputs(self):
         return [name for name, pin in self.pins.items() if pin["direction"] == "input"]
@@ -93,8 +95,12 @@ def description_path(name, folder=CELLS):
     return path
 
 
-def load_cell(name, folder=CELLS, requested=None):
-    """The description of a cell's family, for a kit or requested cell name."""
+def load_cell(name, folder=CELLS, requested=None, constraints=True):
+    """The description of a cell's family, for a kit or requested cell name.
+
+    With constraints false the [[constraint]] entries are left out before any
+    check, and each one is listed as unbuilt.
+    """
     path = description_path(name, folder)
     try:
         data = tomllib.loads(path.read_text())
@@ -109,6 +115,10 @@ def load_cell(name, folder=CELLS, requested=None):
     if data["family"] != path.stem:
         raise PlanError(f"{path.name} describes family '{data['family']}', not '{path.stem}'")
     requested = requested or re.sub(r"_ASAP7_75t_[A-Z]+$", "", name)
+    left_out = []
+    if not constraints:
+        left_out = [f"constraint of {entry.get('pin', '?')} (left out on request)"
+                    for entry in data.pop("constraint", [])]
     cell = Cell(
         requested=requested,
         storage=data["storage"],
@@ -120,11 +130,13 @@ def load_cell(name, folder=CELLS, requested=None):
         pulse_widths=data.get("pulse_width", []),
         path=path,
         unbuilt=[f"{section} of {entry.get('pin', '?')}" for section in sorted(DESCRIBED)
-                 for entry in data.get(section, [])],
+                 for entry in data.get(section, [])] + left_out,
     )
     cell.internal_power = data.get("internal_power", [])
+    cell.test_cell = data.get("test_cell", {})
     check_cell(cell)
     check_internal_power(cell)
+    check_test_cell(cell)
     return cell
 
 
@@ -208,16 +220,39 @@ def check_pulse_widths(cell):
         states = entry.get("states", [])
         if not states:
             raise PlanError(f"{where}: pulse width of {pin} has no side state")
+        data = [name for name in cell.inputs() if name != clock]
         for state in states:
-            others = [name for name in state if name not in cell.inputs() or name == clock]
+            others = [name for name in state if name not in data]
             if others:
                 raise PlanError(f"{where}: pulse width side state names {', '.join(others)}, "
                                 "not a data input")
-            flipped = {name: 1 - value for name, value in state.items()}
-            full = lambda levels: {name: 0 for name in cell.inputs() if name != clock} | levels
-            if cell.captured(full(state)) == cell.captured(full(flipped)):
-                raise PlanError(f"{where}: pulse width side state {state} and its complement "
-                                "store the same level")
+            unset = [name for name in data if name not in state]
+            if unset:
+                raise PlanError(f"{where}: pulse width side state {state} leaves "
+                                f"{', '.join(unset)} unset")
+            if any(level not in (0, 1) for level in state.values()):
+                raise PlanError(f"{where}: pulse width side state {state} is not 0 or 1")
+            opposite_levels(cell, state)
+
+
+def opposite_levels(cell, state):
+    """Data levels that store the other level than the state, nearest to the state.
+
+    Ties go to the first in counting order, so the choice is fixed.
+    """
+    clock = cell.clock()
+    data = [name for name in cell.inputs() if name != clock]
+    stored = cell.captured(state)
+    choices = []
+    for levels in itertools.product((0, 1), repeat=len(data)):
+        candidate = dict(zip(data, levels))
+        if cell.captured(candidate) != stored:
+            moves = sum(candidate[name] != state[name] for name in data)
+            choices.append((moves, levels, candidate))
+    if not choices:
+        raise PlanError(f"{cell.path.name}: pulse width side state {state} and every other "
+                        "data level store the same level")
+    return min(choices, key=lambda choice: choice[:2])[2]
 
 
 def check_internal_power(cell):
@@ -239,6 +274,101 @@ def check_internal_power(cell):
                                 f"{', '.join(unset)} unset")
             if any(level not in (0, 1) for level in state.values()):
                 raise PlanError(f"{where}: side state {state} of {pin} is not 0 or 1")
+
+
+# ------------------------------------------------------------------------------
+# Test mode of a scan cell
+# ------------------------------------------------------------------------------
+
+# Liberty signal_type of each scan role, and of an output that follows or inverts
+# the scan data
+SCAN_ROLES = {"scan_data": "test_scan_in", "scan_enable": "test_scan_enable"}
+SCAN_OUTPUTS = {True: "test_scan_out", False: "test_scan_out_inverted"}
+
+
+def scan_pins(cell):
+    """The scan data and scan enable pins, or None for a cell without scan."""
+    found = {role: [name for name, pin in cell.pins.items() if pin.get("role") == role]
+             for role in SCAN_ROLES}
+    if not any(found.values()):
+        return None
+    for role, names in found.items():
+        if len(names) != 1:
+            raise PlanError(f"{cell.path.name}: a scan cell needs one {role} pin, has "
+                            f"{len(names)}")
+    return found["scan_data"][0], found["scan_enable"][0]
+
+
+def data_vectors(cell):
+    clock = cell.clock()
+    data = [name for name in cell.inputs() if name != clock]
+    return [dict(zip(data, levels)) for levels in itertools.product((0, 1), repeat=len(data))]
+
+
+def check_test_cell(cell):
+    where = cell.path.name
+    scan = scan_pins(cell)
+    if scan is None:
+        if cell.test_cell:
+            raise PlanError(f"{where}: [test_cell] in a cell with no scan_data or scan_enable pin")
+        return
+    if not cell.test_cell:
+        raise PlanError(f"{where}: a scan cell needs a [test_cell] with its non-scan next_state")
+    unknown = sorted(set(cell.test_cell) - {"next_state"})
+    if unknown or "next_state" not in cell.test_cell:
+        raise PlanError(f"{where}: [test_cell] holds next_state alone, not {unknown or 'nothing'}")
+    text = cell.test_cell["next_state"]
+    try:
+        stray = [name for name in logic.names(text) if name not in cell.inputs()]
+    except logic.LogicError as error:
+        raise PlanError(f"{where}: [test_cell] next_state: {error}") from None
+    if stray:
+        raise PlanError(f"{where}: [test_cell] next_state names {', '.join(stray)}, "
+                        "not an input")
+
+    # equal to the scan next_state with the scan enable low, over every vector
+    _, enable = scan
+    for vector in data_vectors(cell):
+        want = logic.evaluate(cell.ff["next_state"], {**vector, enable: 0})
+        if logic.evaluate(text, vector) != want:
+            levels = " ".join(f"{name}={level}" for name, level in vector.items())
+            raise PlanError(f"{where}: [test_cell] next_state gives {1 - want} at {levels}, "
+                            f"the scan next_state with {enable} low gives {want}")
+    for output in cell.outputs():
+        scan_output(cell, output)
+
+
+def scan_output(cell, output):
+    """signal_type of an output: whether it carries the scan data or its inverse."""
+    data, enable = scan_pins(cell)
+    follows = set()
+    for vector in data_vectors(cell):
+        if vector[enable]:
+            level = cell.output_level(output, cell.captured(vector))
+            follows.add(level == vector[data])
+    if len(follows) != 1:
+        raise PlanError(f"{cell.path.name}: {output} neither follows nor inverts the stored "
+                        f"{data} in scan mode")
+    return SCAN_OUTPUTS[follows.pop()]
+
+
+def scan_model(cell):
+    """The test_cell group of a scan cell as the model file holds it, or None."""
+    scan = scan_pins(cell)
+    if scan is None:
+        return None
+    pins = {}
+    for name, pin in cell.pins.items():
+        entry = {"direction": pin["direction"]}
+        if pin.get("role") in SCAN_ROLES:
+            entry["signal_type"] = SCAN_ROLES[pin["role"]]
+        if pin["direction"] == "output":
+            entry["function"] = pin["function"]
+            entry["signal_type"] = scan_output(cell, name)
+        pins[name] = entry
+    ff = {"state": list(cell.ff["state"]), "clocked_on": cell.ff["clocked_on"],
+          "next_state": cell.test_cell["next_state"]}
+    return {"ff": ff, "pins": pins}
 
 
 def bind_ports(cell, ports, kit_cell, substitution=""):

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy
 
 from .. import deck as decks
-from ..plan import START, Stimulus, max_step, seconds, settle
+from ..plan import START, Stimulus, max_step, opposite_levels, seconds, settle
 from ..runner import RunError
 from . import MeasureError, close, common_fields
 from .constraint import fast, load
@@ -47,10 +47,6 @@ def when(cell, state):
 def data_levels(cell, state):
     clock = cell.clock()
     return {name: 0 for name in cell.inputs() if name != clock} | dict(state)
-
-
-def complement(state):
-    return {name: 1 - value for name, value in state.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -112,7 +108,8 @@ def clock_vector(header, edges, initial, pulse):
 def schedule(cell, header, probe):
     """Stimulus of one probe, and the times and levels that its verdict needs.
 
-    The level opposite to the state's is stored first. For a high pulse the
+    The level opposite to the state's is stored first, by the nearest data
+    levels that store it, so that a scan flop moves D alone. For a high pulse the
     clock returns low while the data moves to the state's levels; for a low
     pulse the clock stays high while the data moves, so the old level is still
     stored when the pulse begins.
@@ -125,7 +122,7 @@ def schedule(cell, header, probe):
     quick = fast(header)
     rest = settle(header, load(header))
     new = data_levels(cell, probe.state)
-    old = data_levels(cell, complement(probe.state))
+    old = opposite_levels(cell, new)
 
     # old level clocked in
     stimulus = Stimulus(initial={**old, clock: 0}, edges={}, window=0.0, stop=0.0, step=0.0)
