@@ -207,5 +207,5 @@ def test_stopped_deck_runs_again_at_a_finer_step(cell, header):
                                 wanted[:1], 100)[0]
     retried = leakage.build_decks(cell, header, "cell.sp", str(header.path), [header.path],
                                   wanted[:1], 100, again=True)[0]
-    assert ".option klu noinit maxord=1\n" in retried.text
-    assert ".option klu noinit\n" in first.text
+    assert ".option klu noinit abstol=1e-11 maxord=1\n" in retried.text
+    assert ".option klu noinit abstol=1e-11\n" in first.text
