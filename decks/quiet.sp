@@ -5,7 +5,7 @@ strobewave quiet deck
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit
+.option klu noinit{{OPTIONS}}
 .temp {{TEMP}}
 
 * supplies and stimulus

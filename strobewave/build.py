@@ -78,7 +78,9 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, con
         stages["leakage"] = time.monotonic() - began
 
         began = time.monotonic()
-        found = quiet_edges(cell, header, runner, netlist_path, str(modelcard), includes)
+        built, results, quiet_again = quiet.run(cell, header, runner, netlist_path,
+                                                str(modelcard), includes)
+        found = quiet.collect(cell, header, built, results)
         stages["quiet"] = time.monotonic() - began
         costs, ran, hits = runner.costs, runner.ran, runner.hits
         run = run_id(runner.hashes)
@@ -144,6 +146,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, con
             "cache_hits": hits,
             "constraint_rounds": rounds,
             "pulse_rounds": pulse_rounds,
+            "quiet_run_again": {"edges": quiet_again, "options": quiet.RELAXED.strip()},
             "windows": windows.record,
             "stage_seconds": {key: round(value, 1) for key, value in stages.items()},
         },
@@ -177,11 +180,6 @@ def arc_record(header, arc, tables):
         record["crossings"][edge] = {**axes, "levels": found["levels"], "times": found["crossings"]}
         record["charge"][edge] = {**axes, "values": found["charge"]}
     return record
-
-
-def quiet_edges(cell, header, runner, netlist, modelcard, includes):
-    built = quiet.build_decks(cell, header, netlist, modelcard, includes)
-    return quiet.collect(cell, header, built, runner.run(built, "quiet edges"))
 
 
 def constraint_records(header, tables):

@@ -8,7 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from strobewave import liberty, model as models, plan
-from strobewave.measure import edge, pulse
+from strobewave.measure import edge, power, pulse, quiet
 from strobewave.measure.pulse import Probe
 from strobewave.runner import RunError
 
@@ -295,3 +295,66 @@ def test_garbled_test_cell_refused(model, edit, says):
     edit(found["test_cell"])
     with pytest.raises(models.ModelError, match=says):
         models.check(found, "scan")
+
+
+# ------------------------------------------------------------------------------
+# Quiet decks that ngspice stops
+# ------------------------------------------------------------------------------
+
+class StoppingQuiet:
+    """Fails the decks of the given edges at the default tolerance."""
+
+    def __init__(self, names, again=False):
+        self.names, self.again, self.cached, self.relaxed = names, again, {}, []
+        self.cache = self
+
+    def get(self, digest):
+        return self.cached.get(digest)
+
+    def run(self, built, label=""):
+        failed = []
+        for deck in built:
+            name = deck.meta["points"][0]["edge"].name
+            relaxed = ".option klu noinit abstol=1e-11\n" in deck.text
+            if relaxed:
+                self.relaxed.append(name)
+            else:
+                assert ".option klu noinit\n" in deck.text
+            if name in self.names and (self.again or not relaxed):
+                failed.append(deck)
+            else:
+                self.cached[deck.hash] = {point: {} for point in deck.points}
+        if failed:
+            raise RunError(f"{len(failed)} of {len(built)} decks failed; first:\nTransient op failed")
+        return [self.cached[deck.hash] for deck in built]
+
+
+STUCK = "D_fall_CLK0_SI0_SE1_IQN1_IQNN0"
+
+
+def test_stopped_quiet_deck_run_again_relaxed(prepared):
+    _, header, cell, netlist = prepared
+    runner = StoppingQuiet({STUCK})
+    built, results, again = quiet.run(cell, header, runner, str(netlist), "m.pm", [netlist])
+    assert again == [STUCK] and runner.relaxed == [STUCK]
+    assert len(built) == len(results) == len(quiet.edges_of(cell)[0])
+    assert sorted(deck.meta["points"][0]["edge"].name for deck in built) == \
+        sorted(edge.name for edge in quiet.edges_of(cell)[0])
+
+
+def test_second_quiet_stop_stands(prepared):
+    _, header, cell, netlist = prepared
+    with pytest.raises(RunError, match="Transient op failed"):
+        quiet.run(cell, header, StoppingQuiet({STUCK}, again=True), str(netlist), "m.pm",
+                  [netlist])
+
+
+def test_quiet_edges_of_a_scan_cell():
+    quiet_edges, moving = quiet.edges_of(scan_cell())
+    # four pins in eight side states with two stored levels and two directions, less the
+    # clock rises that store a new level
+    assert (len(quiet_edges), len(moving)) == (120, 8)
+    assert all(edge.pin == "CLK" and edge.direction == "rise" for edge in moving)
+    whens = {power.when_of(scan_cell(), edge.side, edge.stored) for edge in quiet_edges + moving
+             if edge.pin == "SE"}
+    assert len(whens) == 16 and "CLK&!D&SI&QN" in whens
