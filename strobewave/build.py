@@ -48,9 +48,11 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
         began = time.monotonic()
         arcs = []
         for arc in cell.arcs:
-            built = edge.build_decks(cell, header, arc, netlist_path, str(modelcard), includes)
-            results = runner.run(built, f"{arc['related']} to {arc['pin']}")
+            built, results, again = edge.run(cell, header, arc, runner, netlist_path,
+                                             str(modelcard), includes,
+                                             label=f"{arc['related']} to {arc['pin']}")
             arcs.append(arc_record(header, arc, edge.collect(header, arc, built, results)))
+            arcs[-1]["run_again"] = {"rows": again, "finer_step": edge.FINER}
         stages["edge"] = time.monotonic() - began
 
         began = time.monotonic()
@@ -80,10 +82,12 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
             static = leakage.run(cell, header, runner, netlist_path, str(modelcard), includes)
             stages["leakage"] = time.monotonic() - began
 
-        found = None
+        found, quiet_again = None, []
         if "internal_power" in chosen:
             began = time.monotonic()
-            found = quiet_edges(cell, header, runner, netlist_path, str(modelcard), includes)
+            built, results, quiet_again = quiet.run(cell, header, runner, netlist_path,
+                                                    str(modelcard), includes)
+            found = quiet.collect(cell, header, built, results)
             stages["quiet"] = time.monotonic() - began
         costs, ran, hits, reruns = runner.costs, runner.ran, runner.hits, runner.reruns
         run = run_id(runner.hashes)
@@ -130,6 +134,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
         "pin_order": [port for port in cell.ports if port in cell.pins],
         "storage": cell.storage,
         "ff": cell.ff,
+        "test_cell": plan.scan_model(cell),
         "pins": pins,
         "arcs": arcs,
         "constraints": constraints,
@@ -153,6 +158,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
             "reruns": reruns,
             "constraint_rounds": rounds,
             "pulse_rounds": pulse_rounds,
+            "quiet_run_again": {"edges": quiet_again, "options": quiet.RELAXED.strip()},
             "windows": windows.record,
             "stage_seconds": {key: round(value, 1) for key, value in stages.items()},
         },
@@ -190,11 +196,6 @@ def arc_record(header, arc, tables):
         record["crossings"][edge] = {**axes, "levels": found["levels"], "times": found["crossings"]}
         record["charge"][edge] = {**axes, "values": found["charge"]}
     return record
-
-
-def quiet_edges(cell, header, runner, netlist, modelcard, includes):
-    built = quiet.build_decks(cell, header, netlist, modelcard, includes)
-    return quiet.collect(cell, header, built, runner.run(built, "quiet edges"))
 
 
 def constraint_records(header, tables):

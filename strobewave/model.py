@@ -138,6 +138,7 @@ def check(model, where="model"):
     if "pulse_width" not in built and model.get("pulse_widths"):
         raise ModelError(f"{where} holds pulse widths, and its parts leave pulse_width out")
     check_pulse_widths(model, where)
+    check_test_cell(model, where)
     return model
 
 
@@ -211,6 +212,27 @@ def check_parts(model, where="model"):
     if left_out and built == every:
         raise ModelError(f"{where} builds every part and still leaves out {left_out[0]}")
     return built
+
+
+def check_test_cell(model, where="model"):
+    """A test_cell with every pin of the cell, one scan input, one scan enable and an ff."""
+    test = model.get("test_cell")
+    if test is None:
+        return
+    name = f"{where}: test_cell"
+    if not isinstance(test, dict) or not isinstance(test.get("pins"), dict):
+        raise ModelError(f"{name} holds no pins")
+    if sorted(test["pins"]) != sorted(model["pins"]):
+        raise ModelError(f"{name} pins {sorted(test['pins'])} differ from the cell's "
+                         f"{sorted(model['pins'])}")
+    for kind in ("test_scan_in", "test_scan_enable"):
+        found = [pin for pin, entry in test["pins"].items() if entry.get("signal_type") == kind]
+        if len(found) != 1:
+            raise ModelError(f"{name} has {len(found)} pins of signal_type {kind}, not one")
+    ff = test.get("ff", {})
+    missing = [key for key in ("state", "clocked_on", "next_state") if not ff.get(key)]
+    if missing:
+        raise ModelError(f"{name} ff lacks {', '.join(missing)}")
 
 
 def _energies(values, where, count):

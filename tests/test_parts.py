@@ -20,8 +20,8 @@ from test_qa_searches import build as search_model
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "DFFHQNx1_ASAP7_75t_R"
 FLOP_PARTS = ["arc", "constraint:D", "capacitance", "pulse_width", "leakage", "internal_power"]
-SCAN_PARTS = ["arc", "constraint:D", "constraint:SI", "constraint:SE", "capacitance", "leakage",
-              "internal_power"]
+SCAN_PARTS = ["arc", "constraint:D", "constraint:SI", "constraint:SE", "capacitance", "pulse_width",
+              "leakage", "internal_power"]
 
 
 @pytest.fixture(scope="module")
@@ -74,8 +74,10 @@ def test_sample_parts_of_the_scan_flop(scan):
     assert [entry["pin"] for entry in cell.constraints] == ["SI", "SE"]
     assert cell.arcs == scan.arcs and cell.capacitance == scan.capacitance
     assert cell.internal_power == [] and cell.pulse_widths == []
-    assert left_out == ["constraint of D (setup_rising, hold_rising)", "leakage of every state",
-                        "internal_power of arc CLK to QN"]
+    assert left_out == ["constraint of D (setup_rising, hold_rising)", "pulse_width of CLK",
+                        "leakage of every state", "internal_power of arc CLK to QN",
+                        "internal_power of CLK", "internal_power of D", "internal_power of SI",
+                        "internal_power of SE"]
     # the description itself is left whole
     assert len(scan.constraints) == 3
 
@@ -87,7 +89,7 @@ def test_unknown_part_names_the_parts(flop, name):
         parts.select(flop, [name])
 
 
-@pytest.mark.parametrize("cell_name, name", [("scan", "pulse_width"), ("flop", "constraint:QN"),
+@pytest.mark.parametrize("cell_name, name", [("scan", "constraint:CLK"), ("flop", "constraint:QN"),
                                              ("flop", "constraint:SI")])
 def test_part_the_description_lacks(request, cell_name, name):
     cell = request.getfixturevalue(cell_name)
