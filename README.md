@@ -8,12 +8,12 @@ Two commands set up and run the project. Both need $PDK_ROOT and $FLOW_HOME set 
 
 | command | does |
 |---|---|
-| `make` | creates .venv, installs the package, and characterises every cell and corner built so far into build/ (DFFHQNx1 at ff, tt and ss) |
+| `make` | creates .venv, installs the package, and characterises every cell and corner built so far into build/ (DFFHQNx1 at ff, tt and ss, DFFHQx4 and SDFHx1 at tt) |
 | `make test` | runs the tests (pytest), the project's own checks of the sample (`make check`) and `signoff run signoff/sample.toml` on the build |
 
-`make JOBS=N` sets the number of ngspice workers (default: every core). `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner with signoff/library.toml and writes its verdict to reports/library.md. The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
+`make JOBS=N` sets the number of ngspice workers (default: every core). `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner, the cells built at every corner with signoff/library.toml and those built at tt only with signoff/cells-tt.toml, and writes both verdicts to reports/library.md. The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
 
-The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part: its CLK-to-QN arc, the setup and hold of SI and SE, and the capacitance of its pins. SAMPLE_PARTS in the Makefile names these parts, and both the build and the own checks take them from there. The sample is built under build/sample, so it never overwrites the whole library under build/ and is never overwritten by it. Both share the cache.
+The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part: its CLK-to-QN arc, the setup and hold of SE (searched in both complements of D and SI), and the capacitance of its pins. Section 5 gives the arithmetic that sets it. SAMPLE_PARTS in the Makefile names these parts, and both the build and the own checks take them from there. The sample is built under build/sample, so it never overwrites the whole library under build/ and is never overwritten by it. Both share the cache.
 
 The outputs land under build/, as listed below.
 
@@ -28,7 +28,7 @@ The outputs land under build/, as listed below.
 
 The committed sample under lib/ is the Liberty that CI builds under build/sample/lib/, and sign-off's rebuilt check compares the two.
 
-A model can hold part of a cell. `python -m strobewave model CELL CORNER --parts arc,capacitance,constraint:SI` builds only the parts named, and `python -m strobewave --out DIR` puts models, Liberty and Verilog under DIR while the cache and run folders stay under build/ (`--out` goes before the command, as `--build` does). Without `--parts` every part of the description is built. The parts are listed below.
+A model can hold part of a cell. `python -m strobewave model CELL CORNER --parts arc,capacitance,constraint:SE` builds only the parts named, and `python -m strobewave --out DIR` puts models, Liberty and Verilog under DIR while the cache and run folders stay under build/ (`--out` goes before the command, as `--build` does). Without `--parts` every part of the description is built. The parts are listed below.
 
 | part | builds |
 |---|---|
@@ -49,7 +49,19 @@ Open items stand in signoff/pending, one row each with its reason. CI prints the
 
 ## 3. Built so far
 
-DFFHQNx1 is built at ff, tt and ss, each corner from its own SEQ header's supply, temperature, grid and thresholds, and the CI sample is DFFHQNx1 at tt. Each holds CLK-to-QN delay and transition (rise and fall, 7 slews by 7 loads), setup and hold of D by pushout (rise and fall, 7 by 7), the capacitance of CLK and D (measured on a second toggle, reports/capacitance.md), the minimum pulse width of CLK (high and low pulse, when D and !D, 7 slews, by the level-held criterion: the new level must still be held after the pulse and QN must cross half swing at most once), the leakage of each of the eight states that the function allows (each clocked in and held until its power settles, every source that delivers power counted), and internal power: the CLK-to-QN output edges from the supply charge of the edge runs, and every input edge that leaves QN unchanged (quiet.sp) as input-pin internal_power under its when condition. The load's share follows OpenSTA's convention of half C V squared per output transition. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py), and the windows are stored in the model file with their deck hashes. ff and ss stay out of CI until its arithmetic below shows room. The rest of the specification stands in signoff/pending.
+Each cell is described once for its family (strobewave/cells/FAMILY.toml), so DFFHQN.toml serves DFFHQNx1, DFFHQNx2 and DFFHQNx3. The kit's exact name is read from its netlist, a missing drive is replaced by the nearest one of the family with a note in the model file, and `model` prints the description that it used. A family with no description is an error that names the nearest described family. The cells built so far are listed below.
+
+| cell | kit cell | corners | description |
+|---|---|---|---|
+| DFFHQNx1 | DFFHQNx1_ASAP7_75t_R | ff, tt, ss | DFFHQN.toml |
+| DFFHQx4 | DFFHQx4_ASAP7_75t_R | tt | DFFHQ.toml |
+| SDFHx1 | SDFHx1_ASAP7_75t_R | tt | SDFH.toml |
+
+Each cell holds its CLK-to-output delay and transition (rise and fall, 7 slews by 7 loads, timing_sense from the side states, non_unate for a clock edge), max_capacitance (the largest load at which every output transition stays inside the header's slew axis, interpolated between loads), setup and hold by pushout (rise and fall, 7 by 7), the capacitance of every input (measured on a second toggle), the minimum pulse width of CLK (high and low pulse, in both stored levels, by the level-held criterion), the leakage of every state that the function allows (each clocked in and held until its power settles), and internal power: the output edges from the supply charge of the edge runs, and every input edge that leaves the output unchanged as input-pin internal_power under its when condition. The load's share follows OpenSTA's convention of half C V squared per output transition.
+
+DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE ? SI : D and drives QN, and its Liberty carries the scan mux as the ff's next_state and a test_cell group with SI as test_scan_in, SE as test_scan_enable and QN as test_scan_out_inverted. The setup and hold of its D, SI and SE are each searched in both complements of the inputs that the pin selects between (D over SI = 0 and 1 with SE low, SI over D with SE high, SE over D = 0, SI = 1 and D = 1, SI = 0). The second complement starts from the first one's bracket at the same point, moved by the difference that a finished neighbour shows. The larger requirement is written, the model file names the complement that set it (the governing one) and keeps both searches, and a point where either search fails has failed.
+
+Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. A transient that ngspice stops with "timestep too small" is run once more with Gear integration, and the model file records it. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so does the rest of the specification.
 
 ## 4. Own checks
 
