@@ -136,11 +136,13 @@ def _start_worker(root, osdi):
     _WORKER["lock"] = handle
 
 
-# Gear integration for a deck that ngspice stopped with "timestep too small".
-# SDFHx1's first clock edge at tt stopped this way at node n_m2_g, 10 ps after
-# its operating point, and ran with any small change of integration or
-# tolerance; Gear keeps second order and is tried once, and the result records it.
-RERUN = "method=gear"
+# Options for a deck that ngspice stopped with "timestep too small", tried in
+# turn. SDFHx1's first clock edge at tt stopped this way at node n_m2_g and ran
+# with Gear integration. A slow D edge of DFFHQNx1's leakage deck at ss stopped
+# at n_m0_g whatever the integration method, step limit, gmin or abstol, and
+# ran with the truncation error tolerance at 1 (ngspice's default is 7). The
+# result records the option that ran.
+RERUNS = ("method=gear", "trtol=1")
 STALLED = "timestep too small"
 
 
@@ -160,9 +162,15 @@ def run_in(folder, deck):
         if STALLED not in str(error).splitlines()[0].lower():
             raise
         first = str(error).splitlines()[0]
-    result = run_once(folder, dict(deck, text=with_option(deck["text"], RERUN)))
-    result["rerun"] = {"option": RERUN, "first": first}
-    return result
+    for number, option in enumerate(RERUNS):
+        try:
+            result = run_once(folder, dict(deck, text=with_option(deck["text"], option)))
+        except RunError as error:
+            if number == len(RERUNS) - 1 or STALLED not in str(error).splitlines()[0].lower():
+                raise
+            continue
+        result["rerun"] = {"option": option, "first": first}
+        return result
 
 
 def run_once(folder, deck):
@@ -178,15 +186,16 @@ def run_once(folder, deck):
     seconds = time.monotonic() - began
     output = log.read_text(errors="replace")
     tail = "\n".join(output.splitlines()[-15:])
-    if done.returncode != 0:
-        kept = folder / f"failed-{deck['hash'][:12]}.log"
-        shutil.copy(log, kept)
-        raise RunError(f"ngspice exited {done.returncode} on {deck['name']} (log {kept}):\n{tail}")
+    # a fatal report comes first, since ngspice may exit 1 after a stopped transient
     fatal = fatal_lines(output)
     if fatal:
         kept = folder / f"failed-{deck['hash'][:12]}.log"
         shutil.copy(log, kept)
         raise RunError(f"ngspice reported '{fatal[0].strip()}' on {deck['name']} (log {kept}):\n{tail}")
+    if done.returncode != 0:
+        kept = folder / f"failed-{deck['hash'][:12]}.log"
+        shutil.copy(log, kept)
+        raise RunError(f"ngspice exited {done.returncode} on {deck['name']} (log {kept}):\n{tail}")
     try:
         return {"points": parse(output, deck["points"]), "seconds": round(seconds, 3)}
     except RunError as error:

@@ -232,8 +232,36 @@ def test_other_failure_not_run_again(monkeypatch, tmp_path):
     assert len(texts) == 1
 
 
-def test_stall_twice_fails(monkeypatch, tmp_path):
-    texts = fake_runs(monkeypatch, [RunError(STALL), RunError(STALL)])
+def test_second_option_after_a_second_stall(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, [RunError(STALL), RunError(STALL), {"points": {}, "seconds": 1.0}])
+    result = runner_module.run_in(tmp_path, DECK)
+    assert texts[2] == "title\n.option klu noinit trtol=1\n.end\n"
+    assert result["rerun"]["option"] == "trtol=1"
+
+
+def test_stall_in_every_option_fails(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, [RunError(STALL)] * 3)
     with pytest.raises(RunError, match="Timestep too small"):
         runner_module.run_in(tmp_path, DECK)
+    assert len(texts) == 3
+
+
+def test_other_failure_of_a_rerun_stands(monkeypatch, tmp_path):
+    texts = fake_runs(monkeypatch, [RunError(STALL), RunError("ngspice reported 'fatal' on edge.sp")])
+    with pytest.raises(RunError, match="'fatal'"):
+        runner_module.run_in(tmp_path, DECK)
     assert len(texts) == 2
+
+
+def test_stall_seen_before_the_exit_status(monkeypatch, tmp_path):
+    # ngspice can exit 1 after a stopped transient; the stall must still be named
+    class Done:
+        returncode = 1
+
+    def fake(command, cwd, stdout, **options):
+        stdout.write("point p0\ndoAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n"
+                     "tran simulation(s) aborted\nError: incomplete or empty netlist\n")
+        return Done()
+    monkeypatch.setattr(runner_module.subprocess, "run", fake)
+    with pytest.raises(RunError, match="^ngspice reported '.*Timestep too small"):
+        runner_module.run_once(tmp_path, dict(DECK, points=["p0"]))
