@@ -5,7 +5,7 @@ strobewave capacitance deck
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit
+.option klu noinit abstol={{ABSTOL}}
 .temp {{TEMP}}
 
 * supplies and stimulus

@@ -5,7 +5,7 @@ strobewave cycle deck
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit
+.option klu noinit abstol={{ABSTOL}}
 .temp {{TEMP}}
 
 * supplies and stimulus

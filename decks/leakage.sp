@@ -5,7 +5,7 @@ strobewave leakage deck
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit{{OPTIONS}}
+.option klu noinit abstol={{ABSTOL}}{{OPTIONS}}
 .temp {{TEMP}}
 
 * supplies and stimulus

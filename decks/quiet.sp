@@ -5,7 +5,7 @@ strobewave quiet deck
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit{{OPTIONS}}
+.option klu noinit abstol={{ABSTOL}}
 .temp {{TEMP}}
 
 * supplies and stimulus

@@ -82,12 +82,11 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
             static = leakage.run(cell, header, runner, netlist_path, str(modelcard), includes)
             stages["leakage"] = time.monotonic() - began
 
-        found, quiet_again = None, []
+        found = None
         if "internal_power" in chosen:
             began = time.monotonic()
-            built, results, quiet_again = quiet.run(cell, header, runner, netlist_path,
-                                                    str(modelcard), includes)
-            found = quiet.collect(cell, header, built, results)
+            built = quiet.build_decks(cell, header, netlist_path, str(modelcard), includes)
+            found = quiet.collect(cell, header, built, runner.run(built, "quiet edges"))
             stages["quiet"] = time.monotonic() - began
         costs, ran, hits, reruns = runner.costs, runner.ran, runner.hits, runner.reruns
         run = run_id(runner.hashes)
@@ -158,7 +157,6 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
             "reruns": reruns,
             "constraint_rounds": rounds,
             "pulse_rounds": pulse_rounds,
-            "quiet_run_again": {"edges": quiet_again, "options": quiet.RELAXED.strip()},
             "windows": windows.record,
             "stage_seconds": {key: round(value, 1) for key, value in stages.items()},
         },

@@ -293,54 +293,6 @@ def test_garbled_test_cell_refused(model, edit, says):
 # Quiet decks that ngspice stops
 # ------------------------------------------------------------------------------
 
-class StoppingQuiet:
-    """Fails the decks of the given edges at the default tolerance."""
-
-    def __init__(self, names, again=False):
-        self.names, self.again, self.cached, self.relaxed = names, again, {}, []
-        self.cache = self
-
-    def get(self, digest):
-        return self.cached.get(digest)
-
-    def run(self, built, label=""):
-        failed = []
-        for deck in built:
-            name = deck.meta["points"][0]["edge"].name
-            relaxed = ".option klu noinit abstol=1e-11\n" in deck.text
-            if relaxed:
-                self.relaxed.append(name)
-            else:
-                assert ".option klu noinit\n" in deck.text
-            if name in self.names and (self.again or not relaxed):
-                failed.append(deck)
-            else:
-                self.cached[deck.hash] = {point: {} for point in deck.points}
-        if failed:
-            raise RunError(f"{len(failed)} of {len(built)} decks failed; first:\nTransient op failed")
-        return [self.cached[deck.hash] for deck in built]
-
-
-STUCK = "D_fall_CLK0_SI0_SE1_IQN1_IQNN0"
-
-
-def test_stopped_quiet_deck_run_again_relaxed(prepared):
-    _, header, cell, netlist = prepared
-    runner = StoppingQuiet({STUCK})
-    built, results, again = quiet.run(cell, header, runner, str(netlist), "m.pm", [netlist])
-    assert again == [STUCK] and runner.relaxed == [STUCK]
-    assert len(built) == len(results) == len(quiet.edges_of(cell)[0])
-    assert sorted(deck.meta["points"][0]["edge"].name for deck in built) == \
-        sorted(edge.name for edge in quiet.edges_of(cell)[0])
-
-
-def test_second_quiet_stop_stands(prepared):
-    _, header, cell, netlist = prepared
-    with pytest.raises(RunError, match="Transient op failed"):
-        quiet.run(cell, header, StoppingQuiet({STUCK}, again=True), str(netlist), "m.pm",
-                  [netlist])
-
-
 def test_quiet_edges_of_a_scan_cell():
     quiet_edges, moving = quiet.edges_of(scan_cell())
     # four pins in eight side states with two stored levels and two directions, less the

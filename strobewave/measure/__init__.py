@@ -41,6 +41,14 @@ def alters(stimulus, header):
     return "\n".join(lines)
 
 
+# Newton current tolerance of every run, in amperes. At ngspice's default of
+# 1 pA the solver noise of SDFHx1 cuts the time step to about 1 ps, so a setup
+# deck took 3.26 s where it takes 1.27 s at 10 pA with its clock-to-output equal
+# to 0.1 fs, and a leakage hold took hours. At 10 pA DFFHQNx1's leakage at tt
+# moved by at most 1.7 % (!CLK & !D & QN, 169.4 pW to 166.6 pW).
+ABSTOL = 1e-11
+
+
 def common_fields(cell, header, netlist, modelcard):
     return {
         "MODELCARD": modelcard,
@@ -48,6 +56,7 @@ def common_fields(cell, header, netlist, modelcard):
         "TEMP": decks.si(header.temperature),
         "VDD": decks.si(header.vdd),
         "RAMP": decks.si(RAMP),
+        "ABSTOL": decks.si(ABSTOL),
         "SOURCES": sources(cell),
         "DUT": dut_line(cell),
     }

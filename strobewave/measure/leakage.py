@@ -28,13 +28,6 @@ HOLD_STEP = 1.0
 # integration of a state run again after ngspice stopped it: first order
 # (backward Euler), which is enough for a state held still
 AGAIN = " maxord=1"
-# Newton current tolerance of every hold, in amperes. At the default 1 pA the
-# solver noise of some held states of SDFHx1 at tt (CLK & !D & !SI & !SE & QN)
-# keeps cutting the step to about 1 ps, so one hold would need some 4 hours,
-# and the operating point of another state fails. At 4 pA and at 10 pA every
-# DFFHQNx1 state agrees within 0.01 %, and with its value at 1 pA within 1.7 %
-# (!CLK & !D & QN, 169.4 pW at 1 pA, 166.6 pW at both looser tolerances).
-ABSTOL = " abstol=1e-11"
 # settled: the power of the last share and of the share before it agree
 SETTLED = 0.005
 SETTLED_FLOOR = 0.5e-12
@@ -134,7 +127,7 @@ def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HO
                 measures.append(f"meas tran {label} avg i({source}) from={decks.si(begin * unit)} "
                                 f"to={decks.si(finish * unit)}")
                 prints.append(f"print {label}")
-        fields["OPTIONS"] = ABSTOL + (AGAIN if again else "")
+        fields["OPTIONS"] = AGAIN if again else ""
         point = {
             "ID": "s" + "".join(str(state[key]) for key in sorted(state)),
             "ALTERS": alters(schedule, header),

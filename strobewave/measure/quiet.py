@@ -8,17 +8,10 @@ from dataclasses import dataclass
 
 from .. import deck as decks
 from ..plan import PlanError, clock_in, max_step, settle
-from ..runner import RunError
 from . import MeasureError, alters, check_moves, close, common_fields
 
 TEMPLATE = "quiet.sp"
 DIRECTIONS = ("rise", "fall")
-
-# Newton current tolerance of a deck run again after ngspice stopped it. The
-# operating point of SDFHx1 with CLK, SI low and D, SE high fails at the default
-# 1 pA on every slew, and runs at 10 pA. Where both run, the supply charges agree
-# within 0.002 % (CLK fall of SDFHx1 with D, SI, SE low and QN high, tt).
-RELAXED = " abstol=1e-11"
 
 # largest excursion of a held output, as a share of the supply
 HELD = 0.1
@@ -160,10 +153,9 @@ def output_fields(cell, window, stop):
     return "\n".join(holds), "\n".join(prints)
 
 
-def build_decks(cell, header, netlist, modelcard, includes, edges=None, slews=None, dut=None,
-                options=""):
+def build_decks(cell, header, netlist, modelcard, includes, edges=None, slews=None, dut=None):
     """One deck for each quiet edge, holding every slew of the passive power template."""
-    fields = {**common_fields(cell, header, netlist, modelcard), "OPTIONS": options}
+    fields = common_fields(cell, header, netlist, modelcard)
     load = decks.si(light(header) * header.unit_scale["capacitive_load_unit"])
     fields["LOADS"] = "\n".join(f"cload{output} {output} 0 {load}" for output in cell.outputs())
     if dut is not None:
@@ -196,26 +188,6 @@ def build_decks(cell, header, netlist, modelcard, includes, edges=None, slews=No
         deck.meta = {"points": meta}
         built.append(deck)
     return built
-
-
-def run(cell, header, runner, netlist, modelcard, includes, label="quiet edges"):
-    """Decks of every quiet edge and their results, each deck that ngspice stops run once
-    more at the RELAXED tolerance, where a second failure stands.
-
-    Returns the decks, their results and the names of the edges run again.
-    """
-    built = build_decks(cell, header, netlist, modelcard, includes)
-    try:
-        return built, runner.run(built, label), []
-    except RunError:
-        good = [deck for deck in built if runner.cache.get(deck.hash) is not None]
-        failed = [deck for deck in built if runner.cache.get(deck.hash) is None]
-        if not failed:
-            raise
-    edges = [deck.meta["points"][0]["edge"] for deck in failed]
-    retried = build_decks(cell, header, netlist, modelcard, includes, edges, options=RELAXED)
-    results = (runner.run(good, label) if good else []) + runner.run(retried, f"{label}, again")
-    return good + retried, results, sorted(edge.name for edge in edges)
 
 
 # ------------------------------------------------------------------------------
