@@ -487,8 +487,9 @@ def main(argv=None):
         for check in result["checks"]:
             drawn = len(check.points)
             state = "missing" if not check.found else f"{drawn} points"
-            worst = max((abs(p.written - p.flip) for p in check.points if p.flip is not None),
-                        default=None)
+            # a complement that does not govern may lie far below the written value
+            worst = max((abs(p.written - p.flip) for p in check.points
+                         if p.flip is not None and p.governs), default=None)
             score = f", worst |written - flip| {worst:.2f} ps" if worst is not None else ""
             print(f"{result['cell']}/{result['corner']} {check.name}: {state}{score}")
         for miss in result["misses"]:
