@@ -30,18 +30,23 @@ def cost_rows(model):
 
 
 def search_rows(model):
+    """Runs of each table's searches, a row for each complement where it has them."""
     rows = []
     for constraint in model["constraints"]:
         for key, table in sorted(constraint["tables"].items()):
-            counts = [search["runs"] for row in table["searches"] for search in row]
-            rows.append({
-                "table": f"{constraint['pin']} {constraint['timing_type']} {key}",
-                "points": len(counts),
-                "runs": sum(counts),
-                "mean": statistics.mean(counts),
-                "most": max(counts),
-                "failed": len(table["failed"]),
-            })
+            name = f"{constraint['pin']} {constraint['timing_type']} {key}"
+            entries = [(f"{name} ({entry['label']})", entry)
+                       for entry in table.get("complements", [])] or [(name, table)]
+            for label, entry in entries:
+                counts = [search["runs"] for row in entry["searches"] for search in row]
+                rows.append({
+                    "table": label,
+                    "points": len(counts),
+                    "runs": sum(counts),
+                    "mean": statistics.mean(counts),
+                    "most": max(counts),
+                    "failed": len(entry["failed"]),
+                })
     return rows
 
 

@@ -168,3 +168,15 @@ def test_signoff_report_lists_failures():
     assert "| C | tt | 1 | C/tt/delay/CLK-QN/rise | 60.00 | 50.00 | 20.00 % (10.00 ps) | 4.2 % |" \
         in text
     assert "- arcs: C/tt/delay/CLK-QN/rise" in text
+
+
+def test_search_rows_of_complements():
+    def entry(label, runs):
+        return {"label": label, "failed": [], "searches": [[{"runs": runs}, {"runs": runs + 2}]]}
+    model = {"constraints": [{"pin": "SE", "timing_type": "setup_rising", "tables": {
+        "rise_constraint": {"searches": [[{"runs": 9}, {"runs": 11}]], "failed": [],
+                            "complements": [entry("D=0,SI=1", 5), entry("D=1,SI=0", 9)]}}}]}
+    rows = report.search_rows(model)
+    assert [(row["table"], row["runs"], row["most"]) for row in rows] == [
+        ("SE setup_rising rise_constraint (D=0,SI=1)", 12, 7),
+        ("SE setup_rising rise_constraint (D=1,SI=0)", 20, 11)]
