@@ -8,8 +8,10 @@ strobewave leakage deck
 .option klu noinit abstol={{ABSTOL}}{{OPTIONS}}
 .temp {{TEMP}}
 
-* supplies and stimulus
-vdd VDD 0 pwl(0 0 {{RAMP}} {{VDD}})
+* supplies and stimulus; the supply is held from the start, since a hold that
+* ramped it up ran about 100 times slower (SDFHx1 at tt: 106 s for the first
+* 60 ns against 1.09 s) for a cause not found
+vdd VDD 0 {{VDD}}
 vss VSS 0 0
 {{SOURCES}}
 

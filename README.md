@@ -79,19 +79,24 @@ The planted fault of the late-end setup search (tests/faults/late-setup.patch) i
 
 ## 5. Cost
 
-The figures below come from characterisation run fb7e75f6507e of DFFHQNx1 at tt, made by .ci/run on a clean clone held to two cores with `taskset -c 0,1` (reports/cost.md, written by `python -m strobewave report DFFHQNx1/tt`). Each ngspice process runs one thread, and its wall time is counted.
+The figures below come from .ci/run on a clean clone of main at 9020ea0 held to two cores with `taskset -c 0,1` (reports/cost.md, written by `python -m strobewave --out build/sample report DFFHQNx1/tt SDFHx1/tt`). Each ngspice process runs one thread, and its wall time is counted. The CI sample's runs are DFFHQNx1 5b4d36bdeae4 and SDFHx1 41dd62c614c6.
 
-| deck | sessions | runs | seconds a run | core-minutes |
-|---|---:|---:|---:|---:|
-| edge.sp (with the window runs) | 22 | 114 | 0.71 | 1.4 |
-| constraint.sp | 462 | 1774 | 0.32 | 9.5 |
-| pulse.sp | 158 | 295 | 0.52 | 2.6 |
-| capacitance.sp | 2 | 4 | 1.50 | 0.1 |
-| leakage.sp | 8 | 8 | 43.07 | 5.7 |
-| quiet.sp | 14 | 98 | 0.44 | 0.7 |
-| all | 666 | 2293 | | 19.9 |
+| cell | deck | runs | seconds a run | core-minutes |
+|---|---|---:|---:|---:|
+| DFFHQNx1 | edge.sp (with the window runs) | 114 | 0.88 | 1.7 |
+| DFFHQNx1 | constraint.sp | 1710 | 0.31 | 9.0 |
+| DFFHQNx1 | pulse.sp | 295 | 0.45 | 2.2 |
+| DFFHQNx1 | capacitance.sp | 4 | 1.22 | 0.1 |
+| DFFHQNx1 | leakage.sp | 8 | 17.28 | 2.3 |
+| DFFHQNx1 | quiet.sp | 98 | 0.44 | 0.7 |
+| SDFHx1 (arc, capacitance, SE) | edge.sp (with the window runs) | 114 | 1.18 | 2.2 |
+| SDFHx1 (arc, capacitance, SE) | constraint.sp | 4072 | 0.49 | 32.9 |
+| SDFHx1 (arc, capacitance, SE) | capacitance.sp | 8 | 1.85 | 0.2 |
+| sample | all | | | 51.3 |
 
-The constraint runs are the four 7 by 7 setup and hold tables at about 9 runs a point (the four corner points scan 11 separations first) and their reference runs. Each leakage state is held 40,000 settling windows (3.5 us at tt), so eight long runs cost as much as a third of the searches. On two cores the sample needs 19.9 / 2 = 10 minutes of ngspice, and the build stage took 658 s in that CI run. The tests and checks took 534 s, of which the leakage check, which holds every state twice as long, took 401 s, and sign-off 19 s. With 17 s of setup, CI ended in 20 min 9 s, inside the 45 minutes that leave 15 in reserve. Adding ff and ss to the sample would add about 2 x 10 minutes of build on two cores; that fits now, but the next step's SDFHx1 (about three times DFFHQNx1's constraint searches) is priced first, so ff and ss stay out of CI.
+DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner points scan 11 separations first). SE of SDFHx1 is four tables in two complements each: the first complement takes 8.3 to 9.0 runs a point, and the second, started from the first one's bracket, 9.5 to 15.6, because the two complements lie up to 94 ps apart and that gap changes across the table. An SDFHx1 run costs about 1.6 times a DFFHQNx1 run.
+
+On two cores the sample needs 51.3 / 2 = 26 minutes of ngspice, and the build stage took 1607 s. The tests took 52 s, the checks 381 s (constraints 172 s, pulse width 36 s, leakage 166 s, energy 7 s) and sign-off 44 s. With 15 s of setup, CI ended in 35 min 0 s, inside the 45 minutes that leave 15 in reserve. SI of SDFHx1 would add four tables in two complements, about 2,850 runs (a trial run at tt before the last changes of the search and tolerance took 2,854), or 23 core-minutes at 0.49 s, and about 1.5 minutes of direct runs. That is some 13 minutes more on two cores, or 48 minutes in all, so SI is built by make and judged by signoff/cells-tt.toml and stays out of CI. ff and ss of DFFHQNx1 would add about 8 minutes each and stay out for the same reason.
 
 The three corners of DFFHQNx1 were built by `make all JOBS=8` in a clean clone from an empty cache in 25 min 2 s on this machine (eight cores, nothing else running, at most 585 MB resident). make builds the corners one after another, so a corner's long leakage holds leave cores idle: at ff one state (CLK & !D & QN) needed the second hold of 160,000 windows and four states were run again at first order, and that stage alone took 583 s. Each corner's cost, from its own model file of that build, is listed below.
 
