@@ -220,7 +220,9 @@ yet is covered by its plan: row in signoff/pending.
        nothing else run.
      - medium
      - CI characterises DFFHQNx1 whole, each cell that a fault touches, and the tables of each later kind on
-       the cell that carries it. The remaining cells and tables are built by make and judged by
-       signoff/library.toml with the verdict recorded, and ff and ss join CI only when the README's arithmetic
-       leaves room.
-     - the cost sections of the README, reports/library.md and the plan:cells: rows
+       the cell that carries it, named by the Makefile's SAMPLE_PARTS. The remaining cells and tables are
+       built by make and judged by signoff/library.toml and signoff/cells-tt.toml with the verdict recorded,
+       and ff and ss join CI only when the README's arithmetic leaves room. SDFHx1's SE tables in two
+       complements cost 32.9 core-minutes, so its SI tables stay out of CI (README, section 5).
+     - the cost section of the README (CI in 35 min 0 s on two cores at 9020ea0), reports/cost.md,
+       reports/library.md and the plan: rows
