@@ -20,6 +20,11 @@ SAMPLE_CORNERS := tt
 # from the cell description restricted to these parts.
 SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SE
 
+# Parts of each library cell that is not built whole, as CELL=PARTS. DFFHQx4's
+# leakage state !CLK & !D & !Q does not settle within the longest hold, so its
+# leakage and internal power are left out of its model (signoff/pending).
+LIBRARY_PARTS  := DFFHQx4=arc,constraint:D,capacitance,pulse_width
+
 # the sample's models and views stay apart from the library's; both share the cache
 SAMPLE_OUT     := $(BUILD)/sample
 
@@ -31,6 +36,8 @@ SAMPLE   := $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(
 
 sample_parts  = $(patsubst $(1)=%,%,$(filter $(1)=%,$(SAMPLE_PARTS)))
 parts_option  = $(if $(call sample_parts,$(1)),--parts $(call sample_parts,$(1)))
+library_parts = $(patsubst $(1)=%,%,$(filter $(1)=%,$(LIBRARY_PARTS)))
+library_option = $(if $(call library_parts,$(1)),--parts $(call library_parts,$(1)))
 SAMPLE_OPTIONS := --build $(BUILD) --out $(SAMPLE_OUT) $(addprefix --parts ,$(SAMPLE_PARTS))
 
 .PHONY: all sample setup test pytest check check-constraints check-leakage check-energy signoff signoff-library clean FORCE
@@ -53,7 +60,8 @@ $(VENV)/ready: pyproject.toml
 # ------------------------------------------------------------------------------
 
 $(BUILD)/stamp/%.model: $(MODEL_INPUTS)
-	$(PY) -m strobewave --build $(BUILD) model $(notdir $*) $(patsubst %/,%,$(dir $*)) -j $(JOBS)
+	$(PY) -m strobewave --build $(BUILD) model $(notdir $*) $(patsubst %/,%,$(dir $*)) \
+	    $(call library_option,$(notdir $*)) -j $(JOBS)
 	mkdir -p $(dir $@) && touch $@
 
 $(BUILD)/stamp/%.views: $(BUILD)/stamp/%.model

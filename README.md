@@ -98,12 +98,16 @@ DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner poin
 
 On two cores the sample needs 51.3 / 2 = 26 minutes of ngspice, and the build stage took 1607 s. The tests took 52 s, the checks 381 s (constraints 172 s, pulse width 36 s, leakage 166 s, energy 7 s) and sign-off 44 s. With 15 s of setup, CI ended in 35 min 0 s, inside the 45 minutes that leave 15 in reserve. SI of SDFHx1 would add four tables in two complements, about 2,850 runs (a trial run at tt before the last changes of the search and tolerance took 2,854), or 23 core-minutes at 0.49 s, and about 1.5 minutes of direct runs. That is some 13 minutes more on two cores, or 48 minutes in all, so SI is built by make and judged by signoff/cells-tt.toml and stays out of CI. ff and ss of DFFHQNx1 would add about 8 minutes each and stay out for the same reason.
 
-The three corners of DFFHQNx1 were built by `make all JOBS=8` in a clean clone from an empty cache in 25 min 2 s on this machine (eight cores, nothing else running, at most 585 MB resident). make builds the corners one after another, so a corner's long leakage holds leave cores idle: at ff one state (CLK & !D & QN) needed the second hold of 160,000 windows and four states were run again at first order, and that stage alone took 583 s. Each corner's cost, from its own model file of that build, is listed below.
+A second two-core CI run on a clean clone at 9390720, after the leakage holds lost their supply ramp (section 3), passed in about 31 minutes (build 1421 s, tests and checks 410 s).
 
-| corner | run | windows (ps) | constraint.sp runs | pulse.sp runs | leakage.sp seconds | core-minutes |
-|---|---|---|---:|---:|---:|---:|
-| ff | 7472343fc61a | 52 + 12.38 per fF | 1628 | 290 | 690 | 23.2 |
-| tt | fb7e75f6507e | 75 + 18.28 per fF | 1774 | 295 | 417 | 24.2 |
-| ss | 8a0ec6089695 | 118 + 30.03 per fF | 1780 | 299 | 201 | 24.3 |
+The whole library is built by `make` and judged by `make signoff-library` (reports/library.md). The runs and costs of the build at 9390720 are listed below, each from its own model file. DFFHQx4 is built without leakage and internal power, because its state !CLK & !D & !Q does not settle within the longest hold (signoff/pending).
 
-signoff/library.toml judged the three corners with SIGNOFF PASS, 73 of 73 arcs items (reports/library.md, from the same runs): the worst delay or slew item was 1.14 % (0.25 ps) at ff, 0.90 % (1.00 ps) at tt and 0.81 % (0.29 ps) at ss, and the median error against the kit's tables was 2.9 %, 4.2 % and 6.5 %. The project's own checks (constraints, pulse width, leakage, energy) run on the CI sample only, so ff and ss are judged by sign-off alone.
+| cell | corner | run | parts | core-minutes |
+|---|---|---|---|---:|
+| DFFHQNx1 | ff | 560b868545dc | every part | 17.3 |
+| DFFHQNx1 | tt | 0b815ae5aae9 | every part | 15.9 |
+| DFFHQNx1 | ss | 8e46e2732b05 | every part | 21.2 |
+| DFFHQx4 | tt | 67282e2ca3d9 | arc, constraint:D, capacitance, pulse_width | 20.4 |
+| SDFHx1 | tt | 5f4bcf5a546b | every part | 114.3 |
+
+SDFHx1 whole takes 9693 constraint runs (12 tables in two complements) at 0.48 s, 36 leakage holds at 33 s and 840 quiet edges. Sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 55 of 55 (worst 0.42 % for DFFHQx4, 0.60 % for SDFHx1). The project's own checks run on the CI sample only, so the rest of the library is judged by sign-off alone.
