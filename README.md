@@ -61,7 +61,7 @@ Each cell holds its CLK-to-output delay and transition (rise and fall, 7 slews b
 
 DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE ? SI : D and drives QN, and its Liberty carries the scan mux as the ff's next_state and a test_cell group with SI as test_scan_in, SE as test_scan_enable and QN as test_scan_out_inverted. The setup and hold of its D, SI and SE are each searched in both complements of the inputs that the pin selects between (D over SI = 0 and 1 with SE low, SI over D with SE high, SE over D = 0, SI = 1 and D = 1, SI = 0). The second complement starts from the first one's bracket at the same point, moved by the difference that a finished neighbour shows. The larger requirement is written, the model file names the complement that set it (the governing one) and keeps both searches, and a point where either search fails has failed.
 
-Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). A transient that ngspice stops with "timestep too small" is run once more with Gear integration and then with trtol=1, and the model file records the option that ran. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so does the rest of the specification.
+Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). A transient that ngspice stops with "timestep too small" is run once more with Gear integration and then with trtol=1, and the model file records the option that ran. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so do the leakage and internal power of DFFHQx4 (one state does not settle) and the rest of the specification.
 
 ## 4. Own checks
 
