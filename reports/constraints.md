@@ -5,7 +5,7 @@ Each setup and hold table that a cell description names is interpolated bilinear
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Tables written by characterisation run 5b4d36bdeae4; direct runs of check run 3b12eaa20e4f (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run 0b815ae5aae9; direct runs of check run 3b12eaa20e4f (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|

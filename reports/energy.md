@@ -5,7 +5,7 @@ Whole clock cycles of each cell are run at transistor level on the kit netlist, 
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Liberty and model of characterisation run 5b4d36bdeae4 (energies less leakage). Direct runs of check run 2f79bf02be5c at 20 ps slew and 2.88 fF, bound 5%. Verdict: PASS.
+Liberty and model of characterisation run 0b815ae5aae9 (energies less leakage). Direct runs of check run 2f79bf02be5c at 20 ps slew and 2.88 fF, bound 5%. Verdict: PASS.
 
 The cycles are listed below with the parts of the Liberty sum in fJ.
 

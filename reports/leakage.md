@@ -5,18 +5,18 @@ Each state that the cell's function allows is clocked in, its inputs are set and
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run 5b4d36bdeae4; direct runs of check run 4ea71f4a12cd, each state held 80000 settling windows. Verdict: PASS.
+Leakage written by characterisation run 0b815ae5aae9; direct runs of check run d785f446ce2d, each state held 80000 settling windows. Verdict: PASS.
 
 | state | written (pW) | direct run (pW) | difference (pW) | drift (pW) |
 |---|---:|---:|---:|---:|
 | !CLK & !D & !QN | 194.39 | 194.13 | +0.26 | -0.23 |
-| !CLK & !D & QN | 166.72 | 166.63 | +0.09 | -0.04 |
-| !CLK & D & !QN | 175.05 | 175.77 | -0.72 | +0.93 |
+| !CLK & !D & QN | 165.69 | 165.60 | +0.10 | -0.05 |
+| !CLK & D & !QN | 175.06 | 175.77 | -0.71 | +0.93 |
 | !CLK & D & QN | 187.18 | 186.97 | +0.21 | +0.00 |
 | CLK & !D & !QN | 170.78 | 171.08 | -0.30 | +0.40 |
-| CLK & !D & QN | 144.50 | 147.05 | -2.55 | +2.13 |
-| CLK & D & !QN | 145.77 | 145.67 | +0.10 | +0.17 |
-| CLK & D & QN | 161.39 | 161.40 | -0.01 | -0.02 |
+| CLK & !D & QN | 144.96 | 146.63 | -1.67 | +2.16 |
+| CLK & D & !QN | 145.76 | 145.67 | +0.10 | +0.16 |
+| CLK & D & QN | 161.37 | 161.39 | -0.02 | -0.01 |
 
 ## SDFHx1_ASAP7_75t_R at tt
 

@@ -5,7 +5,7 @@ Each minimum pulse-width table that a cell description names is interpolated lin
 
 ## 1. DFFHQNx1_ASAP7_75t_R at tt
 
-The tables were written by characterisation run 5b4d36bdeae4, and the direct runs are check run 9e7d6f786d93 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run 0b815ae5aae9, and the direct runs are check run 9e7d6f786d93 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
