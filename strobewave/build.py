@@ -48,11 +48,9 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
         began = time.monotonic()
         arcs = []
         for arc in cell.arcs:
-            built, results, again = edge.run(cell, header, arc, runner, netlist_path,
-                                             str(modelcard), includes,
-                                             label=f"{arc['related']} to {arc['pin']}")
+            built = edge.build_decks(cell, header, arc, netlist_path, str(modelcard), includes)
+            results = runner.run(built, f"{arc['related']} to {arc['pin']}")
             arcs.append(arc_record(header, arc, edge.collect(header, arc, built, results)))
-            arcs[-1]["run_again"] = {"rows": again, "finer_step": edge.FINER}
         stages["edge"] = time.monotonic() - began
 
         began = time.monotonic()

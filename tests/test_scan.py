@@ -177,66 +177,6 @@ def test_pulse_schedule_moves_d_alone(prepared, level):
     assert pulse.when(cell, {"D": 1, "SI": 0, "SE": 0}) == "D & !SI & !SE"
 
 
-# ------------------------------------------------------------------------------
-# Edge decks that ngspice stops
-# ------------------------------------------------------------------------------
-
-class Stopping:
-    """Fails the decks of the given rows at the plain step, as a cached runner reports it."""
-
-    def __init__(self, header, rows, again=False):
-        self.header, self.rows, self.again, self.cached, self.runs = header, rows, again, {}, []
-        self.cache = self
-
-    def get(self, digest):
-        return self.cached.get(digest)
-
-    def finer(self, meta):
-        return meta["schedule"].step < 0.99 * plan.max_step(self.header, meta["slew"])
-
-    def run(self, built, label=""):
-        failed = []
-        for deck in built:
-            meta = deck.meta["points"][0]
-            self.runs.append((meta["edge"], meta["row"], self.finer(meta)))
-            if (meta["edge"], meta["row"]) in self.rows and (self.again or not self.finer(meta)):
-                failed.append(deck)
-            else:
-                self.cached[deck.hash] = {point: {} for point in deck.points}
-        if failed:
-            raise RunError(f"{len(failed)} of {len(built)} decks failed; first:\nTimestep too small")
-        return [self.cached[deck.hash] for deck in built]
-
-
-def test_stopped_edge_deck_run_again_finer(prepared):
-    _, header, cell, netlist = prepared
-    runner = Stopping(header, {("fall", 0)})
-    built, results, again = edge.run(cell, header, cell.arcs[0], runner, str(netlist), "m.pm",
-                                     [netlist], [5.0, 320.0], [0.72, 46.08])
-    assert again == [["fall", 5.0]]
-    assert len(built) == len(results) == 4
-    rows = sorted((deck.meta["points"][0]["edge"], deck.meta["points"][0]["row"]) for deck in built)
-    assert rows == [("fall", 0), ("fall", 1), ("rise", 0), ("rise", 1)]
-    for deck in built:
-        for meta in deck.meta["points"]:
-            want = plan.max_step(header, meta["slew"])
-            if (meta["edge"], meta["row"]) == ("fall", 0):
-                want *= edge.FINER
-            assert meta["schedule"].step == pytest.approx(want)
-    assert [entry for entry in runner.runs if entry[2]] == [("fall", 0, True)]
-
-
-def test_second_stop_stands(prepared):
-    _, header, cell, netlist = prepared
-    with pytest.raises(RunError, match="Timestep too small"):
-        edge.run(cell, header, cell.arcs[0], Stopping(header, {("rise", 1)}, again=True),
-                 str(netlist), "m.pm", [netlist], [5.0, 320.0], [0.72, 46.08])
-
-
-# ------------------------------------------------------------------------------
-# Liberty
-# ------------------------------------------------------------------------------
-
 def scan_model(model):
     """The synthetic flop model given the scan pins and test mode of SDFHx1."""
     found = copy.deepcopy(model)

@@ -4,11 +4,9 @@
 
 from .. import deck as decks
 from ..plan import Stimulus, clock_in, max_step, settle
-from ..runner import RunError
 from . import (MeasureError, alters, check_moves, close, common_fields, ecsm_levels)
 
 TEMPLATE = "edge.sp"
-FINER = 0.8             # share of the largest step when a deck is run again
 
 
 def level_name(index):
@@ -53,13 +51,8 @@ def point_fields(header, arc, edge, schedule, slew, load, levels):
     }
 
 
-def build_decks(cell, header, arc, netlist, modelcard, includes, slews=None, loads=None,
-                only=None, finer=False):
-    """One deck for each output edge and slew, holding every load of the row.
-
-    only limits the decks to a set of (edge, row), and finer shortens their
-    largest step.
-    """
+def build_decks(cell, header, arc, netlist, modelcard, includes, slews=None, loads=None):
+    """One deck for each output edge and slew, holding every load of the row."""
     template = header.template("delay")
     slews = slews or template.indices[0]
     loads = loads or template.indices[1]
@@ -68,13 +61,9 @@ def build_decks(cell, header, arc, netlist, modelcard, includes, slews=None, loa
     built = []
     for edge in ("rise", "fall"):
         for row, slew in enumerate(slews):
-            if only is not None and (edge, row) not in only:
-                continue
             points, meta = [], []
             for column, load in enumerate(loads):
                 schedule = stimulus(cell, header, arc, edge, slew, load)
-                if finer:
-                    schedule.step *= FINER
                 point = point_fields(header, arc, edge, schedule, slew, load, levels)
                 point["ID"] = f"{edge}_{row}_{column}"
                 points.append(point)
@@ -84,33 +73,6 @@ def build_decks(cell, header, arc, netlist, modelcard, includes, slews=None, loa
             deck.meta = {"points": meta}
             built.append(deck)
     return built
-
-
-def run(cell, header, arc, runner, netlist, modelcard, includes, slews=None, loads=None,
-        label=""):
-    """Decks of an arc and their results, each deck that ngspice stops run once more.
-
-    ngspice can stop an edge deck of this kit with "timestep too small" at the
-    first preconditioning breakpoint (SDFHx1 at 5 ps and 0.72 fF, tt, at node
-    n_m2_g) while a shorter largest step runs through. A failed deck is
-    therefore run again with FINER times its step, and a second failure stands.
-    Returns the decks, their results and the (edge, slew) rows run again.
-    """
-    built = build_decks(cell, header, arc, netlist, modelcard, includes, slews, loads)
-    try:
-        return built, runner.run(built, label), []
-    except RunError:
-        good = [deck for deck in built if runner.cache.get(deck.hash) is not None]
-        failed = [deck for deck in built if runner.cache.get(deck.hash) is None]
-        if not failed:
-            raise
-    rows = {(deck.meta["points"][0]["edge"], deck.meta["points"][0]["row"]) for deck in failed}
-    retried = build_decks(cell, header, arc, netlist, modelcard, includes, slews, loads,
-                          only=rows, finer=True)
-    results = (runner.run(good, label) if good else []) + runner.run(retried, f"{label}, again")
-    again = sorted([deck.meta["points"][0]["edge"], deck.meta["points"][0]["slew"]]
-                   for deck in retried)
-    return good + retried, results, again
 
 
 def measure_point(header, arc, meta, values, levels):

@@ -57,8 +57,8 @@ def calibrate(cell, header, runner, netlist, modelcard, includes):
     trials, hashes = [], []
     for number in range(TRIALS):
         header.windows = Windows(length, 0.0, {"trial": length})
-        built, results, again = edges.run(cell, header, arc, runner, netlist, modelcard, includes,
-                                          slews, loads, f"windows, trial {number + 1}")
+        built = edges.build_decks(cell, header, arc, netlist, modelcard, includes, slews, loads)
+        results = runner.run(built, f"windows, trial {number + 1}")
         hashes += [deck.hash for deck in built]
         tails, open_points = {}, []
         for deck, result in zip(built, results):
@@ -70,7 +70,7 @@ def calibrate(cell, header, runner, netlist, modelcard, includes):
                     open_points.append(str(error))
                     continue
                 tails[key] = tail(header, meta["slew"], found)
-        trials.append({"window": length, "open": len(open_points), "run_again": again})
+        trials.append({"window": length, "open": len(open_points)})
         if not open_points:
             break
         length *= 2

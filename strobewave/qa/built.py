@@ -137,6 +137,12 @@ def add_described(results, entries, described):
                                                 parts.get(result.model.get("requested")))
 
 
+def not_judged(result, what):
+    """Report sentence for a cell whose parts leave out what a check judges."""
+    return (f"The parts judged here ({', '.join(result['parts'])}) leave {what} out, so nothing "
+            f"of characterisation run {result['model_run']} is judged.")
+
+
 def finish(name, models, results, misses, path, report):
     """The report, if one is asked for, and the verdict line of a check.
 

@@ -17,7 +17,7 @@ from .. import __version__, deck as decks, header as headers, kit as kits, logic
 from ..measure import MeasureError, alters, common_fields
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import add_options, finish, open_built, parts_of
+from .built import add_options, finish, not_judged, open_built, parts_of
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("energy.toml")
@@ -493,9 +493,7 @@ def report(results, command):
     for result in results:
         lines += ["", f"## {result['cell']} at {result['corner']}", ""]
         if not result["judged"]:
-            lines.append(f"The parts judged here ({', '.join(result['parts'])}) leave internal "
-                         f"power out, so nothing of characterisation run {result['model_run']} "
-                         "is judged.")
+            lines.append(not_judged(result, "internal power"))
             continue
         leakage = {True: "energies less leakage", False: "energies with no leakage subtracted, "
                    "because the model holds no leakage yet", None: "no internal power section"}

@@ -15,7 +15,7 @@ from .. import __version__, header as headers, kit as kits, plan
 from ..measure import MeasureError, leakage
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import add_options, finish, open_built, parts_of
+from .built import add_options, finish, not_judged, open_built, parts_of
 
 CONFIG = Path(__file__).with_name("leakage.toml")
 GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.leakage)"
@@ -129,9 +129,7 @@ def report(results, command):
         config = result["config"]
         lines += ["", f"## {result['cell']} at {result['corner']}", ""]
         if not result["judged"]:
-            lines.append(f"The parts judged here ({', '.join(result['parts'])}) leave leakage "
-                         f"out, so nothing of characterisation run {result['model_run']} is "
-                         "judged.")
+            lines.append(not_judged(result, "leakage"))
             continue
         lines += [f"Leakage written by characterisation run {result['model_run']}; direct runs of "
                   f"check run {result['check_run']}, each state held {config['hold']} settling "
