@@ -2,6 +2,9 @@
 # header.py      Library header of the shipped SEQ Liberty
 # ==============================================================================
 
+import dataclasses
+import difflib
+import gzip
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -88,6 +91,10 @@ class Header:
     slew_derate: float = 1.0
     # settling windows measured at this corner, set by the build (plan.Windows)
     windows: object = None
+    # the cell whose own tables give the axes, empty for the library templates
+    cell: str = ""
+    axes: dict = field(default_factory=dict)
+    axes_source: dict = field(default_factory=dict)
 
     @property
     def vdd(self):
@@ -98,8 +105,23 @@ class Header:
         return self.nominal["nom_temperature"]
 
     def template(self, role):
-        """The template of a role (delay, constraint, pulse_width, power or passive_power)."""
+        """The template of a role (delay, constraint, pulse_width, power or passive_power).
+
+        A cell's header gives the library template's name with the cell's own axes.
+        """
+        if role in self.axes:
+            return self.axes[role]
         return find_template(self.templates, role, self.path.name)
+
+    def axes_record(self):
+        """Axes of every role and whether the cell or the template gave them."""
+        record = {}
+        for role in ROLES:
+            entry = {"source": self.axes_source.get(role, "template")}
+            for number, index in enumerate(self.template(role).indices, 1):
+                entry[f"index_{number}"] = list(index)
+            record[role] = entry
+        return record
 
     def waveform(self, direction):
         """Driver waveform for a rising or falling input, named or default."""
@@ -176,12 +198,26 @@ def _attribute(group, name, what):
     return value
 
 
-def read_header(path):
+def read_text(path):
+    """Text of a Liberty file, plain or gzipped (.gz)."""
     path = Path(path)
     if not path.is_file():
         raise HeaderError(f"header file missing: {path}")
     try:
-        library = parse_liberty(library_part(path.read_text()))
+        if path.name.endswith(".gz"):
+            with gzip.open(path, "rt") as stream:
+                return stream.read()
+        return path.read_text()
+    except (OSError, EOFError, UnicodeDecodeError) as error:
+        raise HeaderError(f"{path.name}: cannot be read ({error})") from None
+
+
+def read_header(path, cell=None):
+    """Library header of a Liberty file; with a cell, that cell's header (see for_cell)."""
+    path = Path(path)
+    text = read_text(path)
+    try:
+        library = parse_liberty(library_part(text))
     except HeaderError:
         raise
     except Exception as error:
@@ -287,7 +323,7 @@ def read_header(path):
     derate = _number(library["slew_derate_from_library"], "slew_derate_from_library") \
         if "slew_derate_from_library" in names else 1.0
 
-    return Header(
+    header = Header(
         path=path,
         library=str(library.args[0]) if library.args else path.stem,
         thresholds=thresholds,
@@ -302,3 +338,137 @@ def read_header(path):
         output_voltage=levels.get("output_voltage", {}),
         slew_derate=derate,
     )
+    if cell is None:
+        return header
+    return _with_axes(header, cell, _cell_axes(text, path.name, cell, templates))
+
+
+# ------------------------------------------------------------------------------
+# Axes of one cell
+# ------------------------------------------------------------------------------
+
+_CELL_NAMES = re.compile(r'^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)', re.MULTILINE)
+_BRACES = re.compile(r'"(?:[^"\\]|\\.)*"|/\*.*?\*/|[{}]', re.DOTALL)
+
+
+def cell_group(text, cell, where):
+    """Text of one cell group of a Liberty file, cut out by matching its braces."""
+    opening = re.compile(rf'^[ \t]*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', re.MULTILINE)
+    found = list(opening.finditer(text))
+    if not found:
+        nearest = difflib.get_close_matches(cell, _CELL_NAMES.findall(text), n=5, cutoff=0.5)
+        hint = ", ".join(nearest) if nearest else "none close"
+        raise HeaderError(f"cell '{cell}' is not in {where}; nearest cells of the file: {hint}")
+    if len(found) > 1:
+        raise HeaderError(f"{where} holds cell {cell} {len(found)} times")
+
+    depth = 0
+    for token in _BRACES.finditer(text, found[0].end() - 1):
+        if token.group() == "{":
+            depth += 1
+        elif token.group() == "}":
+            depth -= 1
+            if depth == 0:
+                return text[found[0].start():token.end()]
+    raise HeaderError(f"{where}: the group of cell {cell} is not closed")
+
+
+def _tables(group, trail):
+    for inner in group.groups:
+        label = f"{trail} {inner.group_name} ({', '.join(str(arg) for arg in inner.args)})"
+        yield inner, label.strip()
+        yield from _tables(inner, label)
+
+
+def _listed(index):
+    return ", ".join(f"{value:g}" for value in index)
+
+
+def _cell_axes(text, where, cell, templates):
+    # the cell group alone is parsed, wrapped as a library of one cell
+    try:
+        library = parse_liberty("library (axes) {\n" + cell_group(text, cell, where) + "\n}\n")
+    except HeaderError:
+        raise
+    except Exception as error:
+        raise HeaderError(f"{where}: the group of cell {cell} does not parse ({error})") from None
+    roles = {find_template(templates, role, where).name: role for role in ROLES}
+
+    found = {}
+    for table, label in _tables(library.get_groups("cell")[0], ""):
+        name = str(table.args[0]) if len(table.args) == 1 else None
+        keys = [attr.name for attr in table.attributes]
+        if name not in templates:
+            if "values" in keys and name != "scalar":
+                raise HeaderError(f"{where}: {label} of cell {cell} names template {name}, "
+                                  f"which the header lacks")
+            continue
+        if name not in roles:
+            continue
+        template = templates[name]
+        stray = [key for key in keys if re.fullmatch(r"index_\d+", key)
+                 and int(key[6:]) > len(template.variables)]
+        if stray:
+            raise HeaderError(f"{where}: {label} of cell {cell} has {', '.join(stray)}, "
+                              f"past the variables of {name}")
+
+        # an index the table lacks is its template's
+        indices = []
+        for number, fallback in enumerate(template.indices, 1):
+            key = f"index_{number}"
+            if key not in keys:
+                indices.append(list(fallback))
+                continue
+            what = f"cell {cell} {label} {key}"
+            raw = table[key]
+            if isinstance(raw, list) and len(raw) != 1:
+                raise HeaderError(f"{where}: {what} is not one quoted list")
+            index = _numbers(raw[0] if isinstance(raw, list) else raw, what)
+            if any(b <= a for a, b in zip(index, index[1:])):
+                raise HeaderError(f"{where}: {what} is not increasing")
+            indices.append(index)
+
+        role = roles[name]
+        if role not in found:
+            found[role] = (indices, label)
+            continue
+        first, first_label = found[role]
+        for number, (a, b) in enumerate(zip(first, indices), 1):
+            if a != b:
+                raise HeaderError(f"{where}: cell {cell} has {role} tables on two axes, "
+                                  f"index_{number} ({_listed(a)}) in {first_label} and "
+                                  f"({_listed(b)}) in {label}")
+    return {role: indices for role, (indices, _) in found.items()}
+
+
+def cell_axes(path, cell, templates):
+    """Index axes of each role that a cell's own tables carry, by role.
+
+    Only the index_N of each table is read, never its values. A role of which
+    the cell has no table is absent.
+    """
+    path = Path(path)
+    return _cell_axes(read_text(path), path.name, cell, templates)
+
+
+def _with_axes(header, cell, axes):
+    chosen, sources = {}, {}
+    for role in ROLES:
+        template = find_template(header.templates, role, header.path.name)
+        if role in axes:
+            chosen[role] = Template(template.name, template.kind, list(template.variables),
+                                    axes[role])
+        else:
+            chosen[role] = template
+        sources[role] = "cell" if role in axes else "template"
+    return dataclasses.replace(header, cell=cell, axes=chosen, axes_source=sources)
+
+
+def for_cell(header, cell):
+    """A copy of a library header whose roles carry one cell's own axes.
+
+    Each role keeps its library template's name, and header.templates stays the
+    library's, so a written library header still holds the shipped templates.
+    A role of which the cell has no table keeps its template's axes.
+    """
+    return _with_axes(header, cell, cell_axes(header.path, cell, header.templates))
