@@ -17,10 +17,10 @@ GENERATOR = f"strobewave {__version__}"
 
 
 def prepare(requested, corner, build):
-    """Kit, header, cell description and prepared netlist of one cell and corner."""
+    """Kit, the cell's header, cell description and prepared netlist of one cell and corner."""
     kit = kits.open_kit()
-    header = headers.read_header(kit.header(corner))
     found = kits.resolve(requested, kits.subckt_names(kit.netlist))
+    header = headers.read_header(kit.header(corner), cell=found.kit_cell)
     cell = plan.load_cell(found.kit_cell, requested=requested)
     prepared = netlist.write(kit.netlist, found.kit_cell, Path(build) / "netlist")
     ports = netlist.ports(prepared.read_text(), found.kit_cell)
@@ -124,6 +124,7 @@ def characterise(requested, corner, build="build", jobs=None, progress=True, wan
             "process": header.nominal["nom_process"],
             "header": header.path.name,
             "header_sha256": kits.file_hash(header.path),
+            "axes": header.axes_record(),
         },
         "area": kits.cell_area(kit.lef, cell.kit_cell),
         "time_unit_s": header.unit_scale["time_unit"],

@@ -32,12 +32,13 @@ def open_built(requested, corner, build, error, out=None, parts=None):
     The cell is its description restricted to the given parts (every part
     when none are given), so a check judges exactly the tables of those parts.
     Models and Liberty are read under out, and the runs use build. The header
-    carries the settling windows of the model's run. Every problem raises
-    `error`, the calling check's own exception.
+    is the cell's, on its own axes, and carries the settling windows of the
+    model's run. Every problem raises `error`, the calling check's own
+    exception.
     """
     kit = kits.open_kit()
-    header = headers.read_header(kit.header(corner))
     found = kits.resolve(requested, kits.subckt_names(kit.netlist))
+    header = headers.read_header(kit.header(corner), cell=found.kit_cell)
     cell, chosen, _ = partlist.select(plan.load_cell(found.kit_cell, requested=requested), parts)
     out = Path(out or build)
 
@@ -107,7 +108,7 @@ def described_misses(model, parts=None):
             return [f"garbled: no '{key}' to find the description by"]
     try:
         kit = kits.open_kit()
-        header = headers.read_header(kit.header(model["corner"]))
+        header = headers.read_header(kit.header(model["corner"]), cell=model["cell"])
     except (kits.KitError, headers.HeaderError) as error:
         raise plan.PlanError(str(error)) from None
     cell, _, _ = partlist.select(plan.load_cell(model["cell"], requested=model.get("requested")),
