@@ -419,13 +419,13 @@ def _cell_axes(text, where, cell, templates):
             if key not in keys:
                 indices.append(list(fallback))
                 continue
-            what = f"cell {cell} {label} {key}"
+            what = f"{where}: cell {cell} {label} {key}"
             raw = table[key]
             if isinstance(raw, list) and len(raw) != 1:
-                raise HeaderError(f"{where}: {what} is not one quoted list")
+                raise HeaderError(f"{what} is not one quoted list")
             index = _numbers(raw[0] if isinstance(raw, list) else raw, what)
             if any(b <= a for a, b in zip(index, index[1:])):
-                raise HeaderError(f"{where}: {what} is not increasing")
+                raise HeaderError(f"{what} is not increasing")
             indices.append(index)
 
         role = roles[name]
