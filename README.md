@@ -1,6 +1,6 @@
 # strobewave
 
-strobewave characterises the sequential cells of the ASAP7 kit (R flavour) into Liberty models and a flop datasheet. Every number it writes comes from its own ngspice runs of the kit's transistor netlists, read with the kit's BSIM-CMG models at the supply and temperature of the kit's shipped SEQ header. The header also supplies the index grids, the thresholds, the units and the normalized driver waveform that shapes every input edge.
+strobewave characterises the sequential cells of the ASAP7 kit (R flavour) into Liberty models and a flop datasheet. Every number it writes comes from its own ngspice runs of the kit's transistor netlists, read with the kit's BSIM-CMG models at the supply and temperature of the kit's shipped SEQ header. The header also supplies the thresholds, the units and the normalized driver waveform that shapes every input edge. Each cell is characterised on the index axes of its own tables in that file, so DFFHQx4 takes loads up to 92.16 fF where the library's templates stop at 46.08 fF. A role of which the cell has no table keeps its template's axes, and the model file records each role's axes and where they came from.
 
 ## 1. Use
 
