@@ -213,7 +213,7 @@ def read_text(path):
 
 
 def read_header(path, cell=None):
-    """Library header of a Liberty file; with a cell, that cell's header (see for_cell)."""
+    """Library header of a Liberty file, or with a cell name that cell's header as for_cell gives it."""
     path = Path(path)
     text = read_text(path)
     try:
@@ -373,19 +373,19 @@ def cell_group(text, cell, where):
     raise HeaderError(f"{where}: the group of cell {cell} is not closed")
 
 
-def _tables(group, trail):
+def _nested(group, trail):
     for inner in group.groups:
         label = f"{trail} {inner.group_name} ({', '.join(str(arg) for arg in inner.args)})"
         yield inner, label.strip()
-        yield from _tables(inner, label)
+        yield from _nested(inner, label)
 
 
 def _listed(index):
-    return ", ".join(f"{value:g}" for value in index)
+    return ", ".join(f"{value:.10g}" for value in index)
 
 
 def _cell_axes(text, where, cell, templates):
-    # the cell group alone is parsed, wrapped as a library of one cell
+    # the cell's group alone is parsed, which keeps reading fast
     try:
         library = parse_liberty("library (axes) {\n" + cell_group(text, cell, where) + "\n}\n")
     except HeaderError:
@@ -395,7 +395,7 @@ def _cell_axes(text, where, cell, templates):
     roles = {find_template(templates, role, where).name: role for role in ROLES}
 
     found = {}
-    for table, label in _tables(library.get_groups("cell")[0], ""):
+    for table, label in _nested(library.get_groups("cell")[0], ""):
         name = str(table.args[0]) if len(table.args) == 1 else None
         keys = [attr.name for attr in table.attributes]
         if name not in templates:
@@ -442,7 +442,7 @@ def _cell_axes(text, where, cell, templates):
 
 
 def cell_axes(path, cell, templates):
-    """Index axes of each role that a cell's own tables carry, by role.
+    """Index axes that a cell's own tables carry, by role.
 
     Only the index_N of each table is read, never its values. A role of which
     the cell has no table is absent.
