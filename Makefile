@@ -20,10 +20,13 @@ SAMPLE_CORNERS := tt
 # from the cell description restricted to these parts.
 SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SE
 
-# Parts of each library cell that is not built whole, as CELL=PARTS. DFFHQx4's
-# leakage state !CLK & !D & !Q does not settle within the longest hold, so its
-# leakage and internal power are left out of its model (signoff/pending).
-LIBRARY_PARTS  := DFFHQx4=arc,constraint:D,capacitance,pulse_width
+# Parts of each library cell that is not built whole, as CELL=PARTS; every
+# library cell is built whole now. A cell whose part misses a gate is built
+# without it here, and the part stands in signoff/pending.
+LIBRARY_PARTS  :=
+
+# the cells whose leakage the leakage check judges at tt, with the library
+LEAKAGE_CELLS  := DFFHQNx1 DFFHQx4 SDFHx1
 
 # the sample's models and views stay apart from the library's; both share the cache
 SAMPLE_OUT     := $(BUILD)/sample
@@ -108,7 +111,7 @@ check-constraints: sample
 
 check-leakage: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.leakage $(SAMPLE) $(SAMPLE_OPTIONS) -j $(JOBS) \
-	    --report reports/leakage.md; status=$$?; \
+	    --report reports/leakage-sample.md; status=$$?; \
 	echo "stage check-leakage: $$(( $$(date +%s) - start )) s"; exit $$status
 
 check-energy: sample
@@ -116,7 +119,14 @@ check-energy: sample
 	    --report reports/energy.md; status=$$?; \
 	echo "stage check-energy: $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: check-pulse
+.PHONY: check-pulse check-leakage-library
+
+# the leakage of every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the
+# library build, judged as check-leakage judges the sample's
+check-leakage-library: $(call views,$(BUILD),$(LEAKAGE_CELLS),tt)
+	@start=$$(date +%s); $(PY) -m strobewave.qa.leakage $(addsuffix /tt,$(LEAKAGE_CELLS)) \
+	    --build $(BUILD) -j $(JOBS) --report reports/leakage.md; status=$$?; \
+	echo "stage check-leakage-library: $$(( $$(date +%s) - start )) s"; exit $$status
 
 check-pulse: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.pulse $(SAMPLE) $(SAMPLE_OPTIONS) -j $(JOBS) \

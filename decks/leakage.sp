@@ -1,6 +1,6 @@
 strobewave leakage deck
 * ==============================================================================
-* leakage.sp      Supply currents of each state, clocked in and held
+* leakage.sp      One state clocked in and held, with every net at its end
 * ==============================================================================
 
 .include "{{MODELCARD}}"
@@ -28,10 +28,9 @@ echo "point {{ID}}"
 tran {{STEP}} {{STOP}} 0 {{MAX_STEP}}
 let t_stop = time[length(time) - 1]
 {{MEASURES}}
-let v_end = v({{OUTPUT}})[length(time) - 1]
-print t_stop
+let last = length(time) - 1
 {{PRINTS}}
-print v_end
+print t_stop
 echo "end {{ID}}"
 destroy all
 *@end

@@ -1,36 +1,81 @@
 # ==============================================================================
-# leakage.py      Static supply power of every state
+# leakage.py      Static power of every state, solved at rest
 # ==============================================================================
+#
+# Each state is clocked in and held a short while (leakage.sp), and every net
+# of the cell is read at the end. The state is then solved at rest with the
+# inputs at its levels and a nodeset on every net from that run (rest.sp).
+# Its power is what the transistors dissipate, the sum over devices and
+# terminals of current times voltage, and not the supply current times the
+# supply: ngspice stops Newton when every node moves by less than its voltage
+# tolerance, and a net tied to a rail through an on device then carries a
+# current residual of tens of pA (SDFHx1 at tt, state !CLK & !D & SI & !SE &
+# !QN: the source currents sum to -65.5 pA), which the supply current takes in
+# whole while the device currents move by a few parts in a million.
 
 import itertools
 import math
+from pathlib import Path
 
 from .. import deck as decks
+from .. import nets as netlists
 from ..plan import clock_in, max_step, settle
 from ..runner import RunError
 from . import MeasureError, alters, close, common_fields
 
-TEMPLATE = "leakage.sp"
+CLOCK_IN_DECK = "leakage.sp"
+REST_DECK = "rest.sp"
+HELD_DECK = "held.sp"
 
-# The held state lasts HOLD settling windows at first, and its power is the
-# mean over the last share of the hold. Stack nodes between two off devices
-# charge through leakage alone, so some states need microseconds to settle,
-# and not always monotonically (CLK & D & !QN of DFFHQNx1 at tt reads 135.7 pW
-# after 0.9 us and 145.8 pW after 3.5 us). A state whose power still moves
-# between the last two shares is run again at four times the hold, up to
-# TRIALS holds, and then fails.
+# The state is held this many settling windows after its inputs are set, and
+# every net is read at the end as the nodeset of the solve at rest. The hold
+# needs only to bring each net near its level; the solve does the rest.
+CLOCK_IN = 50
+# largest time step over a hold, in settling windows
+HOLD_STEP = 1.0
+# integration of a deck run again after ngspice stopped it: first order
+# (backward Euler), which is enough for a state held still. SDFHx1's clock-in
+# decks at tt stop at node n_m0_g with every option that the runner tries and
+# run with this one.
+AGAIN = " maxord=1"
+
+# Newton tolerances of the solve at rest. abstol is ngspice's default 1 pA
+# here, since no transient step is cut by it.
+TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6}
+# The solve at rest is direct Newton iteration from the nodesets alone (rest.sp
+# says why). A state that it cannot solve is held from its clocked-in state
+# instead, HOLD settling windows at first, and its power is the dissipated
+# power at the end where the power from the supply currents moved by no more
+# than SETTLED or SETTLED_FLOOR between the last two quarters of the hold;
+# else it is held again at GROWTH times the hold, up to TRIALS holds, and then
+# it has no value. SDFHx1's states with CLK and SE high are of this kind at
+# tt: a net there is held only by leakage, and ngspice finds the matrix
+# singular at it (xdut.n_13_12 of CLK & D & !SI & SE).
 HOLD = 40000
 TRIALS = 2
 GROWTH = 4
-AVERAGE = 0.25
-# largest time step over the hold, in settling windows
-HOLD_STEP = 1.0
-# integration of a state run again after ngspice stopped it: first order
-# (backward Euler), which is enough for a state held still
-AGAIN = " maxord=1"
-# settled: the power of the last share and of the share before it agree
 SETTLED = 0.005
 SETTLED_FLOOR = 0.5e-12
+# each tolerance is tightened this many times, one at a time, for the spread
+TIGHTER = 10
+# aim of the spread, the largest move of a state's power across the tightened
+# solves: 1 % or 1 pW, whichever is larger
+SPREAD_PCT = 1.0
+SPREAD_W = 1e-12
+
+# A device's four terminal currents must sum to zero within this share of its
+# largest one, or within this many amperes, or its currents are not read right.
+DEVICE_CLOSURE = 1e-6
+DEVICE_FLOOR = 1e-18
+# The output and every net that the clock-in run left within this share of the
+# supply from a rail must stay on that side of half the supply at rest: a
+# solution that flips the stored level fails the point.
+RAIL = 0.1
+# the terminal currents that BSIM-CMG gives as operating-point values, drain,
+# gate, source and bulk, each into the device
+TERMINALS = ("ideff", "igtot", "iseff", "isub")
+# nets of a state's solution that carry the largest current residuals, kept
+RESIDUALS = 3
 
 
 def states(cell):
@@ -54,6 +99,10 @@ def when(cell, state):
     return " & ".join(terms)
 
 
+def point_id(state):
+    return "s" + "".join(str(state[key]) for key in sorted(state))
+
+
 def storing(cell, stored, prefer):
     """Data levels that a clock edge captures as the stored level, nearest the wanted ones."""
     clock = cell.clock()
@@ -74,8 +123,12 @@ def light(header):
     return header.template("delay").indices[1][0]
 
 
-def stimulus(cell, header, state, hold=HOLD, step=HOLD_STEP):
-    """The stored level clocked in, then the inputs moved to the state and held."""
+def stimulus(cell, header, state, hold=CLOCK_IN, step=HOLD_STEP, share=0.25):
+    """The stored level clocked in, then the inputs moved to the state and held.
+
+    The schedule's early and window times bound the last two shares of the
+    hold, over which a long hold averages its supply currents.
+    """
     clock = cell.clock()
     # slow edges let the hold take long steps without losing the solver
     quick = header.template("delay").indices[0][-1]
@@ -96,8 +149,8 @@ def stimulus(cell, header, state, hold=HOLD, step=HOLD_STEP):
     if moved:
         at += decks.duration(header, "rise", quick) + rest
     length = hold * rest
-    schedule.early = at + (1 - 2 * AVERAGE) * length
-    schedule.window = at + (1 - AVERAGE) * length
+    schedule.early = at + (1 - 2 * share) * length
+    schedule.window = at + (1 - share) * length
     schedule.stop = at + length
     schedule.step = step * rest
     return schedule
@@ -107,40 +160,40 @@ def sources(cell):
     return [("VDD", "vdd")] + [(pin, f"v{pin}") for pin in cell.inputs()]
 
 
-def build_decks(cell, header, netlist, modelcard, includes, wanted=None, hold=HOLD, dut=None,
-                again=False):
-    """One deck a state, so that the long holds run side by side."""
-    unit = header.unit_scale["time_unit"]
-    output = cell.outputs()[0]
-    fields = {**common_fields(cell, header, netlist, modelcard), "OUTPUT": output,
-              "LOAD": decks.si(light(header) * header.unit_scale["capacitive_load_unit"])}
-    if dut is not None:
-        fields["DUT"] = dut
-    built = []
-    for state in wanted or states(cell):
-        schedule = stimulus(cell, header, state, hold)
-        measures, prints = [], []
-        for name, source in sources(cell):
-            for share, begin, finish in (("late", schedule.window, schedule.stop),
-                                         ("early", schedule.early, schedule.window)):
-                label = f"i_{name.lower()}_{share}"
-                measures.append(f"meas tran {label} avg i({source}) from={decks.si(begin * unit)} "
-                                f"to={decks.si(finish * unit)}")
-                prints.append(f"print {label}")
-        fields["OPTIONS"] = AGAIN if again else ""
-        point = {
-            "ID": "s" + "".join(str(state[key]) for key in sorted(state)),
-            "ALTERS": alters(schedule, header),
-            "STEP": decks.si(max_step(header, header.template("delay").indices[0][0]) * unit),
-            "MAX_STEP": decks.si(schedule.step * unit),
-            "STOP": decks.si(schedule.stop * unit),
-            "MEASURES": "\n".join(measures),
-            "PRINTS": "\n".join(prints),
-        }
-        deck = decks.fill(TEMPLATE, fields, [point], includes)
-        deck.meta = {"points": [{"state": state, "schedule": schedule, "hold": hold}]}
-        built.append(deck)
-    return built
+# ------------------------------------------------------------------------------
+# Nets and devices of the cell
+# ------------------------------------------------------------------------------
+
+def flat_cell(cell, includes):
+    """Nets and transistors of the cell's instance, read from the netlist the decks include."""
+    path = Path(includes[0])
+    if not path.is_file():
+        raise MeasureError(f"netlist missing: {path}")
+    try:
+        return netlists.flatten(path.read_text(), cell.kit_cell)
+    except netlists.NetError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+
+
+def solved_nets(cell, flat):
+    """Nets whose voltage a solution gives: the inner nets and the output."""
+    return list(flat.nets) + [pin.lower() for pin in cell.outputs()]
+
+
+def net_prints(cell, flat, at=""):
+    """Control lines that print every solved net and every device current.
+
+    at is an index such as [last], to read the end of a transient.
+    """
+    lines = []
+    for number, net in enumerate(solved_nets(cell, flat)):
+        lines.append(f'let n_{number:04d} = v("{net}"){at}')
+        lines.append(f"print n_{number:04d}")
+    for number, device in enumerate(flat.devices):
+        for terminal, name in zip("dgsb", TERMINALS):
+            lines.append(f"let d_{number:04d}_{terminal} = @{device.name}[{name}]")
+            lines.append(f"print d_{number:04d}_{terminal}")
+    return lines
 
 
 def _number(values, name, where):
@@ -150,12 +203,85 @@ def _number(values, name, where):
     return float(value)
 
 
-def power(cell, header, state, currents):
-    """Power that every source delivers, in watts.
+def read_solution(cell, header, state, flat, values, where):
+    """Voltage of every net and the four terminal currents of every device."""
+    volts = {"vdd": header.vdd, "vss": 0.0}
+    for pin in cell.inputs():
+        volts[pin.lower()] = state[pin] * header.vdd
+    for number, net in enumerate(solved_nets(cell, flat)):
+        volts[net] = _number(values, f"n_{number:04d}", where)
+    currents = []
+    for number, device in enumerate(flat.devices):
+        found = [_number(values, f"d_{number:04d}_{terminal}", where) for terminal in "dgsb"]
+        largest = max(abs(current) for current in found)
+        if abs(sum(found)) > DEVICE_CLOSURE * largest + DEVICE_FLOOR:
+            raise MeasureError(f"{where}: the terminal currents of {device.name} sum to "
+                               f"{sum(found):.3g} A, not to zero; they are not read right")
+        currents.append(found)
+    for device in flat.devices:
+        for net in device.terminals:
+            if net not in volts:
+                raise MeasureError(f"{where}: net {net} of {device.name} has no voltage")
+    return volts, currents
+
+
+def dissipated(flat, volts, currents):
+    """Power that the transistors and resistors of the cell dissipate, in watts."""
+    total = 0.0
+    for device, found in zip(flat.devices, currents):
+        total += sum(current * volts[net] for current, net in zip(found, device.terminals))
+    for resistor in flat.resistors:
+        first, second = resistor.nets
+        total += (volts[first] - volts[second]) ** 2 / resistor.ohms
+    return total
+
+
+def clusters(flat):
+    """Inner nets joined by resistors, each group named by its first net in netlist order.
+
+    The parasitic resistors reach down to 10 micro-ohms, so a current through
+    one cannot be read from the printed voltages; a group's residual is
+    taken from its device currents alone.
+    """
+    parent = {net: net for net in flat.nets}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    order = {net: number for number, net in enumerate(flat.nets)}
+    for resistor in flat.resistors:
+        first, second = (root(net) for net in resistor.nets)
+        if first != second:
+            # a port net (not inner) always roots its group
+            if first not in order or (second in order and order[first] < order[second]):
+                parent[second] = first
+            else:
+                parent[first] = second
+    return {net: root(net) for net in flat.nets}
+
+
+def residuals(flat, currents):
+    """Current that leaves each group of inner nets through its devices, largest first.
+
+    A group joined by resistors to a port net is left out: its current flows
+    on through the port.
+    """
+    group = clusters(flat)
+    left = {}
+    for device, found in zip(flat.devices, currents):
+        for current, net in zip(found, device.terminals):
+            if net in group and group[net] in group:
+                left[group[net]] = left.get(group[net], 0.0) + current
+    return sorted(left.items(), key=lambda item: (-abs(item[1]), item[0]))
+
+
+def supply_power(cell, header, state, currents):
+    """Power that every source delivers, in watts, from the source currents.
 
     A source delivers its voltage times the current out of its positive node,
-    which ngspice prints with a negative sign. A current that flows into a
-    source keeps its sign, so a state can show negative power.
+    which ngspice prints with a negative sign.
     """
     total = -header.vdd * currents["VDD"]
     for pin in cell.inputs():
@@ -163,87 +289,312 @@ def power(cell, header, state, currents):
     return total
 
 
-def measure_state(cell, header, state, schedule, values):
-    """Power of one held state, or None where it has not settled yet."""
-    unit = header.unit_scale["time_unit"]
-    where = f"leakage of {when(cell, state)}"
-    close(_number(values, "t_stop", where) / unit, schedule.stop, 1e-3, f"{where}: transient end")
-    output = cell.outputs()[0]
-    final = _number(values, "v_end", where) / header.vdd
-    want = cell.output_level(output, state)
-    if (want and final < 0.9) or (not want and final > 0.1):
-        raise MeasureError(f"{where}: {output} settled at {final:.3f} of the supply, not at "
-                           f"the level of the state")
-    late = {name: _number(values, f"i_{name.lower()}_late", where) for name, _ in sources(cell)}
-    early = {name: _number(values, f"i_{name.lower()}_early", where) for name, _ in sources(cell)}
-    found, before = power(cell, header, state, late), power(cell, header, state, early)
-    entry = {"state": dict(state), "when": when(cell, state), "power": found, "currents": late,
-             "drift": found - before}
-    entry["settled"] = abs(found - before) <= SETTLED * abs(found) + SETTLED_FLOOR
-    return entry
+def logic_nets(flat):
+    """The inner nets that drive a gate, each group of nets joined by resistors named once."""
+    group = clusters(flat)
+    return sorted({group[device.terminals[1]] for device in flat.devices
+                   if device.terminals[1] in group and group[device.terminals[1]] in group})
 
 
-def run_states(cell, header, runner, netlist, modelcard, includes, wanted, hold, label):
-    """Held states, each deck that ngspice stops run once more at first order.
+def check_levels(cell, header, state, volts, reference, flat, where):
+    """The output and every net that drives a gate at a rail, on the side it had in reference.
 
-    ngspice can stop a long hold of this kit with "timestep too small" at an
-    edge of the preconditioning (DFFHQNx1 at ff and ss, at node n_m0_g, at any
-    largest step tried), so a failed deck is run again with first-order
-    integration, and a second failure stands.
-    Returns the entries and the when conditions that were run again.
+    A net between two devices of a stack drives no gate and may move from
+    where the clock-in run left it, since only leakage sets its level; a net
+    that drives a gate holds the stored level, so a solution that moves one
+    across half the supply has lost it.
     """
-    built = build_decks(cell, header, netlist, modelcard, includes, wanted, hold)
+    output = cell.outputs()[0]
+    final = volts[output.lower()] / header.vdd
+    want = cell.output_level(output, state)
+    if (want and final < 1 - RAIL) or (not want and final > RAIL):
+        raise MeasureError(f"{where}: {output} is at {final:.3f} of the supply, not at the level "
+                           "of the state; the solution lost the stored level")
+    for net in logic_nets(flat):
+        before, after = reference[net] / header.vdd, volts[net] / header.vdd
+        if RAIL < before < 1 - RAIL:
+            raise MeasureError(f"{where}: {net}, which drives a gate, was at {before:.3f} of the "
+                               "supply at the end of the clock-in run, at no rail")
+        if RAIL < after < 1 - RAIL or (before > 0.5) != (after > 0.5):
+            raise MeasureError(f"{where}: {net}, which drives a gate, moved from {before:.3f} to "
+                               f"{after:.3f} of the supply; the solution lost the stored level")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def load_fields(cell, header, netlist, modelcard):
+    output = cell.outputs()[0]
+    return {**common_fields(cell, header, netlist, modelcard), "OUTPUT": output,
+            "LOAD": decks.si(light(header) * header.unit_scale["capacitive_load_unit"])}
+
+
+def clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hold=CLOCK_IN,
+                   again=False, average=False):
+    """One deck a state: clocked in, held, and every net read at the end.
+
+    With average, the supply currents are averaged over the last two shares
+    of the hold, as a long hold judges how far it has settled.
+    """
+    unit = header.unit_scale["time_unit"]
+    fields = {**load_fields(cell, header, netlist, modelcard), "OPTIONS": AGAIN if again else ""}
+    built = []
+    for state in wanted:
+        schedule = stimulus(cell, header, state, hold)
+        measures, prints = [], []
+        if average:
+            for name, source in sources(cell):
+                for share, begin, finish in (("late", schedule.window, schedule.stop),
+                                             ("early", schedule.early, schedule.window)):
+                    label = f"i_{name.lower()}_{share}"
+                    measures.append(f"meas tran {label} avg i({source}) "
+                                    f"from={decks.si(begin * unit)} to={decks.si(finish * unit)}")
+                    prints.append(f"print {label}")
+        point = {
+            "ID": point_id(state),
+            "ALTERS": alters(schedule, header),
+            "STEP": decks.si(max_step(header, header.template("delay").indices[0][0]) * unit),
+            "MAX_STEP": decks.si(schedule.step * unit),
+            "STOP": decks.si(schedule.stop * unit),
+            "MEASURES": "\n".join(measures),
+            "PRINTS": "\n".join(prints + net_prints(cell, flat, "[last]")),
+        }
+        deck = decks.fill(CLOCK_IN_DECK, fields, [point], includes)
+        deck.meta = {"state": state, "schedule": schedule, "hold": hold, "again": again}
+        built.append(deck)
+    return built
+
+
+def levels(cell, header, state):
+    return "\n".join(f"v{pin} {pin} 0 {decks.si(state[pin] * header.vdd)}"
+                     for pin in cell.inputs())
+
+
+def nodesets(volts, flat, cell):
+    return "\n".join(f".nodeset v({net})={decks.si(volts[net])}"
+                     for net in solved_nets(cell, flat))
+
+
+def rest_deck(cell, header, netlist, modelcard, includes, flat, state, start, tolerances):
+    """The state solved at rest from the nets of start."""
+    fields = {**load_fields(cell, header, netlist, modelcard),
+              "TOLERANCES": " ".join(f"{key}={decks.si(value)}"
+                                     for key, value in tolerances.items()),
+              "LEVELS": levels(cell, header, state),
+              "NODESETS": nodesets(start, flat, cell)}
+    prints = [f"let i_{name.lower()} = i({source})\nprint i_{name.lower()}"
+              for name, source in sources(cell)] + ["let i_vss = i(vss)\nprint i_vss"]
+    point = {"ID": point_id(state), "PRINTS": "\n".join(prints + net_prints(cell, flat))}
+    deck = decks.fill(REST_DECK, fields, [point], includes)
+    deck.meta = {"state": state, "tolerances": dict(tolerances)}
+    return deck
+
+
+def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, hold):
+    """The state held for hold settling windows from its solution at rest."""
+    unit = header.unit_scale["time_unit"]
+    rest = settle(header, light(header))
+    fields = {**load_fields(cell, header, netlist, modelcard), "LEVELS": levels(cell, header, state),
+              "INITIAL": "\n".join(f".ic v({net})={decks.si(start[net])}"
+                                   for net in solved_nets(cell, flat))}
+    point = {"ID": point_id(state),
+             "STEP": decks.si(max_step(header, header.template("delay").indices[0][0]) * unit),
+             "STOP": decks.si(hold * rest * unit),
+             "MAX_STEP": decks.si(HOLD_STEP * rest * unit),
+             "MEASURES": "",
+             "PRINTS": "\n".join(net_prints(cell, flat, "[last]"))}
+    deck = decks.fill(HELD_DECK, fields, [point], includes)
+    deck.meta = {"state": state, "hold": hold, "stop": hold * rest}
+    return deck
+
+
+def run_each(runner, built, label):
+    """Results of each deck, None for a deck whose run failed."""
     try:
-        results = runner.run(built, label)
+        return runner.run(built, label)
     except RunError:
-        good = [deck for deck in built if runner.cache.get(deck.hash) is not None]
-        again = [deck.meta["points"][0]["state"] for deck in built if deck not in good]
-        if not again:
-            raise
-        retried = build_decks(cell, header, netlist, modelcard, includes, again, hold,
-                              again=True)
-        results = (runner.run(good, label) if good else []) + runner.run(retried, f"{label}, again")
-        built = good + retried
-        return collect(cell, header, built, results), [when(cell, state) for state in again]
-    return collect(cell, header, built, results), []
+        found = []
+        for deck in built:
+            cached = runner.cache.get(deck.hash)
+            found.append(cached["points"] if cached is not None else None)
+        return found
 
 
-def run(cell, header, runner, netlist, modelcard, includes, hold=HOLD, trials=TRIALS):
-    """Every state, each held until its power settles."""
-    wanted, found, history = states(cell), {}, []
-    for trial in range(trials):
-        entries, again = run_states(cell, header, runner, netlist, modelcard, includes, wanted,
-                                    hold, f"leakage, hold {hold:g}")
-        history.append({"hold": hold, "states": len(wanted), "run_again": again,
-                        "open": [entry["when"] for entry in entries if not entry["settled"]]})
-        for entry in entries:
-            entry["hold"] = hold
-            if entry["settled"]:
-                found[entry["when"]] = entry
-        wanted = [entry["state"] for entry in entries if not entry["settled"]]
-        if not wanted:
-            break
-        hold *= GROWTH
-    if wanted:
-        last = [entry for entry in entries if not entry["settled"]][0]
-        raise MeasureError(f"leakage of {last['when']}: not settled after {trials} holds up to "
-                           f"{hold / GROWTH:g} windows (power moved {last['drift']:.3g} W over "
-                           "the last two shares)")
-    ordered = [found[when(cell, state)] for state in states(cell)]
-    return {"states": ordered,
-            "cell_leakage_power": sum(entry["power"] for entry in ordered) / len(ordered),
-            "trials": history, "average": AVERAGE}
+# ------------------------------------------------------------------------------
+# The stages
+# ------------------------------------------------------------------------------
 
+def clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, wanted,
+                  hold=CLOCK_IN, average=False, label="leakage, clock-in"):
+    """Every net at the end of each state's clock-in run, with the run's own values.
 
-def collect(cell, header, built, results):
+    A deck that ngspice stops is run again at first order, and a second
+    failure stands. Returns a list of (values, again) in the order of wanted.
+    """
+    built = clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hold,
+                           average=average)
+    results = run_each(runner, built, label)
+    failed = [deck.meta["state"] for deck, result in zip(built, results) if result is None]
+    if failed:
+        retried = clock_in_decks(cell, header, netlist, modelcard, includes, flat, failed, hold,
+                                 again=True, average=average)
+        again = dict(zip([point_id(state) for state in failed],
+                         runner.run(retried, f"{label}, again")))
     found = []
     for deck, result in zip(built, results):
-        for meta, point in zip(deck.meta["points"], deck.points):
-            if point not in result:
-                raise MeasureError(f"leakage of {when(cell, meta['state'])}: no result")
-            found.append(measure_state(cell, header, meta["state"], meta["schedule"],
-                                       result[point]))
+        state = deck.meta["state"]
+        key = point_id(state)
+        where = f"leakage of {when(cell, state)}, clock-in"
+        values = (result if result is not None else again[key]).get(key)
+        if values is None:
+            raise MeasureError(f"{where}: no result")
+        unit = header.unit_scale["time_unit"]
+        close(_number(values, "t_stop", where) / unit, deck.meta["schedule"].stop, 1e-3,
+              f"{where}: transient end")
+        volts, currents = read_solution(cell, header, state, flat, values, where)
+        found.append({"values": values, "volts": volts, "currents": currents,
+                      "again": result is None, "schedule": deck.meta["schedule"]})
     return found
+
+
+def solve(cell, header, flat, state, values, reference, where):
+    """One solution at rest: its power and the figures that judge the solve."""
+    volts, currents = read_solution(cell, header, state, flat, values, where)
+    check_levels(cell, header, state, volts, reference, flat, where)
+    supplied = {name: _number(values, f"i_{name.lower()}", where) for name, _ in sources(cell)}
+    closure = sum(supplied.values()) + _number(values, "i_vss", where)
+    left = residuals(flat, currents)
+    return {"power": dissipated(flat, volts, currents),
+            "supply_power": supply_power(cell, header, state, supplied),
+            "closure": closure,
+            "residuals": [[net, current] for net, current in left[:RESIDUALS]],
+            "solved_by": "newton",
+            "volts": volts}
+
+
+def held_states(cell, header, runner, netlist, modelcard, includes, flat, unsolved, label):
+    """States that the solve at rest left unsolved, each held from its clocked-in state.
+
+    unsolved holds (number, state, clock-in nets). Returns (number, entry)
+    pairs; a state that has not settled after TRIALS holds raises.
+    """
+    found, hold, left = [], HOLD, list(unsolved)
+    for trial in range(TRIALS):
+        if not left:
+            break
+        runs = clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat,
+                             [state for _, state, _ in left], hold=hold, average=True,
+                             label=f"{label}, held {hold:g}")
+        still = []
+        for (number, state, start), run in zip(left, runs):
+            where = f"leakage of {when(cell, state)}, held {hold:g} windows"
+            late, early = (supply_power(cell, header, state,
+                                        {name: _number(run["values"], f"i_{name.lower()}_{share}",
+                                                       where) for name, _ in sources(cell)})
+                           for share in ("late", "early"))
+            check_levels(cell, header, state, run["volts"], start, flat, where)
+            drift = late - early
+            if abs(drift) > SETTLED * abs(late) + SETTLED_FLOOR:
+                still.append((number, state, start, drift))
+                continue
+            found.append((number, {
+                "state": dict(state), "when": when(cell, state),
+                "power": dissipated(flat, run["volts"], run["currents"]),
+                "supply_power": late, "closure": None, "residuals": [], "solved_by": "held",
+                "hold": hold, "drift": drift, "clock_in_again": run["again"],
+                "volts": run["volts"], "start": start}))
+        left = [item[:3] for item in still]
+        if still and trial == TRIALS - 1:
+            _, state, _, drift = still[0]
+            raise MeasureError(f"leakage of {when(cell, state)}: the solve at rest failed, and "
+                               f"held from its clocked-in state it has not settled after "
+                               f"{TRIALS} holds up to {hold:g} windows (power moved "
+                               f"{drift:.3g} W over the last two quarters)")
+        hold *= GROWTH
+    return found
+
+
+def spread_of(power, moves):
+    """Largest move of the power across the tightened solves that converged and kept the level."""
+    found = [abs(entry["power"] - power) for entry in moves.values() if "power" in entry]
+    if not found:
+        return None
+    return max(found)
+
+
+def spread_met(power, spread):
+    return spread is not None and spread <= max(SPREAD_PCT / 100 * abs(power), SPREAD_W)
+
+
+def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, label="leakage"):
+    """Each state solved at rest, with its spread across tightened tolerances."""
+    flat = flat_cell(cell, includes)
+    started = clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, wanted,
+                            label=f"{label}, clock-in")
+    starts = [{net: entry["volts"][net] for net in solved_nets(cell, flat)} for entry in started]
+    built = [rest_deck(cell, header, netlist, modelcard, includes, flat, state, start, TOLERANCES)
+             for state, start in zip(wanted, starts)]
+    results = run_each(runner, built, f"{label}, at rest")
+    entries, unsolved = [], []
+    for state, start, result, began in zip(wanted, starts, results, started):
+        where = f"leakage of {when(cell, state)}, at rest"
+        values = None if result is None else result.get(point_id(state))
+        if values is None:
+            unsolved.append((len(entries), state, start))
+            entries.append(None)
+            continue
+        solution = solve(cell, header, flat, state, values, start, where)
+        entries.append({"state": dict(state), "when": when(cell, state), **solution,
+                        "clock_in_again": began["again"], "start": start})
+    for number, entry in held_states(cell, header, runner, netlist, modelcard, includes, flat,
+                                     unsolved, label):
+        entries[number] = entry
+
+    # the spread: each tolerance tightened in turn, started from the solution
+    tight, owners = [], []
+    for number, entry in enumerate(entries):
+        if entry["solved_by"] != "newton":
+            entry["spread"] = {}
+            continue
+        solution = {net: entry["volts"][net] for net in solved_nets(cell, flat)}
+        for key in TOLERANCES:
+            tolerances = dict(TOLERANCES, **{key: TOLERANCES[key] / TIGHTER})
+            tight.append(rest_deck(cell, header, netlist, modelcard, includes, flat,
+                                   entry["state"], solution, tolerances))
+            owners.append((number, key))
+    results = run_each(runner, tight, f"{label}, spread")
+    for (number, key), result in zip(owners, results):
+        entry = entries[number]
+        moves = entry.setdefault("spread", {})
+        where = f"leakage of {entry['when']}, {key} / {TIGHTER}"
+        values = None if result is None else result.get(point_id(entry["state"]))
+        if values is None:
+            moves[key] = {"failed": "did not converge"}
+            continue
+        try:
+            found = solve(cell, header, flat, entry["state"], values, entry["start"], where)
+        except MeasureError as error:
+            moves[key] = {"failed": str(error)}
+            continue
+        moves[key] = {"power": found["power"], "solved_by": found["solved_by"]}
+    for entry in entries:
+        entry["spread_w"] = spread_of(entry["power"], entry["spread"])
+        entry["spread_met"] = spread_met(entry["power"], entry["spread_w"])
+    return flat, entries
+
+
+def run(cell, header, runner, netlist, modelcard, includes):
+    """Every state that the function allows, solved at rest."""
+    wanted = states(cell)
+    _, entries = rest_states(cell, header, runner, netlist, modelcard, includes, wanted)
+    for entry in entries:
+        del entry["volts"], entry["start"]
+    return {"method": "rest", "clock_in": CLOCK_IN, "tolerances": TOLERANCES,
+            "hold": HOLD, "tighter": TIGHTER,
+            "spread_aim": {"pct": SPREAD_PCT, "w": SPREAD_W},
+            "states": entries,
+            "cell_leakage_power": sum(entry["power"] for entry in entries) / len(entries)}
 
 
 def state_power(leakage, state):

@@ -1,9 +1,10 @@
 # ==============================================================================
-# leakage.py      Written leakage against long settled direct runs
+# leakage.py      Written leakage against holds of each state
 # ==============================================================================
 
 import argparse
 import hashlib
+import math
 import re
 import sys
 import tomllib
@@ -34,9 +35,10 @@ def read_config(path=CONFIG):
         config = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path.name}: {error}") from None
-    for key in ("hold", "bound_pct", "bound_pw"):
-        if key not in config:
-            raise CheckError(f"{path.name} lacks '{key}'")
+    for key in ("hold_rest", "hold", "settled_pct", "settled_pw", "bound_pct", "bound_pw"):
+        value = config.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CheckError(f"{path.name}: '{key}' must be a positive number, not {value!r}")
     return config
 
 
@@ -70,78 +72,245 @@ def written_leakage(text, cell_name):
     return found
 
 
+def within(written, measured, config):
+    """The bound at a measured power, and whether the written one lies inside it."""
+    bound = max(config["bound_pct"] / 100 * abs(measured), config["bound_pw"] * 1e-12)
+    return bound, abs(written - measured) <= bound
+
+
+def settled(late, early, config):
+    """A long hold has settled where its power moved little between its last two quarters."""
+    return abs(late - early) <= config["settled_pct"] / 100 * abs(late) + config["settled_pw"] * 1e-12
+
+
 def judge(rows, config):
-    """Lines naming each miss; none where the check passes."""
+    """Lines naming each miss; none where the check passes.
+
+    Each state's written leakage is judged against the hold from its
+    solution at rest, and against the hold from its clocked-in state where
+    that has settled.
+    """
     misses = []
     for row in rows:
         if row["written"] is None:
             misses.append(f"{row['when']}: no leakage_power group is written")
             continue
-        bound = max(config["bound_pct"] / 100 * abs(row["measured"]), config["bound_pw"] * 1e-12)
-        if abs(row["written"] - row["measured"]) > bound:
-            misses.append(f"{row['when']}: written {row['written'] * 1e12:.2f} pW, direct run "
-                          f"{row['measured'] * 1e12:.2f} pW, beyond {bound * 1e12:.2f} pW")
+        if row["held"] is None:
+            misses.append(f"{row['when']}: the hold from rest gave no value ({row['held_failed']})")
+        else:
+            bound, inside = within(row["written"], row["held"], config)
+            if not inside:
+                misses.append(f"{row['when']}: written {row['written'] * 1e12:.2f} pW, held from "
+                              f"rest {row['held'] * 1e12:.2f} pW, beyond {bound * 1e12:.2f} pW")
+        if row["long"] is None:
+            misses.append(f"{row['when']}: the hold from the clocked-in state gave no value "
+                          f"({row['long_failed']})")
+        elif row["long_settled"]:
+            bound, inside = within(row["written"], row["long"], config)
+            if not inside:
+                misses.append(f"{row['when']}: written {row['written'] * 1e12:.2f} pW, clocked "
+                              f"in and held {row['long'] * 1e12:.2f} pW, beyond "
+                              f"{bound * 1e12:.2f} pW")
     return misses
+
+
+def held_from_rest(cell, header, runner, built, flat, entries, hold):
+    """Dissipated power at the end of each state's hold from its solution at rest.
+
+    Returns (power, reason) for each entry, power None where the run failed
+    or lost the stored level.
+    """
+    decks = [leakage.held_deck(cell, header, built.netlist, str(built.modelcard), built.includes,
+                               flat, entry["state"], entry["volts"], hold) for entry in entries]
+    results = leakage.run_each(runner, decks, "leakage check, held from rest")
+    found = []
+    unit = header.unit_scale["time_unit"]
+    for deck, entry, result in zip(decks, entries, results):
+        where = f"leakage of {entry['when']}, held from rest"
+        values = None if result is None else result.get(leakage.point_id(entry["state"]))
+        if values is None:
+            found.append((None, "the run failed"))
+            continue
+        try:
+            leakage.close(leakage._number(values, "t_stop", where) / unit, deck.meta["stop"],
+                          1e-3, f"{where}: transient end")
+            volts, currents = leakage.read_solution(cell, header, entry["state"], flat, values,
+                                                    where)
+            leakage.check_levels(cell, header, entry["state"], volts, entry["volts"], flat, where)
+        except MeasureError as error:
+            found.append((None, str(error)))
+            continue
+        found.append((leakage.dissipated(flat, volts, currents), ""))
+    return found
+
+
+def clocked_in(cell, header, runner, built, flat, entries, config):
+    """Dissipated power at the end of each state's long hold from its clocked-in state.
+
+    Returns (power, late, early, reason) for each entry: late and early are
+    the powers from the supply currents over the last two quarters.
+    """
+    try:
+        runs = leakage.clock_in_nets(cell, header, runner, built.netlist, str(built.modelcard),
+                                     built.includes, flat, [entry["state"] for entry in entries],
+                                     hold=config["hold"], average=True,
+                                     label="leakage check, clocked in")
+    except (MeasureError, RunError) as error:
+        return [(None, None, None, str(error)) for _ in entries]
+    found = []
+    for entry, run in zip(entries, runs):
+        where = f"leakage of {entry['when']}, clocked in and held"
+        try:
+            values = run["values"]
+            late = {name: leakage._number(values, f"i_{name.lower()}_late", where)
+                    for name, _ in leakage.sources(cell)}
+            early = {name: leakage._number(values, f"i_{name.lower()}_early", where)
+                     for name, _ in leakage.sources(cell)}
+            leakage.check_levels(cell, header, entry["state"], run["volts"], run["volts"], flat,
+                                 where)
+        except MeasureError as error:
+            found.append((None, None, None, str(error)))
+            continue
+        found.append((leakage.dissipated(flat, run["volts"], run["currents"]),
+                      leakage.supply_power(cell, header, entry["state"], late),
+                      leakage.supply_power(cell, header, entry["state"], early), ""))
+    return found
 
 
 def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None,
                out=None, parts=None):
     config = read_config(config_path)
     built = open_built(requested, corner, build, CheckError, out, parts)
-    kit, header, cell, model = built.kit, built.header, built.cell, built.model
-    made_by, lib_path = built.made_by, built.lib_path
-    netlist, modelcard, includes = built.netlist, built.modelcard, built.includes
-    written = written_leakage(lib_path.read_text(), built.kit_cell)
+    cell, header = built.cell, built.header
+    written = written_leakage(built.lib_path.read_text(), built.kit_cell)
     if "leakage" not in built.parts:
-        return {"cell": built.kit_cell, "corner": corner, "model_run": made_by, "check_run": "",
-                "rows": [], "config": config, "misses": [], "parts": built.parts,
-                "judged": False}
+        return {"cell": built.kit_cell, "corner": corner, "model_run": built.made_by,
+                "check_run": "", "rows": [], "config": config, "misses": [],
+                "parts": built.parts, "judged": False}
+    spreads = model_spreads(built.model)
 
     own = runner is None
-    runner = runner or Runner(build, kit.osdi, jobs=jobs, progress=True)
+    runner = runner or Runner(build, built.kit.osdi, jobs=jobs, progress=True)
     try:
-        measured, _ = leakage.run_states(cell, header, runner, netlist,
-                                         str(modelcard), includes, leakage.states(cell),
-                                         config["hold"], "leakage check")
+        flat, entries = leakage.rest_states(cell, header, runner, built.netlist,
+                                            str(built.modelcard), built.includes,
+                                            leakage.states(cell), "leakage check")
+        held = held_from_rest(cell, header, runner, built, flat, entries, config["hold_rest"])
+        long = clocked_in(cell, header, runner, built, flat, entries, config)
     except (MeasureError, RunError) as error:
         raise CheckError(str(error)) from None
     finally:
         if own:
             runner.close()
     rows = []
-    for entry in measured:
-        rows.append({"when": entry["when"], "measured": entry["power"], "drift": entry["drift"],
-                     "written": written.get(normal(entry["when"]))})
+    for entry, (power, reason), (end, late, early, why) in zip(entries, held, long):
+        rows.append({"when": entry["when"], "written": written.get(normal(entry["when"])),
+                     "rest": entry["power"], "supply": entry["supply_power"],
+                     "closure": entry["closure"], "solved_by": entry["solved_by"],
+                     "held": power, "held_failed": reason,
+                     "long": end, "long_failed": why, "long_late": late,
+                     "long_drift": None if late is None else late - early,
+                     "long_settled": late is not None and settled(late, early, config),
+                     "spread": spreads.get(normal(entry["when"]))})
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", set()))).encode())
-    return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
+    return {"cell": built.kit_cell, "corner": corner, "model_run": built.made_by,
             "check_run": digest.hexdigest()[:12], "rows": rows, "config": config,
             "misses": judge(rows, config), "parts": built.parts, "judged": True}
 
 
+def model_spreads(model):
+    """The spread of each state that the model file records, by its sorted when condition."""
+    static = model.get("leakage")
+    if not isinstance(static, dict) or not isinstance(static.get("states"), list):
+        raise CheckError("the model file holds no leakage states")
+    found = {}
+    for entry in static["states"]:
+        if not isinstance(entry, dict) or not isinstance(entry.get("when"), str):
+            raise CheckError("a leakage state of the model file has no when condition")
+        if "spread_w" not in entry or "power" not in entry:
+            raise CheckError(f"leakage of {entry['when']} in the model file has no spread; it "
+                             "was not solved at rest")
+        found[normal(entry["when"])] = {"spread_w": entry["spread_w"], "power": entry["power"],
+                                        "moves": entry.get("spread", {})}
+    return found
+
+
+def pw(value, signed=False):
+    if value is None:
+        return "-"
+    return f"{value * 1e12:+.2f}" if signed else f"{value * 1e12:.2f}"
+
+
+def spread_text(spread):
+    if spread is None:
+        return "missing"
+    if spread["spread_w"] is None:
+        return "none converged"
+    share = 100 * spread["spread_w"] / abs(spread["power"]) if spread["power"] else math.inf
+    failed = [key for key, move in spread["moves"].items() if "power" not in move]
+    note = f" ({', '.join(failed)} / 10 failed)" if failed else ""
+    return f"{spread['spread_w'] * 1e12:.3f} ({share:.3f} %){note}"
+
+
 def report(results, command):
     lines = [f"<!-- Generated by {GENERATOR}: {command}; do not edit -->", "# Leakage check", "",
-             "Each state that the cell's function allows is clocked in, its inputs are set and "
-             "held with the clock stopped, and the power that every source delivers is averaged "
-             "over the last quarter of a long hold. The written leakage_power of the state must "
-             "lie within 5 % or 10 pW of it, whichever is larger. The drift is the change of that "
-             "power from the quarter before, a measure of how far the state has settled."]
+             "Characterisation writes the leakage of each state that the cell's function allows "
+             "from its solution at rest: the state is clocked in and held 50 settling windows, "
+             "every net is read, and ngspice's op solves the state with the inputs at its levels "
+             "and a nodeset on every net. Its power is what the transistors dissipate, the sum of "
+             "current times voltage over every terminal, and the solution must keep every net "
+             "that drives a gate on its side of half the supply. The spread is the largest move "
+             "of that power when reltol, abstol and vntol are each tightened tenfold, each solve "
+             "started from the first one's solution; its aim is 1 % or 1 pW.", "",
+             "This check solves each state at rest again through its own netlist path, holds "
+             "that solution as a transient with every net starting at it, and takes the power "
+             "dissipated at the end of the hold, the second simulation. The written leakage must "
+             "lie within 5 % or 10 pW of it, whichever is larger, and the hold must keep the "
+             "stored level. Each state is also clocked in and held long from the clocked-in "
+             "state, as the characterisation did before; its dissipated power at the end is "
+             "judged in the same way where the power from the supply currents moved less than "
+             "0.5 % or 0.5 pW between the last two quarters of the hold, and shown, not judged, "
+             "where it did not.", "",
+             "The power from the supply currents (supply column) is the voltage times the "
+             "current of each source at rest. It differs from the dissipated power by the "
+             "current that the solution leaves unbalanced at nets tied to a rail through an on "
+             "device (closure column, the sum of every source current), because ngspice stops "
+             "Newton when each node moves by less than its voltage tolerance. Sign-off's figure "
+             "comes from supply currents too; README section 5 compares the two."]
     for result in results:
         config = result["config"]
         lines += ["", f"## {result['cell']} at {result['corner']}", ""]
         if not result["judged"]:
             lines.append(not_judged(result, "leakage"))
             continue
-        lines += [f"Leakage written by characterisation run {result['model_run']}; direct runs of "
-                  f"check run {result['check_run']}, each state held {config['hold']} settling "
-                  f"windows. Verdict: {'PASS' if not result['misses'] else 'FAIL'}.", "",
-                  "| state | written (pW) | direct run (pW) | difference (pW) | drift (pW) |",
-                  "|---|---:|---:|---:|---:|"]
+        lines += [f"Leakage written by characterisation run {result['model_run']}; runs of "
+                  f"check run {result['check_run']}: each state held {config['hold_rest']} "
+                  f"settling windows from rest and {config['hold']} from its clocked-in state. "
+                  f"Verdict: {'PASS' if not result['misses'] else 'FAIL'}.", "",
+                  "| state | written (pW) | spread of written (pW) | at rest, own path (pW) | "
+                  "held from rest (pW) | difference (pW) | clocked in and held (pW) | drift (pW) "
+                  "| supply (pW) | closure (pA) |",
+                  "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
         for row in result["rows"]:
-            written = f"{row['written'] * 1e12:.2f}" if row["written"] is not None else "missing"
-            difference = (f"{(row['written'] - row['measured']) * 1e12:+.2f}"
-                          if row["written"] is not None else "-")
-            lines.append(f"| {row['when']} | {written} | {row['measured'] * 1e12:.2f} | "
-                         f"{difference} | {row['drift'] * 1e12:+.2f} |")
+            written = pw(row["written"]) if row["written"] is not None else "missing"
+            held = pw(row["held"]) if row["held"] is not None else "no value"
+            difference = (pw(row["written"] - row["held"], True)
+                          if row["written"] is not None and row["held"] is not None else "-")
+            if row["long"] is None:
+                long = "no value"
+            else:
+                long = pw(row["long"]) + ("" if row["long_settled"] else ", not settled")
+            lines.append(f"| {row['when']} | {written} | {spread_text(row['spread'])} | "
+                         f"{pw(row['rest'])} | {held} | {difference} | {long} | "
+                         f"{pw(row['long_drift'], True)} | {pw(row['supply'])} | "
+                         f"{row['closure'] * 1e12:+.2f} |")
+        failed = [row for row in result["rows"] if row["held"] is None or row["long"] is None]
+        if failed:
+            lines += ["", "Runs that gave no value:", ""]
+            for row in failed:
+                for key in ("held_failed", "long_failed"):
+                    if row[key]:
+                        lines.append(f"- {row['when']}: {row[key]}")
         if result["misses"]:
             lines += ["", "Misses:", ""] + [f"- {miss}" for miss in result["misses"]]
     return "\n".join(lines) + "\n"
@@ -178,7 +347,8 @@ def main(argv=None):
         for row in result["rows"]:
             written = f"{row['written'] * 1e12:.2f}" if row["written"] is not None else "missing"
             print(f"{result['cell']}/{result['corner']} {row['when']}: written {written} pW, "
-                  f"direct {row['measured'] * 1e12:.2f} pW")
+                  f"held from rest {pw(row['held'])} pW, clocked in and held {pw(row['long'])} "
+                  f"pW{'' if row['long_settled'] else ' (not settled)'}")
         for miss in result["misses"]:
             print(f"miss: {result['cell']}/{result['corner']} {miss}")
         misses += len(result["misses"])
