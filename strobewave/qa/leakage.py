@@ -166,7 +166,7 @@ def clocked_in(cell, header, runner, built, flat, entries, config):
                     for name, _ in leakage.sources(cell)}
             early = {name: leakage._number(values, f"i_{name.lower()}_early", where)
                      for name, _ in leakage.sources(cell)}
-            leakage.check_levels(cell, header, entry["state"], run["volts"], run["volts"], flat,
+            leakage.check_levels(cell, header, entry["state"], run["volts"], entry["start"], flat,
                                  where)
         except MeasureError as error:
             found.append((None, None, None, str(error)))
@@ -241,9 +241,11 @@ def pw(value, signed=False):
     return f"{value * 1e12:+.2f}" if signed else f"{value * 1e12:.2f}"
 
 
-def spread_text(spread):
+def spread_text(spread, solved_by):
     if spread is None:
         return "missing"
+    if solved_by == "held":
+        return "not measured (held)"
     if spread["spread_w"] is None:
         return "none converged"
     share = 100 * spread["spread_w"] / abs(spread["power"]) if spread["power"] else math.inf
@@ -300,10 +302,11 @@ def report(results, command):
                 long = "no value"
             else:
                 long = pw(row["long"]) + ("" if row["long_settled"] else ", not settled")
-            lines.append(f"| {row['when']} | {written} | {spread_text(row['spread'])} | "
+            closure = "-" if row["closure"] is None else f"{row['closure'] * 1e12:+.2f}"
+            lines.append(f"| {row['when']} | {written} | {spread_text(row['spread'], row['solved_by'])} | "
                          f"{pw(row['rest'])} | {held} | {difference} | {long} | "
                          f"{pw(row['long_drift'], True)} | {pw(row['supply'])} | "
-                         f"{row['closure'] * 1e12:+.2f} |")
+                         f"{closure} |")
         failed = [row for row in result["rows"] if row["held"] is None or row["long"] is None]
         if failed:
             lines += ["", "Runs that gave no value:", ""]

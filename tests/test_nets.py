@@ -1,0 +1,62 @@
+# ==============================================================================
+# test_nets.py      Nets and devices of a cell instance, as ngspice names them
+# ==============================================================================
+
+import pytest
+
+from strobewave import nets
+
+CELL = "leak_cell"
+
+
+@pytest.fixture
+def text(cases):
+    return (cases / "leak_cell.sp").read_text()
+
+
+def test_inner_nets_devices_and_resistors(text):
+    flat = nets.flatten(text, CELL)
+    assert flat.nets == ["xdut.mid", "xdut.gate", "xdut.x_par.n%1"]
+    assert [device.name for device in flat.devices] == ["n.xdut.nm0", "n.xdut.nm1",
+                                                        "n.xdut.nm2", "n.xdut.nm3"]
+    # drain, gate, source and bulk, port nets keeping their top-level names
+    assert flat.devices[0].terminals == ["xdut.mid", "a", "vss", "vss"]
+    assert flat.devices[3].terminals == ["out", "xdut.gate", "vdd", "vdd"]
+    assert [(r.name, r.nets, r.ohms) for r in flat.resistors] == [
+        ("xdut.x_par.r1", ("xdut.mid", "xdut.x_par.n%1"), 1e-05),
+        ("xdut.x_par.r2", ("xdut.x_par.n%1", "xdut.gate"), 12.5)]
+
+
+def test_instance_name_prefixes_every_net(text):
+    flat = nets.flatten(text, CELL, instance="xcheck")
+    assert flat.nets[0] == "xcheck.mid"
+    assert flat.devices[0].name == "n.xcheck.nm0"
+
+
+@pytest.mark.parametrize("word, ohms", [("1.5k", 1500.0), ("2e-08", 2e-08), ("3meg", 3e6),
+                                        ("4", 4.0), ("10m", 0.01)])
+def test_spice_numbers(word, ohms):
+    assert nets.value(word, "r") == pytest.approx(ohms, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("r2 n%1 b 12.5", "r2 n%1 b twelve"), "is not a number"),
+    (("r2 n%1 b 12.5", "r2 n%1 b 0"), "is 0 ohms"),
+    (("NM0 mid A VSS VSS", "MM0 mid A VSS VSS"), "is an M card"),
+    (("x_par mid gate VSS par_net", "x_par mid gate par_net"), "has 2 nodes for the 3 ports"),
+    (("x_par mid gate VSS par_net", "x_par mid gate VSS nokit_net"), "does not define"),
+    (("NM2 OUT gate VSS VSS nmos_rvt", "NM2 OUT gate nmos_rvt"), "fewer than four nodes"),
+    (("c1 n%1 gnd 0.01f", "l1 n%1 gnd 1n"), "of no kind"),
+])
+def test_garbled_netlist_fails(text, edit, message):
+    with pytest.raises(nets.NetError, match=message):
+        nets.flatten(text.replace(*edit), CELL)
+
+
+def test_missing_cell_and_empty_cell_fail(text):
+    with pytest.raises(nets.NetError, match="nokit_cell is not in the netlist"):
+        nets.flatten(text, "nokit_cell")
+    with pytest.raises(nets.NetError, match="holds no transistor"):
+        nets.flatten(".subckt empty a b\nr1 a b 1\n.ends\n", "empty")
+    with pytest.raises(nets.NetError, match="defined twice"):
+        nets.flatten(text + "\n.subckt par_net a b\n.ends\n", CELL)
