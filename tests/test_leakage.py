@@ -102,10 +102,8 @@ def test_garbled_or_missing_value_fails(cell, header, garbled):
         leakage.read_solution(cell, header, STATE, FLAT, found, "test")
 
 
-def test_logic_nets_and_clusters():
+def test_logic_nets_of_groups():
     # a and b are joined by r1, and b drives a gate: the group is named a
-    assert leakage.clusters(FLAT) == {"xdut.a": "xdut.a", "xdut.b": "xdut.a",
-                                      "xdut.stack": "xdut.stack"}
     assert leakage.logic_nets(FLAT) == ["xdut.a"]
 
 
@@ -183,18 +181,28 @@ def test_no_converged_tightening_has_no_spread():
 def test_decks_print_every_net_and_device(cell, header, tmp_path):
     netlist = tmp_path / "cell.sp"
     netlist.write_text("* empty\n")
+    flat = Flat(FLAT.nets, [Device(d.name, d.terminals, "nmos_rvt nfin=2") for d in FLAT.devices],
+                FLAT.resistors)
+    short = leakage.shorted_cell(cell, flat, "../cell.sp", [netlist, header.path])
+    assert short.netlist == "../cell_dc.sp" and short.includes[0] == tmp_path / "cell_dc.sp"
+    assert short.dut == "xdut VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R_dc"
     start = {net: 0.1 for net in leakage.solved_nets(cell, FLAT)}
-    deck = leakage.rest_deck(cell, header, "cell.sp", str(header.path), [netlist, header.path],
-                             FLAT, STATE, start, leakage.TOLERANCES)
+    start["xdut.b"] = 0.2
+    # a and b are one net of the shorted cell, at a's voltage
+    assert short.narrow(start) == {"xdut.g000": 0.1, "xdut.g001": 0.1, "qn": 0.1}
+    assert short.widen({"xdut.g000": 0.3, "xdut.g001": 0.0, "qn": 0.7})["xdut.b"] == 0.3
+    deck = leakage.rest_deck(cell, header, str(header.path), short, STATE, short.narrow(start),
+                             leakage.TOLERANCES)
     assert ".option klu reltol=0.001 abstol=1e-12 vntol=1e-06" in deck.text
-    assert ".nodeset v(xdut.stack)=0.1" in deck.text and ".nodeset v(qn)=0.1" in deck.text
+    assert ".nodeset v(xdut.g001)=0.1" in deck.text and ".nodeset v(qn)=0.1" in deck.text
     assert "vD D 0 0.7" in deck.text and "vCLK CLK 0 0" in deck.text
-    assert 'let n_0002 = v("xdut.stack")' in deck.text
+    assert 'let n_0001 = v("xdut.g001")' in deck.text
     assert "let d_0002_b = @n.xdut.n2[isub]" in deck.text
     assert "optran 1 0 0 0 0 0" in deck.text
+    assert "xdut VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R_dc" in deck.text
     held = leakage.held_deck(cell, header, "cell.sp", str(header.path), [netlist, header.path],
                              FLAT, STATE, start, 100)
-    assert ".ic v(xdut.a)=0.1" in held.text and 'v("xdut.a")[last]' in held.text
+    assert ".ic v(xdut.b)=0.2" in held.text and 'v("xdut.a")[last]' in held.text
 
 
 def test_missing_netlist_fails(cell, tmp_path):

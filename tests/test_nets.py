@@ -60,3 +60,43 @@ def test_missing_cell_and_empty_cell_fail(text):
         nets.flatten(".subckt empty a b\nr1 a b 1\n.ends\n", "empty")
     with pytest.raises(nets.NetError, match="defined twice"):
         nets.flatten(text + "\n.subckt par_net a b\n.ends\n", CELL)
+
+
+def test_groups_joined_by_resistors(text):
+    flat = nets.flatten(text, CELL)
+    assert nets.groups(flat) == {"xdut.mid": "xdut.mid", "xdut.gate": "xdut.mid",
+                                 "xdut.x_par.n%1": "xdut.mid"}
+
+
+def test_groups_named_by_a_port(text):
+    flat = nets.flatten(text.replace("x_par mid gate VSS par_net", "x_par OUT gate VSS par_net")
+                        .replace("NM0 mid A", "NM0 OUT A").replace("NM1 mid A", "NM1 OUT A"), CELL)
+    assert set(nets.groups(flat).values()) == {"out"}
+
+
+def test_two_ports_joined_fail(text):
+    flat = nets.flatten(text.replace("x_par mid gate VSS par_net", "x_par OUT A VSS par_net"), CELL)
+    with pytest.raises(nets.NetError, match="joins the ports"):
+        nets.groups(flat)
+
+
+def test_shorted_cell(text):
+    flat = nets.flatten(text, CELL)
+    card, short, mapping = nets.shorted(flat, CELL, ["VSS", "VDD", "A", "OUT"])
+    assert card.splitlines()[2:] == [
+        ".subckt leak_cell_dc vss vdd a out",
+        "n0 g000 a vss vss nmos_rvt l=2e-08 nfin=2",
+        "n1 g000 a vdd vdd pmos_rvt l=2e-08 nfin=2",
+        "n2 out g000 vss vss nmos_rvt l=2e-08 nfin=2",
+        "n3 out g000 vdd vdd pmos_rvt l=2e-08 nfin=2",
+        ".ends"]
+    assert short.nets == ["xdut.g000"] and short.resistors == []
+    assert short.devices[2].terminals == ["out", "xdut.g000", "vss", "vss"]
+    assert mapping == {"xdut.mid": "xdut.g000", "xdut.gate": "xdut.g000",
+                       "xdut.x_par.n%1": "xdut.g000"}
+
+
+def test_shorted_cell_with_a_missing_port_fails(text):
+    flat = nets.flatten(text, CELL)
+    with pytest.raises(nets.NetError, match="neither inner nor a port"):
+        nets.shorted(flat, CELL, ["VSS", "VDD", "A"])

@@ -15,6 +15,7 @@
 
 import itertools
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import deck as decks
@@ -236,39 +237,13 @@ def dissipated(flat, volts, currents):
     return total
 
 
-def clusters(flat):
-    """Inner nets joined by resistors, each group named by its first net in netlist order.
-
-    The parasitic resistors reach down to 10 micro-ohms, so a current through
-    one cannot be read from the printed voltages; a group's residual is
-    taken from its device currents alone.
-    """
-    parent = {net: net for net in flat.nets}
-
-    def root(net):
-        while parent.get(net, net) != net:
-            net = parent[net]
-        return net
-
-    order = {net: number for number, net in enumerate(flat.nets)}
-    for resistor in flat.resistors:
-        first, second = (root(net) for net in resistor.nets)
-        if first != second:
-            # a port net (not inner) always roots its group
-            if first not in order or (second in order and order[first] < order[second]):
-                parent[second] = first
-            else:
-                parent[first] = second
-    return {net: root(net) for net in flat.nets}
-
-
 def residuals(flat, currents):
     """Current that leaves each group of inner nets through its devices, largest first.
 
     A group joined by resistors to a port net is left out: its current flows
     on through the port.
     """
-    group = clusters(flat)
+    group = netlists.groups(flat)
     left = {}
     for device, found in zip(flat.devices, currents):
         for current, net in zip(found, device.terminals):
@@ -291,7 +266,7 @@ def supply_power(cell, header, state, currents):
 
 def logic_nets(flat):
     """The inner nets that drive a gate, each group of nets joined by resistors named once."""
-    group = clusters(flat)
+    group = netlists.groups(flat)
     return sorted({group[device.terminals[1]] for device in flat.devices
                    if device.terminals[1] in group and group[device.terminals[1]] in group})
 
@@ -318,6 +293,61 @@ def check_levels(cell, header, state, volts, reference, flat, where):
         if RAIL < after < 1 - RAIL or (before > 0.5) != (after > 0.5):
             raise MeasureError(f"{where}: {net}, which drives a gate, moved from {before:.3f} to "
                                f"{after:.3f} of the supply; the solution lost the stored level")
+
+
+@dataclass
+class Short:
+    """The cell with its resistors shorted, as the solve at rest reads it."""
+    flat: netlists.Flat
+    mapping: dict
+    root: dict
+    netlist: str
+    includes: list
+    dut: str
+
+    def narrow(self, volts):
+        """Voltages of the full cell's nets given for the groups, each at its first net's."""
+        found = {}
+        for net, name in self.mapping.items():
+            found.setdefault(name, volts[net])
+        for net, value in volts.items():
+            if net not in self.mapping:
+                found[net] = value
+        return found
+
+    def widen(self, volts):
+        """Voltages of the groups given for every net of the full cell as well."""
+        found = dict(volts)
+        for net, name in self.mapping.items():
+            found[net] = volts[name]
+        return found
+
+
+def shorted_cell(cell, flat, netlist, includes):
+    """The shorted cell written next to the netlist that the decks include.
+
+    The file is written only when its text changes, so that a deck's hash
+    stays the same between runs.
+    """
+    text, short, mapping = _shorted(flat, cell)
+    source = Path(includes[0])
+    path = source.with_name(f"{source.stem}_dc.sp")
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+    if not netlist.endswith(".sp"):
+        raise MeasureError(f"netlist {netlist} does not end in .sp")
+    root = {}
+    for net, name in mapping.items():
+        root.setdefault(name, net)
+    return Short(short, mapping, root, f"{netlist[:-3]}_dc.sp", [path] + list(includes[1:]),
+                 f"xdut {' '.join(cell.ports)} {cell.kit_cell}_dc")
+
+
+def _shorted(flat, cell):
+    try:
+        return netlists.shorted(flat, cell.kit_cell, cell.ports)
+    except netlists.NetError as error:
+        raise MeasureError(f"{cell.kit_cell}: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -376,9 +406,10 @@ def nodesets(volts, flat, cell):
                      for net in solved_nets(cell, flat))
 
 
-def rest_deck(cell, header, netlist, modelcard, includes, flat, state, start, tolerances):
-    """The state solved at rest from the nets of start."""
-    fields = {**load_fields(cell, header, netlist, modelcard),
+def rest_deck(cell, header, modelcard, short, state, start, tolerances):
+    """The state solved at rest on the shorted cell from the nets of start."""
+    flat = short.flat
+    fields = {**load_fields(cell, header, short.netlist, modelcard), "DUT": short.dut,
               "TOLERANCES": " ".join(f"{key}={decks.si(value)}"
                                      for key, value in tolerances.items()),
               "LEVELS": levels(cell, header, state),
@@ -386,7 +417,7 @@ def rest_deck(cell, header, netlist, modelcard, includes, flat, state, start, to
     prints = [f"let i_{name.lower()} = i({source})\nprint i_{name.lower()}"
               for name, source in sources(cell)] + ["let i_vss = i(vss)\nprint i_vss"]
     point = {"ID": point_id(state), "PRINTS": "\n".join(prints + net_prints(cell, flat))}
-    deck = decks.fill(REST_DECK, fields, [point], includes)
+    deck = decks.fill(REST_DECK, fields, [point], short.includes)
     deck.meta = {"state": state, "tolerances": dict(tolerances)}
     return deck
 
@@ -458,19 +489,24 @@ def clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, want
     return found
 
 
-def solve(cell, header, flat, state, values, reference, where):
-    """One solution at rest: its power and the figures that judge the solve."""
+def solve(cell, header, short, state, values, reference, where):
+    """One solution at rest: its power and the figures that judge the solve.
+
+    reference holds the nets of the full cell; the solution's volts are
+    given for them too, each net at its group's voltage.
+    """
+    flat = short.flat
     volts, currents = read_solution(cell, header, state, flat, values, where)
-    check_levels(cell, header, state, volts, reference, flat, where)
+    check_levels(cell, header, state, volts, short.narrow(reference), flat, where)
     supplied = {name: _number(values, f"i_{name.lower()}", where) for name, _ in sources(cell)}
     closure = sum(supplied.values()) + _number(values, "i_vss", where)
     left = residuals(flat, currents)
     return {"power": dissipated(flat, volts, currents),
             "supply_power": supply_power(cell, header, state, supplied),
             "closure": closure,
-            "residuals": [[net, current] for net, current in left[:RESIDUALS]],
+            "residuals": [[short.root[net], current] for net, current in left[:RESIDUALS]],
             "solved_by": "newton",
-            "volts": volts}
+            "volts": short.widen(volts)}
 
 
 def held_states(cell, header, runner, netlist, modelcard, includes, flat, unsolved, label):
@@ -528,12 +564,17 @@ def spread_met(power, spread):
 
 
 def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, label="leakage"):
-    """Each state solved at rest, with its spread across tightened tolerances."""
+    """Each state solved at rest, with its spread across tightened tolerances.
+
+    Returns the cell's nets and devices and an entry for each state, whose
+    volts and start hold every net of the full cell.
+    """
     flat = flat_cell(cell, includes)
+    short = shorted_cell(cell, flat, netlist, includes)
     started = clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, wanted,
                             label=f"{label}, clock-in")
     starts = [{net: entry["volts"][net] for net in solved_nets(cell, flat)} for entry in started]
-    built = [rest_deck(cell, header, netlist, modelcard, includes, flat, state, start, TOLERANCES)
+    built = [rest_deck(cell, header, modelcard, short, state, short.narrow(start), TOLERANCES)
              for state, start in zip(wanted, starts)]
     results = run_each(runner, built, f"{label}, at rest")
     entries, unsolved = [], []
@@ -544,7 +585,7 @@ def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, labe
             unsolved.append((len(entries), state, start))
             entries.append(None)
             continue
-        solution = solve(cell, header, flat, state, values, start, where)
+        solution = solve(cell, header, short, state, values, start, where)
         entries.append({"state": dict(state), "when": when(cell, state), **solution,
                         "clock_in_again": began["again"], "start": start})
     for number, entry in held_states(cell, header, runner, netlist, modelcard, includes, flat,
@@ -557,11 +598,11 @@ def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, labe
         if entry["solved_by"] != "newton":
             entry["spread"] = {}
             continue
-        solution = {net: entry["volts"][net] for net in solved_nets(cell, flat)}
+        solution = short.narrow(entry["volts"])
         for key in TOLERANCES:
             tolerances = dict(TOLERANCES, **{key: TOLERANCES[key] / TIGHTER})
-            tight.append(rest_deck(cell, header, netlist, modelcard, includes, flat,
-                                   entry["state"], solution, tolerances))
+            tight.append(rest_deck(cell, header, modelcard, short, entry["state"], solution,
+                                   tolerances))
             owners.append((number, key))
     results = run_each(runner, tight, f"{label}, spread")
     for (number, key), result in zip(owners, results):
@@ -573,7 +614,7 @@ def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, labe
             moves[key] = {"failed": "did not converge"}
             continue
         try:
-            found = solve(cell, header, flat, entry["state"], values, entry["start"], where)
+            found = solve(cell, header, short, entry["state"], values, entry["start"], where)
         except MeasureError as error:
             moves[key] = {"failed": str(error)}
             continue
