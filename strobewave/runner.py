@@ -270,16 +270,21 @@ class Runner:
                 self.points_done += len(deck["points"])
                 left -= len(deck["points"])
                 self._report(label, left)
-        if errors:
-            raise RunError(f"{len(errors)} of {len(decks)} decks failed; first:\n{errors[0]}")
+        # the decks that ran are counted even where others failed; a failed
+        # run's time is not known, and it is counted in failed alone
         for deck in decks:
-            self.hashes.add(deck.hash)
             entry = self.costs.setdefault(deck.name, {"decks": 0, "points": 0, "seconds": 0.0})
+            if deck.hash not in results:
+                entry["failed"] = entry.get("failed", 0) + 1
+                continue
+            self.hashes.add(deck.hash)
             entry["decks"] += 1
             entry["points"] += len(deck.points)
             entry["seconds"] += results[deck.hash]["seconds"]
             if "rerun" in results[deck.hash]:
                 self.reruns[deck.hash] = {"deck": deck.name, **results[deck.hash]["rerun"]}
+        if errors:
+            raise RunError(f"{len(errors)} of {len(decks)} decks failed; first:\n{errors[0]}")
         return [results[deck.hash]["points"] for deck in decks]
 
     def _report(self, label, left):

@@ -176,6 +176,18 @@ def test_failed_run_leaves_no_entry(rc, runner, tmp_path, netlist, message):
     assert not list(runner.cache.folder.glob("*.json"))
 
 
+def test_decks_that_ran_are_counted_beside_a_failed_one(rc, runner, tmp_path):
+    include = tmp_path / "other.sp"
+    include.write_text(".subckt rc_other in out\nr1 in out 1k\n.ends\n")
+    good, bad = rc(), rc(include=include)
+    with pytest.raises(RunError, match="1 of 2 decks failed"):
+        runner.run([bad, good])
+    cost = runner.costs["rc_deck.sp"]
+    assert (cost["decks"], cost["points"], cost["failed"]) == (1, 1, 1)
+    assert cost["seconds"] > 0
+    assert runner.hashes == {good.hash}
+
+
 def test_run_folders_are_claimed_once(tmp_path):
     # a second build in the same folder takes the next free run folder
     first, first_lock = runner_module.claim_folder(tmp_path)
