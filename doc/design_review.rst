@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The table below gives every finding of the design review (R1 to R12 from the first plan, S1 to S7 from
-its second reading and T1 to T5 from the review of the changed plan) with its severity, the fix taken and
+its second reading, T1 to T5 from the review of the changed plan, and U1 to U3 and V2 from the second
+review of the built library and of its revised plan) with its severity, the fix taken and
 what covers it now. Severity is judged by the effect on the written library, and a part that is not built
 yet is covered by its plan: row in signoff/pending.
 
@@ -226,3 +227,51 @@ yet is covered by its plan: row in signoff/pending.
        complements cost 32.9 core-minutes, so its SI tables stay out of CI (README, section 5).
      - the cost section of the README (CI in 35 min 0 s on two cores at 9020ea0), reports/cost.md,
        reports/library.md and the plan: rows
+   * - U1
+     - Larger drives were written on the x1 load axis: the kit gives DFFHQx4 a load axis of 1.44 to 92.16 fF
+       and max_capacitance 92.16, and strobewave wrote 0.72 to 46.08 fF, so DFFHQx4 was modelled on half
+       its range.
+     - high
+     - Each cell's index axes (slew, load and constraint) are read from that cell's own group in the corner's
+       shipped library, the axes only and never a value, and a cell that the file lacks is refused. The model
+       file records each role's axes and where they came from.
+     - tests/test_header.py (a two-cell header of different axes, tests/cases/axes_cells.lib, and the shipped
+       DFFHQx4 and DFFHQNx1), DFFHQx4 at tt rebuilt on 1.44 to 92.16 fF (run RUN_X4) and signed off by
+       signoff/cells-tt.toml (reports/library.md)
+   * - U2
+     - A leakage state never settled: DFFHQx4's !CLK & !D & !Q moved 127 pW between the last two quarters of
+       a 160,000-window hold, so DFFHQx4 was written without leakage and internal power.
+     - high
+     - Leakage is solved at rest by ngspice's op from the nets of a short clock-in run, on the cell with its
+       parasitic resistors shorted, and the written figure is the power that the devices dissipate (README,
+       section 3). Every state of DFFHQNx1 at ff, tt and ss, DFFHQx4 at tt and SDFHx1 at tt solves this way,
+       and DFFHQx4 carries its leakage and internal power.
+     - tests/test_leakage.py (dissipated power against a hand sum, device current closure just past its
+       limit, the spread just past 1 % and 1 pW), tests/test_nets.py (the net reader and the shorted cell),
+       ``make check-leakage-library`` (reports/leakage.md)
+   * - U3
+     - A DC operating point is no leakage method by itself: op with nodesets on the storage nodes alone
+       flipped SDFHx1's stored level, and with nodesets on every net it gave 275 pW against 259.8 pW from the
+       hold and 233.4 pW from sign-off's run, moving 1 to 5 % with the tolerances.
+     - high
+     - The cause was found: the power from the supply currents takes in the current that a Newton solution
+       leaves unbalanced (-65.5 pA in that state), and the 10 micro-ohm parasitic groups made the matrix too
+       ill-conditioned to place a net held by leakage within mV. The figure is the dissipated power on the
+       shorted cell, solved by direct Newton alone with a nodeset on every net; a solution that moves the
+       output or a net that drives a gate across half the supply, or leaves one off its rail, fails the
+       state. The spread under each tolerance tightened tenfold is written per state.
+     - tests/test_leakage.py (a flipped output or gate net fails, a stack net may move), the spread column of
+       reports/leakage.md, README section 3
+   * - V2
+     - The leakage method rule and its second source could not both be met: the at-rest figure moved with
+       the tolerances, and the hold from the clocked-in state drifted or disagreed with it.
+     - high
+     - The spread is measured and written per state (aim 1 % or 1 pW). The second simulation is a transient
+       on the full netlist started from the at-rest solution with every net set, held 10,000 settling windows;
+       it must keep the stored level and its dissipated power must lie within 5 % or 10 pW of the written
+       leakage. The hold from the clocked-in state, 80,000 windows, is judged beside it where it has settled.
+       A state that misses leaves its cell's leakage and internal power out and stands in signoff/pending
+       with its error.
+     - ``make check-leakage`` on the CI sample (reports/leakage-sample.md) and ``make check-leakage-library``
+       on every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt (reports/leakage.md), tests/test_leakage.py
+       (the bound just past 5 % and 10 pW, a hold that has not settled is not judged)
