@@ -284,12 +284,14 @@ def test_report_names_each_state_and_its_runs():
                  spread={"spread_w": None, "power": 200e-12, "moves": {}})]
     result = {"cell": "c", "corner": "tt", "model_run": "aaaa", "check_run": "bbbb", "rows": rows,
               "config": CONFIG, "misses": check.judge(rows, CONFIG), "parts": ["leakage"],
-              "judged": True}
+              "judged": True,
+              "costs": {"held.sp": {"decks": 2, "points": 2, "seconds": 3.5, "failed": 1}}}
     text = check.report([result], "python -m strobewave.qa.leakage c/tt")
     assert "run aaaa" in text and "check run bbbb" in text and "Verdict: FAIL" in text
     assert "| 0.100 (0.100 %) (reltol / 10 failed) |" in text
     assert "not measured (held)" in text and "200.00, not settled" in text
     assert "- CLK & D & !QN: the run failed" in text
+    assert "- held.sp: 2 runs, 3.5 s, 1 failed" in text
 
 
 def test_model_spreads_read_and_garbled():

@@ -213,9 +213,11 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
                      "long_settled": late is not None and settled(late, early, config),
                      "spread": spreads.get(normal(entry["when"]))})
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", set()))).encode())
+    costs = {name: dict(entry) for name, entry in getattr(runner, "costs", {}).items()}
     return {"cell": built.kit_cell, "corner": corner, "model_run": built.made_by,
             "check_run": digest.hexdigest()[:12], "rows": rows, "config": config,
-            "misses": judge(rows, config), "parts": built.parts, "judged": True}
+            "misses": judge(rows, config), "parts": built.parts, "judged": True,
+            "costs": costs}
 
 
 def model_spreads(model):
@@ -316,6 +318,12 @@ def report(results, command):
                         lines.append(f"- {row['when']}: {row[key]}")
         if result["misses"]:
             lines += ["", "Misses:", ""] + [f"- {miss}" for miss in result["misses"]]
+        if result.get("costs"):
+            lines += ["", "Runs of this cell's check, in ngspice seconds (a failed run's time is not "
+                      "known and is counted as failed alone):", ""]
+            for name, entry in sorted(result["costs"].items()):
+                failed = f", {entry['failed']} failed" if entry.get("failed") else ""
+                lines.append(f"- {name}: {entry['decks']} runs, {entry['seconds']:.1f} s{failed}")
     return "\n".join(lines) + "\n"
 
 
