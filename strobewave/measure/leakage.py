@@ -426,7 +426,8 @@ def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, ho
     """The state held for hold settling windows from its solution at rest."""
     unit = header.unit_scale["time_unit"]
     rest = settle(header, light(header))
-    fields = {**load_fields(cell, header, netlist, modelcard), "LEVELS": levels(cell, header, state),
+    fields = {**load_fields(cell, header, netlist, modelcard),
+              "LEVELS": levels(cell, header, state),
               "INITIAL": "\n".join(f".ic v({net})={decks.si(start[net])}"
                                    for net in solved_nets(cell, flat))}
     point = {"ID": point_id(state),

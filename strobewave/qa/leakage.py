@@ -80,7 +80,8 @@ def within(written, measured, config):
 
 def settled(late, early, config):
     """A long hold has settled where its power moved little between its last two quarters."""
-    return abs(late - early) <= config["settled_pct"] / 100 * abs(late) + config["settled_pw"] * 1e-12
+    bound = config["settled_pct"] / 100 * abs(late) + config["settled_pw"] * 1e-12
+    return abs(late - early) <= bound
 
 
 def judge(rows, config):
@@ -309,7 +310,8 @@ def report(results, command):
             else:
                 long = pw(row["long"]) + ("" if row["long_settled"] else ", not settled")
             closure = "-" if row["closure"] is None else f"{row['closure'] * 1e12:+.2f}"
-            lines.append(f"| {row['when']} | {written} | {spread_text(row['spread'], row['solved_by'])} | "
+            spread = spread_text(row["spread"], row["solved_by"])
+            lines.append(f"| {row['when']} | {written} | {spread} | "
                          f"{pw(row['rest'])} | {held} | {difference} | {long} | "
                          f"{pw(row['long_drift'], True)} | {pw(row['supply'])} | "
                          f"{closure} |")
@@ -323,8 +325,8 @@ def report(results, command):
         if result["misses"]:
             lines += ["", "Misses:", ""] + [f"- {miss}" for miss in result["misses"]]
         if result.get("costs"):
-            lines += ["", "Runs of this cell's check, in ngspice seconds (a failed run's time is not "
-                      "known and is counted as failed alone):", ""]
+            lines += ["", "Runs of this cell's check, in ngspice seconds (a failed run's time "
+                      "is not known and is counted as failed alone):", ""]
             for name, entry in sorted(result["costs"].items()):
                 failed = f", {entry['failed']} failed" if entry.get("failed") else ""
                 lines.append(f"- {name}: {entry['decks']} runs, {entry['seconds']:.1f} s{failed}")
