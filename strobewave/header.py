@@ -169,9 +169,11 @@ def _number(value, what):
 
 def _numbers(text, what):
     raw = str(text).strip().strip('"')
-    items = [item.strip() for item in raw.split(",") if item.strip()]
-    if not items:
+    if not raw.strip():
         raise HeaderError(f"{what} is empty")
+    items = [item.strip() for item in raw.split(",")]
+    if not all(items):
+        raise HeaderError(f"{what} holds an empty item ('{raw}')")
     return [_number(item, what) for item in items]
 
 

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import copy
+import functools
+import json
 from pathlib import Path
 
 import pytest
@@ -96,6 +98,13 @@ def _capacitance(value):
             "fall_capacitance_range": [value - 0.03, value - 0.01]}
 
 
+@functools.lru_cache(maxsize=4)
+def cell_axes(path):
+    """Axes record of DFFHQNx1 in a header file, as a model file of its build holds it."""
+    found = headers.read_header(path, cell="DFFHQNx1_ASAP7_75t_R").axes_record()
+    return json.loads(json.dumps(found))
+
+
 def build_model(header):
     """A model of the shape build.characterise writes, with known unequal edges."""
     delay = header.template("delay")
@@ -127,7 +136,8 @@ def build_model(header):
     return {
         "format": models.FORMAT, "generator": "strobewave test", "cell": "DFFHQNx1_ASAP7_75t_R",
         "requested": "DFFHQNx1", "substitution": "", "corner": "tt",
-        "conditions": {"vdd": header.vdd, "temperature": header.temperature},
+        "conditions": {"vdd": header.vdd, "temperature": header.temperature,
+                       "axes": cell_axes(header.path)},
         "area": 0.2916,
         "ports": ["VSS", "VDD", "CLK", "D", "QN"],
         "pin_order": ["CLK", "D", "QN"],

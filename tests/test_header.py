@@ -307,6 +307,8 @@ def test_same_axes_written_apart(edited_cells):
     ('"1, x2, 4"', "'x2' is not a number"),
     ('"1, 2.2.2, 4"', "'2.2.2' is not a number"),
     ('""', "index_2 is empty"),
+    ('"1,,4"', "index_2 holds an empty item"),
+    ('"1, 2, 4,"', "index_2 holds an empty item"),
     ('"1, 2, 2"', "index_2 is not increasing"),
     ('"1, 4, 2"', "index_2 is not increasing"),
     ('"1, 2", "4"', "index_2 is not one quoted list"),

@@ -326,6 +326,20 @@ def test_open_built_reads_under_out(tmp_path, model, header):
         built.open_built("DFFHQNx1", "tt", build, RuntimeError)
 
 
+@pytest.mark.parametrize("axes", [None, "garbled", "other"])
+def test_open_built_refuses_other_axes(tmp_path, model, header, axes):
+    if axes == "other":
+        model["conditions"]["axes"] = json.loads(json.dumps(model["conditions"]["axes"]))
+        model["conditions"]["axes"]["delay"]["index_2"][-1] = 92.16
+    elif axes is None:
+        del model["conditions"]["axes"]
+    else:
+        model["conditions"]["axes"] = axes
+    build, out = sample_folder(tmp_path, model, header)
+    with pytest.raises(RuntimeError, match="recorded axes are not the cell's"):
+        built.open_built("DFFHQNx1", "tt", build, RuntimeError, out, ["arc"])
+
+
 @pytest.mark.parametrize("check, says", [(leakage, "leakage is not among its parts"),
                                          (energy, "internal_power is not among its parts"),
                                          (pulse, "no pulse-width table among its parts")])

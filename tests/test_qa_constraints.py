@@ -10,14 +10,16 @@ from pathlib import Path
 import numpy
 import pytest
 
-from strobewave import plan
+from strobewave import header as headers, kit as kits, plan
 from strobewave.qa import constraints, kitcell
 from strobewave.qa.constraints import CheckError, Point, TableCheck
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLE = ROOT / "lib" / "tt" / "DFFHQNx1_ASAP7_75t_R.lib"
 CELL = "DFFHQNx1_ASAP7_75t_R"
-MODEL = {"provenance": {"run": "r", "windows": {"base": 150, "per_load": 12}}}
+MODEL = {"provenance": {"run": "r", "windows": {"base": 150, "per_load": 12}},
+         "conditions": {"axes": json.loads(json.dumps(headers.read_header(
+             kits.open_kit().header("tt"), cell="DFFHQNx1_ASAP7_75t_R").axes_record()))}}
 
 
 @pytest.fixture(scope="module")

@@ -8,16 +8,17 @@ from pathlib import Path
 import numpy
 import pytest
 
-from strobewave import liberty, plan
+from strobewave import kit as kits, liberty, plan
 from strobewave.qa import pulse as check
 from strobewave.qa.pulse import CheckError, Point, TableCheck
 
-from conftest import add_part
+from conftest import add_part, cell_axes
 
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 CELL = "DFFHQNx1_ASAP7_75t_R"
-MODEL = {"provenance": {"run": "r", "windows": {"base": 150, "per_load": 12}}}
+MODEL = {"provenance": {"run": "r", "windows": {"base": 150, "per_load": 12}},
+         "conditions": {"axes": cell_axes(kits.open_kit().header("tt"))}}
 WHEN = {0: "!D", 1: "D"}
 
 

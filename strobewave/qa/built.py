@@ -51,6 +51,11 @@ def open_built(requested, corner, build, error, out=None, parts=None):
         header.windows = plan.Windows.from_record(model["provenance"]["windows"])
     except (json.JSONDecodeError, KeyError, TypeError, plan.PlanError) as failure:
         raise error(f"{model_path}: not a model file ({failure})") from None
+    recorded = model.get("conditions", {}).get("axes") if isinstance(model, dict) else None
+    if recorded != json.loads(json.dumps(header.axes_record())):
+        raise error(f"{model_path}: its recorded axes are not the cell's in "
+                    f"{header.path.name}; the model was built on other axes and must be built "
+                    "again")
     lib_path = out / "lib" / corner / f"{found.kit_cell}.lib"
     if not lib_path.is_file():
         raise error(f"written Liberty missing: {lib_path}")
