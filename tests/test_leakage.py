@@ -205,6 +205,21 @@ def test_decks_print_every_net_and_device(cell, header, tmp_path):
     assert ".ic v(xdut.b)=0.2" in held.text and 'v("xdut.a")[last]' in held.text
 
 
+def test_long_hold_averages_at_first_order(cell, header, tmp_path):
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text("* empty\n")
+    short, long = (leakage.clock_in_decks(cell, header, "cell.sp", str(header.path),
+                                          [netlist, header.path], FLAT, [STATE], hold,
+                                          again=hold > 50, average=hold > 50)[0]
+                   for hold in (50, 80000))
+    assert ".option klu noinit abstol=1e-11\n" in short.text and "meas tran" not in short.text
+    assert ".option klu noinit abstol=1e-11 maxord=1\n" in long.text
+    assert "meas tran i_vdd_late avg i(vdd)" in long.text and "print i_d_early" in long.text
+    assert 'let n_0003 = v("qn")[last]' in long.text
+    assert long.meta["schedule"].stop - short.meta["schedule"].stop == pytest.approx(
+        (80000 - 50) * header.windows.settle(leakage.light(header)), rel=1e-9)
+
+
 def test_missing_netlist_fails(cell, tmp_path):
     with pytest.raises(MeasureError, match="netlist missing"):
         leakage.flat_cell(cell, [tmp_path / "nokit.sp"])

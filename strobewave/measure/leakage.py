@@ -462,11 +462,18 @@ def clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, want
     """Every net at the end of each state's clock-in run, with the run's own values.
 
     A deck that ngspice stops is run again at first order, and a second
-    failure stands. Returns a list of (values, again) in the order of wanted.
+    failure stands. A long hold (average) runs at first order from the
+    start: at the default order a DFFHQx4 hold of 80,000 windows at tt
+    crept for 45 minutes before ngspice stopped it with "timestep too small"
+    at 0.41 ns, at node n_m0_g. Returns a list of (values, again) in the order
+    of wanted.
     """
     built = clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hold,
-                           average=average)
-    results = run_each(runner, built, label)
+                           again=average, average=average)
+    if average:
+        results = runner.run(built, label)
+    else:
+        results = run_each(runner, built, label)
     failed = [deck.meta["state"] for deck, result in zip(built, results) if result is None]
     if failed:
         retried = clock_in_decks(cell, header, netlist, modelcard, includes, flat, failed, hold,
@@ -486,7 +493,7 @@ def clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, want
               f"{where}: transient end")
         volts, currents = read_solution(cell, header, state, flat, values, where)
         found.append({"values": values, "volts": volts, "currents": currents,
-                      "again": result is None, "schedule": deck.meta["schedule"]})
+                      "again": result is None or average, "schedule": deck.meta["schedule"]})
     return found
 
 

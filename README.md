@@ -63,7 +63,7 @@ DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE
 
 Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). A transient that ngspice stops with "timestep too small" is run once more with Gear integration and then with trtol=1, and the model file records the option that ran. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so does the rest of the specification.
 
-Leakage is solved at rest. Each state is clocked in and held 50 settling windows (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held from its clocked-in state instead, for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
+Leakage is solved at rest. Each state is clocked in and held 50 settling windows (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held from its clocked-in state instead, at first order (backward Euler), for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
 
 Two findings set this method. First, the power from the supply currents is not the leakage of an ngspice solution: Newton stops when every node moves by less than its voltage tolerance, and a net tied to a rail through an on device can then leave tens of pA unbalanced, which the supply current takes in whole while the device currents barely move. On the full netlist the source currents of SDFHx1's !CLK & !D & SI & !SE & !QN at tt summed to -65.5 pA instead of zero, and its supply power at rest was 279.8 pW against 233.6 pW dissipated in its devices. Second, the kit's parasitic networks join nets by resistors down to 10 micro-ohms, and a group of such nets held from outside only through devices that are off makes the DC matrix too ill-conditioned to place that group within some mV: on the full netlist direct Newton found no solution in five of SDFHx1's states (SE high and SI low), where ngspice's transient operating point reported the matrix singular at xdut.n_13_12 and ran for minutes without ending, and restarting a solve from its own solution moved CLK & D & !SI & !SE & !QN by up to 4 % (162.9 to 169.4 pW). On the shorted cell the resistors, which carry only leakage at rest, move no net by more than about a nV, every state of the three cells solves, the source currents close within 4 pA, and the restarts move that state by under 0.2 %.
 
@@ -76,7 +76,7 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 | `make check-searches` | every search record of each sample model file: converged bracket, passing end written, count of runs within its limit; every search table of the description among the sample's parts must be in the model; for a table searched in complements, each complement's records, the written value equal to the governing complement's passing end, and no other complement's passing end above it | exact, 0.1 ps bracket | reports/searches.md |
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
-| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also clocked in and held 80,000 windows, and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
+| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also clocked in and held 80,000 windows at first order, and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
 | `make check-leakage-library` | the same, for every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the library build under build/ | 5 % or 10 pW | reports/leakage.md |
 | `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
 
@@ -84,35 +84,28 @@ The planted fault of the late-end setup search (tests/faults/late-setup.patch) i
 
 ## 5. Cost
 
-The figures below come from .ci/run on a clean clone of main at 9020ea0 held to two cores with `taskset -c 0,1` (reports/cost.md, written by `python -m strobewave --out build/sample report DFFHQNx1/tt SDFHx1/tt`). Each ngspice process runs one thread, and its wall time is counted. The CI sample's runs are DFFHQNx1 5b4d36bdeae4 and SDFHx1 41dd62c614c6.
+The figures below come from .ci/run on a clean clone of main at CI2COMMIT held to two cores with `taskset -c 0,1` (reports/cost.md, written by `python -m strobewave --out build/sample report DFFHQNx1/tt SDFHx1/tt`). Each ngspice process runs one thread, and its wall time is counted. The CI sample's runs are DFFHQNx1 eff9fd0e87ce and SDFHx1 41dd62c614c6.
 
-| cell | deck | runs | seconds a run | core-minutes |
-|---|---|---:|---:|---:|
-| DFFHQNx1 | edge.sp (with the window runs) | 114 | 0.88 | 1.7 |
-| DFFHQNx1 | constraint.sp | 1710 | 0.31 | 9.0 |
-| DFFHQNx1 | pulse.sp | 295 | 0.45 | 2.2 |
-| DFFHQNx1 | capacitance.sp | 4 | 1.22 | 0.1 |
-| DFFHQNx1 | leakage.sp | 8 | 17.28 | 2.3 |
-| DFFHQNx1 | quiet.sp | 98 | 0.44 | 0.7 |
-| SDFHx1 (arc, capacitance, SE) | edge.sp (with the window runs) | 114 | 1.18 | 2.2 |
-| SDFHx1 (arc, capacitance, SE) | constraint.sp | 4072 | 0.49 | 32.9 |
-| SDFHx1 (arc, capacitance, SE) | capacitance.sp | 8 | 1.85 | 0.2 |
-| sample | all | | | 51.3 |
+CI2TABLE
 
 DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner points scan 11 separations first). SE of SDFHx1 is four tables in two complements each: the first complement takes 8.3 to 9.0 runs a point, and the second, started from the first one's bracket, 9.5 to 15.6, because the two complements lie up to 94 ps apart and that gap changes across the table. An SDFHx1 run costs about 1.6 times a DFFHQNx1 run.
 
-On two cores the sample needs 51.3 / 2 = 26 minutes of ngspice, and the build stage took 1607 s. The tests took 52 s, the checks 381 s (constraints 172 s, pulse width 36 s, leakage 166 s, energy 7 s) and sign-off 44 s. With 15 s of setup, CI ended in 35 min 0 s, inside the 45 minutes that leave 15 in reserve. SI of SDFHx1 would add four tables in two complements, about 2,850 runs (a trial run at tt before the last changes of the search and tolerance took 2,854), or 23 core-minutes at 0.49 s, and about 1.5 minutes of direct runs. That is some 13 minutes more on two cores, or 48 minutes in all, so SI is built by make and judged by signoff/cells-tt.toml and stays out of CI. ff and ss of DFFHQNx1 would add about 8 minutes each and stay out for the same reason.
+CI2STAGES
 
-A second two-core CI run on a clean clone at 9390720, after the leakage holds lost their supply ramp (section 3), passed in about 31 minutes (build 1421 s, tests and checks 410 s).
+Leakage costs a state one short clock-in run and four solves at rest (the solve and the three tightened ones). In the CI sample DFFHQNx1's eight states took LKSTATE s of ngspice each (leakage.sp LKRUN s and rest.sp LKREST s a run), where a 40,000-window hold took 17.28 s a state at 9020ea0. In the library build, where up to three builds and probes shared the machine's eight hardware threads, a state took 1.96 s for DFFHQx4 and 1.50 s for SDFHx1 (32 states in 48 s), where SDFHx1's holds took 33 s a state and DFFHQx4's did not settle.
 
-The whole library is built by `make` and judged by `make signoff-library` (reports/library.md). The runs and costs of the build at 9390720 are listed below, each from its own model file. DFFHQx4 is built without leakage and internal power, because its state !CLK & !D & !Q does not settle within the longest hold (signoff/pending).
+The leakage check costs more than the characterisation it judges, for its two holds. In the CI sample run (CI2COMMIT, two cores) the check took CHKSTAGE s: CHKCOST. Its hold from rest, 10,000 windows of the full netlist from the solution at rest, takes CHKHELD s a state for DFFHQNx1; the library run (reports/leakage.md) gives the others, 140 s a state on average for DFFHQx4 and 20 s for SDFHx1. The clocked-in hold of 80,000 windows is the dearest part: CHKLONG s a state for DFFHQNx1, and DFFHQx4's states with CLK low took about 30 minutes each, one of them more than an hour (reports/leakage.md).
+
+The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build at 493c07f are listed below, each from its own model file. Their seconds were measured while up to three builds and probes shared the machine's eight hardware threads, so they run high against the two-core CI figures (DFFHQNx1 at tt: 31.4 core-minutes here against CI2DFF in CI, from the same cached runs of its tables and fresh runs of the rest).
 
 | cell | corner | run | parts | core-minutes |
 |---|---|---|---|---:|
-| DFFHQNx1 | ff | 560b868545dc | every part | 17.3 |
-| DFFHQNx1 | tt | 0b815ae5aae9 | every part | 15.9 |
-| DFFHQNx1 | ss | 8e46e2732b05 | every part | 21.2 |
-| DFFHQx4 | tt | 67282e2ca3d9 | arc, constraint:D, capacitance, pulse_width | 20.4 |
-| SDFHx1 | tt | 5f4bcf5a546b | every part | 114.3 |
+| DFFHQNx1 | ff | de4a0420648e | every part | 30.8 |
+| DFFHQNx1 | tt | eff9fd0e87ce | every part | 31.4 |
+| DFFHQNx1 | ss | 2ca768b3e0ee | every part | 56.1 |
+| DFFHQx4 | tt | 1b4d1d6a3c39 | every part, on its own axes (1.44 to 92.16 fF) | 42.0 |
+| SDFHx1 | tt | b0ccf622d3b0 | every part | 222.1 |
 
-SDFHx1 whole takes 9693 constraint runs (12 tables in two complements) at 0.48 s, 36 leakage holds at 33 s and 840 quiet edges. Sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 55 of 55 (worst 0.42 % for DFFHQx4, 0.60 % for SDFHx1). The project's own checks run on the CI sample only, so the rest of the library is judged by sign-off alone.
+Sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 60 of 60 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with DFFHQx4's leakage and internal power now among them. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
+
+Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In this run its figures lay within 0.6 % of the written ones: DFFHQNx1's !CLK & !D & !QN at tt is written 190.1 pW and sign-off's run gave 191.0 pW, SDFHx1's CLK & D & !SI & !SE & !QN 165.9 pW and 165.9 pW, DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW (build/signoff/cells-tt/report.json and build/signoff/library/report.json of the run behind reports/library.md). In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.

@@ -9,9 +9,9 @@ Every cell and corner that make builds is judged by a sign-off configuration: si
 
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
-| DFFHQNx1_ASAP7_75t_R | ff | 560b868545dc | 606 | 9 | 52 + 12.37 per fF |
-| DFFHQNx1_ASAP7_75t_R | tt | 0b815ae5aae9 | 650 | 0 | 75 + 18.28 per fF |
-| DFFHQNx1_ASAP7_75t_R | ss | 8e46e2732b05 | 665 | 8 | 118 + 30.03 per fF |
+| DFFHQNx1_ASAP7_75t_R | ff | de4a0420648e | 634 | 0 | 52 + 12.37 per fF |
+| DFFHQNx1_ASAP7_75t_R | tt | eff9fd0e87ce | 685 | 0 | 75 + 18.28 per fF |
+| DFFHQNx1_ASAP7_75t_R | ss | 2ca768b3e0ee | 697 | 0 | 118 + 30.03 per fF |
 
 The checks gave the results below.
 
@@ -41,8 +41,8 @@ The arcs check compares each table with ngspice at a grid point and between poin
 
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
-| DFFHQx4_ASAP7_75t_R | tt | 67282e2ca3d9 | 644 | 0 | 108 + 4.67 per fF |
-| SDFHx1_ASAP7_75t_R | tt | 5f4bcf5a546b | 2776 | 156 | 77 + 18.28 per fF |
+| DFFHQx4_ASAP7_75t_R | tt | 1b4d1d6a3c39 | 695 | 0 | 108 + 4.67 per fF |
+| SDFHx1_ASAP7_75t_R | tt | b0ccf622d3b0 | 2895 | 0 | 77 + 18.28 per fF |
 
 The checks gave the results below.
 
@@ -51,7 +51,7 @@ The checks gave the results below.
 | lock | pass | 2 of 2 |
 | logic | pass | 4 of 4 |
 | liberty | pass | 12 of 12 |
-| arcs | pass | 55 of 55 |
+| arcs | pass | 60 of 60 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
 | rebuilt | n/a | 0 of 0 |
@@ -62,5 +62,5 @@ The arcs check compares each table with ngspice at a grid point and between poin
 
 | cell | corner | arcs items | worst item | table (ps) | ngspice (ps) | error | kit median |
 |---|---|---:|---|---:|---:|---:|---:|
-| DFFHQx4_ASAP7_75t_R | tt | 8 | DFFHQx4_ASAP7_75t_R/tt/slew/CLK-Q/fall | 25.35 | 25.46 | 0.42 % (0.11 ps) | 4.5 % |
-| SDFHx1_ASAP7_75t_R | tt | 8 | SDFHx1_ASAP7_75t_R/tt/delay/CLK-QN/rise/between | 61.87 | 62.25 | 0.60 % (0.37 ps) | 4.5 % |
+| DFFHQx4_ASAP7_75t_R | tt | 8 | DFFHQx4_ASAP7_75t_R/tt/slew/CLK-Q/fall | 44.80 | 44.93 | 0.29 % (0.13 ps) | 4.4 % |
+| SDFHx1_ASAP7_75t_R | tt | 8 | SDFHx1_ASAP7_75t_R/tt/delay/CLK-QN/rise/between | 61.87 | 62.25 | 0.60 % (0.37 ps) | 4.4 % |
