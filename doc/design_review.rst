@@ -269,7 +269,8 @@ yet is covered by its plan: row in signoff/pending.
      - The spread is measured and written per state (aim 1 % or 1 pW). The second simulation is a transient
        on the full netlist started from the at-rest solution with every net set, held 10,000 settling windows;
        it must keep the stored level and its dissipated power must lie within 5 % or 10 pW of the written
-       leakage. The hold from the clocked-in state, 80,000 windows, is judged beside it where it has settled.
+       leakage. The hold from the clocked-in state, as long and at first order, is judged beside it where it
+       has settled.
        A state that misses leaves its cell's leakage and internal power out and stands in signoff/pending
        with its error.
      - ``make check-leakage`` on the CI sample (reports/leakage-sample.md) and ``make check-leakage-library``

@@ -76,7 +76,7 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 | `make check-searches` | every search record of each sample model file: converged bracket, passing end written, count of runs within its limit; every search table of the description among the sample's parts must be in the model; for a table searched in complements, each complement's records, the written value equal to the governing complement's passing end, and no other complement's passing end above it | exact, 0.1 ps bracket | reports/searches.md |
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
-| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also clocked in and held 80,000 windows at first order, and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
+| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also clocked in and held 10,000 windows at first order, and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
 | `make check-leakage-library` | the same, for every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the library build under build/ | 5 % or 10 pW | reports/leakage.md |
 | `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
 
