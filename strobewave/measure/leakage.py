@@ -461,23 +461,22 @@ def clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, want
                   hold=CLOCK_IN, average=False, label="leakage, clock-in"):
     """Every net at the end of each state's clock-in run, with the run's own values.
 
-    A deck that ngspice stops is run again at first order, and a second
-    failure stands. A long hold (average) runs at first order from the
-    start: at the default order a DFFHQx4 hold of 80,000 windows at tt
-    crept for 45 minutes before ngspice stopped it with "timestep too small"
-    at 0.41 ns, at node n_m0_g. Returns a list of (values, again) in the order
-    of wanted.
+    A deck that ngspice stops is run again at the other integration order,
+    and a second failure stands. A short clock-in runs at the default order
+    first and then at first order. A long hold (average) runs at first order
+    first: at the default order a DFFHQx4 hold of 80,000 windows at tt crept
+    for 45 minutes before ngspice stopped it with "timestep too small" at
+    0.41 ns, at node n_m0_g. Two of SDFHx1's holds of 10,000 windows stop at
+    first order (at 1.35 ns, at the same node) and run at the default order.
+    Returns a list of (values, again) in the order of wanted.
     """
     built = clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hold,
                            again=average, average=average)
-    if average:
-        results = runner.run(built, label)
-    else:
-        results = run_each(runner, built, label)
+    results = run_each(runner, built, label)
     failed = [deck.meta["state"] for deck, result in zip(built, results) if result is None]
     if failed:
         retried = clock_in_decks(cell, header, netlist, modelcard, includes, flat, failed, hold,
-                                 again=True, average=average)
+                                 again=not average, average=average)
         again = dict(zip([point_id(state) for state in failed],
                          runner.run(retried, f"{label}, again")))
     found = []
@@ -493,7 +492,7 @@ def clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, want
               f"{where}: transient end")
         volts, currents = read_solution(cell, header, state, flat, values, where)
         found.append({"values": values, "volts": volts, "currents": currents,
-                      "again": result is None or average, "schedule": deck.meta["schedule"]})
+                      "again": (result is None) != average, "schedule": deck.meta["schedule"]})
     return found
 
 

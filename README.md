@@ -63,7 +63,7 @@ DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE
 
 Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). A transient that ngspice stops with "timestep too small" is run once more with Gear integration and then with trtol=1, and the model file records the option that ran. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so does the rest of the specification.
 
-Leakage is solved at rest. Each state is clocked in and held 50 settling windows (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held from its clocked-in state instead, at first order (backward Euler), for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
+Leakage is solved at rest. Each state is clocked in and held 50 settling windows (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held from its clocked-in state instead, at first order (backward Euler, and at the default order where ngspice stops that run), for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
 
 Two findings set this method. First, the power from the supply currents is not the leakage of an ngspice solution: Newton stops when every node moves by less than its voltage tolerance, and a net tied to a rail through an on device can then leave tens of pA unbalanced, which the supply current takes in whole while the device currents barely move. On the full netlist the source currents of SDFHx1's !CLK & !D & SI & !SE & !QN at tt summed to -65.5 pA instead of zero, and its supply power at rest was 279.8 pW against 233.6 pW dissipated in its devices. Second, the kit's parasitic networks join nets by resistors down to 10 micro-ohms, and a group of such nets held from outside only through devices that are off makes the DC matrix too ill-conditioned to place that group within some mV: on the full netlist direct Newton found no solution in five of SDFHx1's states (SE high and SI low), where ngspice's transient operating point reported the matrix singular at xdut.n_13_12 and ran for minutes without ending, and restarting a solve from its own solution moved CLK & D & !SI & !SE & !QN by up to 4 % (162.9 to 169.4 pW). On the shorted cell the resistors, which carry only leakage at rest, move no net by more than about a nV, every state of the three cells solves, the source currents close within 4 pA, and the restarts move that state by under 0.2 %.
 
@@ -76,7 +76,7 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 | `make check-searches` | every search record of each sample model file: converged bracket, passing end written, count of runs within its limit; every search table of the description among the sample's parts must be in the model; for a table searched in complements, each complement's records, the written value equal to the governing complement's passing end, and no other complement's passing end above it | exact, 0.1 ps bracket | reports/searches.md |
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
-| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also clocked in and held 10,000 windows at first order, and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
+| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also clocked in and held 10,000 windows at first order (at the default order where ngspice stops that run), and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
 | `make check-leakage-library` | the same, for every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the library build under build/ | 5 % or 10 pW | reports/leakage.md |
 | `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
 
