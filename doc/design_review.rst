@@ -236,7 +236,7 @@ yet is covered by its plan: row in signoff/pending.
        shipped library, the axes only and never a value, and a cell that the file lacks is refused. The model
        file records each role's axes and where they came from.
      - tests/test_header.py (a two-cell header of different axes, tests/cases/axes_cells.lib, and the shipped
-       DFFHQx4 and DFFHQNx1), DFFHQx4 at tt rebuilt on 1.44 to 92.16 fF (run RUN_X4) and signed off by
+       DFFHQx4 and DFFHQNx1), DFFHQx4 at tt rebuilt on 1.44 to 92.16 fF (run 1b4d1d6a3c39) and signed off by
        signoff/cells-tt.toml (reports/library.md)
    * - U2
      - A leakage state never settled: DFFHQx4's !CLK & !D & !Q moved 127 pW between the last two quarters of
@@ -274,5 +274,7 @@ yet is covered by its plan: row in signoff/pending.
        A state that misses leaves its cell's leakage and internal power out and stands in signoff/pending
        with its error.
      - ``make check-leakage`` on the CI sample (reports/leakage-sample.md) and ``make check-leakage-library``
-       on every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt (reports/leakage.md), tests/test_leakage.py
-       (the bound just past 5 % and 10 pW, a hold that has not settled is not judged)
+       on every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt (reports/leakage.md: DFFHQNx1 and DFFHQx4 pass,
+       two SDFHx1 states miss on the hold from the clocked-in state and stand as arc: rows of signoff/pending,
+       SDFHx1 built without leakage and internal power), tests/test_leakage.py (the bound just past 5 % and
+       10 pW, a hold that has not settled is not judged)

@@ -61,7 +61,7 @@ Each cell holds its CLK-to-output delay and transition (rise and fall, 7 slews b
 
 DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE ? SI : D and drives QN, and its Liberty carries the scan mux as the ff's next_state and a test_cell group with SI as test_scan_in, SE as test_scan_enable and QN as test_scan_out_inverted. The setup and hold of its D, SI and SE are each searched in both complements of the inputs that the pin selects between (D over SI = 0 and 1 with SE low, SI over D with SE high, SE over D = 0, SI = 1 and D = 1, SI = 0). The second complement starts from the first one's bracket at the same point, moved by the difference that a finished neighbour shows. The larger requirement is written, the model file names the complement that set it (the governing one) and keeps both searches, and a point where either search fails has failed.
 
-Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). A transient that ngspice stops with "timestep too small" is run once more with Gear integration and then with trtol=1, and the model file records the option that ran. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so does the rest of the specification.
+Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). A transient that ngspice stops with "timestep too small" is run once more with Gear integration and then with trtol=1, and the model file records the option that ran. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so do SDFHx1's leakage and internal power at tt, which the library leaves out while two of its states miss the leakage check (section 5), and the rest of the specification.
 
 Leakage is solved at rest. Each state is clocked in and held 50 settling windows (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held from its clocked-in state instead, at first order (backward Euler, and at the default order where ngspice stops that run), for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
 
@@ -94,9 +94,9 @@ CI2STAGES
 
 Leakage costs a state one short clock-in run and four solves at rest (the solve and the three tightened ones). In the CI sample DFFHQNx1's eight states took LKSTATE s of ngspice each (leakage.sp LKRUN s and rest.sp LKREST s a run), where a 40,000-window hold took 17.28 s a state at 9020ea0. In the library build, where up to three builds and probes shared the machine's eight hardware threads, a state took 1.96 s for DFFHQx4 and 1.50 s for SDFHx1 (32 states in 48 s), where SDFHx1's holds took 33 s a state and DFFHQx4's did not settle.
 
-The leakage check costs more than the characterisation it judges, for its two holds. In the CI sample run (CI2COMMIT, two cores) the check took CHKSTAGE s: CHKCOST. Its hold from rest, 10,000 windows of the full netlist from the solution at rest, takes CHKHELD s a state for DFFHQNx1; the library run (reports/leakage.md) gives the others, 140 s a state on average for DFFHQx4 and 20 s for SDFHx1. The clocked-in hold of 80,000 windows is the dearest part: CHKLONG s a state for DFFHQNx1, and DFFHQx4's states with CLK low took about 30 minutes each, one of them more than an hour (reports/leakage.md).
+The leakage check costs more than the characterisation it judges, for its two holds of 10,000 windows each. In the CI run it took CHKSTAGE s for DFFHQNx1 (CHKCOST). In the library run (reports/leakage.md, check runs named there) the hold from rest took 10.8 s a state for DFFHQNx1, 141 s for DFFHQx4 and 20 s for SDFHx1, and the hold from the clocked-in state 15 s, 258 s and 15 s, so the check of the three cells costs about 77 core-minutes of ngspice, most of it DFFHQx4's four states with CLK low. An earlier try at 80,000 windows from the clocked-in state ran DFFHQx4's states with CLK low for more than 35 minutes each and was stopped.
 
-The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build at 493c07f are listed below, each from its own model file. Their seconds were measured while up to three builds and probes shared the machine's eight hardware threads, so they run high against the two-core CI figures (DFFHQNx1 at tt: 31.4 core-minutes here against CI2DFF in CI, from the same cached runs of its tables and fresh runs of the rest).
+The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build at 8af3389 are listed below, each from its own model file. Their seconds were measured while up to three builds and probes shared the machine's eight hardware threads, so they run high against the CI figures above.
 
 | cell | corner | run | parts | core-minutes |
 |---|---|---|---|---:|
@@ -104,8 +104,10 @@ The whole library is built by `make`, judged by `make signoff-library` (reports/
 | DFFHQNx1 | tt | eff9fd0e87ce | every part | 31.4 |
 | DFFHQNx1 | ss | 2ca768b3e0ee | every part | 56.1 |
 | DFFHQx4 | tt | 1b4d1d6a3c39 | every part, on its own axes (1.44 to 92.16 fF) | 42.0 |
-| SDFHx1 | tt | b0ccf622d3b0 | every part | 222.1 |
+| SDFHx1 | tt | b9e89964a81d | every part but leakage and internal power | 202.0 |
 
-Sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 60 of 60 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with DFFHQx4's leakage and internal power now among them. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
+The leakage check of the library (reports/leakage.md) judged every state of DFFHQNx1 (run eff9fd0e87ce) and DFFHQx4 (run 1b4d1d6a3c39) at tt within the bound, the worst hold from rest 0.36 pW from the written value (DFFHQx4 !CLK & !D & Q). It judged SDFHx1's whole build b0ccf622d3b0, which held leakage and internal power: 30 of its 32 states passed, and CLK & D & !SI & !SE & !QN and CLK & D & SI & !SE & !QN missed, each about 21 pW above the written value at the end of the hold from the clocked-in state, which its supply power called settled while an 80,000-window hold of the same state ended 9 to 13 pW below the written value. Their holds from rest lay within 2.4 pW. SDFHx1 is therefore built without leakage and internal power (Makefile LIBRARY_PARTS), the two states stand in signoff/pending with their errors, and `make check-leakage-library` fails on SDFHx1, whose Liberty now holds no leakage, until its states pass.
 
-Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In this run its figures lay within 0.6 % of the written ones: DFFHQNx1's !CLK & !D & !QN at tt is written 190.1 pW and sign-off's run gave 191.0 pW, SDFHx1's CLK & D & !SI & !SE & !QN 165.9 pW and 165.9 pW, DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW (build/signoff/cells-tt/report.json and build/signoff/library/report.json of the run behind reports/library.md). In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.
+Sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 52 of 52 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with DFFHQx4's leakage and internal power now among them. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
+
+Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In its run on the whole build at 493c07f, before SDFHx1's leakage was left out, its figures lay within 0.6 % of the written ones: DFFHQNx1's !CLK & !D & !QN at tt is written 190.1 pW and sign-off's run gave 191.0 pW, SDFHx1's CLK & D & !SI & !SE & !QN 165.9 pW and 165.9 pW, DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW (build/signoff/cells-tt/report.json and build/signoff/library/report.json of that run). In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.

@@ -42,7 +42,7 @@ The arcs check compares each table with ngspice at a grid point and between poin
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
 | DFFHQx4_ASAP7_75t_R | tt | 1b4d1d6a3c39 | 695 | 0 | 108 + 4.67 per fF |
-| SDFHx1_ASAP7_75t_R | tt | b0ccf622d3b0 | 2895 | 0 | 77 + 18.28 per fF |
+| SDFHx1_ASAP7_75t_R | tt | b9e89964a81d | 2620 | 0 | 77 + 18.28 per fF |
 
 The checks gave the results below.
 
@@ -51,7 +51,7 @@ The checks gave the results below.
 | lock | pass | 2 of 2 |
 | logic | pass | 4 of 4 |
 | liberty | pass | 12 of 12 |
-| arcs | pass | 60 of 60 |
+| arcs | pass | 52 of 52 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
 | rebuilt | n/a | 0 of 0 |
