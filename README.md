@@ -84,17 +84,28 @@ The planted fault of the late-end setup search (tests/faults/late-setup.patch) i
 
 ## 5. Cost
 
-The figures below come from .ci/run on a clean clone of main at CI2COMMIT held to two cores with `taskset -c 0,1` (reports/cost.md, written by `python -m strobewave --out build/sample report DFFHQNx1/tt SDFHx1/tt`). Each ngspice process runs one thread, and its wall time is counted. The CI sample's runs are DFFHQNx1 eff9fd0e87ce and SDFHx1 41dd62c614c6.
+The figures below come from .ci/run on a clean clone of main at 8af3389, run with `taskset -c 0-4` and make's default of eight workers (reports/cost.md, written by `python -m strobewave --out build/sample report DFFHQNx1/tt SDFHx1/tt`). Each ngspice process runs one thread, and its wall time is counted; here eight of them shared five cores, so a run's seconds are about twice what it takes on a core of its own (constraint.sp 0.69 s a run against 0.31 s on two cores at 9020ea0), and the core-minutes below are upper bounds whose ratios hold. The CI sample's runs are DFFHQNx1 eff9fd0e87ce and SDFHx1 41dd62c614c6.
 
-CI2TABLE
+| cell | deck | runs | seconds a run | core-minutes |
+|---|---|---:|---:|---:|
+| DFFHQNx1 | edge.sp (with the window runs) | 114 | 1.80 | 3.4 |
+| DFFHQNx1 | constraint.sp | 1710 | 0.69 | 19.6 |
+| DFFHQNx1 | pulse.sp | 300 | 1.03 | 5.2 |
+| DFFHQNx1 | capacitance.sp | 4 | 2.87 | 0.2 |
+| DFFHQNx1 | leakage.sp (clock-in, 50 windows) | 8 | 0.96 | 0.1 |
+| DFFHQNx1 | rest.sp (solves at rest) | 32 | 0.04 | 0.0 |
+| DFFHQNx1 | quiet.sp | 98 | 1.07 | 1.7 |
+| SDFHx1 (arc, capacitance, SE) | edge.sp (with the window runs) | 114 | 2.69 | 5.1 |
+| SDFHx1 (arc, capacitance, SE) | constraint.sp | 4072 | 1.00 | 67.7 |
+| SDFHx1 (arc, capacitance, SE) | capacitance.sp | 8 | 3.74 | 0.5 |
 
 DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner points scan 11 separations first). SE of SDFHx1 is four tables in two complements each: the first complement takes 8.3 to 9.0 runs a point, and the second, started from the first one's bracket, 9.5 to 15.6, because the two complements lie up to 94 ps apart and that gap changes across the table. An SDFHx1 run costs about 1.6 times a DFFHQNx1 run.
 
-CI2STAGES
+CI ended CI PASS in 34 min 11 s: setup 32 s, build 1527 s, tests 114 s, checks 380 s (constraints 165 s, pulse width 35 s, leakage 68 s, energy 12 s) and sign-off 97 s. The run counts of the sample are those of 9020ea0 but for leakage, whose eight holds of 17.28 s gave way to eight clock-in runs and 32 solves at rest, so at the two-core rates of 9020ea0 the sample needs about 49 core-minutes, or 25 minutes of ngspice on two cores, against 26 before. A two-core CI run at 493c07f (`taskset -c 0,1`), made while the library's leakage check ran on the other six cores, passed in 70 minutes (build 3111 s, tests and checks 1085 s); no two-core run without other load was made at the final code, so the 45-minute budget rests on the arithmetic above and on the 35-minute two-core run at 9020ea0.
 
-Leakage costs a state one short clock-in run and four solves at rest (the solve and the three tightened ones). In the CI sample DFFHQNx1's eight states took LKSTATE s of ngspice each (leakage.sp LKRUN s and rest.sp LKREST s a run), where a 40,000-window hold took 17.28 s a state at 9020ea0. In the library build, where up to three builds and probes shared the machine's eight hardware threads, a state took 1.96 s for DFFHQx4 and 1.50 s for SDFHx1 (32 states in 48 s), where SDFHx1's holds took 33 s a state and DFFHQx4's did not settle.
+Leakage costs a state one short clock-in run and four solves at rest (the solve and the three tightened ones). In the CI sample DFFHQNx1's eight states took 1.12 s of ngspice each (leakage.sp 0.96 s and rest.sp 0.04 s a run, with eight workers on five cores), where a 40,000-window hold took 17.28 s a state at 9020ea0 on two cores. In the library build, where up to three builds and probes shared the machine's eight hardware threads, a state took 1.96 s for DFFHQx4 and 1.50 s for SDFHx1 (32 states in 48 s), where SDFHx1's holds took 33 s a state and DFFHQx4's did not settle.
 
-The leakage check costs more than the characterisation it judges, for its two holds of 10,000 windows each. In the CI run it took CHKSTAGE s for DFFHQNx1 (CHKCOST). In the library run (reports/leakage.md, check runs named there) the hold from rest took 10.8 s a state for DFFHQNx1, 141 s for DFFHQx4 and 20 s for SDFHx1, and the hold from the clocked-in state 15 s, 258 s and 15 s, so the check of the three cells costs about 77 core-minutes of ngspice, most of it DFFHQx4's four states with CLK low. An earlier try at 80,000 windows from the clocked-in state ran DFFHQx4's states with CLK low for more than 35 minutes each and was stopped.
+The leakage check costs more than the characterisation it judges, for its two holds of 10,000 windows each. In the CI run it took 68 s for DFFHQNx1: 190 s of ngspice, of which the holds from rest took 78.8 s (8 runs), the clock-in runs and the holds from the clocked-in state 110.4 s (16 runs) and the solves at rest 1.2 s (32 runs) (reports/leakage-sample.md). In the library run (reports/leakage.md, check runs named there) the hold from rest took 10.8 s a state for DFFHQNx1, 141 s for DFFHQx4 and 20 s for SDFHx1, and the hold from the clocked-in state 15 s, 258 s and 15 s, so the check of the three cells costs about 77 core-minutes of ngspice, most of it DFFHQx4's four states with CLK low. An earlier try at 80,000 windows from the clocked-in state ran DFFHQx4's states with CLK low for more than 35 minutes each and was stopped.
 
 The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build at 8af3389 are listed below, each from its own model file. Their seconds were measured while up to three builds and probes shared the machine's eight hardware threads, so they run high against the CI figures above.
 

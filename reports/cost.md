@@ -3,19 +3,20 @@
 
 Each figure below comes from the characterisation run named with it. A run is named by the hash of every deck it used, so two runs of the same decks share a name. Seconds are the wall time of each one-thread ngspice process, measured when the deck ran (a cache hit keeps the figure of the run that filled it).
 
-## DFFHQNx1_ASAP7_75t_R at tt, run 5b4d36bdeae4
+## DFFHQNx1_ASAP7_75t_R at tt, run eff9fd0e87ce
 
-The run used 653 ngspice sessions (3 from the cache) and 44 rounds of constraint searches. The cost of each deck is listed below.
+The run used 685 ngspice sessions (3 from the cache) and 44 rounds of constraint searches. The cost of each deck is listed below.
 
 | deck | sessions | runs | seconds a run | core-minutes |
 |---|---:|---:|---:|---:|
-| capacitance.sp | 2 | 4 | 1.22 | 0.1 |
-| constraint.sp | 445 | 1710 | 0.31 | 9.0 |
-| edge.sp | 22 | 114 | 0.88 | 1.7 |
-| leakage.sp | 8 | 8 | 17.28 | 2.3 |
-| pulse.sp | 159 | 295 | 0.45 | 2.2 |
-| quiet.sp | 14 | 98 | 0.44 | 0.7 |
-| all | | | | 15.9 |
+| capacitance.sp | 2 | 4 | 2.87 | 0.2 |
+| constraint.sp | 445 | 1710 | 0.69 | 19.6 |
+| edge.sp | 22 | 114 | 1.80 | 3.4 |
+| leakage.sp | 8 | 8 | 0.96 | 0.1 |
+| pulse.sp | 162 | 300 | 1.03 | 5.2 |
+| quiet.sp | 14 | 98 | 1.07 | 1.7 |
+| rest.sp | 32 | 32 | 0.04 | 0.0 |
+| all | | | | 30.2 |
 
 The pushout searches took the runs below (limit 24 a point).
 
@@ -34,10 +35,10 @@ The run used 1062 ngspice sessions (0 from the cache) and 54 rounds of constrain
 
 | deck | sessions | runs | seconds a run | core-minutes |
 |---|---:|---:|---:|---:|
-| capacitance.sp | 4 | 8 | 1.85 | 0.2 |
-| constraint.sp | 1036 | 4072 | 0.49 | 32.9 |
-| edge.sp | 22 | 114 | 1.18 | 2.2 |
-| all | | | | 35.4 |
+| capacitance.sp | 4 | 8 | 3.74 | 0.5 |
+| constraint.sp | 1036 | 4072 | 1.00 | 67.7 |
+| edge.sp | 22 | 114 | 2.69 | 5.1 |
+| all | | | | 73.3 |
 
 The pushout searches took the runs below (limit 24 a point).
 
