@@ -5,6 +5,8 @@
 import re
 from dataclasses import dataclass
 
+from .netlist import logical_lines
+
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.IGNORECASE)
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
                    re.IGNORECASE)
@@ -47,12 +49,8 @@ def value(text, where):
 
 
 def cards(text):
-    joined = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and joined:
-            joined[-1] += " " + raw[1:].strip()
-        else:
-            joined.append(raw.strip())
+    """Card lines with their continuations joined, without blanks and comments."""
+    joined = (line.strip() for line in logical_lines(text))
     return [card for card in joined if card and not card.startswith("*")]
 
 

@@ -154,6 +154,17 @@ def test_supply_power_of_every_source(cell, header):
         == pytest.approx(-VDD * 3e-11, rel=1e-9, abs=0)
 
 
+def test_hold_powers_of_the_last_two_quarters(cell, header):
+    values = {"i_vdd_late": -2e-10, "i_clk_late": 0.0, "i_d_late": -1e-11,
+              "i_vdd_early": -3e-10, "i_clk_early": 0.0, "i_d_early": 0.0}
+    late, early = leakage.hold_powers(cell, header, STATE, values, "test")
+    assert late == pytest.approx(VDD * 2.1e-10, rel=1e-9, abs=0)
+    assert early == pytest.approx(VDD * 3e-10, rel=1e-9, abs=0)
+    del values["i_d_early"]
+    with pytest.raises(MeasureError, match="no finite value for i_d_early"):
+        leakage.hold_powers(cell, header, STATE, values, "test")
+
+
 @pytest.mark.parametrize("power, move, met", [
     (300e-12, 2.99e-12, True), (300e-12, 3.01e-12, False),
     (50e-12, 0.99e-12, True), (50e-12, 1.01e-12, False),

@@ -516,6 +516,14 @@ def solve(cell, header, short, state, values, reference, where):
             "volts": short.widen(volts)}
 
 
+def hold_powers(cell, header, state, values, where):
+    """Power from the supply currents over the last quarter of a long hold and the one before."""
+    return tuple(supply_power(cell, header, state,
+                              {name: _number(values, f"i_{name.lower()}_{share}", where)
+                               for name, _ in sources(cell)})
+                 for share in ("late", "early"))
+
+
 def held_states(cell, header, runner, netlist, modelcard, includes, flat, unsolved, label):
     """States that the solve at rest left unsolved, each held from its clocked-in state.
 
@@ -532,10 +540,7 @@ def held_states(cell, header, runner, netlist, modelcard, includes, flat, unsolv
         still = []
         for (number, state, start), run in zip(left, runs):
             where = f"leakage of {when(cell, state)}, held {hold:g} windows"
-            late, early = (supply_power(cell, header, state,
-                                        {name: _number(run["values"], f"i_{name.lower()}_{share}",
-                                                       where) for name, _ in sources(cell)})
-                           for share in ("late", "early"))
+            late, early = hold_powers(cell, header, state, run["values"], where)
             check_levels(cell, header, state, run["volts"], start, flat, where)
             drift = late - early
             if abs(drift) > SETTLED * abs(late) + SETTLED_FLOOR:

@@ -162,19 +162,13 @@ def clocked_in(cell, header, runner, built, flat, entries, config):
     for entry, run in zip(entries, runs):
         where = f"leakage of {entry['when']}, clocked in and held"
         try:
-            values = run["values"]
-            late = {name: leakage._number(values, f"i_{name.lower()}_late", where)
-                    for name, _ in leakage.sources(cell)}
-            early = {name: leakage._number(values, f"i_{name.lower()}_early", where)
-                     for name, _ in leakage.sources(cell)}
+            late, early = leakage.hold_powers(cell, header, entry["state"], run["values"], where)
             leakage.check_levels(cell, header, entry["state"], run["volts"], entry["start"], flat,
                                  where)
         except MeasureError as error:
             found.append((None, None, None, str(error)))
             continue
-        found.append((leakage.dissipated(flat, run["volts"], run["currents"]),
-                      leakage.supply_power(cell, header, entry["state"], late),
-                      leakage.supply_power(cell, header, entry["state"], early), ""))
+        found.append((leakage.dissipated(flat, run["volts"], run["currents"]), late, early, ""))
     return found
 
 
