@@ -100,6 +100,54 @@ def si(value):
     return f"{value:.12g}"
 
 
+# Every time written into a deck lies on a grid of QUANTUM seconds, and every
+# largest step on a grid of STEP_QUANTUM. ngspice reaches a PWL corner by
+# summing its steps, and after a corner it steps by a tenth of its largest step
+# and doubles. Corner times printed to 12 significant digits put a corner up to
+# a few zeptoseconds past the end of such a run of steps; ngspice then took one
+# step of that length to reach it, no Newton iteration converged at a step that
+# short, and each cut of the step made it shorter. On the grids a run of steps
+# ends on a corner within ngspice's own tolerance of 100 ulps or at least
+# 0.1 fs short of it.
+QUANTUM = 1e-15
+STEP_QUANTUM = 1e-14
+
+
+def ticks(seconds):
+    """A time in seconds as a whole number of QUANTUM."""
+    count = round(seconds / QUANTUM)
+    if count < 0:
+        raise DeckError(f"time {seconds:g} s is negative")
+    return count
+
+
+def grid_text(count):
+    """A whole number of QUANTUM printed exactly, in picoseconds."""
+    return f"{count // 1000}.{count % 1000:03d}e-12"
+
+
+def time_text(seconds):
+    """A time on the deck grid."""
+    return grid_text(ticks(seconds))
+
+
+def step_text(seconds):
+    """A largest time step on its grid, printed exactly; never zero."""
+    count = max(1, round(seconds / STEP_QUANTUM))
+    return f"{count // 100}.{count % 100:02d}e-12"
+
+
+def vector(points, unit):
+    """PWL vector text of (time in time_unit, volts) points on the deck grid."""
+    counts = [ticks(time * unit) for time, _ in points]
+    for before, after in zip(counts, counts[1:]):
+        if after <= before:
+            raise DeckError(f"PWL time {after * QUANTUM:g} s does not follow {before * QUANTUM:g} s "
+                            "on the deck grid")
+    return "[ " + " ".join(f"{grid_text(count)} {si(volts)}"
+                           for count, (_, volts) in zip(counts, points)) + " ]"
+
+
 def pwl(edges, vdd, initial, header):
     """PWL vector of one pin from its edges (start, direction, slew), in time_unit."""
     unit = header.unit_scale["time_unit"]
@@ -118,7 +166,7 @@ def pwl(edges, vdd, initial, header):
             points.append((start + time, value * vdd))
         last = start + times[-1]
         level = want
-    return "[ " + " ".join(f"{si(t * unit)} {si(v)}" for t, v in points) + " ]"
+    return vector(points, unit)
 
 
 def crossing(header, direction, slew, fraction):

@@ -2,9 +2,24 @@
 # netlist.py      Ngspice-ready subcircuit file of one kit cell
 # ==============================================================================
 
+import re
 from pathlib import Path
 
 from .kit import KitError, file_hash
+
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
+                   re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+
+# A parasitic resistor below this many ohms is written as a zero-volt source.
+# The kit joins nets by 10 micro-ohm resistors (251 of them, the next smallest
+# being 31 milli-ohms), whose 1e5 S stamps beside the pS of nets held by
+# leakage leave KLU's solution too coarse for Newton to meet its tolerances:
+# DFFHQx4's holds with CLK low took 34 Newton iterations a time point against
+# 2 with the resistors written as shorts. Such a resistor drops at most some
+# nV, so the short moves no figure.
+SHORT_BELOW = 1e-3
 
 
 def logical_lines(text):
@@ -70,6 +85,27 @@ def device_card(line):
     return " ".join(["N" + tokens[0][1:]] + kept)
 
 
+def number(text):
+    """A SPICE number with its scale suffix, such as 1.5k or 2e-08; None if it is none."""
+    match = VALUE.match(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def short_card(line):
+    """A resistor card below SHORT_BELOW as a zero-volt source, or None to keep it."""
+    tokens = line.split()
+    if len(tokens) < 4 or tokens[0][:1] not in "rR":
+        return None
+    ohms = number(tokens[3])
+    if ohms is None:
+        raise KitError(f"resistor card '{line}' has no value in ohms")
+    if ohms >= SHORT_BELOW:
+        return None
+    return f"v{tokens[0]} {tokens[1]} {tokens[2]} 0"
+
+
 def prepare(netlist, cell):
     source = Path(netlist)
     text = source.read_text()
@@ -80,6 +116,8 @@ def prepare(netlist, cell):
         for line in blocks[name]:
             if line[:1] in "mM":
                 out.append(device_card(line))
+            elif short_card(line):
+                out.append(short_card(line))
             elif line.lstrip().startswith("*"):
                 continue
             else:

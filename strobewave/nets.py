@@ -5,13 +5,9 @@
 import re
 from dataclasses import dataclass
 
-from .netlist import logical_lines
+from .netlist import logical_lines, number
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.IGNORECASE)
-VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$",
-                   re.IGNORECASE)
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15}
 
 
 class NetError(Exception):
@@ -28,6 +24,7 @@ class Device:
 
 @dataclass
 class Resistor:
+    """A parasitic resistor; one of zero ohms is a short."""
     name: str
     nets: tuple
     ohms: float
@@ -42,10 +39,10 @@ class Flat:
 
 def value(text, where):
     """A SPICE number with its scale suffix, such as 1.5k or 2e-08."""
-    match = VALUE.match(text)
-    if not match:
+    found = number(text)
+    if found is None:
         raise NetError(f"{where}: '{text}' is not a number")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    return found
 
 
 def cards(text):
@@ -122,7 +119,7 @@ def flatten(text, cell, instance="xdut"):
             elif letter == "m":
                 raise NetError(f"device card '{card}' is an M card; ngspice sends only N cards "
                                "to the OSDI model")
-            elif letter in "rc":
+            elif letter in "rcv":
                 if len(tokens) < 4:
                     raise NetError(f"card '{card}' has no two nodes and a value")
                 ends = (net(tokens[1]), net(tokens[2]))
@@ -131,6 +128,12 @@ def flatten(text, cell, instance="xdut"):
                     if ohms <= 0:
                         raise NetError(f"resistor {tokens[0]} of {name} is {tokens[3]} ohms")
                     resistors.append(Resistor(f"{path}.{tokens[0].lower()}", ends, ohms))
+                elif letter == "v":
+                    # a parasitic resistor written as a short, kept as one of zero ohms
+                    if value(tokens[3], f"source {tokens[0]} of {name}") != 0:
+                        raise NetError(f"source {tokens[0]} of {name} is {tokens[3]} volts, not "
+                                       "a short")
+                    resistors.append(Resistor(f"{path}.{tokens[0].lower()}", ends, 0.0))
             elif letter == "x":
                 master = tokens[-1].lower()
                 if master not in blocks:

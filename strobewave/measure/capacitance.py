@@ -84,15 +84,15 @@ def build_decks(cell, header, netlist, modelcard, includes, dut=None):
                 "ID": f"{pin}_{number}",
                 "PIN": pin,
                 "ALTERS": alters(schedule, header),
-                "STEP": decks.si(schedule.step * unit),
-                "STOP": decks.si(schedule.stop * unit),
+                "STEP": decks.step_text(schedule.step * unit),
+                "STOP": decks.time_text(schedule.stop * unit),
                 "LEVEL_RISE": decks.si(threshold(header, "rise") * header.vdd),
                 "LEVEL_FALL": decks.si(threshold(header, "fall") * header.vdd),
             }
             for (toggle, direction), (start, end) in windows.items():
                 key = f"{toggle}_{direction}".upper()
-                point[f"{key}_FROM"] = decks.si(start * unit)
-                point[f"{key}_TO"] = decks.si(end * unit)
+                point[f"{key}_FROM"] = decks.time_text(start * unit)
+                point[f"{key}_TO"] = decks.time_text(end * unit)
             points.append(point)
             meta.append({"pin": pin, "state": state, "schedule": schedule, "windows": windows})
         deck = decks.fill(TEMPLATE, {**fields, "PIN": pin}, points, includes)

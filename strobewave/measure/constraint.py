@@ -114,9 +114,9 @@ def point_fields(cell, header, probe, stimulus, times):
     pin_rise = times["pin_edge"] == "rise"
     return {
         "ALTERS": alters(stimulus, header),
-        "STEP": decks.si(stimulus.step * unit),
-        "STOP": decks.si(stimulus.stop * unit),
-        "WINDOW": decks.si(stimulus.window * unit),
+        "STEP": decks.step_text(stimulus.step * unit),
+        "STOP": decks.time_text(stimulus.stop * unit),
+        "WINDOW": decks.time_text(stimulus.window * unit),
         "RELATED": probe.related,
         "RELATED_LEVEL": decks.si(header.fraction("input_threshold_pct_rise") * header.vdd),
         "RELATED_DIR": "rise",

@@ -35,14 +35,14 @@ def point_fields(header, arc, edge, schedule, slew, load, levels):
     for index, level in enumerate(levels):
         name = level_name(index)
         crossings.append(f"meas tran {name} when v({arc['pin']})={decks.si(level * header.vdd)} "
-                         f"{direction}=LAST from={decks.si(schedule.window * unit)}")
+                         f"{direction}=LAST from={decks.time_text(schedule.window * unit)}")
         prints.append(f"print {name}")
     return {
         "LOAD": decks.si(load * header.unit_scale["capacitive_load_unit"]),
         "ALTERS": alters(schedule, header),
-        "STEP": decks.si(schedule.step * unit),
-        "STOP": decks.si(schedule.stop * unit),
-        "WINDOW": decks.si(schedule.window * unit),
+        "STEP": decks.step_text(schedule.step * unit),
+        "STOP": decks.time_text(schedule.stop * unit),
+        "WINDOW": decks.time_text(schedule.window * unit),
         "RELATED": arc["related"],
         "INPUT_LEVEL": decks.si(header.fraction("input_threshold_pct_rise") * header.vdd),
         "INPUT_DIR": "rise",

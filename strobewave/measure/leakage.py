@@ -232,6 +232,8 @@ def dissipated(flat, volts, currents):
     for device, found in zip(flat.devices, currents):
         total += sum(current * volts[net] for current, net in zip(found, device.terminals))
     for resistor in flat.resistors:
+        if resistor.ohms == 0:
+            continue
         first, second = resistor.nets
         total += (volts[first] - volts[second]) ** 2 / resistor.ohms
     return total
@@ -379,14 +381,14 @@ def clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hol
                                              ("early", schedule.early, schedule.window)):
                     label = f"i_{name.lower()}_{share}"
                     measures.append(f"meas tran {label} avg i({source}) "
-                                    f"from={decks.si(begin * unit)} to={decks.si(finish * unit)}")
+                                    f"from={decks.time_text(begin * unit)} to={decks.time_text(finish * unit)}")
                     prints.append(f"print {label}")
         point = {
             "ID": point_id(state),
             "ALTERS": alters(schedule, header),
-            "STEP": decks.si(max_step(header, header.template("delay").indices[0][0]) * unit),
-            "MAX_STEP": decks.si(schedule.step * unit),
-            "STOP": decks.si(schedule.stop * unit),
+            "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0]) * unit),
+            "MAX_STEP": decks.step_text(schedule.step * unit),
+            "STOP": decks.time_text(schedule.stop * unit),
             "MEASURES": "\n".join(measures),
             "PRINTS": "\n".join(prints + net_prints(cell, flat, "[last]")),
         }
@@ -431,9 +433,9 @@ def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, ho
               "INITIAL": "\n".join(f".ic v({net})={decks.si(start[net])}"
                                    for net in solved_nets(cell, flat))}
     point = {"ID": point_id(state),
-             "STEP": decks.si(max_step(header, header.template("delay").indices[0][0]) * unit),
-             "STOP": decks.si(hold * rest * unit),
-             "MAX_STEP": decks.si(HOLD_STEP * rest * unit),
+             "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0]) * unit),
+             "STOP": decks.time_text(hold * rest * unit),
+             "MAX_STEP": decks.step_text(HOLD_STEP * rest * unit),
              "MEASURES": "",
              "PRINTS": "\n".join(net_prints(cell, flat, "[last]"))}
     deck = decks.fill(HELD_DECK, fields, [point], includes)

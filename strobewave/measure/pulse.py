@@ -97,8 +97,10 @@ def clock_vector(header, edges, initial, pulse):
     for (before, _), (after, _) in zip(points, points[1:]):
         if after <= before:
             raise MeasureError(f"clock waveform: time {after:g} does not follow {before:g}")
-    return "[ " + " ".join(f"{decks.si(t * unit)} {decks.si(v * header.vdd)}"
-                           for t, v in points) + " ]"
+    try:
+        return decks.vector([(time, level * header.vdd) for time, level in points], unit)
+    except decks.DeckError as error:
+        raise MeasureError(f"clock waveform: {error}") from None
 
 
 # ------------------------------------------------------------------------------
@@ -172,9 +174,9 @@ def point_fields(cell, header, stimulus, times):
         lines.append(f"alter @v{pin}[pwl] = {vector}")
     return {
         "ALTERS": "\n".join(lines),
-        "STEP": decks.si(stimulus.step * unit),
-        "STOP": decks.si(stimulus.stop * unit),
-        "WINDOW": decks.si(stimulus.window * unit),
+        "STEP": decks.step_text(stimulus.step * unit),
+        "STOP": decks.time_text(stimulus.stop * unit),
+        "WINDOW": decks.time_text(stimulus.window * unit),
         "CLOCK": clock,
         "CLOCK_RISE_LEVEL": decks.si(header.fraction("input_threshold_pct_rise") * header.vdd),
         "CLOCK_FALL_LEVEL": decks.si(header.fraction("input_threshold_pct_fall") * header.vdd),

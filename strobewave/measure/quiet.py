@@ -168,17 +168,17 @@ def build_decks(cell, header, netlist, modelcard, includes, edges=None, slews=No
         points, meta = [], []
         for row, slew in enumerate(slews):
             schedule, (window, end, stop) = stimulus(cell, header, edge, slew)
-            holds, prints = output_fields(cell, decks.si(window * unit), decks.si(stop * unit))
+            holds, prints = output_fields(cell, decks.time_text(window * unit), decks.time_text(stop * unit))
             points.append({
                 "ID": f"{edge.name}_{row}",
                 "PIN": edge.pin,
                 "DIR": edge.direction,
                 "LEVEL": decks.si(threshold_level(header, edge.direction)),
                 "ALTERS": alters(schedule, header),
-                "STEP": decks.si(schedule.step * unit),
-                "STOP": decks.si(stop * unit),
-                "WINDOW": decks.si(window * unit),
-                "END": decks.si(end * unit),
+                "STEP": decks.step_text(schedule.step * unit),
+                "STOP": decks.time_text(stop * unit),
+                "WINDOW": decks.time_text(window * unit),
+                "END": decks.time_text(end * unit),
                 "HOLDS": holds,
                 "PRINTS": prints,
             })

@@ -162,16 +162,16 @@ def build_decks(cell, header, cycles, slew, load, netlist, modelcard, includes):
         for index, output in enumerate(cell.outputs()):
             for step_number, time in enumerate(cycle.times):
                 name = f"v_{index}_{step_number}"
-                levels.append(f"meas tran {name} find v({output}) at={decks.si(time * unit)}")
+                levels.append(f"meas tran {name} find v({output}) at={decks.time_text(time * unit)}")
                 prints.append(f"print {name}")
             levels.append(f"let v_{index}_end = v({output})[length(time) - 1]")
             prints.append(f"print v_{index}_end")
         points.append({
             "ID": f"cycle_{number}",
             "ALTERS": alters(schedule, header),
-            "STEP": decks.si(schedule.step * unit),
-            "STOP": decks.si(schedule.stop * unit),
-            "START": decks.si(schedule.window * unit),
+            "STEP": decks.step_text(schedule.step * unit),
+            "STOP": decks.time_text(schedule.stop * unit),
+            "START": decks.time_text(schedule.window * unit),
             "LEVELS": "\n".join(levels),
             "PRINTS": "\n".join(prints),
         })

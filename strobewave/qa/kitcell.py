@@ -7,6 +7,9 @@ from pathlib import Path
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
+# resistors below this many ohms become zero-volt sources (KLU's accuracy)
+SHORT_BELOW = 1e-3
+
 
 class KitCellError(Exception):
     pass
@@ -33,11 +36,22 @@ def blocks_of(text):
     return blocks
 
 
+def short(card):
+    """A resistor card of under SHORT_BELOW ohms as a zero-volt source, else the card."""
+    words = card.split()
+    try:
+        ohms = float(words[3])
+    except (IndexError, ValueError):
+        raise KitCellError(f"resistor card '{card}' has no plain value in ohms") from None
+    return f"v{words[0]} {words[1]} {words[2]} 0" if ohms < SHORT_BELOW else card
+
+
 def cell_text(netlist, cell):
     """The cell and its called subcircuits, devices renamed M to N with W dropped.
 
     ngspice routes a device to an OSDI model only by the letter N, and BSIM-CMG
-    sizes a fin device by nfin and refuses W.
+    sizes a fin device by nfin and refuses W. The kit's 10 micro-ohm resistors
+    are written as shorts, as the prepared netlist writes them.
     """
     blocks = blocks_of(Path(netlist).read_text())
     if cell not in blocks:
@@ -63,6 +77,8 @@ def cell_text(netlist, cell):
                 words = card.split()
                 card = " ".join(["N" + words[0][1:]] + [word for word in words[1:]
                                  if not word.lower().startswith("w=") and not word.startswith("$")])
+            elif card[:1] and card[0] in "rR":
+                card = short(card)
             lines.append(card)
     return "\n".join(lines) + "\n"
 
