@@ -1,6 +1,6 @@
 strobewave held deck
 * ==============================================================================
-* held.sp      One state held from its solution at rest
+* held.sp      One state held with static inputs from given nets
 * ==============================================================================
 
 .include "{{MODELCARD}}"
@@ -17,8 +17,8 @@ vss VSS 0 0
 {{DUT}}
 cload {{OUTPUT}} 0 {{LOAD}}
 
-* every net of the cell starts at its solution at rest; without uic the
-* device nodes are solved around them before the hold
+* every net of the cell starts at the given voltage; without uic the device
+* nodes are solved around them before the hold
 {{INITIAL}}
 
 .control

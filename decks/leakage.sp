@@ -5,13 +5,11 @@ strobewave leakage deck
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit abstol={{ABSTOL}}{{OPTIONS}}
+.option klu noinit abstol={{ABSTOL}}
 .temp {{TEMP}}
 
-* supplies and stimulus; the supply is held from the start, since a hold that
-* ramped it up ran about 100 times slower (SDFHx1 at tt: 106 s for the first
-* 60 ns against 1.09 s) for a cause not found
-vdd VDD 0 {{VDD}}
+* supplies and stimulus
+vdd VDD 0 pwl(0 0 {{RAMP}} {{VDD}})
 vss VSS 0 0
 {{SOURCES}}
 
@@ -25,9 +23,8 @@ set numdgt=12
 *@point
 echo "point {{ID}}"
 {{ALTERS}}
-tran {{STEP}} {{STOP}} 0 {{MAX_STEP}}
+tran {{STEP}} {{STOP}} 0 {{STEP}}
 let t_stop = time[length(time) - 1]
-{{MEASURES}}
 let last = length(time) - 1
 {{PRINTS}}
 print t_stop

@@ -9,6 +9,7 @@ import pytest
 from strobewave.nets import Device, Flat, Resistor
 
 from strobewave import plan
+from strobewave import deck as decks
 from strobewave.measure import MeasureError, leakage
 from strobewave.qa import leakage as check
 
@@ -216,19 +217,27 @@ def test_decks_print_every_net_and_device(cell, header, tmp_path):
     assert ".ic v(xdut.b)=0.2" in held.text and 'v("xdut.a")[last]' in held.text
 
 
-def test_long_hold_averages_at_first_order(cell, header, tmp_path):
+def test_clock_in_at_the_edge_step_and_long_hold_static(cell, header, tmp_path):
     netlist = tmp_path / "cell.sp"
     netlist.write_text("* empty\n")
-    short, long = (leakage.clock_in_decks(cell, header, "cell.sp", str(header.path),
-                                          [netlist, header.path], FLAT, [STATE], hold,
-                                          again=hold > 50, average=hold > 50)[0]
-                   for hold in (50, 80000))
-    assert ".option klu noinit abstol=1e-11\n" in short.text and "meas tran" not in short.text
-    assert ".option klu noinit abstol=1e-11 maxord=1\n" in long.text
+    clock_in = leakage.clock_in_decks(cell, header, "cell.sp", str(header.path),
+                                      [netlist, header.path], FLAT, [STATE])[0]
+    fast = header.template("delay").indices[0][0]
+    step = decks.step_text(leakage.max_step(header, fast) * 1e-12)
+    assert f" 0 {step}\n" in clock_in.text and "maxord" not in clock_in.text
+    assert ".option klu noinit abstol=1e-11\n" in clock_in.text and "meas tran" not in clock_in.text
+    assert clock_in.meta["schedule"].stop - clock_in.meta["schedule"].window == pytest.approx(
+        leakage.CLOCK_IN * header.windows.settle(leakage.light(header)), rel=1e-9)
+
+    start = {net: 0.1 for net in leakage.solved_nets(cell, FLAT)}
+    long = leakage.held_deck(cell, header, "cell.sp", str(header.path), [netlist, header.path],
+                             FLAT, STATE, start, 80000, average=True)
+    window = header.windows.settle(leakage.light(header))
+    assert f" 0 {decks.step_text(window * 1e-12)}\n" in long.text
+    assert "alter @v" not in long.text and "vD D 0 0.7" in long.text
     assert "meas tran i_vdd_late avg i(vdd)" in long.text and "print i_d_early" in long.text
     assert 'let n_0003 = v("qn")[last]' in long.text
-    assert long.meta["schedule"].stop - short.meta["schedule"].stop == pytest.approx(
-        (80000 - 50) * header.windows.settle(leakage.light(header)), rel=1e-9)
+    assert long.meta["stop"] == pytest.approx(80000 * window, rel=1e-9)
 
 
 def test_missing_netlist_fails(cell, tmp_path):

@@ -248,48 +248,19 @@ def test_failed_first_point_leaves_the_row_unsearched(prepared):
 # ------------------------------------------------------------------------------
 
 class Aborting(Synthetic):
-    """Aborts every deck whose points use the first step, as a cached runner would report it."""
-
-    def __init__(self, header, flips, abort_again=False):
-        super().__init__(header, flips)
-        self.abort_again = abort_again
-        self.cached = {}
-        self.cache = self
-
-    def get(self, digest):
-        return self.cached.get(digest)
+    """Aborts every deck that holds a probe of 40 ps, as the runner reports a stopped deck."""
 
     def run(self, built, label=""):
         results = super().run(built, label)
-        failed = [deck for deck in built if any(
-            probe.width == 40.0 and (self.abort_again or not probe.again)
-            for probe, _, _ in deck.meta["probes"])]
-        for deck, result in zip(built, results):
-            if deck not in failed:
-                self.cached[deck.hash] = result
-        if failed:
-            raise RunError(f"{len(failed)} of {len(built)} decks failed; first:\nTimestep too small")
+        if any(probe.width == 40.0 for deck in built for probe, _, _ in deck.meta["probes"]):
+            raise RunError("1 of 2 decks failed; first:\nTimestep too small")
         return results
 
 
-def test_aborted_deck_run_again_finer(prepared):
+def test_aborted_deck_stands(prepared):
+    # the deck grid cures the stop at a PWL corner, so no probe is run again
     kit, header, cell, netlist = prepared
-    probes = [Probe("high", {"D": 0}, 20.0, width, meta={"n": n})
-              for n, width in enumerate((30.0, 40.0, 50.0, 60.0))]
-    runner = Aborting(header, lambda *_: 45.0)
-    found = pulse.run_probes(cell, header, probes, runner, str(netlist), "m.pm", [netlist], "x")
-    assert sorted(probe.meta["n"] for probe, _, _, _ in found) == [0, 1, 2, 3]
-    again = {probe.width: (probe.again, stimulus.step) for probe, stimulus, _, _ in found}
-    # the deck of 30 and 40 ps is run again one point to a deck, 50 and 60 ps are not
-    assert [width for width, (flag, _) in sorted(again.items()) if flag] == [30.0, 40.0]
-    assert again[40.0][1] == pytest.approx(pulse.FINER * again[50.0][1])
-    assert [pulse.verdict(header, *entry[:3], entry[3]) for entry in
-            sorted(found, key=lambda entry: entry[0].width)] == [False, False, True, True]
-
-
-def test_second_abort_stands(prepared):
-    kit, header, cell, netlist = prepared
-    probes = [Probe("high", {"D": 0}, 20.0, width) for width in (40.0, 50.0)]
+    probes = [Probe("high", {"D": 0}, 20.0, width) for width in (30.0, 40.0, 50.0, 60.0)]
     with pytest.raises(RunError, match="Timestep too small"):
-        pulse.run_probes(cell, header, probes, Aborting(header, lambda *_: 45.0, abort_again=True),
+        pulse.run_probes(cell, header, probes, Aborting(header, lambda *_: 45.0),
                          str(netlist), "m.pm", [netlist], "x")

@@ -32,20 +32,15 @@ HELD_DECK = "held.sp"
 # every net is read at the end as the nodeset of the solve at rest. The hold
 # needs only to bring each net near its level; the solve does the rest.
 CLOCK_IN = 50
-# largest time step over a hold, in settling windows
+# largest time step of a hold with its inputs static, in settling windows
 HOLD_STEP = 1.0
-# integration of a deck run again after ngspice stopped it: first order
-# (backward Euler), which is enough for a state held still. SDFHx1's clock-in
-# decks at tt stop at node n_m0_g with every option that the runner tries and
-# run with this one.
-AGAIN = " maxord=1"
 
 # Newton tolerances of the solve at rest. abstol is ngspice's default 1 pA
 # here, since no transient step is cut by it.
 TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6}
 # The solve at rest is direct Newton iteration from the nodesets alone (rest.sp
-# says why). A state that it cannot solve is held from its clocked-in state
-# instead, HOLD settling windows at first, and its power is the dissipated
+# says why). A state that it cannot solve is held from the nets at the end of
+# its clock-in run instead, HOLD settling windows at first, and its power is the dissipated
 # power at the end where the power from the supply currents moved by no more
 # than SETTLED or SETTLED_FLOOR between the last two quarters of the hold;
 # else it is held again at GROWTH times the hold, up to TRIALS holds, and then
@@ -124,36 +119,37 @@ def light(header):
     return header.template("delay").indices[1][0]
 
 
-def stimulus(cell, header, state, hold=CLOCK_IN, step=HOLD_STEP, share=0.25):
+def stimulus(cell, header, state, hold=CLOCK_IN):
     """The stored level clocked in, then the inputs moved to the state and held.
 
-    The schedule's early and window times bound the last two shares of the
-    hold, over which a long hold averages its supply currents.
+    Every edge is the delay template's fastest, and the largest step is tied
+    to it for the whole run, as in the edge decks. With a step of one settling
+    window instead, ngspice crossed the clock-in edges and the latch flips
+    that follow them in steps of several ps, and then no shorter step
+    converged (DFFHQNx1 at ff, 302 ps, QN falling; SDFHx1 at tt, 1.353 ns, its
+    master falling at 33 mV/ps); both ran with a largest step of 10 ps or less.
     """
     clock = cell.clock()
-    # slow edges let the hold take long steps without losing the solver
-    quick = header.template("delay").indices[0][-1]
+    fast = header.template("delay").indices[0][0]
     first = cell.ff["state"][0]
     data = storing(cell, state[first], state)
-    schedule, _, ready = clock_in(cell, header, data, light(header), quick)
+    schedule, _, ready = clock_in(cell, header, data, light(header), fast)
     rest = settle(header, light(header))
     at = ready
     if state[clock]:
         # the rising clock captures the same data again
-        schedule.add(clock, at, "rise", quick)
-        at += decks.duration(header, "rise", quick) + rest
+        schedule.add(clock, at, "rise", fast)
+        at += decks.duration(header, "rise", fast) + rest
     moved = False
     for pin, level in data.items():
         if state[pin] != level:
-            schedule.add(pin, at, "rise" if state[pin] else "fall", quick)
+            schedule.add(pin, at, "rise" if state[pin] else "fall", fast)
             moved = True
     if moved:
-        at += decks.duration(header, "rise", quick) + rest
-    length = hold * rest
-    schedule.early = at + (1 - 2 * share) * length
-    schedule.window = at + (1 - share) * length
-    schedule.stop = at + length
-    schedule.step = step * rest
+        at += decks.duration(header, "rise", fast) + rest
+    schedule.window = at
+    schedule.stop = at + hold * rest
+    schedule.step = max_step(header, fast)
     return schedule
 
 
@@ -362,38 +358,22 @@ def load_fields(cell, header, netlist, modelcard):
             "LOAD": decks.si(light(header) * header.unit_scale["capacitive_load_unit"])}
 
 
-def clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hold=CLOCK_IN,
-                   again=False, average=False):
-    """One deck a state: clocked in, held, and every net read at the end.
-
-    With average, the supply currents are averaged over the last two shares
-    of the hold, as a long hold judges how far it has settled.
-    """
+def clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hold=CLOCK_IN):
+    """One deck a state: clocked in, held, and every net read at the end."""
     unit = header.unit_scale["time_unit"]
-    fields = {**load_fields(cell, header, netlist, modelcard), "OPTIONS": AGAIN if again else ""}
+    fields = load_fields(cell, header, netlist, modelcard)
     built = []
     for state in wanted:
         schedule = stimulus(cell, header, state, hold)
-        measures, prints = [], []
-        if average:
-            for name, source in sources(cell):
-                for share, begin, finish in (("late", schedule.window, schedule.stop),
-                                             ("early", schedule.early, schedule.window)):
-                    label = f"i_{name.lower()}_{share}"
-                    measures.append(f"meas tran {label} avg i({source}) "
-                                    f"from={decks.time_text(begin * unit)} to={decks.time_text(finish * unit)}")
-                    prints.append(f"print {label}")
         point = {
             "ID": point_id(state),
             "ALTERS": alters(schedule, header),
-            "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0]) * unit),
-            "MAX_STEP": decks.step_text(schedule.step * unit),
+            "STEP": decks.step_text(schedule.step * unit),
             "STOP": decks.time_text(schedule.stop * unit),
-            "MEASURES": "\n".join(measures),
-            "PRINTS": "\n".join(prints + net_prints(cell, flat, "[last]")),
+            "PRINTS": "\n".join(net_prints(cell, flat, "[last]")),
         }
         deck = decks.fill(CLOCK_IN_DECK, fields, [point], includes)
-        deck.meta = {"state": state, "schedule": schedule, "hold": hold, "again": again}
+        deck.meta = {"state": state, "schedule": schedule, "hold": hold}
         built.append(deck)
     return built
 
@@ -424,22 +404,38 @@ def rest_deck(cell, header, modelcard, short, state, start, tolerances):
     return deck
 
 
-def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, hold):
-    """The state held for hold settling windows from its solution at rest."""
+def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, hold,
+              average=False, share=0.25):
+    """The state held for hold settling windows with its inputs static, every net from start.
+
+    With average, the supply currents are averaged over the last two shares
+    of the hold, as a long hold judges how far it has settled.
+    """
     unit = header.unit_scale["time_unit"]
     rest = settle(header, light(header))
+    stop = hold * rest
+    window, early = (1 - share) * stop, (1 - 2 * share) * stop
     fields = {**load_fields(cell, header, netlist, modelcard),
               "LEVELS": levels(cell, header, state),
               "INITIAL": "\n".join(f".ic v({net})={decks.si(start[net])}"
                                    for net in solved_nets(cell, flat))}
+    measures, prints = [], []
+    if average:
+        for name, source in sources(cell):
+            for label, begin, finish in (("late", window, stop), ("early", early, window)):
+                measure = f"i_{name.lower()}_{label}"
+                measures.append(f"meas tran {measure} avg i({source}) "
+                                f"from={decks.time_text(begin * unit)} "
+                                f"to={decks.time_text(finish * unit)}")
+                prints.append(f"print {measure}")
     point = {"ID": point_id(state),
              "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0]) * unit),
-             "STOP": decks.time_text(hold * rest * unit),
+             "STOP": decks.time_text(stop * unit),
              "MAX_STEP": decks.step_text(HOLD_STEP * rest * unit),
-             "MEASURES": "",
-             "PRINTS": "\n".join(net_prints(cell, flat, "[last]"))}
+             "MEASURES": "\n".join(measures),
+             "PRINTS": "\n".join(prints + net_prints(cell, flat, "[last]"))}
     deck = decks.fill(HELD_DECK, fields, [point], includes)
-    deck.meta = {"state": state, "hold": hold, "stop": hold * rest}
+    deck.meta = {"state": state, "hold": hold, "stop": stop}
     return deck
 
 
@@ -460,41 +456,26 @@ def run_each(runner, built, label):
 # ------------------------------------------------------------------------------
 
 def clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat, wanted,
-                  hold=CLOCK_IN, average=False, label="leakage, clock-in"):
+                  label="leakage, clock-in"):
     """Every net at the end of each state's clock-in run, with the run's own values.
 
-    A deck that ngspice stops is run again at the other integration order,
-    and a second failure stands. A short clock-in runs at the default order
-    first and then at first order. A long hold (average) runs at first order
-    first: at the default order a DFFHQx4 hold of 80,000 windows at tt crept
-    for 45 minutes before ngspice stopped it with "timestep too small" at
-    0.41 ns, at node n_m0_g. Two of SDFHx1's holds of 10,000 windows stop at
-    first order (at 1.35 ns, at the same node) and run at the default order.
-    Returns a list of (values, again) in the order of wanted.
+    A run that fails raises, naming the state.
     """
-    built = clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hold,
-                           again=average, average=average)
-    results = run_each(runner, built, label)
-    failed = [deck.meta["state"] for deck, result in zip(built, results) if result is None]
-    if failed:
-        retried = clock_in_decks(cell, header, netlist, modelcard, includes, flat, failed, hold,
-                                 again=not average, average=average)
-        again = dict(zip([point_id(state) for state in failed],
-                         runner.run(retried, f"{label}, again")))
+    built = clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted)
+    results = runner.run(built, label)
+    unit = header.unit_scale["time_unit"]
     found = []
     for deck, result in zip(built, results):
         state = deck.meta["state"]
-        key = point_id(state)
         where = f"leakage of {when(cell, state)}, clock-in"
-        values = (result if result is not None else again[key]).get(key)
+        values = result.get(point_id(state))
         if values is None:
             raise MeasureError(f"{where}: no result")
-        unit = header.unit_scale["time_unit"]
         close(_number(values, "t_stop", where) / unit, deck.meta["schedule"].stop, 1e-3,
               f"{where}: transient end")
         volts, currents = read_solution(cell, header, state, flat, values, where)
         found.append({"values": values, "volts": volts, "currents": currents,
-                      "again": (result is None) != average, "schedule": deck.meta["schedule"]})
+                      "schedule": deck.meta["schedule"]})
     return found
 
 
@@ -526,39 +507,66 @@ def hold_powers(cell, header, state, values, where):
                  for share in ("late", "early"))
 
 
+def held_run(cell, header, runner, netlist, modelcard, includes, flat, starts, hold, label):
+    """Each (state, start) held hold windows with supply averages; (values, volts, currents).
+
+    An entry is None where the run failed; the reason is the runner's.
+    """
+    built = [held_deck(cell, header, netlist, modelcard, includes, flat, state, start, hold,
+                       average=True) for state, start in starts]
+    results = run_each(runner, built, label)
+    unit = header.unit_scale["time_unit"]
+    found = []
+    for deck, result in zip(built, results):
+        state = deck.meta["state"]
+        values = None if result is None else result.get(point_id(state))
+        if values is None:
+            found.append(None)
+            continue
+        where = f"leakage of {when(cell, state)}, held {hold:g} windows"
+        close(_number(values, "t_stop", where) / unit, deck.meta["stop"], 1e-3,
+              f"{where}: transient end")
+        volts, currents = read_solution(cell, header, state, flat, values, where)
+        found.append((values, volts, currents))
+    return found
+
+
 def held_states(cell, header, runner, netlist, modelcard, includes, flat, unsolved, label):
-    """States that the solve at rest left unsolved, each held from its clocked-in state.
+    """States that the solve at rest left unsolved, each held from its clocked-in nets.
 
     unsolved holds (number, state, clock-in nets). Returns (number, entry)
-    pairs; a state that has not settled after TRIALS holds raises.
+    pairs; a state whose hold fails, or that has not settled after TRIALS
+    holds, raises.
     """
     found, hold, left = [], HOLD, list(unsolved)
     for trial in range(TRIALS):
         if not left:
             break
-        runs = clock_in_nets(cell, header, runner, netlist, modelcard, includes, flat,
-                             [state for _, state, _ in left], hold=hold, average=True,
-                             label=f"{label}, held {hold:g}")
+        runs = held_run(cell, header, runner, netlist, modelcard, includes, flat,
+                        [(state, start) for _, state, start in left], hold,
+                        f"{label}, held {hold:g}")
         still = []
         for (number, state, start), run in zip(left, runs):
             where = f"leakage of {when(cell, state)}, held {hold:g} windows"
-            late, early = hold_powers(cell, header, state, run["values"], where)
-            check_levels(cell, header, state, run["volts"], start, flat, where)
+            if run is None:
+                raise MeasureError(f"{where}: the run failed")
+            values, volts, currents = run
+            late, early = hold_powers(cell, header, state, values, where)
+            check_levels(cell, header, state, volts, start, flat, where)
             drift = late - early
             if abs(drift) > SETTLED * abs(late) + SETTLED_FLOOR:
                 still.append((number, state, start, drift))
                 continue
             found.append((number, {
                 "state": dict(state), "when": when(cell, state),
-                "power": dissipated(flat, run["volts"], run["currents"]),
+                "power": dissipated(flat, volts, currents),
                 "supply_power": late, "closure": None, "residuals": [], "solved_by": "held",
-                "hold": hold, "drift": drift, "clock_in_again": run["again"],
-                "volts": run["volts"], "start": start}))
+                "hold": hold, "drift": drift, "volts": volts, "start": start}))
         left = [item[:3] for item in still]
         if still and trial == TRIALS - 1:
             _, state, _, drift = still[0]
             raise MeasureError(f"leakage of {when(cell, state)}: the solve at rest failed, and "
-                               f"held from its clocked-in state it has not settled after "
+                               f"held from its clocked-in nets it has not settled after "
                                f"{TRIALS} holds up to {hold:g} windows (power moved "
                                f"{drift:.3g} W over the last two quarters)")
         hold *= GROWTH
@@ -592,7 +600,7 @@ def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, labe
              for state, start in zip(wanted, starts)]
     results = run_each(runner, built, f"{label}, at rest")
     entries, unsolved = [], []
-    for state, start, result, began in zip(wanted, starts, results, started):
+    for state, start, result in zip(wanted, starts, results):
         where = f"leakage of {when(cell, state)}, at rest"
         values = None if result is None else result.get(point_id(state))
         if values is None:
@@ -601,7 +609,7 @@ def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, labe
             continue
         solution = solve(cell, header, short, state, values, start, where)
         entries.append({"state": dict(state), "when": when(cell, state), **solution,
-                        "clock_in_again": began["again"], "start": start})
+                        "start": start})
     for number, entry in held_states(cell, header, runner, netlist, modelcard, includes, flat,
                                      unsolved, label):
         entries[number] = entry

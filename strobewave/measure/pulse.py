@@ -8,7 +8,6 @@ import numpy
 
 from .. import deck as decks
 from ..plan import Stimulus, first_edge, max_step, opposite_levels, settle
-from ..runner import RunError
 from . import MeasureError, close, common_fields
 from .constraint import fast, load
 from .search import LIMIT, RESOLUTION, Search, WIDTH
@@ -19,7 +18,6 @@ RAIL = 0.10             # a settled output lies within this share of a rail
 HALF = 0.5              # crossings are counted at half the swing
 CHUNK = 2               # probes a deck, so that a round of four tables fills two workers
 PATIENCE = 2            # settling windows allowed after the pulse ends
-FINER = 0.8             # share of the largest step when a point is run again
 
 # pulse level and its Liberty group
 GROUPS = {"high": "rise_constraint", "low": "fall_constraint"}
@@ -35,7 +33,6 @@ class Probe:
     slew: float             # clock transition
     width: float            # between the clock's threshold crossings
     meta: dict = field(default_factory=dict)
-    again: bool = False     # run again with a finer step after ngspice aborted it
 
 
 def when(cell, state):
@@ -150,7 +147,7 @@ def schedule(cell, header, probe):
                 second_start + decks.duration(header, second, probe.slew))
     stimulus.window = began
     stimulus.stop = ended + PATIENCE * rest
-    stimulus.step = max_step(header, probe.slew) * (FINER if probe.again else 1.0)
+    stimulus.step = max_step(header, probe.slew)
 
     output = cell.outputs()[0]
     return stimulus, {
@@ -206,27 +203,9 @@ def build_decks(cell, header, probes, netlist, modelcard, includes, dut=None, ch
 
 
 def run_probes(cell, header, probes, runner, netlist, modelcard, includes, label):
-    """Printed values of each probe, in order, with its stimulus and times.
-
-    ngspice can abort a transient of this kit at a PWL breakpoint with
-    "timestep too small" far from any flip (a high pulse of 30.78125 ps at 40 ps
-    slew, while 30.78 and 30.79 ps ran and lost the level alike). A deck that
-    fails is therefore run again one point to a deck with a finer largest step,
-    and a second failure stands.
-    """
+    """Printed values of each probe, in order, with its stimulus and times."""
     built = build_decks(cell, header, probes, netlist, modelcard, includes)
-    try:
-        results = runner.run(built, label)
-    except RunError:
-        good = [deck for deck in built if runner.cache.get(deck.hash) is not None]
-        kept = {deck.hash for deck in good}
-        again = [Probe(**{**probe.__dict__, "again": True}) for deck in built if deck.hash not in kept
-                 for probe, _, _ in deck.meta["probes"]]
-        if not again:
-            raise
-        retried = build_decks(cell, header, again, netlist, modelcard, includes, chunk=1)
-        results = (runner.run(good, label) if good else []) + runner.run(retried, f"{label}, again")
-        built = good + retried
+    results = runner.run(built, label)
     found = []
     for deck, result in zip(built, results):
         for (probe, stimulus, times), point in zip(deck.meta["probes"], deck.points):
@@ -280,7 +259,6 @@ class Table:
     when: str
     index_1: list           # clock transition
     searches: dict = field(default_factory=dict)
-    again: list = field(default_factory=list)   # (slew, width) run again with a finer step
 
     @property
     def group(self):
@@ -339,8 +317,6 @@ def run_tables(cell, header, tables, runner, netlist, modelcard, includes):
                                                          modelcard, includes,
                                                          f"pulse width round {rounds}"):
             table, i = probe.meta["table"], probe.meta["point"]
-            if probe.again:
-                table.again.append([table.index_1[i], probe.width])
             table.searches[i].feed(probe.width, verdict(header, probe, stimulus, times, values))
     return rounds
 
@@ -362,8 +338,8 @@ def table_record(table, template):
             failed.append(f"{table.name} ({slew:g}): {search.reason}")
     return {
         "level": table.level, "template": template, "index_1": table.index_1,
-        "values": values, "searches": records, "failed": failed, "run_again": table.again,
-        "limit": LIMIT, "resolution": RESOLUTION, "finer_step": FINER,
+        "values": values, "searches": records, "failed": failed,
+        "limit": LIMIT, "resolution": RESOLUTION,
     }
 
 

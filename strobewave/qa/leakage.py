@@ -146,29 +146,32 @@ def held_from_rest(cell, header, runner, built, flat, entries, hold):
 
 
 def clocked_in(cell, header, runner, built, flat, entries, config):
-    """Dissipated power at the end of each state's long hold from its clocked-in state.
+    """Dissipated power at the end of each state's long hold from its clocked-in nets.
 
-    Returns (power, late, early, reason) for each entry: late and early are
-    the powers from the supply currents over the last two quarters.
+    The hold starts from the nets at the end of the state's clock-in run with
+    its inputs static. Returns (power, late, early, reason) for each entry:
+    late and early are the powers from the supply currents over the last two
+    quarters.
     """
-    try:
-        runs = leakage.clock_in_nets(cell, header, runner, built.netlist, str(built.modelcard),
-                                     built.includes, flat, [entry["state"] for entry in entries],
-                                     hold=config["hold"], average=True,
-                                     label="leakage check, clocked in")
-    except (MeasureError, RunError) as error:
-        return [(None, None, None, str(error)) for _ in entries]
+    runs = leakage.held_run(cell, header, runner, built.netlist, str(built.modelcard),
+                            built.includes, flat,
+                            [(entry["state"], entry["start"]) for entry in entries],
+                            config["hold"], "leakage check, clocked in")
     found = []
     for entry, run in zip(entries, runs):
         where = f"leakage of {entry['when']}, clocked in and held"
+        if run is None:
+            found.append((None, None, None, "the run failed"))
+            continue
+        values, volts, currents = run
         try:
-            late, early = leakage.hold_powers(cell, header, entry["state"], run["values"], where)
-            leakage.check_levels(cell, header, entry["state"], run["volts"], entry["start"], flat,
+            late, early = leakage.hold_powers(cell, header, entry["state"], values, where)
+            leakage.check_levels(cell, header, entry["state"], volts, entry["start"], flat,
                                  where)
         except MeasureError as error:
             found.append((None, None, None, str(error)))
             continue
-        found.append((leakage.dissipated(flat, run["volts"], run["currents"]), late, early, ""))
+        found.append((leakage.dissipated(flat, volts, currents), late, early, ""))
     return found
 
 

@@ -39,7 +39,6 @@ class Point:
     below: bool | None = None   # level held at written - margin
     flip: float | None = None   # least width held, from a search started at the two runs
     runs: int = 0
-    again: int = 0              # runs made again with a finer step after an ngspice abort
     note: str = ""
 
     @property
@@ -185,8 +184,6 @@ def run_points(cell, header, checks, runner, netlist, modelcard, includes):
             for probe, stimulus, times, values in found:
                 held = pulse.verdict(header, probe, stimulus, times, values)
                 probe.meta["search"].feed(probe.width, held)
-                if probe.again:
-                    probe.meta["point"].again += 1
         except MeasureError as error:
             raise CheckError(str(error)) from None
     for check, point, search in searches:
@@ -310,10 +307,6 @@ def report(results, command):
                     f"| {check.name} | {point.slew:g} | {point.written:.2f} | "
                     f"{'yes' if point.above else 'no'} | {'yes' if point.below else 'no'} | "
                     f"{flip} | {distance} | {point.runs} | {point.verdict} |")
-        again = sum(point.again for check in result["checks"] for point in check.points)
-        if again:
-            lines += ["", f"ngspice aborted {again} of these runs at a breakpoint, and each was "
-                      "made again with a finer largest step."]
         if result["misses"]:
             lines += ["", "The misses are listed below.", ""] + [f"- {miss}" for miss in result["misses"]]
     return "\n".join(lines) + "\n"
