@@ -13,7 +13,10 @@ from .deck import DeckError
 from .logic import LogicError
 from .measure import MeasureError
 from .plan import PlanError
-from .runner import RunError
+from .runner import RunError, writable
+
+# commands that write under the build and output folders, checked before any run
+WRITES = ("model", "liberty", "verilog")
 
 ERRORS = (kits.KitError, headers.HeaderError, models.ModelError, PlanError, DeckError,
           MeasureError, RunError, LogicError, report.ReportError)
@@ -163,7 +166,8 @@ def main(argv=None):
         sub = commands.add_parser(name, help=helptext)
         sub.add_argument("cell", help="requested cell name, such as DFFHQNx1")
         sub.add_argument("corner", help="tt, ff or ss")
-        sub.add_argument("-j", "--jobs", type=int, default=None, help="ngspice workers")
+        sub.add_argument("-j", "--jobs", type=int, default=None,
+                         help="ngspice workers (default, and 0: every core this process may use)")
         if name == "model":
             sub.add_argument("--parts", default=None,
                              help="parts to build, such as arc,capacitance,constraint:SI "
@@ -192,6 +196,9 @@ def main(argv=None):
     if args.out is None:
         args.out = args.build
     try:
+        if args.command in WRITES:
+            for folder, role in ((args.build, "build"), (args.out, "output")):
+                writable(folder, role)
         return args.function(args)
     except ERRORS as error:
         print(f"strobewave: {error}", file=sys.stderr)

@@ -30,6 +30,8 @@ class Deck:
     points: list
     hash: str = ""
     meta: dict = field(default_factory=dict)
+    # what each point runs, such as its arc, slew and load, for failure messages
+    labels: dict = field(default_factory=dict)
 
 
 @functools.lru_cache(maxsize=1)
@@ -67,7 +69,11 @@ def substitute(text, fields, where):
 
 
 def fill(template, fields, points, includes, version=None):
-    """Deck text with the point block repeated once for each point."""
+    """Deck text with the point block repeated once for each point.
+
+    A point's 'where' entry, if it has one, says what the point runs (its arc,
+    slew and load), and names it when its run fails.
+    """
     path = DECKS / template
     if not path.is_file():
         raise DeckError(f"deck template missing: {path}")
@@ -88,8 +94,9 @@ def fill(template, fields, points, includes, version=None):
     for include in includes:
         digest.update(included_hash(include).encode())
     digest.update((version or ngspice_version()).encode())
+    labels = {point["ID"]: point.get("where", point["ID"]) for point in points}
     return Deck(name=template, text=text, includes=[str(i) for i in includes],
-                points=ids, hash=digest.hexdigest())
+                points=ids, hash=digest.hexdigest(), labels=labels)
 
 
 # ------------------------------------------------------------------------------

@@ -155,51 +155,83 @@ def with_option(text, option):
     raise RunError(f"the deck has no .option line to add {option} to")
 
 
+def stopped_point(output):
+    """The point whose run ngspice reported as fatal, or None.
+
+    ngspice goes on with the control script after a stopped transient, so the
+    point is the last one begun before the first fatal report.
+    """
+    current = None
+    for line in output.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("point "):
+            current = stripped[6:].strip()
+        elif any(word in stripped.lower() for word in FATAL):
+            return current
+    return None
+
+
+def log_name(deck, option=""):
+    """Name of the kept log of a failed run, one for each option tried."""
+    tag = "-" + option.replace("=", "-") if option else ""
+    return f"failed-{deck['hash'][:12]}{tag}.log"
+
+
 def run_in(folder, deck):
-    try:
-        return run_once(folder, deck)
-    except RunError as error:
-        if STALLED not in str(error).splitlines()[0].lower():
-            raise
-        first = str(error).splitlines()[0]
-    for number, option in enumerate(RERUNS):
+    """A deck's results; a stalled run is made again with each option of RERUNS.
+
+    Where every option fails, the error names the point that stopped, what it
+    runs, and each option tried with its kept log.
+    """
+    tried = []
+    for option in ("",) + RERUNS:
+        text = deck["text"] if not option else with_option(deck["text"], option)
         try:
-            result = run_once(folder, dict(deck, text=with_option(deck["text"], option)))
+            result = run_once(folder, dict(deck, text=text), option)
         except RunError as error:
-            if number == len(RERUNS) - 1 or STALLED not in str(error).splitlines()[0].lower():
-                raise
+            first = str(error).splitlines()[0]
+            tried.append((option or "default", first.rstrip(":")))
+            if STALLED not in first.lower() or option == RERUNS[-1]:
+                if len(tried) == 1:
+                    raise
+                lines = [f"{deck['name']} failed with each option tried; "
+                         + "; ".join(f"{name}: {why}" for name, why in tried)]
+                raise RunError("\n".join(lines + str(error).splitlines()[1:])) from None
             continue
-        result["rerun"] = {"option": option, "first": first}
+        if option:
+            result["rerun"] = {"option": option, "first": tried[0][1]}
         return result
 
 
-def run_once(folder, deck):
+def run_once(folder, deck, option=""):
     folder = Path(folder)
     path = folder / "deck.sp"
     path.write_text(deck["text"])
     log = folder / "deck.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     began = time.monotonic()
+    # line-buffered, so that a fatal report lands after the point it stopped in
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, env=env, check=False)
+        done = subprocess.run(["stdbuf", "-oL", "-eL", "ngspice", "-b", path.name], cwd=folder,
+                              stdout=stream, stderr=subprocess.STDOUT, env=env, check=False)
     seconds = time.monotonic() - began
     output = log.read_text(errors="replace")
     tail = "\n".join(output.splitlines()[-15:])
+    point = stopped_point(output)
+    where = (f"at point {point} ({deck.get('labels', {}).get(point, point)})" if point
+             else "before any point")
     # a fatal report comes first, since ngspice may exit 1 after a stopped transient
     fatal = fatal_lines(output)
-    if fatal:
-        kept = folder / f"failed-{deck['hash'][:12]}.log"
+    if fatal or done.returncode != 0:
+        kept = folder / log_name(deck, option)
         shutil.copy(log, kept)
-        raise RunError(f"ngspice reported '{fatal[0].strip()}' on {deck['name']} (log {kept}):\n{tail}")
-    if done.returncode != 0:
-        kept = folder / f"failed-{deck['hash'][:12]}.log"
-        shutil.copy(log, kept)
-        raise RunError(f"ngspice exited {done.returncode} on {deck['name']} (log {kept}):\n{tail}")
+        reason = (f"ngspice reported '{fatal[0].strip()}'" if fatal
+                  else f"ngspice exited {done.returncode}")
+        raise RunError(f"{reason} on {deck['name']} {where} (log {kept})\n{tail}")
     try:
         return {"points": parse(output, deck["points"]), "seconds": round(seconds, 3)}
     except RunError as error:
-        kept = folder / f"failed-{deck['hash'][:12]}.log"
+        kept = folder / log_name(deck, option)
         shutil.copy(log, kept)
         raise RunError(f"{deck['name']}: {error} (log {kept}):\n{tail}") from None
 
@@ -211,13 +243,41 @@ def _work(deck):
         return deck["hash"], None, str(error)
 
 
+def available_cores():
+    """The cores that this process may run on, as the scheduler allows it."""
+    return len(os.sched_getaffinity(0))
+
+
+def workers(jobs):
+    """Workers for a -j value: None or 0 means one for each core the process may use."""
+    if jobs is None or jobs == 0:
+        return available_cores()
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 0:
+        raise RunError(f"-j {jobs} is not a count of workers (0 means every core allowed)")
+    return jobs
+
+
+def writable(folder, role):
+    """Make sure a folder exists and takes files, before any run; raise a one-line error."""
+    path = Path(folder)
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+        probe = path / f".write-{os.getpid()}"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        reason = error.strerror or type(error).__name__
+        raise RunError(f"the {role} folder {path} cannot be written ({reason})") from None
+    return path
+
+
 class Runner:
     """Runs decks in a pool of workers, each in its own run folder."""
 
     def __init__(self, build, osdi, jobs=None, progress=True):
         self.build = Path(build)
         self.osdi = str(osdi)
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = workers(jobs)
         self.cache = Cache(self.build / "cache")
         self.progress = progress
         self.ran = 0
@@ -253,7 +313,7 @@ class Runner:
                 self.points_done += len(deck.points)
             else:
                 todo.append({"name": deck.name, "text": deck.text, "hash": deck.hash,
-                             "points": deck.points})
+                             "points": deck.points, "labels": deck.labels})
         left = sum(len(deck["points"]) for deck in todo)
         self._report(label, left)
         errors = []

@@ -219,7 +219,7 @@ def test_option_added():
 def fake_runs(monkeypatch, outcomes):
     texts = []
 
-    def run_once(folder, deck):
+    def run_once(folder, deck, option=""):
         texts.append(deck["text"])
         outcome = outcomes[len(texts) - 1]
         if isinstance(outcome, Exception):
@@ -277,3 +277,67 @@ def test_stall_seen_before_the_exit_status(monkeypatch, tmp_path):
     monkeypatch.setattr(runner_module.subprocess, "run", fake)
     with pytest.raises(RunError, match="^ngspice reported '.*Timestep too small"):
         runner_module.run_once(tmp_path, dict(DECK, points=["p0"]))
+
+
+# ------------------------------------------------------------------------------
+# A deck that ngspice stops, named with every option tried
+# ------------------------------------------------------------------------------
+
+def test_stopped_deck_names_its_point_and_every_option(monkeypatch, tmp_path, cases, kit):
+    monkeypatch.setattr(decks, "DECKS", cases)
+    deck = decks.fill("stall_deck.sp", {},
+                      [{"ID": "calm", "KICK": "0", "where": "no kick"},
+                       {"ID": "runaway", "KICK": "1e-3", "where": "a kick of 1 mA"}],
+                      [], version=VERSION)
+    with Runner(tmp_path / "build", kit.osdi, jobs=1, progress=False) as runner:
+        with pytest.raises(RunError) as raised:
+            runner.run([deck])
+        assert runner.cache.get(deck.hash) is None
+    message = str(raised.value)
+    first = message.splitlines()[1]
+    assert "failed with each option tried" in first
+    for option in ("default", "method=gear", "trtol=1"):
+        assert f"{option}: ngspice reported 'doAnalyses: TRAN:  Timestep too small" in first
+    assert first.count("at point runaway (a kick of 1 mA)") == 3
+    kept = sorted(path.name for path in (tmp_path / "build" / "run" / "w00").glob("failed-*.log"))
+    stem = f"failed-{deck.hash[:12]}"
+    assert kept == [f"{stem}-method-gear.log", f"{stem}-trtol-1.log", f"{stem}.log"]
+    assert "point runaway" in (tmp_path / "build" / "run" / "w00" / f"{stem}-trtol-1.log").read_text()
+
+
+def test_stopped_point_read_from_the_output():
+    output = "point a\nend a\npoint b\nTimestep too small\nx = 1\nend b\npoint c\nend c\n"
+    assert runner_module.stopped_point(output) == "b"
+    assert runner_module.stopped_point("point a\nend a\n") is None
+    assert runner_module.stopped_point("Timestep too small\npoint a\n") is None
+
+
+# ------------------------------------------------------------------------------
+# Workers and folders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("jobs, cores, want", [(None, {3}, 1), (0, {0, 5}, 2), (4, {0}, 4)])
+def test_workers_from_the_cores_allowed(monkeypatch, jobs, cores, want):
+    monkeypatch.setattr(runner_module.os, "sched_getaffinity", lambda pid: cores)
+    assert runner_module.workers(jobs) == want
+
+
+@pytest.mark.parametrize("jobs", [-1, 1.5, True])
+def test_workers_refused(jobs):
+    with pytest.raises(RunError, match="is not a count of workers"):
+        runner_module.workers(jobs)
+
+
+def test_folder_under_a_file_refused(tmp_path):
+    (tmp_path / "file").write_text("")
+    with pytest.raises(RunError, match="^the build folder .*file/build cannot be written"):
+        runner_module.writable(tmp_path / "file" / "build", "build")
+    assert runner_module.writable(tmp_path / "new" / "build", "build").is_dir()
+
+
+def test_folder_that_refuses_files(monkeypatch, tmp_path):
+    def refuse(self, *args, **options):
+        raise PermissionError(13, "Permission denied")
+    monkeypatch.setattr(runner_module.Path, "write_text", refuse)
+    with pytest.raises(RunError, match=r"output folder .* cannot be written \(Permission denied\)"):
+        runner_module.writable(tmp_path, "output")

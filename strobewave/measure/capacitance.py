@@ -82,6 +82,7 @@ def build_decks(cell, header, netlist, modelcard, includes, dut=None):
             schedule, windows = stimulus(cell, header, pin, state)
             point = {
                 "ID": f"{pin}_{number}",
+                "where": f"capacitance of {pin} in {state}",
                 "PIN": pin,
                 "ALTERS": alters(schedule, header),
                 "STEP": decks.step_text(schedule.step * unit),

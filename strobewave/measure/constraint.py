@@ -140,12 +140,19 @@ def build_decks(cell, header, probes, netlist, modelcard, includes):
             stimulus, times = schedule(cell, header, probe)
             point = point_fields(cell, header, probe, stimulus, times)
             point["ID"] = f"p{number}"
+            point["where"] = probe_text(probe)
             points.append(point)
             meta.append((probe, stimulus, times))
         deck = decks.fill(TEMPLATE, fields, points, includes)
         deck.meta = {"probes": meta}
         built.append(deck)
     return built
+
+
+def probe_text(probe):
+    """What a probe runs: its constraint, slews and separation."""
+    return (f"{probe.kind} {probe.pin} {probe.edge} at {probe.slew:g}/{probe.related_slew:g}, "
+            f"separation {probe.separation:g}")
 
 
 def verdict(header, probe, stimulus, times, values):
@@ -156,8 +163,7 @@ def verdict(header, probe, stimulus, times, values):
     where the level was lost or the output glitched.
     """
     unit = header.unit_scale["time_unit"]
-    where = f"{probe.kind} {probe.pin} {probe.edge} at {probe.slew:g}/{probe.related_slew:g}, " \
-            f"separation {probe.separation:g}"
+    where = probe_text(probe)
     for name in ("t_stop", "t_related", "t_constrained", "v_min", "v_max", "v_end"):
         if name not in values:
             raise MeasureError(f"{where}: no value for {name}; the run failed")

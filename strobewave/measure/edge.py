@@ -66,6 +66,8 @@ def build_decks(cell, header, arc, netlist, modelcard, includes, slews=None, loa
                 schedule = stimulus(cell, header, arc, edge, slew, load)
                 point = point_fields(header, arc, edge, schedule, slew, load, levels)
                 point["ID"] = f"{edge}_{row}_{column}"
+                point["where"] = (f"{arc['related']} to {arc['pin']} {edge}, slew {slew:g}, "
+                                  f"load {load:g}")
                 points.append(point)
                 meta.append({"edge": edge, "row": row, "column": column, "slew": slew,
                              "load": load, "schedule": schedule})

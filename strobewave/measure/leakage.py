@@ -367,6 +367,7 @@ def clock_in_decks(cell, header, netlist, modelcard, includes, flat, wanted, hol
         schedule = stimulus(cell, header, state, hold)
         point = {
             "ID": point_id(state),
+            "where": f"clock-in of {when(cell, state)}",
             "ALTERS": alters(schedule, header),
             "STEP": decks.step_text(schedule.step * unit),
             "STOP": decks.time_text(schedule.stop * unit),
@@ -398,7 +399,8 @@ def rest_deck(cell, header, modelcard, short, state, start, tolerances):
               "NODESETS": nodesets(start, flat, cell)}
     prints = [f"let i_{name.lower()} = i({source})\nprint i_{name.lower()}"
               for name, source in sources(cell)] + ["let i_vss = i(vss)\nprint i_vss"]
-    point = {"ID": point_id(state), "PRINTS": "\n".join(prints + net_prints(cell, flat))}
+    point = {"ID": point_id(state), "where": f"{when(cell, state)} at rest",
+             "PRINTS": "\n".join(prints + net_prints(cell, flat))}
     deck = decks.fill(REST_DECK, fields, [point], short.includes)
     deck.meta = {"state": state, "tolerances": dict(tolerances)}
     return deck
@@ -428,7 +430,7 @@ def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, ho
                                 f"from={decks.time_text(begin * unit)} "
                                 f"to={decks.time_text(finish * unit)}")
                 prints.append(f"print {measure}")
-    point = {"ID": point_id(state),
+    point = {"ID": point_id(state), "where": f"{when(cell, state)} held {hold:g} windows",
              "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0]) * unit),
              "STOP": decks.time_text(stop * unit),
              "MAX_STEP": decks.step_text(HOLD_STEP * rest * unit),

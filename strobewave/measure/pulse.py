@@ -194,6 +194,8 @@ def build_decks(cell, header, probes, netlist, modelcard, includes, dut=None, ch
             stimulus, times = schedule(cell, header, probe)
             point = point_fields(cell, header, stimulus, times)
             point["ID"] = f"p{number}"
+            point["where"] = (f"{probe.level} pulse at slew {probe.slew:g}, width "
+                              f"{probe.width:g}, state {when_text(probe.state)}")
             points.append(point)
             meta.append((probe, stimulus, times))
         deck = decks.fill(TEMPLATE, fields, points, includes)

@@ -171,6 +171,7 @@ def build_decks(cell, header, netlist, modelcard, includes, edges=None, slews=No
             holds, prints = output_fields(cell, decks.time_text(window * unit), decks.time_text(stop * unit))
             points.append({
                 "ID": f"{edge.name}_{row}",
+                "where": f"quiet edge {edge.name}, slew {slew:g}",
                 "PIN": edge.pin,
                 "DIR": edge.direction,
                 "LEVEL": decks.si(threshold_level(header, edge.direction)),

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .. import header as headers, kit as kits, parts as partlist, plan
 from ..measure import constraint, pulse
+from ..runner import RunError, workers, writable
 from . import kitcell
 
 
@@ -81,6 +82,15 @@ def parts_of(entries, models):
     if strangers:
         raise plan.PlanError(f"parts are given for {', '.join(strangers)}, which is not checked")
     return found
+
+
+def check_options(args, error):
+    """A build folder that takes files and a count of workers, before any run."""
+    try:
+        writable(args.build, "build")
+        workers(args.jobs)
+    except RunError as failure:
+        raise error(str(failure)) from None
 
 
 def add_options(parser):

@@ -17,7 +17,7 @@ from ..measure import MeasureError, constraint
 from ..measure.search import Search
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import add_options, finish, open_built, parts_of
+from .built import add_options, check_options, finish, open_built, parts_of
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("constraints.toml")
@@ -470,6 +470,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     results = []
     try:
+        check_options(args, CheckError)
         parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")

@@ -17,7 +17,7 @@ from .. import __version__, deck as decks, header as headers, kit as kits, logic
 from ..measure import MeasureError, alters, common_fields
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import add_options, finish, not_judged, open_built, parts_of
+from .built import add_options, check_options, finish, not_judged, open_built, parts_of
 from .interpolate import InterpolateError, bilinear
 
 CONFIG = Path(__file__).with_name("energy.toml")
@@ -168,6 +168,7 @@ def build_decks(cell, header, cycles, slew, load, netlist, modelcard, includes):
             prints.append(f"print v_{index}_end")
         points.append({
             "ID": f"cycle_{number}",
+            "where": f"cycle {cycle.name}, slew {slew:g}, load {load:g}",
             "ALTERS": alters(schedule, header),
             "STEP": decks.step_text(schedule.step * unit),
             "STOP": decks.time_text(schedule.stop * unit),
@@ -538,6 +539,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     results = []
     try:
+        check_options(args, CheckError)
         parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")

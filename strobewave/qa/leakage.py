@@ -16,7 +16,7 @@ from .. import __version__, header as headers, kit as kits, plan
 from ..measure import MeasureError, leakage
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import add_options, finish, not_judged, open_built, parts_of
+from .built import add_options, check_options, finish, not_judged, open_built, parts_of
 
 CONFIG = Path(__file__).with_name("leakage.toml")
 GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.leakage)"
@@ -341,6 +341,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     results = []
     try:
+        check_options(args, CheckError)
         parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")

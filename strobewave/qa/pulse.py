@@ -17,7 +17,7 @@ from ..measure import MeasureError, pulse
 from ..measure.search import Search
 from ..runner import RunError, Runner
 from . import kitcell
-from .built import add_options, finish, open_built, parts_of
+from .built import add_options, check_options, finish, open_built, parts_of
 from .constraints import _draw_axis, excusing_rows
 from .interpolate import InterpolateError, linear
 
@@ -324,6 +324,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     results = []
     try:
+        check_options(args, CheckError)
         parts = parts_of(args.parts, args.models)
         for pair in args.models:
             cell, _, corner = pair.partition("/")
