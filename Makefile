@@ -120,7 +120,18 @@ check-energy: sample
 	    --report reports/energy.md; status=$$?; \
 	echo "stage check-energy: $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: check-pulse check-leakage-library
+.PHONY: check-pulse check-leakage-library drives
+
+# every drive of each described family at tt with its arcs and capacitance, and
+# one long hold of a state of each family at each corner built, all under
+# build/drives and apart from the library that the own gates judge
+HOLDS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) \
+         $(addsuffix /tt,$(TT_CELLS))
+
+drives: $(VENV)/ready
+	@start=$$(date +%s); $(PY) -m strobewave.qa.drives --build $(BUILD) --out $(BUILD)/drives \
+	    -j $(JOBS) $(addprefix --hold ,$(HOLDS)) --report reports/drives.md; status=$$?; \
+	echo "stage drives: $$(( $$(date +%s) - start )) s"; exit $$status
 
 # the leakage of every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the
 # library build, judged as check-leakage judges the sample's

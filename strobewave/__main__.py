@@ -81,8 +81,15 @@ def command_report(args):
         cell, _, corner = pair.partition("/")
         kit_name, _ = kit_cell(argparse.Namespace(cell=cell))
         found.append(models.read(model_path(args.out, corner, kit_name.kit_cell)))
+    before = [models.read(path) for path in args.before]
+    unmatched = [model["cell"] for model in before
+                 if (model["cell"], model["corner"]) not in
+                 {(item["cell"], item["corner"]) for item in found}]
+    if unmatched:
+        raise report.ReportError(f"--before model of {unmatched[0]} matches no model reported")
     command = "python -m strobewave " + root_options(args) + "report " + " ".join(args.models)
-    text = report.cost_report(found, build.GENERATOR, command)
+    command += "".join(f" --before {path}" for path in args.before)
+    text = report.cost_report(found, build.GENERATOR, command, before)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
@@ -179,6 +186,8 @@ def main(argv=None):
     sub = commands.add_parser("report", help="write the cost report of built models")
     sub.add_argument("models", nargs="+", help="CELL/CORNER, such as DFFHQNx1/tt")
     sub.add_argument("-o", "--output", default="reports/cost.md")
+    sub.add_argument("--before", action="append", default=[], metavar="MODEL.json",
+                     help="model file of the same cell and corner built before a change")
     sub.set_defaults(function=command_report)
     sub = commands.add_parser("capreport", help="write the input capacitance report of a built model")
     sub.add_argument("model", help="CELL/CORNER, such as DFFHQNx1/tt")

@@ -109,6 +109,15 @@ def _drive_value(drive):
     return float(digits.replace("p", "."))
 
 
+def drive_of(name):
+    """Drive strength of a kit or requested cell name, such as 2.0 for DFFHQNx2."""
+    stem = re.sub(r"_ASAP7_75t_[A-Z]+$", "", name)
+    match = re.match(r"^.+?(?P<drive>x\d+(p\d+)?|xp\d+)[A-Z]*$", stem)
+    if not match:
+        raise KitError(f"'{name}' is not a cell name of family and drive (such as DFFHQNx1)")
+    return _drive_value(match["drive"])
+
+
 @dataclass
 class CellName:
     requested: str

@@ -81,6 +81,14 @@ def test_resistor_power_counts(cell, header):
                                                                               rel=1e-9, abs=0)
 
 
+def test_short_dissipates_nothing(cell, header):
+    volts, currents = leakage.read_solution(cell, header, STATE, FLAT,
+                                            solution(a=0.7, b=0.6), "test")
+    plain = leakage.dissipated(Flat(FLAT.nets, FLAT.devices, []), volts, currents)
+    shorted = Flat(FLAT.nets, FLAT.devices, [Resistor("xdut.vr1", ("xdut.a", "xdut.b"), 0.0)])
+    assert leakage.dissipated(shorted, volts, currents) == plain
+
+
 @pytest.mark.parametrize("left, fails", [(0.9e-6 * 2e-10, False), (1.1e-6 * 2e-10, True)])
 def test_device_closure_just_past_its_limit(cell, header, left, fails):
     currents = [[-2e-10, 0.0, 2e-10 - left, 0.0], [0.0] * 4, [0.0] * 4]

@@ -7,6 +7,7 @@ import re
 import pytest
 
 from strobewave import netlist
+from strobewave.qa import kitcell
 from strobewave.kit import KitError
 
 CELL = "DFFHQNx1_ASAP7_75t_R"
@@ -103,3 +104,38 @@ def test_defined_twice(tmp_path, cases):
     path.write_text(text + "\n.subckt BUFx1_ASAP7_75t_R VSS VDD A Y\n.ends\n")
     with pytest.raises(KitError, match="BUFx1_ASAP7_75t_R is defined twice"):
         netlist.prepare(path, "INVx1_ASAP7_75t_R")
+
+
+# ------------------------------------------------------------------------------
+# Resistors written as shorts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, short", [("1e-05", True), ("0.000999", True), ("1e-03", False),
+                                          ("1m", False), ("0.9m", True), ("10.5", False)])
+def test_resistor_just_past_the_short_limit(tmp_path, cases, value, short):
+    text = (cases / "small_kit.sp").read_text().replace("r1 1 2 10.5", f"r1 1 2 {value}")
+    path = tmp_path / "kit.sp"
+    path.write_text(text)
+    prepared = netlist.prepare(path, "INVx1_ASAP7_75t_R")
+    assert ("vr1 1 2 0" in cards(prepared)) is short
+    assert any(card.startswith(f"r1 1 2 {value}") for card in cards(prepared)) is not short
+    checked = kitcell.cell_text(path, "INVx1_ASAP7_75t_R")
+    assert ("vr1 1 2 0" in checked.splitlines()) is short
+
+
+def test_resistor_without_a_value_fails(tmp_path, cases):
+    text = (cases / "small_kit.sp").read_text().replace("r1 1 2 10.5", "r1 1 2 ten")
+    path = tmp_path / "kit.sp"
+    path.write_text(text)
+    with pytest.raises(KitError, match="has no value in ohms"):
+        netlist.prepare(path, "INVx1_ASAP7_75t_R")
+    with pytest.raises(kitcell.KitCellError, match="has no value in ohms"):
+        kitcell.cell_text(path, "INVx1_ASAP7_75t_R")
+
+
+def test_kit_shorts_are_the_ten_micro_ohm_resistors(prepared, kit):
+    kit_values = [card.split()[3] for card in cards(kit.netlist.read_text())
+                  if card[:1] in "rR"]
+    assert min(float(value) for value in kit_values if float(value) > 1e-5) > netlist.SHORT_BELOW
+    shorts = [card for card in cards(prepared) if card[:1] in "vV"]
+    assert shorts and all(card.split()[3] == "0" for card in shorts)

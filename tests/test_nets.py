@@ -100,3 +100,16 @@ def test_shorted_cell_with_a_missing_port_fails(text):
     flat = nets.flatten(text, CELL)
     with pytest.raises(nets.NetError, match="neither inner nor a port"):
         nets.shorted(flat, CELL, ["VSS", "VDD", "A"])
+
+
+def test_zero_volt_short_joins_nets_as_zero_ohms(text):
+    # the prepared netlist writes the kit's 10 micro-ohm resistors as such sources
+    flat = nets.flatten(text.replace("r1 a n%1 1e-05", "vr1 a n%1 0"), CELL)
+    assert [(r.name, r.nets, r.ohms) for r in flat.resistors][0] == (
+        "xdut.x_par.vr1", ("xdut.mid", "xdut.x_par.n%1"), 0.0)
+    assert set(nets.groups(flat).values()) == {"xdut.mid"}
+
+
+def test_source_of_other_volts_fails(text):
+    with pytest.raises(nets.NetError, match="is 0.1 volts, not a short"):
+        nets.flatten(text.replace("r1 a n%1 1e-05", "vr1 a n%1 0.1"), CELL)

@@ -180,3 +180,21 @@ def test_search_rows_of_complements():
     assert [(row["table"], row["runs"], row["most"]) for row in rows] == [
         ("SE setup_rising rise_constraint (D=0,SI=1)", 12, 7),
         ("SE setup_rising rise_constraint (D=1,SI=0)", 20, 11)]
+
+
+def cost_model(run, decks):
+    return {"cell": "c", "corner": "tt", "provenance": {"run": run, "decks": decks}}
+
+
+def test_cost_before_and_after_by_deck():
+    before = cost_model("aaaa", {"edge.sp": {"decks": 2, "points": 10, "seconds": 60.0},
+                                 "leakage.sp": {"decks": 8, "points": 8, "seconds": 6.0}})
+    after = cost_model("bbbb", {"edge.sp": {"decks": 2, "points": 10, "seconds": 30.0},
+                                "leakage.sp": {"decks": 8, "points": 8, "seconds": 24.0},
+                                "held.sp": {"decks": 1, "points": 1, "seconds": 6.0}})
+    lines = report.comparison_lines(before, after)
+    assert lines[0] == "### Against run aaaa"
+    assert "| edge.sp | 10 | 1.00 | 10 | 0.50 | 0.50 |" in lines
+    assert "| leakage.sp | 8 | 0.10 | 8 | 0.40 | 4.00 |" in lines
+    assert "| held.sp | - | - | 1 | 0.10 | - |" in lines
+    assert "| all | | 1.10 | | 1.00 | 0.909 |" in lines

@@ -200,3 +200,28 @@ def max_capacitance(header, arcs, pin):
             share = (limit - columns[j - 1]) / (columns[j] - columns[j - 1])
             return loads[j - 1] + share * (loads[j] - loads[j - 1])
     return loads[-1]
+
+
+def limiting_transition(header, arcs, pin):
+    """The transition that set a pin's max_capacitance below its last load, or None.
+
+    It is the worst output transition at the first load whose transition
+    passes the end of the slew axis, with the edge and input slew that gave it.
+    """
+    limit = header.template("delay").indices[0][-1]
+    worst = {}
+    for arc in arcs:
+        if arc["pin"] != pin:
+            continue
+        for edge in ("rise", "fall"):
+            table = arc["tables"][f"{edge}_transition"]
+            for i, row in enumerate(table["values"]):
+                for j, value in enumerate(row):
+                    load = table["index_2"][j]
+                    if load not in worst or value > worst[load]["transition"]:
+                        worst[load] = {"edge": edge, "slew": table["index_1"][i], "load": load,
+                                       "transition": value}
+    for load in sorted(worst):
+        if worst[load]["transition"] > limit:
+            return {**worst[load], "limit": limit}
+    return None

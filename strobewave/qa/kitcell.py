@@ -9,6 +9,9 @@ SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 
 # resistors below this many ohms become zero-volt sources (KLU's accuracy)
 SHORT_BELOW = 1e-3
+OHMS = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
 
 
 class KitCellError(Exception):
@@ -36,14 +39,21 @@ def blocks_of(text):
     return blocks
 
 
+def ohms(word):
+    """A resistance with its SPICE scale suffix, such as 10.5 or 0.9m; None if it is none."""
+    match = OHMS.match(word)
+    if not match:
+        return None
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
 def short(card):
     """A resistor card of under SHORT_BELOW ohms as a zero-volt source, else the card."""
     words = card.split()
-    try:
-        ohms = float(words[3])
-    except (IndexError, ValueError):
-        raise KitCellError(f"resistor card '{card}' has no plain value in ohms") from None
-    return f"v{words[0]} {words[1]} {words[2]} 0" if ohms < SHORT_BELOW else card
+    value = ohms(words[3]) if len(words) > 3 else None
+    if value is None:
+        raise KitCellError(f"resistor card '{card}' has no value in ohms")
+    return f"v{words[0]} {words[1]} {words[2]} 0" if value < SHORT_BELOW else card
 
 
 def cell_text(netlist, cell):

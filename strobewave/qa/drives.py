@@ -1,0 +1,262 @@
+# ==============================================================================
+# drives.py      Every drive of each described family, and long holds
+# ==============================================================================
+
+import argparse
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from .. import __version__, build, header as headers, kit as kits, liberty, model as models
+from .. import parts as partlist, plan
+from ..measure import MeasureError, edge, leakage, window
+from ..runner import RunError, Runner
+from .built import check_options
+from .leakage import CONFIG as LEAKAGE_CONFIG, read_config
+
+CONFIG = Path(__file__).with_name("drives.toml")
+GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.drives)"
+PARTS = "arc,capacitance"
+CORNER = "tt"
+FAILURES = (RunError, MeasureError, models.ModelError, plan.PlanError, kits.KitError,
+            headers.HeaderError)
+
+
+class ProofError(Exception):
+    pass
+
+
+def read_holds(path=CONFIG):
+    """The state held for each family, by its when condition."""
+    path = Path(path)
+    if not path.is_file():
+        raise ProofError(f"configuration missing: {path}")
+    try:
+        found = tomllib.loads(path.read_text()).get("hold")
+    except tomllib.TOMLDecodeError as error:
+        raise ProofError(f"{path.name}: {error}") from None
+    if not isinstance(found, dict) or not found or \
+            not all(isinstance(value, str) and value for value in found.values()):
+        raise ProofError(f"{path.name}: [hold] must give a when condition for each family")
+    return found
+
+
+def drives(netlist, folder=plan.CELLS):
+    """Every kit cell of the R flavour whose family has a description, by requested name."""
+    described = {path.stem for path in Path(folder).glob("*.toml")}
+    found = []
+    for name in kits.subckt_names(netlist):
+        if not name.endswith(f"_ASAP7_75t_{kits.FLAVOUR}"):
+            continue
+        try:
+            family = plan.family_of(name)
+        except plan.PlanError:
+            continue
+        if family in described:
+            found.append(name[:-len(f"_ASAP7_75t_{kits.FLAVOUR}")])
+    if not found:
+        raise ProofError("the kit netlist holds no drive of a described family")
+    return sorted(found, key=lambda name: (plan.family_of(name), kits.drive_of(name)))
+
+
+# ------------------------------------------------------------------------------
+# Builds
+# ------------------------------------------------------------------------------
+
+def build_drive(requested, build_folder, out, jobs):
+    """One drive at tt with its arcs and capacitance: its record, built or failed."""
+    began = time.monotonic()
+    record = {"cell": requested, "corner": CORNER, "parts": PARTS}
+    try:
+        model = build.characterise(requested, CORNER, build_folder, jobs,
+                                   wanted=partlist.parse(PARTS))
+        path = models.write(model, Path(out) / "model" / CORNER / f"{model['cell']}.json")
+        kit = kits.open_kit()
+        header = headers.read_header(kit.header(CORNER), cell=model["cell"])
+        text = liberty.write([models.read(path)], header,
+                             f"strobewave_{CORNER}_{model['cell']}", build.GENERATOR)
+        target = Path(out) / "lib" / CORNER / f"{model['cell']}.lib"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+    except FAILURES as error:
+        record.update(verdict="failed", reason=str(error), wall=time.monotonic() - began)
+        return record
+    output = next(name for name in model["pin_order"]
+                  if model["pins"][name]["direction"] == "output")
+    loads = model["conditions"]["axes"]["delay"]["index_2"]
+    record.update(
+        verdict="built", kit_cell=model["cell"], run=model["provenance"]["run"],
+        wall=time.monotonic() - began,
+        seconds=sum(entry["seconds"] for entry in model["provenance"]["decks"].values()),
+        reruns=len(model["provenance"]["reruns"]), output=output,
+        max_capacitance=model["pins"][output]["max_capacitance"], last_load=loads[-1],
+        limited_by=edge.limiting_transition(header, model["arcs"], output))
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Holds
+# ------------------------------------------------------------------------------
+
+def hold_state(requested, corner, wanted, windows, build_folder, jobs):
+    """One state clocked in and held as the leakage check holds it: its record."""
+    record = {"cell": requested, "corner": corner, "when": wanted, "windows": windows}
+    try:
+        kit, header, cell, prepared = build.prepare(requested, corner, build_folder)
+        modelcard = str(kit.model_card(corner))
+        includes = [prepared, kit.model_card(corner), kit.osdi]
+        netlist = f"../../netlist/{prepared.name}"
+        states = [state for state in leakage.states(cell)
+                  if leakage.when(cell, state) == wanted]
+        if len(states) != 1:
+            raise ProofError(f"{requested}: no state of the function reads '{wanted}'")
+        state = states[0]
+        flat = leakage.flat_cell(cell, includes)
+        with Runner(build_folder, kit.osdi, jobs=jobs, progress=False) as runner:
+            window.calibrate(cell, header, runner, netlist, modelcard, includes)
+            runner.costs.clear()
+            started = leakage.clock_in_nets(cell, header, runner, netlist, modelcard, includes,
+                                            flat, [state], label="proof, clock-in")[0]
+            clock_in = runner.costs.get(leakage.CLOCK_IN_DECK, {}).get("seconds", 0.0)
+            start = {net: started["volts"][net] for net in leakage.solved_nets(cell, flat)}
+            held = leakage.held_run(cell, header, runner, netlist, modelcard, includes, flat,
+                                    [(state, start)], windows, "proof, held")[0]
+            costs = dict(runner.costs.get(leakage.HELD_DECK, {}))
+        if held is None:
+            raise ProofError(f"the hold of {wanted} failed: {costs.get('failed', 0)} run "
+                             "stopped (its log is kept in its run folder)")
+        values, volts, currents = held
+        where = f"{requested} at {corner}, {wanted}"
+        leakage.check_levels(cell, header, state, volts, start, flat, where)
+        late, early = leakage.hold_powers(cell, header, state, values, where)
+    except (ProofError, *FAILURES) as error:
+        record.update(verdict="failed", reason=str(error))
+        return record
+    record.update(verdict="finished, stored level kept", clock_in_seconds=clock_in,
+                  hold_seconds=costs.get("seconds", 0.0),
+                  length_s=windows * header.windows.settle(leakage.light(header))
+                  * header.unit_scale["time_unit"],
+                  power=leakage.dissipated(flat, volts, currents), drift=late - early)
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def report(builds, holds, command):
+    lines = [f"<!-- Generated by {GENERATOR}: {command}; do not edit -->",
+             "# Every drive and the long holds", "",
+             "Every drive of each described family is characterised at tt with its arcs and "
+             "capacitance on its own axes, under an output folder of its own, so that a deck "
+             "that stops on one drive is found before a later cell kind meets it. One state of "
+             "each family is then clocked in and held at each corner that make builds, with "
+             "the leakage check's hold settings. These cells are not part of the library that "
+             "the own gates judge.", "",
+             "The builds are listed below. Seconds are ngspice's, summed over the runs of the "
+             "build; a rerun is a deck that stalled and ran with another solver option.", "",
+             "| cell | run | verdict | ngspice s | wall s | reruns | max_capacitance | "
+             "end of load axis |",
+             "|---|---|---|---:|---:|---:|---:|---:|"]
+    for entry in builds:
+        if entry["verdict"] != "built":
+            lines.append(f"| {entry['cell']} | - | failed | - | {entry['wall']:.0f} | - | - | - |")
+            continue
+        lines.append(f"| {entry['cell']} | {entry['run']} | built | {entry['seconds']:.0f} | "
+                     f"{entry['wall']:.0f} | {entry['reruns']} | "
+                     f"{entry['max_capacitance']:.2f} | {entry['last_load']:g} |")
+    limited = [entry for entry in builds if entry.get("limited_by")]
+    lines += ["", "max_capacitance is the largest load at which every output transition of "
+              "the pin stays within the end of the header's slew axis, interpolated linearly "
+              "between the loads of the grid, and the last load where none passes it. The "
+              "cells whose max_capacitance falls below the end of their load axis are listed "
+              "below with the transition that set it.", ""]
+    if not limited:
+        lines.append("- none")
+    for entry in limited:
+        cause = entry["limited_by"]
+        lines.append(f"- {entry['cell']}: {entry['output']} max_capacitance "
+                     f"{entry['max_capacitance']:.2f} of {entry['last_load']:g}; the "
+                     f"{cause['edge']} transition at input slew {cause['slew']:g} and load "
+                     f"{cause['load']:g} is {cause['transition']:.1f}, past the slew axis end of "
+                     f"{cause['limit']:g}")
+    lines += ["", "The holds are listed below. Each state is clocked in with the edge decks' "
+              "step, and then held from the nets at the end of that run with its inputs "
+              "static and a largest step of one settling window. Power is the power dissipated "
+              "in the devices at the end of the hold, and drift the move of the supply power "
+              "between its last two quarters.", "",
+              "| cell | corner | state | windows | length (us) | clock-in s | hold s | verdict | "
+              "power (pW) | drift (pW) |",
+              "|---|---|---|---:|---:|---:|---:|---|---:|---:|"]
+    for entry in holds:
+        if entry["verdict"].startswith("failed"):
+            lines.append(f"| {entry['cell']} | {entry['corner']} | {entry['when']} | "
+                         f"{entry['windows']} | - | - | - | failed | - | - |")
+            continue
+        lines.append(f"| {entry['cell']} | {entry['corner']} | {entry['when']} | "
+                     f"{entry['windows']} | {entry['length_s'] * 1e6:.3f} | "
+                     f"{entry['clock_in_seconds']:.1f} | {entry['hold_seconds']:.1f} | "
+                     f"{entry['verdict']} | {entry['power'] * 1e12:.2f} | "
+                     f"{entry['drift'] * 1e12:+.2f} |")
+    failed = [entry for entry in builds + holds if entry["verdict"] == "failed"]
+    if failed:
+        lines += ["", "The failures are listed below.", ""]
+        lines += [f"- {entry['cell']} at {entry['corner']}: {entry['reason']}" for entry in failed]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m strobewave.qa.drives")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--out", default="build/drives",
+                        help="folder of the drives' models and Liberty (default build/drives)")
+    parser.add_argument("-j", "--jobs", type=int, default=None)
+    parser.add_argument("--hold", action="append", default=[], metavar="CELL/CORNER",
+                        help="a cell and corner whose family's state is held")
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--report", default=None)
+    args = parser.parse_args(argv)
+    try:
+        check_options(args, ProofError)
+        check_options(argparse.Namespace(build=args.out, jobs=args.jobs), ProofError)
+        holds = read_holds(args.config)
+        windows = read_config(LEAKAGE_CONFIG)["hold"]
+        kit = kits.open_kit()
+        names = drives(kit.netlist)
+        pairs = []
+        for item in args.hold:
+            cell, _, corner = item.partition("/")
+            if not corner:
+                raise ProofError(f"'{item}' is not CELL/CORNER")
+            family = plan.family_of(cell)
+            if family not in holds:
+                raise ProofError(f"{args.config}: no state is given for family {family}")
+            pairs.append((cell, corner, holds[family]))
+    except (ProofError, kits.KitError, plan.PlanError) as error:
+        print(f"drives: {error}", file=sys.stderr)
+        print("drives: FAIL (could not run)")
+        return 2
+    builds = []
+    for name in names:
+        builds.append(build_drive(name, args.build, args.out, args.jobs))
+        print(f"{name} at {CORNER}: {builds[-1]['verdict']}", flush=True)
+    found = []
+    for cell, corner, wanted in pairs:
+        found.append(hold_state(cell, corner, wanted, windows, args.build, args.jobs))
+        print(f"{cell} at {corner}, {wanted}: {found[-1]['verdict']}", flush=True)
+    failed = [entry for entry in builds + found if entry["verdict"] == "failed"]
+    for entry in failed:
+        print(f"failed: {entry['cell']} at {entry['corner']}: {entry['reason']}")
+    if args.report:
+        command = "python -m strobewave.qa.drives " + " ".join(
+            f"--hold {item}" for item in args.hold)
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(report(builds, found, command))
+        print(f"wrote {args.report}")
+    print(f"drives: {'PASS' if not failed else f'FAIL ({len(failed)} failed)'}")
+    return 0 if not failed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,128 @@
+# ==============================================================================
+# test_drives.py      Every-drive proof: drives, holds, limiting transition
+# ==============================================================================
+
+import pytest
+
+from strobewave import kit as kits
+from strobewave.measure import edge
+from strobewave.qa import drives
+
+
+# ------------------------------------------------------------------------------
+# Drives and the held states
+# ------------------------------------------------------------------------------
+
+def test_drives_of_the_described_families_in_order(tmp_path):
+    netlist = tmp_path / "kit.sp"
+    netlist.write_text("".join(f".subckt {name} VSS VDD\n.ends\n" for name in (
+        "DFFHQNx3_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "DFFHQNx2_ASAP7_75t_L",
+        "INVx1_ASAP7_75t_R", "PM_DFFHQNx1_ASAP7_75t_R%1", "SDFHx2_ASAP7_75t_R",
+        "DFFHQx4_ASAP7_75t_R")))
+    assert drives.drives(netlist) == ["DFFHQx4", "DFFHQNx1", "DFFHQNx3", "SDFHx2"]
+
+
+def test_no_drive_fails(tmp_path):
+    netlist = tmp_path / "kit.sp"
+    netlist.write_text(".subckt INVx1_ASAP7_75t_R A Y\n.ends\n")
+    with pytest.raises(drives.ProofError, match="no drive of a described family"):
+        drives.drives(netlist)
+
+
+def test_kit_drives_read_from_the_netlist(kit):
+    found = drives.drives(kit.netlist)
+    assert "DFFHQNx2" in found and "SDFHx4" in found
+    assert all(kits.drive_of(name) > 0 for name in found)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "configuration missing"),
+    ("[hold]\n", "must give a when condition"),
+    ('[hold]\nDFFHQN = ""\n', "must give a when condition"),
+    ('hold = "x"\n', "must give a when condition"),
+    ("[hold\n", "drives.toml"),
+])
+def test_holds_missing_or_garbled_fail(tmp_path, text, message):
+    path = tmp_path / "drives.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(drives.ProofError, match=message):
+        drives.read_holds(path)
+
+
+def test_shipped_holds_name_states_of_the_functions():
+    from strobewave import plan
+    from strobewave.measure import leakage
+    for family, wanted in drives.read_holds().items():
+        cell = plan.load_cell(f"{family}x1_ASAP7_75t_R")
+        assert wanted in [leakage.when(cell, state) for state in leakage.states(cell)]
+
+
+@pytest.mark.parametrize("name, drive", [("DFFHQNx2", 2.0), ("SDFHx4_ASAP7_75t_R", 4.0),
+                                         ("INVxp33_ASAP7_75t_R", 0.33)])
+def test_drive_of(name, drive):
+    assert kits.drive_of(name) == drive
+
+
+def test_drive_of_a_garbled_name_fails():
+    with pytest.raises(kits.KitError, match="family and drive"):
+        kits.drive_of("nokit")
+
+
+# ------------------------------------------------------------------------------
+# The transition that sets max_capacitance
+# ------------------------------------------------------------------------------
+
+class Header:
+    def __init__(self, last):
+        self.last = last
+
+    def template(self, name):
+        return type("Template", (), {"indices": [[5.0, 320.0], [1.0, 2.0, 4.0]]})()
+
+
+def arc(rise, fall):
+    axes = {"index_1": [5.0, 320.0], "index_2": [1.0, 2.0, 4.0]}
+    return {"pin": "QN", "tables": {"rise_transition": {**axes, "values": rise},
+                                    "fall_transition": {**axes, "values": fall}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_at_the_first_load_past_the_axis(order):
+    rise = [[50.0, 100.0, 200.0], [90.0, 330.0, 500.0]]
+    fall = [[60.0, 340.0, 210.0], [80.0, 300.0, 400.0]]
+    tables = [(rise, fall), (fall, rise)][::order][0]
+    found = edge.limiting_transition(Header(320.0), [arc(*tables)], "QN")
+    assert (found["load"], found["transition"], found["limit"]) == (2.0, 340.0, 320.0)
+    assert found["slew"] == 5.0
+    assert found["edge"] == ("fall" if order == 1 else "rise")
+
+
+@pytest.mark.parametrize("value, limited", [(320.0, False), (320.001, True)])
+def test_transition_just_past_the_axis_end(value, limited):
+    rise = [[50.0, 100.0, 200.0], [90.0, 300.0, value]]
+    found = edge.limiting_transition(Header(320.0), [arc(rise, rise)], "QN")
+    assert (found is not None) is limited
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def test_report_lists_limited_cells_holds_and_failures():
+    builds = [
+        {"cell": "SDFHx2", "corner": "tt", "verdict": "built", "run": "aaaa", "seconds": 140.0,
+         "wall": 40.0, "reruns": 0, "output": "QN", "max_capacitance": 69.84, "last_load": 92.16,
+         "limited_by": {"edge": "rise", "slew": 320.0, "load": 92.16, "transition": 418.0,
+                        "limit": 320.0}},
+        {"cell": "DFFHQNx2", "corner": "tt", "verdict": "failed", "wall": 182.0,
+         "reason": "edge.sp failed with each option tried"}]
+    holds = [{"cell": "DFFHQx4", "corner": "tt", "when": "!CLK & !D & Q", "windows": 10000,
+              "verdict": "finished, stored level kept", "clock_in_seconds": 5.0,
+              "hold_seconds": 4.3, "length_s": 1.15e-6, "power": 370.5e-12, "drift": 1e-13}]
+    text = drives.report(builds, holds, "python -m strobewave.qa.drives")
+    assert "| SDFHx2 | aaaa | built | 140 | 40 | 0 | 69.84 | 92.16 |" in text
+    assert "- SDFHx2: QN max_capacitance 69.84 of 92.16; the rise transition at input slew " \
+           "320 and load 92.16 is 418.0, past the slew axis end of 320" in text
+    assert "| DFFHQx4 | tt | !CLK & !D & Q | 10000 | 1.150 | 5.0 | 4.3 |" in text
+    assert "- DFFHQNx2 at tt: edge.sp failed with each option tried" in text
