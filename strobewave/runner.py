@@ -137,11 +137,12 @@ def _start_worker(root, osdi):
 
 
 # Options for a deck that ngspice stopped with "timestep too small", tried in
-# turn. SDFHx1's first clock edge at tt stopped this way at node n_m2_g and ran
-# with Gear integration. A slow D edge of DFFHQNx1's leakage deck at ss stopped
-# at n_m0_g whatever the integration method, step limit, gmin or abstol, and
-# ran with the truncation error tolerance at 1 (ngspice's default is 7). The
-# result records the option that ran.
+# turn. The deck grid (deck.py) and the shorted 10 micro-ohm resistors
+# (netlist.py) cure every stall seen on this kit. A step that the truncation
+# error chose can still end a few zeptoseconds short of a PWL corner, and
+# another integration method steps elsewhere. The result records the option
+# that ran, and a deck that stops with every option names its point and the
+# log of each.
 RERUNS = ("method=gear", "trtol=1")
 STALLED = "timestep too small"
 

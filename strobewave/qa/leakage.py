@@ -269,8 +269,8 @@ def report(results, command):
              "that solution as a transient with every net starting at it, and takes the power "
              "dissipated at the end of the hold, the second simulation. The written leakage must "
              "lie within 5 % or 10 pW of it, whichever is larger, and the hold must keep the "
-             "stored level. Each state is also clocked in and held long from the clocked-in "
-             "state, as the characterisation did before; its dissipated power at the end is "
+             "stored level. Each state is also held as long from the nets at the end of its "
+             "clock-in run, with its inputs static; its dissipated power at the end is "
              "judged in the same way where the power from the supply currents moved less than "
              "0.5 % or 0.5 pW between the last two quarters of the hold, and shown, not judged, "
              "where it did not.", "",

@@ -11,7 +11,9 @@ Two commands set up and run the project. Both need $PDK_ROOT and $FLOW_HOME set 
 | `make` | creates .venv, installs the package, and characterises every cell and corner built so far into build/ (DFFHQNx1 at ff, tt and ss, DFFHQx4 and SDFHx1 at tt) |
 | `make test` | runs the tests (pytest), the project's own checks of the sample (`make check`) and `signoff run signoff/sample.toml` on the build |
 
-`make JOBS=N` sets the number of ngspice workers (default: every core). `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner, the cells built at every corner with signoff/library.toml and those built at tt only with signoff/cells-tt.toml, and writes both verdicts to reports/library.md. The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
+`make pytest` runs the tests alone, in about a minute, and is the quick test while working. `make drives` builds every drive of each described family at tt with its arcs and capacitance under build/drives, holds one state of each family at each corner that make builds, and writes reports/drives.md (section 3).
+
+`make JOBS=N` sets the number of ngspice workers (default: every core that the process may use, as `nproc` counts them; `-j 0` on a command means the same, and a negative count is refused). A `--build` or `--out` folder that cannot be written is refused with a one-line message and exit 2 before any run. `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner, the cells built at every corner with signoff/library.toml and those built at tt only with signoff/cells-tt.toml, and writes both verdicts to reports/library.md. The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
 
 The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part: its CLK-to-QN arc, the setup and hold of SE (searched in both complements of D and SI), and the capacitance of its pins. Section 5 gives the arithmetic that sets it. SAMPLE_PARTS in the Makefile names these parts, and both the build and the own checks take them from there. The sample is built under build/sample, so it never overwrites the whole library under build/ and is never overwritten by it. Both share the cache.
 
@@ -24,7 +26,8 @@ The outputs land under build/, as listed below.
 | build/verilog/CELL.v | Verilog model with a specify block at the nominal point |
 | build/sample/ | the CI sample's model/, lib/ and verilog/, laid out as above, with make's stamps |
 | build/cache/ | parsed ngspice results, keyed by the hash of the filled deck, its included files and the ngspice version |
-| build/run/wNN/ | the run folder of each worker, with the log of a failed run |
+| build/run/wNN/ | the run folder of each worker, with the log of each failed run (failed-HASH.log, and failed-HASH-OPTION.log for each option tried again) |
+| build/drives/ | models and Liberty of every drive of the described families at tt (`make drives`), apart from the library |
 
 The committed sample under lib/ is the Liberty that CI builds under build/sample/lib/, and sign-off's rebuilt check compares the two.
 
@@ -57,13 +60,25 @@ Each cell is described once for its family (strobewave/cells/FAMILY.toml), so DF
 | DFFHQx4 | DFFHQx4_ASAP7_75t_R | tt | DFFHQ.toml |
 | SDFHx1 | SDFHx1_ASAP7_75t_R | tt | SDFH.toml |
 
-Each cell holds its CLK-to-output delay and transition (rise and fall, 7 slews by 7 loads, timing_sense from the side states, non_unate for a clock edge), max_capacitance (the largest load at which every output transition stays inside the header's slew axis, interpolated between loads), setup and hold by pushout (rise and fall, 7 by 7), the capacitance of every input (measured on a second toggle), the minimum pulse width of CLK (high and low pulse, in both stored levels, by the level-held criterion), the leakage of every state that the function allows (each clocked in and then solved at rest, as below), and internal power: the output edges from the supply charge of the edge runs, and every input edge that leaves the output unchanged as input-pin internal_power under its when condition. The load's share follows OpenSTA's convention of half C V squared per output transition.
+Each cell holds its CLK-to-output delay and transition (rise and fall, 7 slews by 7 loads, timing_sense from the side states, non_unate for a clock edge), max_capacitance, setup and hold by pushout (rise and fall, 7 by 7), the capacitance of every input (measured on a second toggle), the minimum pulse width of CLK (high and low pulse, in both stored levels, by the level-held criterion), the leakage of every state that the function allows (each clocked in and then solved at rest, as below), and internal power: the output edges from the supply charge of the edge runs, and every input edge that leaves the output unchanged as input-pin internal_power under its when condition. The load's share follows OpenSTA's convention of half C V squared per output transition.
 
 DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE ? SI : D and drives QN, and its Liberty carries the scan mux as the ff's next_state and a test_cell group with SI as test_scan_in, SE as test_scan_enable and QN as test_scan_out_inverted. The setup and hold of its D, SI and SE are each searched in both complements of the inputs that the pin selects between (D over SI = 0 and 1 with SE low, SI over D with SE high, SE over D = 0, SI = 1 and D = 1, SI = 0). The second complement starts from the first one's bracket at the same point, moved by the difference that a finished neighbour shows. The larger requirement is written, the model file names the complement that set it (the governing one) and keeps both searches, and a point where either search fails has failed.
 
-Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). A transient that ngspice stops with "timestep too small" is run once more with Gear integration and then with trtol=1, and the model file records the option that ran. Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py). DFFHQx4 and SDFHx1 at ff and ss stand open in signoff/pending, and so do SDFHx1's leakage and internal power at tt, which the library leaves out while two of its states miss the leakage check (section 5), and the rest of the specification.
+max_capacitance of an output is the largest load at which every output transition of its arcs, over every input slew and edge, stays within the last slew of the header's delay template (320 ps), the largest slew that a reader can look up without extrapolating. The worst transition at each load of the grid is interpolated linearly between loads, and an output whose transitions all stay inside takes the last load of its axis, since nothing past the grid was measured. reports/drives.md lists each drive whose max_capacitance falls below the end of its load axis, with the transition that set it.
 
-Leakage is solved at rest. Each state is clocked in and held 50 settling windows (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held from its clocked-in state instead, at first order (backward Euler, and at the default order where ngspice stops that run), for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
+Every run ramps the supply from zero over 10 ps and waits one settling window before its first edge, so the operating point is the trivial one. Every run sets ngspice's Newton current tolerance (abstol) to 10 pA, because at the default 1 pA the solver noise of SDFHx1 cut its time step to about 1 ps (a setup deck ran 2.6 times longer with its clock-to-output equal to 0.1 fs). Settling windows and transient lengths are scaled for each corner from a first measured run of the fastest and slowest clock edge at the lightest and heaviest load (strobewave/measure/window.py).
+
+Three hazards stopped transients of this kit with "timestep too small", or slowed them, and each is handled in every deck, as the table below gives. They were found on DFFHQNx2's edge deck at tt, which stopped at 40 ps slew and 23.04 fF at 1.00165 ns at node n_4_7 with every rerun option, and on long leakage holds of DFFHQNx1 at ff and ss, SDFHx1 and DFFHQx4 at tt, which stopped at node n_m0_g or crept.
+
+| hazard | seen | handling |
+|---|---|---|
+| a PWL corner a few zeptoseconds past the end of a run of steps | DFFHQNx2's clock edge ends at 1.00164707143 ns as printed to 12 digits; after the corner before it ngspice stepped 0.1, 0.2, 0.4, 0.8, 1 and 1 ps and landed 1e-21 s short, took a step of 1e-21 s to reach the corner, and no Newton iteration converged at that step or any shorter one (the node named, n_4_7, is only where the residual was largest). The same deck with the corner 1e-20 s later stopped too, and with it 2.9e-20 s later it ran. ngspice merges a corner with the current time only within 100 ulps or ten times its least step, which is 1e-11 of the largest step (1e-22 s here), and takes no option that widens it | every time written into a deck lies on a grid of 1 fs and every largest step on a grid of 10 fs, printed exactly (strobewave/deck.py), so a run of steps ends on a corner within ngspice's own 100 ulps or at least 0.1 fs short of it |
+| the kit's 10 micro-ohm parasitic resistors in KLU | 251 resistors of the netlist are 10 micro-ohms (the next smallest is 31 milli-ohms); their 1e5 S stamps beside the pS of nets held by leakage leave KLU's solution too coarse for Newton's tolerances, so DFFHQx4's holds with CLK low took 34 Newton iterations a time point against 2.3 with CLK high (a hold of 1,000 windows took 12.5 s, and 0.8 s with the resistors shorted, at 2.1 iterations a point, as with ngspice's own sparse solver) | a resistor below 1 milli-ohm is written as a zero-volt source in the prepared netlist and in the checks' own netlist path; it drops some nV at most |
+| a largest step of one settling window across the clock-in edges of a leakage deck | at 20 to 140 ps a step, ngspice crossed the 320 ps clock-in edges and the latch flips after them in steps of several ps, and then no shorter step converged: DFFHQNx1 at ff at 302 ps as QN fell (at second order; the shorted resistors alone also cured this one), and SDFHx1 at tt at 1.353 ns as its master fell at 33 mV/ps (at first order, with the resistors shorted, with ngspice's sparse solver and with each tolerance tried); both ran with a largest step of 10 ps or less | the clock-in run of a state uses the fastest edges with the edge decks' step (at most 1 ps), and every hold starts from the nets at the end of that run, or of the solve at rest, with its inputs static, so no edge is crossed with a long step |
+
+The landed tables did not move beyond sign-off's rebuilt bound of 1 % or 0.5 ps with the cure (section 5). A transient that ngspice stops with "timestep too small" is still run once more with Gear integration and then with trtol=1, because a step chosen by the truncation error can end just short of a corner by chance, and the model file records the option that ran. A deck that stops with every option fails, and its error names the deck, the point that stopped with what it runs (arc, edge, slew and load, or the constraint and separation, or the state), and each option tried with the log of its run, kept in the run folder under its own name. Every drive of each described family (DFFHQNx1 to x3, DFFHQx4, SDFHx1 to x4) is built at tt with `make drives`, and one state of each family is held at each corner that make builds, as the proof that no deck stops on another drive or corner (reports/drives.md).
+
+Leakage is solved at rest. Each state is clocked in by the fastest edges and held 50 settling windows at the edge decks' step (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held instead from the nets at the end of its clock-in run with its inputs static (decks/held.sp), for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
 
 Two findings set this method. First, the power from the supply currents is not the leakage of an ngspice solution: Newton stops when every node moves by less than its voltage tolerance, and a net tied to a rail through an on device can then leave tens of pA unbalanced, which the supply current takes in whole while the device currents barely move. On the full netlist the source currents of SDFHx1's !CLK & !D & SI & !SE & !QN at tt summed to -65.5 pA instead of zero, and its supply power at rest was 279.8 pW against 233.6 pW dissipated in its devices. Second, the kit's parasitic networks join nets by resistors down to 10 micro-ohms, and a group of such nets held from outside only through devices that are off makes the DC matrix too ill-conditioned to place that group within some mV: on the full netlist direct Newton found no solution in five of SDFHx1's states (SE high and SI low), where ngspice's transient operating point reported the matrix singular at xdut.n_13_12 and ran for minutes without ending, and restarting a solve from its own solution moved CLK & D & !SI & !SE & !QN by up to 4 % (162.9 to 169.4 pW). On the shorted cell the resistors, which carry only leakage at rest, move no net by more than about a nV, every state of the three cells solves, the source currents close within 4 pA, and the restarts move that state by under 0.2 %.
 
@@ -76,7 +91,7 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 | `make check-searches` | every search record of each sample model file: converged bracket, passing end written, count of runs within its limit; every search table of the description among the sample's parts must be in the model; for a table searched in complements, each complement's records, the written value equal to the governing complement's passing end, and no other complement's passing end above it | exact, 0.1 ps bracket | reports/searches.md |
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
-| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also clocked in and held 10,000 windows at first order (at the default order where ngspice stops that run), and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
+| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also held 10,000 windows from the nets at the end of its clock-in run with its inputs static, and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
 | `make check-leakage-library` | the same, for every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the library build under build/ | 5 % or 10 pW | reports/leakage.md |
 | `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
 
