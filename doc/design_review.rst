@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The table below gives every finding of the design review (R1 to R12 from the first plan, S1 to S7 from
-its second reading, T1 to T5 from the review of the changed plan, and U1 to U3 and V2 from the second
-review of the built library and of its revised plan) with its severity, the fix taken and
+its second reading, T1 to T5 from the review of the changed plan, U1 to U3 and V2 from the second
+review of the built library and of its revised plan, and W2, W3 and X4 from the third review) with its severity, the fix taken and
 what covers it now. Severity is judged by the effect on the written library, and a part that is not built
 yet is covered by its plan: row in signoff/pending.
 
@@ -269,8 +269,8 @@ yet is covered by its plan: row in signoff/pending.
      - The spread is measured and written per state (aim 1 % or 1 pW). The second simulation is a transient
        on the full netlist started from the at-rest solution with every net set, held 10,000 settling windows;
        it must keep the stored level and its dissipated power must lie within 5 % or 10 pW of the written
-       leakage. The hold from the clocked-in state, as long and at first order, is judged beside it where it
-       has settled.
+       leakage. The hold from the clocked-in state, as long and started from the nets at the end of the state's
+       clock-in run with the inputs static, is judged beside it where it has settled.
        A state that misses leaves its cell's leakage and internal power out and stands in signoff/pending
        with its error.
      - ``make check-leakage`` on the CI sample (reports/leakage-sample.md) and ``make check-leakage-library``
@@ -278,3 +278,46 @@ yet is covered by its plan: row in signoff/pending.
        two SDFHx1 states miss on the hold from the clocked-in state and stand as arc: rows of signoff/pending,
        SDFHx1 built without leakage and internal power), tests/test_leakage.py (the bound just past 5 % and
        10 pW, a hold that has not settled is not judged)
+   * - W2
+     - A larger drive stopped in its edge deck: DFFHQNx2 at tt on its own axes stopped at 40 ps and 23.04 fF
+       ("timestep too small" at 1.00165 ns, node n_4_7) with every rerun option, and long leakage holds of
+       DFFHQNx1 at ff and ss, SDFHx1 and DFFHQx4 stopped the same way at n_m0_g or crept.
+     - high
+     - Three causes were read off the failing runs at their time and node, and each is handled in every
+       deck (README, section 3). A PWL corner printed to 12 digits lay 1e-21 s past the end of a run of
+       steps, so ngspice took a step of that length, at which no Newton iteration converged. Every deck time
+       now lies on a 1 fs grid and every largest step on a 10 fs grid. The kit's 10 micro-ohm resistors left
+       KLU's solution too coarse (34 Newton iterations a time point in DFFHQx4's holds), and they are written
+       as zero-volt sources in both netlist paths. Leakage decks crossed their clock-in edges with a step of
+       one settling window and stopped after a latch flip. The clock-in now uses the edge decks' step, and
+       every hold starts from static inputs. The per-deck switch of integration order and the pulse decks'
+       finer rerun went. A deck that stops with every option names its point, what it runs and each option
+       with its own log.
+     - ``make drives`` (reports/drives.md: DFFHQNx1 to x3, DFFHQx4 and SDFHx1 to x4 built at tt with no
+       rerun, and each family's hold finished at every corner built), the rebuilt check of signoff against
+       the library built at 1335d5c (README, section 5), tests/test_deck.py (the grid, the corner that
+       stopped), tests/test_netlist.py (a resistor just past 1 milli-ohm), tests/test_runner.py (a deck that
+       ngspice stops, named with every option and its logs)
+   * - W3
+     - A --build or --out that could not be written ended in a Python traceback, a bad --out only after
+       every run, and -j 0 started a worker for every core of the machine on a process held to one core.
+     - medium
+     - The build and output folders are made and written to before any run, and one that cannot be written
+       is refused with a one-line message and exit 2, in the model commands and in the checks. Workers are
+       counted from the cores that the process may use (os.sched_getaffinity); -j 0 means those cores and a
+       negative count is refused.
+     - tests/test_cli.py (a --build and an --out under a file refused before any run, a negative -j),
+       tests/test_runner.py (workers from the cores allowed, a folder under a file, a folder that refuses
+       files)
+   * - X4
+     - The every-drive proof, built with --parts arc,capacitance at tt into the library's output folder,
+       would have run no leakage hold and overwritten the whole tt models, to be judged by the gates as cells
+       missing every constraint and leakage table.
+     - medium
+     - ``make drives`` builds every drive under build/drives with its own models and Liberty, and holds one
+       state of each family at each corner that make builds with the leakage check's hold settings. The
+       library's lists in the Makefile (CELLS, TT_CELLS), which the gates and sign-off read, do not take the
+       drives.
+     - ``make drives`` (reports/drives.md), tests/test_drives.py (the drives read from the kit, the held
+       states named in the functions, the transition that sets max_capacitance in either order and just past
+       the end of the slew axis)

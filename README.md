@@ -72,7 +72,7 @@ Three hazards stopped transients of this kit with "timestep too small", or slowe
 
 | hazard | seen | handling |
 |---|---|---|
-| a PWL corner a few zeptoseconds past the end of a run of steps | DFFHQNx2's clock edge ends at 1.00164707143 ns as printed to 12 digits; after the corner before it ngspice stepped 0.1, 0.2, 0.4, 0.8, 1 and 1 ps and landed 1e-21 s short, took a step of 1e-21 s to reach the corner, and no Newton iteration converged at that step or any shorter one (the node named, n_4_7, is only where the residual was largest). The same deck with the corner 1e-20 s later stopped too, and with it 2.9e-20 s later it ran. ngspice merges a corner with the current time only within 100 ulps or ten times its least step, which is 1e-11 of the largest step (1e-22 s here), and takes no option that widens it | every time written into a deck lies on a grid of 1 fs and every largest step on a grid of 10 fs, printed exactly (strobewave/deck.py), so a run of steps ends on a corner within ngspice's own 100 ulps or at least 0.1 fs short of it |
+| a PWL corner a few zeptoseconds past the end of a run of steps | DFFHQNx2's clock edge ends at 1.00164707143 ns as printed to 12 digits; after the corner before it ngspice stepped 0.1, 0.2, 0.4, 0.8, 1 and 1 ps and landed 1e-21 s short, took a step of 1e-21 s to reach the corner, and no Newton iteration converged at that step or any shorter one. The node named, n_4_7, is a via node of net 4 joined to n_4_16 by a 10 micro-ohm resistor, where the residual was largest. KLU gave way there with or without that resistor shorted, and ngspice's sparse solver converged. The same deck with the corner 1e-20 s later stopped too, and with it 2.9e-20 s later it ran. ngspice merges a corner with the current time only within 100 ulps or ten times its least step, which is 1e-11 of the largest step (1e-22 s here), and takes no option that widens it | every time written into a deck lies on a grid of 1 fs and every largest step on a grid of 10 fs, printed exactly (strobewave/deck.py), so a run of steps ends on a corner within ngspice's own 100 ulps or at least 0.1 fs short of it |
 | the kit's 10 micro-ohm parasitic resistors in KLU | 251 resistors of the netlist are 10 micro-ohms (the next smallest is 31 milli-ohms); their 1e5 S stamps beside the pS of nets held by leakage leave KLU's solution too coarse for Newton's tolerances, so DFFHQx4's holds with CLK low took 34 Newton iterations a time point against 2.3 with CLK high (a hold of 1,000 windows took 12.5 s, and 0.8 s with the resistors shorted, at 2.1 iterations a point, as with ngspice's own sparse solver) | a resistor below 1 milli-ohm is written as a zero-volt source in the prepared netlist and in the checks' own netlist path; it drops some nV at most |
 | a largest step of one settling window across the clock-in edges of a leakage deck | at 20 to 140 ps a step, ngspice crossed the 320 ps clock-in edges and the latch flips after them in steps of several ps, and then no shorter step converged: DFFHQNx1 at ff at 302 ps as QN fell (at second order; the shorted resistors alone also cured this one), and SDFHx1 at tt at 1.353 ns as its master fell at 33 mV/ps (at first order, with the resistors shorted, with ngspice's sparse solver and with each tolerance tried); both ran with a largest step of 10 ps or less | the clock-in run of a state uses the fastest edges with the edge decks' step (at most 1 ps), and every hold starts from the nets at the end of that run, or of the solve at rest, with its inputs static, so no edge is crossed with a long step |
 
