@@ -149,8 +149,8 @@ def vector(points, unit):
     counts = [ticks(time * unit) for time, _ in points]
     for before, after in zip(counts, counts[1:]):
         if after <= before:
-            raise DeckError(f"PWL time {after * QUANTUM:g} s does not follow {before * QUANTUM:g} s "
-                            "on the deck grid")
+            raise DeckError(f"PWL time {after * QUANTUM:g} s does not follow "
+                            f"{before * QUANTUM:g} s on the deck grid")
     return "[ " + " ".join(f"{grid_text(count)} {si(volts)}"
                            for count, (_, volts) in zip(counts, points)) + " ]"
 

@@ -302,7 +302,8 @@ def test_stopped_deck_names_its_point_and_every_option(monkeypatch, tmp_path, ca
     kept = sorted(path.name for path in (tmp_path / "build" / "run" / "w00").glob("failed-*.log"))
     stem = f"failed-{deck.hash[:12]}"
     assert kept == [f"{stem}-method-gear.log", f"{stem}-trtol-1.log", f"{stem}.log"]
-    assert "point runaway" in (tmp_path / "build" / "run" / "w00" / f"{stem}-trtol-1.log").read_text()
+    last = tmp_path / "build" / "run" / "w00" / f"{stem}-trtol-1.log"
+    assert "point runaway" in last.read_text()
 
 
 def test_stopped_point_read_from_the_output():

@@ -40,10 +40,10 @@ HOLD_STEP = 1.0
 TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6}
 # The solve at rest is direct Newton iteration from the nodesets alone (rest.sp
 # says why). A state that it cannot solve is held from the nets at the end of
-# its clock-in run instead, HOLD settling windows at first, and its power is the dissipated
-# power at the end where the power from the supply currents moved by no more
-# than SETTLED or SETTLED_FLOOR between the last two quarters of the hold;
-# else it is held again at GROWTH times the hold, up to TRIALS holds, and then
+# its clock-in run instead, HOLD settling windows at first, and its power is
+# the dissipated power at the end where the power from the supply currents
+# moved by no more than SETTLED or SETTLED_FLOOR between the last two quarters
+# of the hold; else it is held again at GROWTH times the hold, up to TRIALS holds, and then
 # it has no value. SDFHx1's states with CLK and SE high are of this kind at
 # tt: a net there is held only by leakage, and ngspice finds the matrix
 # singular at it (xdut.n_13_12 of CLK & D & !SI & SE).
@@ -431,7 +431,8 @@ def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, ho
                                 f"to={decks.time_text(finish * unit)}")
                 prints.append(f"print {measure}")
     point = {"ID": point_id(state), "where": f"{when(cell, state)} held {hold:g} windows",
-             "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0]) * unit),
+             "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0])
+                                     * unit),
              "STOP": decks.time_text(stop * unit),
              "MAX_STEP": decks.step_text(HOLD_STEP * rest * unit),
              "MEASURES": "\n".join(measures),
