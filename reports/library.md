@@ -9,9 +9,9 @@ Every cell and corner that make builds is judged by a sign-off configuration: si
 
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
-| DFFHQNx1_ASAP7_75t_R | ff | de4a0420648e | 634 | 0 | 52 + 12.37 per fF |
-| DFFHQNx1_ASAP7_75t_R | tt | eff9fd0e87ce | 685 | 0 | 75 + 18.28 per fF |
-| DFFHQNx1_ASAP7_75t_R | ss | 2ca768b3e0ee | 697 | 0 | 118 + 30.03 per fF |
+| DFFHQNx1_ASAP7_75t_R | ff | a190c4371f9e | 631 | 0 | 52 + 12.38 per fF |
+| DFFHQNx1_ASAP7_75t_R | tt | 410e3798ed05 | 678 | 0 | 75 + 18.28 per fF |
+| DFFHQNx1_ASAP7_75t_R | ss | 68c6c4b73752 | 696 | 0 | 118 + 30.03 per fF |
 
 The checks gave the results below.
 
@@ -41,8 +41,8 @@ The arcs check compares each table with ngspice at a grid point and between poin
 
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
-| DFFHQx4_ASAP7_75t_R | tt | 1b4d1d6a3c39 | 695 | 0 | 108 + 4.67 per fF |
-| SDFHx1_ASAP7_75t_R | tt | b9e89964a81d | 2620 | 0 | 77 + 18.28 per fF |
+| DFFHQx4_ASAP7_75t_R | tt | ea6114f37cd4 | 697 | 0 | 108 + 4.67 per fF |
+| SDFHx1_ASAP7_75t_R | tt | 01d6c7cc3b49 | 2619 | 2615 | 77 + 18.28 per fF |
 
 The checks gave the results below.
 
