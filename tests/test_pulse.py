@@ -264,3 +264,18 @@ def test_aborted_deck_stands(prepared):
     with pytest.raises(RunError, match="Timestep too small"):
         pulse.run_probes(cell, header, probes, Aborting(header, lambda *_: 45.0),
                          str(netlist), "m.pm", [netlist], "x")
+
+
+@pytest.mark.parametrize("offset", [0.0003, -0.0003, 0.0])
+def test_corners_within_the_deck_grid_merge(prepared, offset):
+    # the second edge starts so that one of its corners falls within a fraction
+    # of a femtosecond of a corner of the first
+    _, header, _, _ = prepared
+    times, _ = header.waveform("rise").edge(320.0)
+    began = 100.0
+    second_start = began + times[5] - times[2] + offset
+    points = pulse.pulse_points(header, "high", began, second_start, 320.0)
+    ticks = [pulse.decks.ticks(time * 1e-12) for time, _ in points]
+    assert all(b > a for a, b in zip(ticks, ticks[1:]))
+    assert pulse.decks.vector([(time, level) for time, level in points], 1e-12)
+    assert len(crossings(points, 0.5)) == 2

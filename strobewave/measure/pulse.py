@@ -79,6 +79,12 @@ def pulse_points(header, level, first_start, second_start, slew):
             share = gap[k] / (gap[k] - gap[k + 1])
             corners.append(merged[k] + share * (merged[k + 1] - merged[k]))
     times = numpy.union1d(merged, corners)
+
+    # a corner of one edge can fall within the deck grid of one of the other
+    # edge, or of a crossing; the later of the two is dropped
+    ticks = [decks.ticks(time * header.unit_scale["time_unit"]) for time in times]
+    times = numpy.array([time for k, time in enumerate(times)
+                         if k == 0 or ticks[k] != ticks[k - 1]])
     levels = pick(numpy.interp(times, times_a, levels_a), numpy.interp(times, times_b, levels_b))
     return list(zip(times.tolist(), levels.tolist()))
 
