@@ -99,41 +99,36 @@ The planted fault of the late-end setup search (tests/faults/late-setup.patch) i
 
 ## 5. Cost
 
-The figures below come from .ci/run on a clean clone of main at 8af3389, run with `taskset -c 0-4` and make's default of eight workers (reports/cost.md, written by `python -m strobewave --out build/sample report DFFHQNx1/tt SDFHx1/tt`). Each ngspice process runs one thread, and its wall time is counted; here eight of them shared five cores, so a run's seconds are about twice what it takes on a core of its own (constraint.sp 0.69 s a run against 0.31 s on two cores at 9020ea0), and the core-minutes below are upper bounds whose ratios hold. The CI sample's runs are DFFHQNx1 eff9fd0e87ce and SDFHx1 41dd62c614c6.
+The cost of each deck of DFFHQNx1, DFFHQx4 and SDFHx1 at tt is listed in reports/cost.md (written by `python -m strobewave report DFFHQNx1/tt DFFHQx4/tt SDFHx1/tt --before ...`), for the library build after the deck repair of section 3 and for a build of the same cells at 1335d5c, before it. The two builds ran side by side with four workers each on this machine's eight cores, so their seconds compare. Each ngspice process runs one thread, and its wall time is counted. The totals are listed below.
 
-| cell | deck | runs | seconds a run | core-minutes |
-|---|---|---:|---:|---:|
-| DFFHQNx1 | edge.sp (with the window runs) | 114 | 1.80 | 3.4 |
-| DFFHQNx1 | constraint.sp | 1710 | 0.69 | 19.6 |
-| DFFHQNx1 | pulse.sp | 300 | 1.03 | 5.2 |
-| DFFHQNx1 | capacitance.sp | 4 | 2.87 | 0.2 |
-| DFFHQNx1 | leakage.sp (clock-in, 50 windows) | 8 | 0.96 | 0.1 |
-| DFFHQNx1 | rest.sp (solves at rest) | 32 | 0.04 | 0.0 |
-| DFFHQNx1 | quiet.sp | 98 | 1.07 | 1.7 |
-| SDFHx1 (arc, capacitance, SE) | edge.sp (with the window runs) | 114 | 2.69 | 5.1 |
-| SDFHx1 (arc, capacitance, SE) | constraint.sp | 4072 | 1.00 | 67.7 |
-| SDFHx1 (arc, capacitance, SE) | capacitance.sp | 8 | 3.74 | 0.5 |
+| cell | parts | run before | core-minutes before | run after | core-minutes after |
+|---|---|---|---:|---|---:|
+| DFFHQNx1 | every part | eff9fd0e87ce | 13.00 | 410e3798ed05 | 13.18 |
+| DFFHQx4 | every part | 1b4d1d6a3c39 | 17.37 | ea6114f37cd4 | 17.82 |
+| SDFHx1 | every part but leakage and internal power | b9e89964a81d | 72.36 | 01d6c7cc3b49 | 70.91 |
 
-DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner points scan 11 separations first). SE of SDFHx1 is four tables in two complements each: the first complement takes 8.3 to 9.0 runs a point, and the second, started from the first one's bracket, 9.5 to 15.6, because the two complements lie up to 94 ps apart and that gap changes across the table. An SDFHx1 run costs about 1.6 times a DFFHQNx1 run.
+The repair moves the cost of one deck only. leakage.sp, the clock-in run of a state, now takes the edge decks' step and costs 2.7 s a state for DFFHQNx1 (0.44 s before) and 4.6 s for DFFHQx4 (0.8 s), which adds 0.3 and 0.5 core-minutes. The constraint, edge, pulse and quiet decks, which hold nearly all the cost, moved by at most 4 %. The long holds of the leakage check gain most: a hold of 10,000 settling windows of DFFHQx4's !CLK & !D & Q took 4.6 s of ngspice (reports/drives.md), where the landed check's holds of its states with CLK low took 141 s from rest and 258 s from the clocked-in state.
 
-CI ended CI PASS in 34 min 11 s: setup 32 s, build 1527 s, tests 114 s, checks 380 s (constraints 165 s, pulse width 35 s, leakage 68 s, energy 12 s) and sign-off 97 s. The run counts of the sample are those of 9020ea0 but for leakage, whose eight holds of 17.28 s gave way to eight clock-in runs and 32 solves at rest, so at the two-core rates of 9020ea0 the sample needs about 49 core-minutes, or 25 minutes of ngspice on two cores, against 26 before. A two-core CI run at 493c07f (`taskset -c 0,1`), made while the library's leakage check ran on the other six cores, passed in 70 minutes (build 3111 s, tests and checks 1085 s); no two-core run without other load was made at the final code, so the 45-minute budget rests on the arithmetic above and on the 35-minute two-core run at 9020ea0.
+No landed table moved beyond sign-off's rebuilt bound. With the library built at 1335d5c copied to build/landed, `signoff run build/landed/rebuilt.toml --only rebuilt` and `signoff run build/landed/rebuilt-tt.toml --only rebuilt`, configurations of one [[rebuilt]] item for each cell and corner that are not committed, found 0 entries differing in the Liberty of DFFHQNx1 at ff, tt and ss, DFFHQx4 and SDFHx1 at tt. The largest move of any figure was a fifth of the bound of 1 % or 0.5 ps, in setup and hold tables (D hold_rising of DFFHQx4 at tt, 11.67 to 11.58 ps) and in pin internal power.
 
-Leakage costs a state one short clock-in run and four solves at rest (the solve and the three tightened ones). In the CI sample DFFHQNx1's eight states took 1.12 s of ngspice each (leakage.sp 0.96 s and rest.sp 0.04 s a run, with eight workers on five cores), where a 40,000-window hold took 17.28 s a state at 9020ea0 on two cores. In the library build, where up to three builds and probes shared the machine's eight hardware threads, a state took 1.96 s for DFFHQx4 and 1.50 s for SDFHx1 (32 states in 48 s), where SDFHx1's holds took 33 s a state and DFFHQx4's did not settle.
+The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part, runs 410e3798ed05 and 30b7df4e3e90. DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner points scan 11 separations first). SE of SDFHx1 is four tables in two complements each: the first complement takes 8.3 to 9.0 runs a point, and the second, started from the first one's bracket, 9.5 to 15.6, because the two complements lie up to 94 ps apart and that gap changes across the table. An SDFHx1 run costs about 1.6 times a DFFHQNx1 run.
 
-The leakage check costs more than the characterisation it judges, for its two holds of 10,000 windows each. In the CI run it took 68 s for DFFHQNx1: 190 s of ngspice, of which the holds from rest took 78.8 s (8 runs), the clock-in runs and the holds from the clocked-in state 110.4 s (16 runs) and the solves at rest 1.2 s (32 runs) (reports/leakage-sample.md). In the library run (reports/leakage.md, check runs named there) the hold from rest took 10.8 s a state for DFFHQNx1, 141 s for DFFHQx4 and 20 s for SDFHx1, and the hold from the clocked-in state 15 s, 258 s and 15 s, so the check of the three cells costs about 77 core-minutes of ngspice, most of it DFFHQx4's four states with CLK low. An earlier try at 80,000 windows from the clocked-in state ran DFFHQx4's states with CLK low for more than 35 minutes each and was stopped.
+A clean clone of main at a89840a ran .ci/run to CI PASS in 9 min 30 s on this machine's eight cores, with make's default of eight workers: setup 15 s, build 409 s, tests 146 s (pytest 41 s, the own checks 72 s, sign-off 33 s). The sample's runs took 11.7 core-minutes of ngspice for DFFHQNx1 and 27.2 for SDFHx1, 38.9 in all, so on two cores the build needs about 20 minutes of ngspice and CI about 25 minutes with its checks and sign-off, within the budget of 45. No two-core run was made at this code, so that figure rests on the arithmetic.
 
-The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build at 8af3389 are listed below, each from its own model file. Their seconds were measured while up to three builds and probes shared the machine's eight hardware threads, so they run high against the CI figures above.
+The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build after the deck repair are listed below, each from its own model file, built with four workers beside the build at 1335d5c.
 
 | cell | corner | run | parts | core-minutes |
 |---|---|---|---|---:|
-| DFFHQNx1 | ff | de4a0420648e | every part | 30.8 |
-| DFFHQNx1 | tt | eff9fd0e87ce | every part | 31.4 |
-| DFFHQNx1 | ss | 2ca768b3e0ee | every part | 56.1 |
-| DFFHQx4 | tt | 1b4d1d6a3c39 | every part, on its own axes (1.44 to 92.16 fF) | 42.0 |
-| SDFHx1 | tt | b9e89964a81d | every part but leakage and internal power | 202.0 |
+| DFFHQNx1 | ff | a190c4371f9e | every part | 10.4 |
+| DFFHQNx1 | tt | 410e3798ed05 | every part | 13.2 |
+| DFFHQNx1 | ss | 68c6c4b73752 | every part | 16.1 |
+| DFFHQx4 | tt | ea6114f37cd4 | every part, on its own axes (1.44 to 92.16 fF) | 17.8 |
+| SDFHx1 | tt | 01d6c7cc3b49 | every part but leakage and internal power | 70.9 |
 
-The leakage check of the library (reports/leakage.md) judged every state of DFFHQNx1 (run eff9fd0e87ce) and DFFHQx4 (run 1b4d1d6a3c39) at tt within the bound, the worst hold from rest 0.36 pW from the written value (DFFHQx4 !CLK & !D & Q). It judged SDFHx1's whole build b0ccf622d3b0, which held leakage and internal power: 30 of its 32 states passed, and CLK & D & !SI & !SE & !QN and CLK & D & SI & !SE & !QN missed, each about 21 pW above the written value at the end of the hold from the clocked-in state, which its supply power called settled while an 80,000-window hold of the same state ended 9 to 13 pW below the written value. Their holds from rest lay within 2.4 pW. SDFHx1 is therefore built without leakage and internal power (Makefile LIBRARY_PARTS), the two states stand in signoff/pending with their errors, and `make check-leakage-library` fails on SDFHx1, whose Liberty now holds no leakage, until its states pass.
+`make drives` built every drive of the three described families at tt and held one state of each family at each corner that make builds in 398 s with two workers, most of the builds from the library's cache (reports/drives.md). No deck of it ran again with another option.
 
-Sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 52 of 52 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with DFFHQx4's leakage and internal power now among them. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
+The leakage check of the library (reports/leakage.md) was last run on the decks before the repair of section 3. It judged every state of DFFHQNx1 (run eff9fd0e87ce) and DFFHQx4 (run 1b4d1d6a3c39) at tt within the bound, the worst hold from rest 0.36 pW from the written value (DFFHQx4 !CLK & !D & Q). It judged SDFHx1's whole build b0ccf622d3b0, which held leakage and internal power: 30 of its 32 states passed, and CLK & D & !SI & !SE & !QN and CLK & D & SI & !SE & !QN missed, each about 21 pW above the written value at the end of the hold from the clocked-in state, which its supply power called settled while an 80,000-window hold of the same state ended 9 to 13 pW below the written value. Their holds from rest lay within 2.4 pW. SDFHx1 is therefore built without leakage and internal power (Makefile LIBRARY_PARTS), the two states stand in signoff/pending with their errors, and `make check-leakage-library` fails on SDFHx1, whose Liberty now holds no leakage, until its states pass.
+
+On the library after the repair (reports/library.md), sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 52 of 52 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with DFFHQx4's leakage and internal power now among them. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
 
 Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In its run on the whole build at 493c07f, before SDFHx1's leakage was left out, its figures lay within 0.6 % of the written ones: DFFHQNx1's !CLK & !D & !QN at tt is written 190.1 pW and sign-off's run gave 191.0 pW, SDFHx1's CLK & D & !SI & !SE & !QN 165.9 pW and 165.9 pW, DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW (build/signoff/cells-tt/report.json and build/signoff/library/report.json of that run). In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.
