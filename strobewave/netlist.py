@@ -116,8 +116,8 @@ def prepare(netlist, cell):
         for line in blocks[name]:
             if line[:1] in "mM":
                 out.append(device_card(line))
-            elif short_card(line):
-                out.append(short_card(line))
+            elif short := short_card(line):
+                out.append(short)
             elif line.lstrip().startswith("*"):
                 continue
             else:

@@ -191,7 +191,7 @@ def run_in(folder, deck):
             result = run_once(folder, dict(deck, text=text), option)
         except RunError as error:
             first = str(error).splitlines()[0]
-            tried.append((option or "default", first.rstrip(":")))
+            tried.append((option or "default", first))
             if STALLED not in first.lower() or option == RERUNS[-1]:
                 if len(tried) == 1:
                     raise
