@@ -1,11 +1,11 @@
 strobewave held deck
 * ==============================================================================
-* held.sp      One state held with static inputs from given nets
+* held.sp      One state held with static inputs to its first settled decade
 * ==============================================================================
 
 .include "{{MODELCARD}}"
 .include "{{NETLIST}}"
-.option klu noinit abstol={{ABSTOL}}
+.option klu noinit abstol={{ABSTOL}} method=gear maxord=1
 .temp {{TEMP}}
 
 * supplies and the input levels of the state
@@ -26,10 +26,17 @@ set numdgt=12
 
 *@point
 echo "point {{ID}}"
+* breakpoint 1 bounds the hold's time points, breakpoint 2 ends its first decade
+stop after {{STEPS}}
+stop when time > {{FIRST}}
+{{STARTS}}
 tran {{STEP}} {{STOP}} 0 {{MAX_STEP}}
-let t_stop = time[length(time) - 1]
-{{MEASURES}}
+* each pause prints its figures and ends the hold where its decade settled
+repeat 1
+{{PAUSES}}
+end
 let last = length(time) - 1
+let t_stop = time[last]
 {{PRINTS}}
 print t_stop
 echo "end {{ID}}"

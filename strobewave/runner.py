@@ -19,6 +19,18 @@ LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$
 # scheduled end time and every value it needs.
 FATAL = ("timestep too small", "simulation(s) aborted", "doanalyses:", "no such device",
          "unknown subckt", "could not find", "fatal")
+# A transient paused by a breakpoint of the deck's own (the stop command of
+# held.sp) reports 'doAnalyses: pause requested' and goes on at resume; that
+# report alone is no failure.
+PAUSED = "doanalyses: pause requested"
+
+
+def is_fatal(line):
+    """Whether a line of ngspice's output reports a failure."""
+    lowered = line.lower()
+    if PAUSED in lowered and not any(word in lowered.replace(PAUSED, "") for word in FATAL):
+        return False
+    return any(word in lowered for word in FATAL)
 
 
 class RunError(Exception):
@@ -67,8 +79,7 @@ def parse(output, points):
 
 
 def fatal_lines(output):
-    return [line for line in output.splitlines()
-            if any(word in line.lower() for word in FATAL)]
+    return [line for line in output.splitlines() if is_fatal(line)]
 
 
 # ------------------------------------------------------------------------------
@@ -167,7 +178,7 @@ def stopped_point(output):
         stripped = line.strip()
         if stripped.startswith("point "):
             current = stripped[6:].strip()
-        elif any(word in stripped.lower() for word in FATAL):
+        elif is_fatal(stripped):
             return current
     return None
 

@@ -117,12 +117,19 @@ def test_report_lists_limited_cells_holds_and_failures():
                         "limit": 320.0}},
         {"cell": "DFFHQNx2", "corner": "tt", "verdict": "failed", "wall": 182.0,
          "reason": "edge.sp failed with each option tried"}]
-    holds = [{"cell": "DFFHQx4", "corner": "tt", "when": "!CLK & !D & Q", "windows": 10000,
-              "verdict": "finished, stored level kept", "clock_in_seconds": 5.0,
-              "hold_seconds": 4.3, "length_s": 1.15e-6, "power": 370.5e-12, "drift": 1e-13}]
+    holds = [{"cell": "DFFHQx4", "corner": "tt", "when": "!CLK & !D & Q",
+              "verdict": "settled, stored level kept", "clock_in_seconds": 5.0,
+              "hold_seconds": 0.7, "length_s": 1.03e-5, "steps": 61, "power": 370.5e-12,
+              "drift": 1e-13, "move": 4.6e-4},
+             {"cell": "SDFHx1", "corner": "tt", "when": "CLK & D & !SI & !SE & !QN",
+              "verdict": "failed", "reason": "the hold of CLK & D & !SI & !SE & !QN gave no "
+              "value: the run failed"}]
     text = drives.report(builds, holds, "python -m strobewave.qa.drives")
     assert "| SDFHx2 | aaaa | built | 140 | 40 | 0 | 69.84 | 92.16 |" in text
     assert "- SDFHx2: QN max_capacitance 69.84 of 92.16; the rise transition at input slew " \
            "320 and load 92.16 is 418.0, past the slew axis end of 320" in text
-    assert "| DFFHQx4 | tt | !CLK & !D & Q | 10000 | 1.150 | 5.0 | 4.3 |" in text
+    assert "| DFFHQx4 | tt | !CLK & !D & Q | 10.3 | 61 | 5.0 | 0.7 | settled, stored level kept " \
+           "| 370.50 | +0.10 | 0.46 |" in text
+    assert "| SDFHx1 | tt | CLK & D & !SI & !SE & !QN | - | - | - | - | failed |" in text
+    assert "- SDFHx1 at tt: the hold of CLK & D & !SI & !SE & !QN gave no value" in text
     assert "- DFFHQNx2 at tt: edge.sp failed with each option tried" in text

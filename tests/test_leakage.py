@@ -2,6 +2,7 @@
 # test_leakage.py      Leakage states, their power and the leakage check
 # ==============================================================================
 
+import dataclasses
 import math
 
 import pytest
@@ -163,15 +164,129 @@ def test_supply_power_of_every_source(cell, header):
         == pytest.approx(-VDD * 3e-11, rel=1e-9, abs=0)
 
 
-def test_hold_powers_of_the_last_two_quarters(cell, header):
-    values = {"i_vdd_late": -2e-10, "i_clk_late": 0.0, "i_d_late": -1e-11,
-              "i_vdd_early": -3e-10, "i_clk_early": 0.0, "i_d_early": 0.0}
-    late, early = leakage.hold_powers(cell, header, STATE, values, "test")
-    assert late == pytest.approx(VDD * 2.1e-10, rel=1e-9, abs=0)
-    assert early == pytest.approx(VDD * 3e-10, rel=1e-9, abs=0)
-    del values["i_d_early"]
-    with pytest.raises(MeasureError, match="no finite value for i_d_early"):
-        leakage.hold_powers(cell, header, STATE, values, "test")
+# ------------------------------------------------------------------------------
+# The settled rule of a hold
+# ------------------------------------------------------------------------------
+
+RULE = leakage.Rule(pct=1.0, watts=2e-12, volts=5e-3, steps=2000, first=1e-7, decades=5)
+
+
+def series(powers, moves, supplies=None, steps=None):
+    """Pauses at the ends of RULE's decades: device power in pW, largest net move in mV."""
+    ends = RULE.ends()
+    supplies = supplies or [190.0] * len(powers)
+    steps = steps or [20 + 10 * number for number in range(len(powers))]
+    return [{"time": ends[number] * 1.03, "steps": steps[number], "power": power * 1e-12,
+             "move": move * 1e-3, "net": 0, "supply": supply * 1e-12}
+            for number, (power, move, supply) in enumerate(zip(powers, moves, supplies))]
+
+
+def test_rule_decades_and_bad_values():
+    assert RULE.ends() == [1e-7, 1e-6, 1e-5, 1e-4, 1e-3, 1e-2]
+    assert RULE.bound(300e-12) == pytest.approx(3e-12, rel=1e-12, abs=0)
+    assert RULE.bound(-100e-12) == pytest.approx(2e-12, rel=1e-12, abs=0)
+    for edit, message in [({"pct": 0.0}, "pct must be a positive number"),
+                          ({"volts": math.nan}, "volts must be a positive number"),
+                          ({"steps": 2000.5}, "steps must be a positive whole number"),
+                          ({"decades": True}, "decades must be a positive whole number"),
+                          ({"first": "1e-7"}, "first must be a positive number")]:
+        with pytest.raises(MeasureError, match=message):
+            leakage.Rule(**{**dataclasses.asdict(RULE), **edit})
+
+
+def test_flat_supply_power_while_nets_move_is_not_settled():
+    # the supply power stays within 0.1 pW while the device power falls and nets move
+    found = series([183.9, 172.1, 160.0], [58.0, 96.0, 80.0], supplies=[190.0, 190.1, 190.0])
+    assert leakage.first_settled(found, RULE) is None
+    # a device power that stays put is not settled while a net still moves
+    found = series([172.1, 172.1, 172.1], [96.0, 96.0, 6.0])
+    assert leakage.first_settled(found, RULE) is None
+
+
+def test_power_dip_while_nets_move_is_not_settled():
+    # the device power stands at the bottom of its dip for a decade while nets move 207 mV
+    found = series([190.0, 155.3, 155.9, 166.0, 167.0], [58.0, 207.0, 207.0, 3.7, 0.09])
+    assert leakage.first_settled(found, RULE) == 4
+    hold = leakage.Hold(found, 4, "settled", {}, [])
+    assert hold.power == pytest.approx(167.0e-12, rel=1e-12, abs=0)
+    assert hold.drift == pytest.approx(1.0e-12, rel=1e-9, abs=0)
+
+
+def test_settled_series_is_the_first_settled_decade():
+    found = series([182.15, 170.80, 165.58, 165.91, 165.93], [65.0, 106.0, 371.0, 0.48, 0.01])
+    assert leakage.first_settled(found, RULE) == 3
+    assert leakage.ending(found, 3, RULE) == "settled"
+
+
+@pytest.mark.parametrize("before, after, move, settled", [
+    # 1 % of 300 pW is 3 pW, more than 2 pW: the share governs
+    (300 - 2.99, 300, 1.0, True), (300 - 3.01, 300, 1.0, False),
+    (300 + 2.99, 300, 1.0, True), (300 + 3.01, 300, 1.0, False),
+    # 1 % of 100 pW is 1 pW, less than 2 pW: the floor governs
+    (100 - 1.99, 100, 1.0, True), (100 - 2.01, 100, 1.0, False),
+    (100 + 1.99, 100, 1.0, True), (100 + 2.01, 100, 1.0, False),
+    # the largest net move against 5 mV
+    (100, 100, 4.99, True), (100, 100, 5.01, False),
+])
+def test_settled_just_past_each_bound(before, after, move, settled):
+    found = series([before, after], [60.0, move])
+    assert (leakage.first_settled(found, RULE) == 1) is settled
+
+
+def test_count_reached_unsettled_ends_no_decade():
+    # the count of time points stops the hold at 0.5 us, inside its second decade, with the
+    # power flat: that pause ends no decade, and the hold is unsettled by its count
+    found = series([100.0, 100.0], [60.0, 0.0], steps=[30, 2000])
+    found[1]["time"] = 0.5e-6
+    assert leakage.first_settled(found, RULE) is None
+    assert leakage.ending(found, None, RULE) == "count"
+    hold = leakage.Hold(found, None, "count", {}, [])
+    assert hold.power is None and hold.reached == (0.5e-6, 2000)
+
+
+def test_hold_that_ended_without_a_reason_fails(cell, header):
+    values = {}
+    for number, pause in enumerate(series([190.0, 150.0], [60.0, 90.0])):
+        values.update({f"t_{number}": pause["time"], f"c_{number}": pause["steps"],
+                       f"p_{number}": pause["power"], f"m_{number}": pause["move"],
+                       f"w_{number}": 1, f"s_vdd_{number}": -2e-10, f"s_clk_{number}": 0.0,
+                       f"s_d_{number}": 0.0})
+    with pytest.raises(MeasureError, match="disagrees with the rule"):
+        leakage.read_hold(cell, header, STATE, FLAT, values, RULE, {}, "test")
+
+
+def pause_values():
+    values = {}
+    for number, pause in enumerate(series([190.0, 150.0, 149.0], [60.0, 90.0, 1.0])):
+        values.update({f"t_{number}": pause["time"], f"c_{number}": pause["steps"],
+                       f"p_{number}": pause["power"], f"m_{number}": pause["move"],
+                       f"w_{number}": 1, f"s_vdd_{number}": -2e-10, f"s_clk_{number}": 0.0,
+                       f"s_d_{number}": -1e-11})
+    return values
+
+
+def test_pauses_read(cell, header):
+    found = leakage.pauses(cell, header, STATE, pause_values(), RULE, "test")
+    assert [pause["steps"] for pause in found] == [20, 30, 40]
+    assert found[2]["power"] == pytest.approx(149e-12, rel=1e-12, abs=0)
+    assert found[1]["supply"] == pytest.approx(VDD * 2.1e-10, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda values: values.pop("p_1"), "no finite value for p_1"),
+    (lambda values: values.pop("s_d_2"), "no finite value for s_d_2"),
+    (lambda values: values.update(c_1=30.5), "figures are garbled"),
+    (lambda values: values.update(m_2=-1e-3), "figures are garbled"),
+    (lambda values: values.update(p_0=math.nan), "no finite value for p_0"),
+    (lambda values: values.update(t_2=1e-7), "do not follow one another"),
+    (lambda values: [values.pop(f"{key}_1") for key in "tcpmw"], "after a pause that is missing"),
+    (lambda values: values.clear(), "printed no pause"),
+])
+def test_pauses_missing_or_garbled_fail(cell, header, edit, message):
+    values = pause_values()
+    edit(values)
+    with pytest.raises(MeasureError, match=message):
+        leakage.pauses(cell, header, STATE, values, RULE, "test")
 
 
 @pytest.mark.parametrize("power, move, met", [
@@ -221,11 +336,11 @@ def test_decks_print_every_net_and_device(cell, header, tmp_path):
     assert "optran 1 0 0 0 0 0" in deck.text
     assert "xdut VSS VDD CLK D QN DFFHQNx1_ASAP7_75t_R_dc" in deck.text
     held = leakage.held_deck(cell, header, "cell.sp", str(header.path), [netlist, header.path],
-                             FLAT, STATE, start, 100)
+                             FLAT, STATE, start, leakage.RULE)
     assert ".ic v(xdut.b)=0.2" in held.text and 'v("xdut.a")[last]' in held.text
 
 
-def test_clock_in_at_the_edge_step_and_long_hold_static(cell, header, tmp_path):
+def test_clock_in_at_the_edge_step_and_hold_static(cell, header, tmp_path):
     netlist = tmp_path / "cell.sp"
     netlist.write_text("* empty\n")
     clock_in = leakage.clock_in_decks(cell, header, "cell.sp", str(header.path),
@@ -238,14 +353,69 @@ def test_clock_in_at_the_edge_step_and_long_hold_static(cell, header, tmp_path):
         leakage.CLOCK_IN * header.windows.settle(leakage.light(header)), rel=1e-9)
 
     start = {net: 0.1 for net in leakage.solved_nets(cell, FLAT)}
-    long = leakage.held_deck(cell, header, "cell.sp", str(header.path), [netlist, header.path],
-                             FLAT, STATE, start, 80000, average=True)
-    window = header.windows.settle(leakage.light(header))
-    assert f" 0 {decks.step_text(window * 1e-12)}\n" in long.text
-    assert "alter @v" not in long.text and "vD D 0 0.7" in long.text
-    assert "meas tran i_vdd_late avg i(vdd)" in long.text and "print i_d_early" in long.text
-    assert 'let n_0003 = v("qn")[last]' in long.text
-    assert long.meta["stop"] == pytest.approx(80000 * window, rel=1e-9)
+    held = leakage.held_deck(cell, header, "cell.sp", str(header.path), [netlist, header.path],
+                             FLAT, STATE, start, RULE)
+    text = held.text
+    assert ".option klu noinit abstol=1e-11 method=gear maxord=1" in text
+    assert "alter @v" not in text and "vD D 0 0.7" in text and " uic" not in text.split(".control")[1]
+    assert "stop after 2000\nstop when time > " in text
+    # the step may grow to a tenth of the stop time, 10 ms
+    assert f" 10m 0 {decks.step_text(1e-3)}\n" in text or \
+        f" {decks.time_text(1e-2)} 0 {decks.step_text(1e-3)}\n" in text
+    # one pause a decade end, each with its count test; every pause but the last resumes
+    assert text.count("if c_") == 6 and "if c_5 ge 2000" in text
+    assert text.count("resume") == 5 and "delete 6" in text and "delete 7" not in text
+    # the first pause ends no decade; the others test the device power and the nets
+    assert "if abs(p_1 - p_0) le b_1" in text and "b_0" not in text
+    assert text.count("  if m_") == 5 and "if m_5 le 0.005" in text
+    assert 'let p_0 = p_0 + @n.xdut.n0[ideff] * v("xdut.a")[last]' in text
+    # a terminal on VSS adds nothing and is left out
+    assert '@n.xdut.n2[isub]' not in text.split("* pause 1")[0]
+    # the watched nets: one of the resistor group a, b, then the stack net and the output
+    assert held.meta["watched"] == ["xdut.a", "xdut.stack", "qn"]
+    assert 'let n_0003 = v("qn")[last]' in text
+    assert held.meta["rule"] == RULE
+
+
+# A made-up cell under DFFHQNx1's name and pins, for the held deck's own control
+# lines on ngspice: QN is held low, and two nets discharge through an on device
+# into capacitors of 1 nF and 0.1 nF, so that b moves most in the hold's second
+# decade and a in its third.
+TOY = """.subckt DFFHQNx1_ASAP7_75t_R VSS VDD CLK D QN
+{first}
+{second}
+NM0 QN VDD VSS VSS nmos_rvt l=2e-08 nfin=2
+.ends
+"""
+NET_A = "NMA a VDD VSS VSS nmos_rvt l=2e-08 nfin=2\nCA a VSS 1n"
+NET_B = "NMB b VDD VSS VSS nmos_rvt l=2e-08 nfin=2\nCB b VSS 0.1n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_held_deck_on_ngspice_picks_the_largest_move(cell, header, tmp_path, kit, runner, order):
+    netlist = tmp_path / "toy.sp"
+    first, second = [NET_A, NET_B][::order]
+    netlist.write_text(TOY.format(first=first, second=second))
+    modelcard = kit.model_card("tt")
+    includes = [netlist, modelcard, kit.osdi]
+    flat = leakage.flat_cell(cell, includes)
+    start = {"xdut.a": VDD, "xdut.b": VDD, "qn": 0.0}
+    hold, = leakage.held_run(cell, header, runner, str(netlist), str(modelcard), includes, flat,
+                             [(STATE, start)], RULE, "test")
+    assert not isinstance(hold, str), hold
+    watched = [name for name in ["xdut.a", "xdut.b"][::order]] + ["qn"]
+    pauses = hold.pauses
+    assert [watched[pause["net"]] for pause in pauses[1:3]] == ["xdut.b", "xdut.a"]
+    assert 0.1 < pauses[1]["move"] < VDD and 0.1 < pauses[2]["move"] < VDD
+    assert hold.ending == "settled" and hold.power is not None
+    settled = pauses[hold.settled]
+    assert settled["move"] <= RULE.volts and hold.settled >= 3
+    # the count of time points stops the same hold unsettled
+    short = dataclasses.replace(RULE, steps=pauses[1]["steps"] + 2)
+    hold, = leakage.held_run(cell, header, runner, str(netlist), str(modelcard), includes, flat,
+                             [(STATE, start)], short, "test")
+    assert hold.ending == "count" and hold.power is None
+    assert hold.reached[1] >= short.steps and len(hold.pauses) <= 3
 
 
 def test_missing_netlist_fails(cell, tmp_path):
@@ -265,65 +435,101 @@ def test_state_power_and_missing_state(cell):
 # Leakage check
 # ------------------------------------------------------------------------------
 
-CONFIG = {"hold_rest": 10000, "hold": 80000, "settled_pct": 0.5, "settled_pw": 0.5,
-          "bound_pct": 5.0, "bound_pw": 10.0}
+CONFIG = check.read_config()
 
 
-def row(written, held, long=None, settled=True):
+def test_check_holds_by_the_characterisation_rule():
+    assert CONFIG["rule"] == leakage.RULE
+
+
+def hold(power, ending="settled", failed=""):
+    if failed:
+        return {"failed": failed}
+    return {"power": power * 1e-12 if ending == "settled" else None, "ending": ending,
+            "time": 1.03e-5, "steps": 60, "drift": 0.5e-12, "move": 1e-3, "failed": ""}
+
+
+def row(written, rest, clocked=None):
     return {"when": "CLK & D & !QN", "written": None if written is None else written * 1e-12,
-            "held": None if held is None else held * 1e-12, "held_failed": "the run failed",
-            "long": (held if long is None else long) * 1e-12, "long_failed": "",
-            "long_settled": settled}
+            "rest": rest if isinstance(rest, dict) else hold(rest),
+            "clocked": clocked if isinstance(clocked, dict) else
+            hold(rest["power"] * 1e12 if isinstance(rest, dict) else rest)}
 
 
 @pytest.mark.parametrize("written, held, misses", [
     (314.9, 300.0, 0), (315.1, 300.0, 1), (284.9, 300.0, 1), (285.1, 300.0, 0),
-    (109.9, 100.0, 0), (110.1, 100.0, 1), (89.9, 100.0, 1),
-    (None, 100.0, 1), (100.0, None, 1),
+    (109.9, 100.0, 0), (110.1, 100.0, 1), (89.9, 100.0, 1), (90.1, 100.0, 0),
+    (None, 100.0, 1),
 ])
 def test_bound_just_past_its_limit(written, held, misses):
-    assert len(check.judge([row(written, held, long=written or 100.0)], CONFIG)) == misses
+    unsettled = hold(0.0, ending="count")
+    assert len(check.judge([row(written, held, unsettled)], CONFIG)) == misses
+    assert len(check.judge([row(written, unsettled, hold(held))], CONFIG)) == misses
 
 
-@pytest.mark.parametrize("settled, misses", [(True, 1), (False, 0)])
-def test_long_hold_judged_only_where_settled(settled, misses):
-    assert len(check.judge([row(100.0, 100.0, long=120.0, settled=settled)], CONFIG)) == misses
+def test_one_settled_hold_is_enough():
+    assert check.judge([row(100.0, hold(0.0, ending="count"), hold(104.0))], CONFIG) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_settled_hold_is_judged(order):
+    pair = [hold(100.0), hold(120.0)][::order]
+    misses = check.judge([row(100.0, *pair)], CONFIG)
+    assert len(misses) == 1 and "120.00 pW, beyond" in misses[0]
+
+
+def test_no_settled_hold_is_a_miss_with_its_drift():
+    misses = check.judge([row(100.0, hold(0.0, ending="count"), hold(0.0, ending="stop"))],
+                         CONFIG)
+    assert len(misses) == 1 and "no hold settled" in misses[0]
+    assert "ended by its count at 10.3 us after 60 time points" in misses[0]
+    assert "moving +0.50 pW and a net 1.00 mV" in misses[0]
+
+
+def test_failed_hold_is_a_miss_beside_a_passing_one():
+    misses = check.judge([row(100.0, hold(100.0), hold(0.0, failed="the run failed"))], CONFIG)
+    assert misses == ["CLK & D & !QN: the hold from its clocked-in nets failed (the run failed)"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_one_miss_of_two_in_either_order(order):
-    rows = [row(100.0, 100.0), row(120.0, 100.0, long=120.0)][::order]
+    unsettled = hold(0.0, ending="count")
+    rows = [row(100.0, 100.0, unsettled), row(120.0, 100.0, unsettled)][::order]
     assert len(check.judge(rows, CONFIG)) == 1
 
 
-@pytest.mark.parametrize("early, settled", [(300e-12 - 1.99e-12, True), (300e-12 - 2.01e-12, False),
-                                            (300e-12 + 2.01e-12, False)])
-def test_settled_just_past_its_limit(early, settled):
-    # 0.5 % of 300 pW and 0.5 pW make 2 pW
-    assert check.settled(300e-12, early, CONFIG) is settled
-
-
-@pytest.mark.parametrize("edit", ["hold_rest = 10000\n", "bound_pct = 5.0\n"])
-def test_config_missing_or_garbled_fails(tmp_path, edit):
+@pytest.mark.parametrize("edit, message", [
+    ("steps    = 2000\n", "'steps' must be a positive number"),
+    ("bound_pct = 5.0\n", "'bound_pct' must be a positive number"),
+    ("settled_mv  = 5.0\n", "'settled_mv' must be a positive number"),
+])
+def test_config_missing_or_garbled_fails(tmp_path, edit, message):
     text = check.CONFIG.read_text()
     assert edit in text
     path = tmp_path / "leakage.toml"
     path.write_text(text.replace(edit, ""))
-    with pytest.raises(check.CheckError, match="must be a positive number"):
+    with pytest.raises(check.CheckError, match=message):
         check.read_config(path)
     path.write_text(text.replace(edit, edit.split("=")[0] + '= "x"\n'))
-    with pytest.raises(check.CheckError, match="must be a positive number"):
+    with pytest.raises(check.CheckError, match=message):
         check.read_config(path)
     with pytest.raises(check.CheckError, match="configuration missing"):
         check.read_config(tmp_path / "nokit.toml")
 
 
+def test_config_count_must_be_whole(tmp_path):
+    path = tmp_path / "leakage.toml"
+    path.write_text(check.CONFIG.read_text().replace("steps    = 2000\n", "steps = 2000.5\n"))
+    with pytest.raises(check.CheckError, match="steps must be a positive whole number"):
+        check.read_config(path)
+
+
 def test_report_names_each_state_and_its_runs():
-    rows = [dict(row(100.0, 100.0), rest=100e-12, supply=120e-12, closure=-2e-11,
-                 solved_by="newton", long_drift=1e-13,
+    rows = [dict(row(100.0, 100.0), at_rest=100e-12, supply=120e-12, closure=-2e-11,
+                 solved_by="newton",
                  spread={"spread_w": 1e-13, "power": 100e-12, "moves": {"reltol": {}}}),
-            dict(row(200.0, None, long=200.0, settled=False), rest=200e-12, supply=210e-12,
-                 closure=None, solved_by="held", long_drift=5e-12,
+            dict(row(200.0, hold(0.0, ending="count"), hold(0.0, failed="the run failed")),
+                 at_rest=200e-12, supply=210e-12, closure=None, solved_by="held",
                  spread={"spread_w": None, "power": 200e-12, "moves": {}})]
     result = {"cell": "c", "corner": "tt", "model_run": "aaaa", "check_run": "bbbb", "rows": rows,
               "config": CONFIG, "misses": check.judge(rows, CONFIG), "parts": ["leakage"],
@@ -332,9 +538,13 @@ def test_report_names_each_state_and_its_runs():
     text = check.report([result], "python -m strobewave.qa.leakage c/tt")
     assert "run aaaa" in text and "check run bbbb" in text and "Verdict: FAIL" in text
     assert "| 0.100 (0.100 %) (reltol / 10 failed) |" in text
-    assert "not measured (held)" in text and "200.00, not settled" in text
-    assert "- CLK & D & !QN: the run failed" in text
+    assert "not measured (held)" in text
+    assert "| not settled | count at 10.3 us, 60 points, last decade +0.50 pW and 1.00 mV |" \
+        in text
+    assert "| failed | the run failed |" in text
+    assert "- CLK & D & !QN: the hold from its clocked-in nets failed (the run failed)" in text
     assert "- held.sp: 2 runs, 3.5 s, 1 failed" in text
+    assert "ngspice ends it at 2000 time points" in text
 
 
 def test_model_spreads_read_and_garbled():
@@ -371,11 +581,6 @@ def test_written_leakage_errors():
         check.written_leakage(LIBERTY.replace('"1pW"', '"1pA"'), "c")
     with pytest.raises(check.CheckError, match="holds 0 cells named nokit_cell"):
         check.written_leakage(LIBERTY, "nokit_cell")
-
-
-def test_missing_model_fails(tmp_path):
-    with pytest.raises(check.CheckError, match="model file missing"):
-        check.check_cell("DFFHQNx1", "tt", tmp_path)
 
 
 def test_missing_model_fails(tmp_path):

@@ -313,6 +313,19 @@ def test_stopped_point_read_from_the_output():
     assert runner_module.stopped_point("Timestep too small\npoint a\n") is None
 
 
+@pytest.mark.parametrize("line, fatal", [
+    ("doAnalyses: pause requested", False),
+    ("  DOANALYSES: Pause requested  ", False),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-09", True),
+    ("doAnalyses: pause requested, timestep too small", True),
+    ("Error: unknown subckt: xdut", True),
+])
+def test_a_pause_alone_is_no_failure(line, fatal):
+    # held.sp pauses its transient at its own breakpoints, and ngspice reports each pause
+    assert runner_module.is_fatal(line) is fatal
+    assert bool(runner_module.fatal_lines(f"x = 1\n{line}\n")) is fatal
+
+
 # ------------------------------------------------------------------------------
 # Workers and folders
 # ------------------------------------------------------------------------------

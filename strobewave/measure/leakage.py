@@ -13,8 +13,11 @@
 # !QN: the source currents sum to -65.5 pA), which the supply current takes in
 # whole while the device currents move by a few parts in a million.
 
+import dataclasses
+import decimal
 import itertools
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,26 +35,16 @@ HELD_DECK = "held.sp"
 # every net is read at the end as the nodeset of the solve at rest. The hold
 # needs only to bring each net near its level; the solve does the rest.
 CLOCK_IN = 50
-# largest time step of a hold with its inputs static, in settling windows
-HOLD_STEP = 1.0
-
 # Newton tolerances of the solve at rest. abstol is ngspice's default 1 pA
 # here, since no transient step is cut by it.
 TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6}
 # The solve at rest is direct Newton iteration from the nodesets alone (rest.sp
 # says why). A state that it cannot solve is held from the nets at the end of
-# its clock-in run instead, HOLD settling windows at first, and its power is
-# the dissipated power at the end where the power from the supply currents
-# moved by no more than SETTLED or SETTLED_FLOOR between the last two quarters
-# of the hold; else it is held again at GROWTH times the hold, up to TRIALS holds, and then
-# it has no value. SDFHx1's states with CLK and SE high are of this kind at
-# tt: a net there is held only by leakage, and ngspice finds the matrix
+# its clock-in run instead (held.sp), and its power is the device power at the
+# end of the hold's first settled decade by RULE; a hold that settles in no
+# decade gives no value. SDFHx1's states with CLK and SE high are of this kind
+# at tt: a net there is held only by leakage, and ngspice finds the matrix
 # singular at it (xdut.n_13_12 of CLK & D & !SI & SE).
-HOLD = 40000
-TRIALS = 2
-GROWTH = 4
-SETTLED = 0.005
-SETTLED_FLOOR = 0.5e-12
 # each tolerance is tightened this many times, one at a time, for the spread
 TIGHTER = 10
 # aim of the spread, the largest move of a state's power across the tightened
@@ -72,6 +65,57 @@ RAIL = 0.1
 TERMINALS = ("ideff", "igtot", "iseff", "isub")
 # nets of a state's solution that carry the largest current residuals, kept
 RESIDUALS = 3
+
+
+
+@dataclass(frozen=True)
+class Rule:
+    """When a hold has settled, and how far it may run.
+
+    A decade of time is settled when the device power moved within pct % of
+    its value at the decade's end or within watts, whichever is larger, and
+    no watched net moved more than volts between the decade's two ends. The
+    first decade ends at first seconds and the last at first times ten to the
+    power decades, the hold's stop time. ngspice ends the hold at steps time
+    points, whichever comes first.
+    """
+    pct: float
+    watts: float
+    volts: float
+    steps: int
+    first: float
+    decades: int
+
+    def __post_init__(self):
+        for name in ("pct", "watts", "volts", "first"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or \
+                    not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"hold rule: {name} must be a positive number, not {value!r}")
+        for name in ("steps", "decades"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise MeasureError(f"hold rule: {name} must be a positive whole number, "
+                                   f"not {value!r}")
+
+    def ends(self):
+        """End of each decade, in seconds."""
+        return [float(decimal.Decimal(repr(self.first)).scaleb(number))
+                for number in range(self.decades + 1)]
+
+    def bound(self, power):
+        """Largest move of a settled decade's device power."""
+        return max(self.pct / 100 * abs(power), self.watts)
+
+
+
+# the rule of the held fallback: PROVISIONAL
+RULE = Rule(pct=1.0, watts=2e-12, volts=5e-3, steps=2000, first=1e-7, decades=5)
+
+# the figures that each pause of a hold prints, each with the pause's number:
+# time, time points so far, device power, largest move of a watched net since
+# the pause before and that net's number
+PAUSE_FIELDS = ("t", "c", "p", "m", "w")
 
 
 def states(cell):
@@ -222,11 +266,17 @@ def read_solution(cell, header, state, flat, values, where):
     return volts, currents
 
 
-def dissipated(flat, volts, currents):
-    """Power that the transistors and resistors of the cell dissipate, in watts."""
+def device_power(flat, volts, currents):
+    """Power that the transistors of the cell dissipate, in watts."""
     total = 0.0
     for device, found in zip(flat.devices, currents):
         total += sum(current * volts[net] for current, net in zip(found, device.terminals))
+    return total
+
+
+def dissipated(flat, volts, currents):
+    """Power that the transistors and resistors of the cell dissipate, in watts."""
+    total = device_power(flat, volts, currents)
     for resistor in flat.resistors:
         if resistor.ohms == 0:
             continue
@@ -406,40 +456,101 @@ def rest_deck(cell, header, modelcard, short, state, start, tolerances):
     return deck
 
 
-def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, hold,
-              average=False, share=0.25):
-    """The state held for hold settling windows with its inputs static, every net from start.
+def held_deck(cell, header, netlist, modelcard, includes, flat, state, start, rule):
+    """The state held with its inputs static, every net from start, to its first settled decade.
 
-    With average, the supply currents are averaged over the last two shares
-    of the hold, as a long hold judges how far it has settled.
+    The deck pauses at the end of each decade of rule, prints the device power,
+    the largest move of a watched net since the last pause and the source
+    currents, and ends where that decade settled by rule. ngspice itself ends
+    the hold at rule.steps time points.
     """
     unit = header.unit_scale["time_unit"]
-    rest = settle(header, light(header))
-    stop = hold * rest
-    window, early = (1 - share) * stop, (1 - 2 * share) * stop
+    ends = rule.ends()
+    watched = watched_nets(cell, flat)
     fields = {**load_fields(cell, header, netlist, modelcard),
               "LEVELS": levels(cell, header, state),
               "INITIAL": "\n".join(f".ic v({net})={decks.si(start[net])}"
                                    for net in solved_nets(cell, flat))}
-    measures, prints = [], []
-    if average:
-        for name, source in sources(cell):
-            for label, begin, finish in (("late", window, stop), ("early", early, window)):
-                measure = f"i_{name.lower()}_{label}"
-                measures.append(f"meas tran {measure} avg i({source}) "
-                                f"from={decks.time_text(begin * unit)} "
-                                f"to={decks.time_text(finish * unit)}")
-                prints.append(f"print {measure}")
-    point = {"ID": point_id(state), "where": f"{when(cell, state)} held {hold:g} windows",
+    starts = [f"let o_{number:03d} = {decks.si(start[net])}"
+              for number, net in enumerate(watched)]
+    pauses = []
+    for number in range(len(ends)):
+        pauses += pause_lines(cell, flat, watched, rule, number)
+    point = {"ID": point_id(state), "where": f"{when(cell, state)} held to its first settled "
+                                             "decade",
+             "STEPS": str(rule.steps),
+             "FIRST": decks.time_text(ends[0]),
+             "STARTS": "\n".join(starts),
              "STEP": decks.step_text(max_step(header, header.template("delay").indices[0][0])
                                      * unit),
-             "STOP": decks.time_text(stop * unit),
-             "MAX_STEP": decks.step_text(HOLD_STEP * rest * unit),
-             "MEASURES": "\n".join(measures),
-             "PRINTS": "\n".join(prints + net_prints(cell, flat, "[last]"))}
+             "STOP": decks.time_text(ends[-1]),
+             "MAX_STEP": decks.step_text(ends[-1] / 10),
+             "PAUSES": "\n".join(pauses),
+             "PRINTS": "\n".join(net_prints(cell, flat, "[last]"))}
     deck = decks.fill(HELD_DECK, fields, [point], includes)
-    deck.meta = {"state": state, "hold": hold, "stop": stop}
+    deck.meta = {"state": state, "rule": rule, "start": start, "watched": watched}
     return deck
+
+
+def watched_nets(cell, flat):
+    """One net of each group of nets joined by resistors, and the output: the nets a hold watches.
+
+    Nets joined by resistors differ by the leakage current times the
+    resistance, nanovolts, so one net of each group tells how the group moves.
+    The supplies and the inputs are static and are left out.
+    """
+    group = netlists.groups(flat)
+    static = {"vdd", "vss"} | {pin.lower() for pin in cell.inputs()}
+    found = []
+    for net in list(flat.nets) + [pin.lower() for pin in cell.outputs()]:
+        name = group.get(net, net)
+        if name not in static and name not in found:
+            found.append(name)
+    return found
+
+
+def pause_lines(cell, flat, watched, rule, number):
+    """Control lines of one pause: its figures, printed, and the end of a settled decade."""
+    ends = rule.ends()
+    lines = [f"* pause {number}: the end of decade {number}, or the hold's count of time points",
+             "let last = length(time) - 1",
+             f"let t_{number} = time[last]",
+             f"let c_{number} = length(time)",
+             f"let p_{number} = 0"]
+    for device in flat.devices:
+        terms = [f'@{device.name}[{name}] * v("{net}")[last]'
+                 for name, net in zip(TERMINALS, device.terminals) if net != "vss"]
+        if terms:
+            lines.append(f"let p_{number} = p_{number} + {' + '.join(terms)}")
+    lines += [f"let m_{number} = 0", f"let w_{number} = -1"]
+    for index, net in enumerate(watched):
+        lines += [f'let dv = abs(v("{net}")[last] - o_{index:03d})',
+                  f"let w_{number} = w_{number} + (dv gt m_{number}) * ({index} - w_{number})",
+                  f"let m_{number} = m_{number} + (dv gt m_{number}) * (dv - m_{number})",
+                  f'let o_{index:03d} = v("{net}")[last]']
+    supplies = []
+    for name, source in sources(cell):
+        lines.append(f"let s_{name.lower()}_{number} = i({source})[last]")
+        supplies.append(f"s_{name.lower()}_{number}")
+    lines.append(" ".join([f"print t_{number} c_{number} p_{number} m_{number} w_{number}"]
+                          + supplies))
+    lines += [f"if c_{number} ge {rule.steps}", "  break", "end"]
+    if number:
+        share, floor = decks.si(rule.pct / 100), decks.si(rule.watts)
+        lines += [f"let b_{number} = {share} * abs(p_{number})",
+                  f"let b_{number} = b_{number} + ({floor} gt b_{number}) * "
+                  f"({floor} - b_{number})",
+                  f"if abs(p_{number} - p_{number - 1}) le b_{number}",
+                  f"  if m_{number} le {decks.si(rule.volts)}",
+                  "    break",
+                  "  end",
+                  "end"]
+    if number < len(ends) - 1:
+        # breakpoint number + 2 ends this decade; the next one ends the next decade
+        lines += [f"delete {number + 2}",
+                  f"stop when time > {decks.time_text(ends[number + 1])}",
+                  "resume"]
+    return lines
 
 
 def run_each(runner, built, label):
@@ -502,77 +613,175 @@ def solve(cell, header, short, state, values, reference, where):
             "volts": short.widen(volts)}
 
 
-def hold_powers(cell, header, state, values, where):
-    """Power from the supply currents over the last quarter of a long hold and the one before."""
-    return tuple(supply_power(cell, header, state,
-                              {name: _number(values, f"i_{name.lower()}_{share}", where)
-                               for name, _ in sources(cell)})
-                 for share in ("late", "early"))
-
-
-def held_run(cell, header, runner, netlist, modelcard, includes, flat, starts, hold, label):
-    """Each (state, start) held hold windows with supply averages; (values, volts, currents).
-
-    An entry is None where the run failed; the reason is the runner's.
-    """
-    built = [held_deck(cell, header, netlist, modelcard, includes, flat, state, start, hold,
-                       average=True) for state, start in starts]
-    results = run_each(runner, built, label)
-    unit = header.unit_scale["time_unit"]
+def pauses(cell, header, state, values, rule, where):
+    """The figures of each pause of a hold, in the order the hold reached them."""
     found = []
-    for deck, result in zip(built, results):
-        state = deck.meta["state"]
-        values = None if result is None else result.get(point_id(state))
-        if values is None:
-            found.append(None)
-            continue
-        where = f"leakage of {when(cell, state)}, held {hold:g} windows"
-        close(_number(values, "t_stop", where) / unit, deck.meta["stop"], 1e-3,
-              f"{where}: transient end")
-        volts, currents = read_solution(cell, header, state, flat, values, where)
-        found.append((values, volts, currents))
+    for number in range(rule.decades + 1):
+        names = [f"{key}_{number}" for key in PAUSE_FIELDS]
+        if not any(name in values for name in names):
+            break
+        row = {key: _number(values, f"{key}_{number}", where) for key in PAUSE_FIELDS}
+        supplied = {name: _number(values, f"s_{name.lower()}_{number}", where)
+                    for name, _ in sources(cell)}
+        if row["c"] < 1 or row["c"] != int(row["c"]) or row["m"] < 0:
+            raise MeasureError(f"{where}: pause {number} printed {int(row['c'])} time points "
+                               f"and a move of {row['m']:.3g} V; its figures are garbled")
+        found.append({"time": row["t"], "steps": int(row["c"]), "power": row["p"],
+                      "move": row["m"], "net": int(row["w"]),
+                      "supply": supply_power(cell, header, state, supplied)})
+    stray = [name for name in values if re.fullmatch(r"[tcpmw]_\d+", name)
+             and int(name.split("_")[1]) >= len(found)]
+    if stray:
+        raise MeasureError(f"{where}: {stray[0]} was printed after a pause that is missing")
+    if not found:
+        raise MeasureError(f"{where}: the hold printed no pause; the run failed")
+    for before, after in zip(found, found[1:]):
+        if after["time"] <= before["time"] or after["steps"] < before["steps"]:
+            raise MeasureError(f"{where}: its pauses do not follow one another in time")
     return found
 
 
-def held_states(cell, header, runner, netlist, modelcard, includes, flat, unsolved, label):
+def first_settled(found, rule):
+    """Number of the first pause that ends a settled decade, or None.
+
+    A pause ends decade n when it lies at or past the n-th end of rule; the
+    decade is settled when the device power moved within rule's bound of its
+    value at the pause and no watched net moved more than rule.volts since
+    the pause before. A pause that the count of time points made ends no
+    decade, and no later pause follows it. The supply power takes no part.
+    """
+    ends = rule.ends()
+    for number in range(1, len(found)):
+        pause, before = found[number], found[number - 1]
+        if number >= len(ends) or pause["time"] < ends[number] or before["time"] < ends[number - 1]:
+            return None
+        moved = abs(pause["power"] - before["power"])
+        if moved <= rule.bound(pause["power"]) and pause["move"] <= rule.volts:
+            return number
+    return None
+
+
+@dataclass
+class Hold:
+    """A hold read: its pauses, its first settled one and the nets and currents at its end."""
+    pauses: list
+    settled: int | None
+    ending: str
+    volts: dict
+    currents: list
+
+    @property
+    def power(self):
+        """Device power at the end of the first settled decade, None where none settled."""
+        return None if self.settled is None else self.pauses[self.settled]["power"]
+
+    @property
+    def drift(self):
+        """Move of the device power over the last decade held, None after a single pause."""
+        if len(self.pauses) < 2:
+            return None
+        last = self.settled if self.settled is not None else len(self.pauses) - 1
+        return self.pauses[last]["power"] - self.pauses[last - 1]["power"]
+
+    @property
+    def move(self):
+        """Largest move of a watched net over the last decade held."""
+        last = self.settled if self.settled is not None else len(self.pauses) - 1
+        return self.pauses[last]["move"]
+
+    @property
+    def reached(self):
+        """Time and time points at the end of the hold."""
+        return self.pauses[-1]["time"], self.pauses[-1]["steps"]
+
+
+def ending(found, settled, rule):
+    """Why a hold ended: its settled decade, its count of time points or its stop time."""
+    if settled is not None:
+        return "settled"
+    last = found[-1]
+    if last["steps"] >= rule.steps:
+        return "count"
+    if len(found) == rule.decades + 1 and last["time"] >= rule.ends()[-1] * (1 - 1e-9):
+        return "stop"
+    return None
+
+
+def read_hold(cell, header, state, flat, values, rule, start, where):
+    """A hold's pauses judged by rule, with its stored level checked at its end."""
+    found = pauses(cell, header, state, values, rule, where)
+    settled = first_settled(found, rule)
+    why = ending(found, settled, rule)
+    if why is None:
+        raise MeasureError(f"{where}: the hold ended at {found[-1]['time']:.4g} s after "
+                           f"{found[-1]['steps']} time points with no settled decade, no count "
+                           "reached and its stop time not reached; the deck's own settled test "
+                           "disagrees with the rule")
+    close(_number(values, "t_stop", where), found[-1]["time"], 1e-9, f"{where}: hold end")
+    volts, currents = read_solution(cell, header, state, flat, values, where)
+    power = device_power(flat, volts, currents)
+    if abs(power - found[-1]["power"]) > 1e-6 * abs(power) + 1e-18:
+        raise MeasureError(f"{where}: the deck's device power {found[-1]['power']:.6g} W "
+                           f"differs from its devices' currents and nets, {power:.6g} W")
+    check_levels(cell, header, state, volts, start, flat, where)
+    return Hold(found, settled, why, volts, currents)
+
+
+def held_run(cell, header, runner, netlist, modelcard, includes, flat, starts, rule, label):
+    """Each (state, start) held by rule: a Hold, or the reason it gave none.
+
+    A run that stops gives the reason 'the run failed'; a hold that lost its
+    stored level or printed garbled figures gives its error.
+    """
+    built = [held_deck(cell, header, netlist, modelcard, includes, flat, state, start, rule)
+             for state, start in starts]
+    results = run_each(runner, built, label)
+    found = []
+    for deck, result in zip(built, results):
+        state = deck.meta["state"]
+        where = f"leakage of {when(cell, state)}, held"
+        values = None if result is None else result.get(point_id(state))
+        if values is None:
+            found.append("the run failed")
+            continue
+        try:
+            found.append(read_hold(cell, header, state, flat, values, rule, deck.meta["start"],
+                                   where))
+        except MeasureError as error:
+            found.append(str(error))
+    return found
+
+
+def held_states(cell, header, runner, netlist, modelcard, includes, flat, unsolved, label,
+                rule=RULE):
     """States that the solve at rest left unsolved, each held from its clocked-in nets.
 
     unsolved holds (number, state, clock-in nets). Returns (number, entry)
-    pairs; a state whose hold fails, or that has not settled after TRIALS
-    holds, raises.
+    pairs, each state's power the device power at the end of its first
+    settled decade. A hold that fails, loses its level or ends unsettled
+    raises.
     """
-    found, hold, left = [], HOLD, list(unsolved)
-    for trial in range(TRIALS):
-        if not left:
-            break
-        runs = held_run(cell, header, runner, netlist, modelcard, includes, flat,
-                        [(state, start) for _, state, start in left], hold,
-                        f"{label}, held {hold:g}")
-        still = []
-        for (number, state, start), run in zip(left, runs):
-            where = f"leakage of {when(cell, state)}, held {hold:g} windows"
-            if run is None:
-                raise MeasureError(f"{where}: the run failed")
-            values, volts, currents = run
-            late, early = hold_powers(cell, header, state, values, where)
-            check_levels(cell, header, state, volts, start, flat, where)
-            drift = late - early
-            if abs(drift) > SETTLED * abs(late) + SETTLED_FLOOR:
-                still.append((number, state, start, drift))
-                continue
-            found.append((number, {
-                "state": dict(state), "when": when(cell, state),
-                "power": dissipated(flat, volts, currents),
-                "supply_power": late, "closure": None, "residuals": [], "solved_by": "held",
-                "hold": hold, "drift": drift, "volts": volts, "start": start}))
-        left = [item[:3] for item in still]
-        if still and trial == TRIALS - 1:
-            _, state, _, drift = still[0]
-            raise MeasureError(f"leakage of {when(cell, state)}: the solve at rest failed, and "
-                               f"held from its clocked-in nets it has not settled after "
-                               f"{TRIALS} holds up to {hold:g} windows (power moved "
-                               f"{drift:.3g} W over the last two quarters)")
-        hold *= GROWTH
+    runs = held_run(cell, header, runner, netlist, modelcard, includes, flat,
+                    [(state, start) for _, state, start in unsolved], rule, f"{label}, held")
+    found = []
+    for (number, state, start), hold in zip(unsolved, runs):
+        where = f"leakage of {when(cell, state)}: the solve at rest failed, and held from its " \
+                "clocked-in nets"
+        if isinstance(hold, str):
+            raise MeasureError(f"{where} {hold}")
+        if hold.settled is None:
+            time, steps = hold.reached
+            drift = "-" if hold.drift is None else f"{hold.drift:.3g} W"
+            raise MeasureError(f"{where} it settled in no decade: it ended by its {hold.ending} "
+                               f"at {time:.4g} s after {steps} time points, its device power "
+                               f"moving {drift} and a net {hold.move * 1e3:.2f} mV over its last "
+                               "decade")
+        pause = hold.pauses[hold.settled]
+        found.append((number, {
+            "state": dict(state), "when": when(cell, state), "power": hold.power,
+            "supply_power": pause["supply"], "closure": None, "residuals": [],
+            "solved_by": "held", "settled_s": pause["time"], "steps": pause["steps"],
+            "drift": hold.drift, "move_v": hold.move, "volts": hold.volts, "start": start}))
     return found
 
 
@@ -588,11 +797,13 @@ def spread_met(power, spread):
     return spread is not None and spread <= max(SPREAD_PCT / 100 * abs(power), SPREAD_W)
 
 
-def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, label="leakage"):
+def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, label="leakage",
+                rule=None):
     """Each state solved at rest, with its spread across tightened tolerances.
 
     Returns the cell's nets and devices and an entry for each state, whose
-    volts and start hold every net of the full cell.
+    volts and start hold every net of the full cell. A state that the solve
+    leaves unsolved is held by rule (RULE when none is given).
     """
     flat = flat_cell(cell, includes)
     short = shorted_cell(cell, flat, netlist, includes)
@@ -614,7 +825,7 @@ def rest_states(cell, header, runner, netlist, modelcard, includes, wanted, labe
         entries.append({"state": dict(state), "when": when(cell, state), **solution,
                         "start": start})
     for number, entry in held_states(cell, header, runner, netlist, modelcard, includes, flat,
-                                     unsolved, label):
+                                     unsolved, label, rule or RULE):
         entries[number] = entry
 
     # the spread: each tolerance tightened in turn, started from the solution
@@ -657,7 +868,7 @@ def run(cell, header, runner, netlist, modelcard, includes):
     for entry in entries:
         del entry["volts"], entry["start"]
     return {"method": "rest", "clock_in": CLOCK_IN, "tolerances": TOLERANCES,
-            "hold": HOLD, "tighter": TIGHTER,
+            "rule": dataclasses.asdict(RULE), "tighter": TIGHTER,
             "spread_aim": {"pct": SPREAD_PCT, "w": SPREAD_W},
             "states": entries,
             "cell_leakage_power": sum(entry["power"] for entry in entries) / len(entries)}

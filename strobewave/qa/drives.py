@@ -99,9 +99,9 @@ def build_drive(requested, build_folder, out, jobs):
 # Holds
 # ------------------------------------------------------------------------------
 
-def hold_state(requested, corner, wanted, windows, build_folder, jobs):
-    """One state clocked in and held as the leakage check holds it: its record."""
-    record = {"cell": requested, "corner": corner, "when": wanted, "windows": windows}
+def hold_state(requested, corner, wanted, rule, build_folder, jobs):
+    """One state clocked in and held as the leakage check holds it, by its rule: its record."""
+    record = {"cell": requested, "corner": corner, "when": wanted}
     try:
         kit, header, cell, prepared = build.prepare(requested, corner, build_folder)
         modelcard = str(kit.model_card(corner))
@@ -121,23 +121,20 @@ def hold_state(requested, corner, wanted, windows, build_folder, jobs):
             clock_in = runner.costs.get(leakage.CLOCK_IN_DECK, {}).get("seconds", 0.0)
             start = {net: started["volts"][net] for net in leakage.solved_nets(cell, flat)}
             held = leakage.held_run(cell, header, runner, netlist, modelcard, includes, flat,
-                                    [(state, start)], windows, "proof, held")[0]
+                                    [(state, start)], rule, "proof, held")[0]
             costs = dict(runner.costs.get(leakage.HELD_DECK, {}))
-        if held is None:
-            raise ProofError(f"the hold of {wanted} failed: {costs.get('failed', 0)} run "
-                             "stopped (its log is kept in its run folder)")
-        values, volts, currents = held
-        where = f"{requested} at {corner}, {wanted}"
-        leakage.check_levels(cell, header, state, volts, start, flat, where)
-        late, early = leakage.hold_powers(cell, header, state, values, where)
+        if isinstance(held, str):
+            raise ProofError(f"the hold of {wanted} gave no value: {held} (a stopped run's log "
+                             "is kept in its run folder)")
     except (ProofError, *FAILURES) as error:
         record.update(verdict="failed", reason=str(error))
         return record
-    record.update(verdict="finished, stored level kept", clock_in_seconds=clock_in,
-                  hold_seconds=costs.get("seconds", 0.0),
-                  length_s=windows * header.windows.settle(leakage.light(header))
-                  * header.unit_scale["time_unit"],
-                  power=leakage.dissipated(flat, volts, currents), drift=late - early)
+    time_s, steps = held.reached
+    record.update(verdict=("settled" if held.ending == "settled" else
+                           f"ended by its {held.ending}, unsettled") + ", stored level kept",
+                  clock_in_seconds=clock_in, hold_seconds=costs.get("seconds", 0.0),
+                  length_s=time_s, steps=steps, power=held.pauses[-1]["power"],
+                  drift=held.drift, move=held.move)
     return record
 
 
@@ -183,22 +180,26 @@ def report(builds, holds, command):
                      f"{cause['limit']:g}")
     lines += ["", "The holds are listed below. Each state is clocked in with the edge decks' "
               "step, and then held from the nets at the end of that run with its inputs "
-              "static and a largest step of one settling window. Power is the power dissipated "
-              "in the devices at the end of the hold, and drift the move of the supply power "
-              "between its last two quarters.", "",
-              "| cell | corner | state | windows | length (us) | clock-in s | hold s | verdict | "
-              "power (pW) | drift (pW) |",
-              "|---|---|---|---:|---:|---:|---:|---|---:|---:|"]
+              "static, as the leakage check holds it: the time step may grow, the hold pauses "
+              "at the end of each decade of time and ends at its first settled decade or at "
+              "the rule's count of time points (leakage check configuration). Power is the "
+              "power dissipated in the devices at the end of the hold, drift its move over the "
+              "last decade held and move the largest move of a watched net over that decade.",
+              "",
+              "| cell | corner | state | length (us) | time points | clock-in s | hold s | "
+              "verdict | power (pW) | drift (pW) | move (mV) |",
+              "|---|---|---|---:|---:|---:|---:|---|---:|---:|---:|"]
     for entry in holds:
         if entry["verdict"].startswith("failed"):
             lines.append(f"| {entry['cell']} | {entry['corner']} | {entry['when']} | "
-                         f"{entry['windows']} | - | - | - | failed | - | - |")
+                         "- | - | - | - | failed | - | - | - |")
             continue
+        drift = "-" if entry["drift"] is None else f"{entry['drift'] * 1e12:+.2f}"
         lines.append(f"| {entry['cell']} | {entry['corner']} | {entry['when']} | "
-                     f"{entry['windows']} | {entry['length_s'] * 1e6:.3f} | "
+                     f"{entry['length_s'] * 1e6:.4g} | {entry['steps']} | "
                      f"{entry['clock_in_seconds']:.1f} | {entry['hold_seconds']:.1f} | "
-                     f"{entry['verdict']} | {entry['power'] * 1e12:.2f} | "
-                     f"{entry['drift'] * 1e12:+.2f} |")
+                     f"{entry['verdict']} | {entry['power'] * 1e12:.2f} | {drift} | "
+                     f"{entry['move'] * 1e3:.2f} |")
     failed = [entry for entry in builds + holds if entry["verdict"] == "failed"]
     if failed:
         lines += ["", "The failures are listed below.", ""]
@@ -221,7 +222,7 @@ def main(argv=None):
         check_options(args, ProofError)
         check_options(argparse.Namespace(build=args.out, jobs=args.jobs), ProofError)
         holds = read_holds(args.config)
-        windows = read_config(LEAKAGE_CONFIG)["hold"]
+        rule = read_config(LEAKAGE_CONFIG)["rule"]
         kit = kits.open_kit()
         names = drives(kit.netlist)
         pairs = []
@@ -243,7 +244,7 @@ def main(argv=None):
         print(f"{name} at {CORNER}: {builds[-1]['verdict']}", flush=True)
     found = []
     for cell, corner, wanted in pairs:
-        found.append(hold_state(cell, corner, wanted, windows, args.build, args.jobs))
+        found.append(hold_state(cell, corner, wanted, rule, args.build, args.jobs))
         print(f"{cell} at {corner}, {wanted}: {found[-1]['verdict']}", flush=True)
     failed = [entry for entry in builds + found if entry["verdict"] == "failed"]
     for entry in failed:

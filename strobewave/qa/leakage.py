@@ -27,6 +27,10 @@ class CheckError(Exception):
     pass
 
 
+KEYS = ("first_us", "decades", "steps", "settled_pct", "settled_pw", "settled_mv", "bound_pct",
+        "bound_pw")
+
+
 def read_config(path=CONFIG):
     path = Path(path)
     if not path.is_file():
@@ -35,11 +39,22 @@ def read_config(path=CONFIG):
         config = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CheckError(f"{path.name}: {error}") from None
-    for key in ("hold_rest", "hold", "settled_pct", "settled_pw", "bound_pct", "bound_pw"):
+    for key in KEYS:
         value = config.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise CheckError(f"{path.name}: '{key}' must be a positive number, not {value!r}")
+    try:
+        config["rule"] = rule_of(config)
+    except MeasureError as error:
+        raise CheckError(f"{path.name}: {error}") from None
     return config
+
+
+def rule_of(config):
+    """The settled rule of both holds, from the configuration's units."""
+    return leakage.Rule(pct=config["settled_pct"], watts=config["settled_pw"] * 1e-12,
+                        volts=config["settled_mv"] * 1e-3, steps=config["steps"],
+                        first=config["first_us"] * 1e-6, decades=config["decades"])
 
 
 def normal(condition):
@@ -78,101 +93,72 @@ def within(written, measured, config):
     return bound, abs(written - measured) <= bound
 
 
-def settled(late, early, config):
-    """A long hold has settled where its power moved little between its last two quarters."""
-    bound = config["settled_pct"] / 100 * abs(late) + config["settled_pw"] * 1e-12
-    return abs(late - early) <= bound
+HOLDS = (("rest", "held from rest", "from rest"),
+         ("clocked", "clocked in and held", "from its clocked-in nets"))
+
+
+def summary(hold):
+    """What the check keeps of a hold: a plain record, or the reason it failed."""
+    if isinstance(hold, str):
+        return {"failed": hold}
+    time, steps = hold.reached
+    return {"power": hold.power, "ending": hold.ending, "time": time, "steps": steps,
+            "drift": hold.drift, "move": hold.move, "failed": ""}
 
 
 def judge(rows, config):
     """Lines naming each miss; none where the check passes.
 
-    Each state's written leakage is judged against the hold from its
-    solution at rest, and against the hold from its clocked-in state where
-    that has settled.
+    A state passes when a hold of it settled and every settled hold lies
+    within the bound of its written leakage. A hold that failed or lost the
+    stored level is a miss, and so is a state whose holds both ended
+    unsettled, with their measured drift.
     """
     misses = []
     for row in rows:
         if row["written"] is None:
             misses.append(f"{row['when']}: no leakage_power group is written")
             continue
-        if row["held"] is None:
-            misses.append(f"{row['when']}: the hold from rest gave no value ({row['held_failed']})")
-        else:
-            bound, inside = within(row["written"], row["held"], config)
+        settled, failed = 0, False
+        for key, name, start in HOLDS:
+            hold = row[key]
+            if hold["failed"]:
+                misses.append(f"{row['when']}: the hold {start} failed "
+                              f"({hold['failed']})")
+                failed = True
+                continue
+            if hold["power"] is None:
+                continue
+            settled += 1
+            bound, inside = within(row["written"], hold["power"], config)
             if not inside:
-                misses.append(f"{row['when']}: written {row['written'] * 1e12:.2f} pW, held from "
-                              f"rest {row['held'] * 1e12:.2f} pW, beyond {bound * 1e12:.2f} pW")
-        if row["long"] is None:
-            misses.append(f"{row['when']}: the hold from the clocked-in state gave no value "
-                          f"({row['long_failed']})")
-        elif row["long_settled"]:
-            bound, inside = within(row["written"], row["long"], config)
-            if not inside:
-                misses.append(f"{row['when']}: written {row['written'] * 1e12:.2f} pW, clocked "
-                              f"in and held {row['long'] * 1e12:.2f} pW, beyond "
-                              f"{bound * 1e12:.2f} pW")
+                misses.append(f"{row['when']}: written {row['written'] * 1e12:.2f} pW, {name} "
+                              f"{hold['power'] * 1e12:.2f} pW, beyond {bound * 1e12:.2f} pW")
+        if not settled and not failed:
+            drifts = "; ".join(f"{name}: {unsettled_text(row[key])}" for key, name, _ in HOLDS)
+            misses.append(f"{row['when']}: no hold settled ({drifts})")
     return misses
 
 
-def held_from_rest(cell, header, runner, built, flat, entries, hold):
-    """Dissipated power at the end of each state's hold from its solution at rest.
+def unsettled_text(hold):
+    drift = "-" if hold["drift"] is None else f"{hold['drift'] * 1e12:+.2f} pW"
+    return (f"ended by its {hold['ending']} at {hold['time'] * 1e6:.4g} us after "
+            f"{hold['steps']} time points, its device power moving {drift} and a net "
+            f"{hold['move'] * 1e3:.2f} mV over its last decade")
 
-    Returns (power, reason) for each entry, power None where the run failed
-    or lost the stored level.
+
+def holds(cell, header, runner, built, flat, entries, rule):
+    """Each state held from its solution at rest and from its clocked-in nets, by rule.
+
+    Returns for each entry the summaries of the two holds.
     """
-    decks = [leakage.held_deck(cell, header, built.netlist, str(built.modelcard), built.includes,
-                               flat, entry["state"], entry["volts"], hold) for entry in entries]
-    results = leakage.run_each(runner, decks, "leakage check, held from rest")
-    found = []
-    unit = header.unit_scale["time_unit"]
-    for deck, entry, result in zip(decks, entries, results):
-        where = f"leakage of {entry['when']}, held from rest"
-        values = None if result is None else result.get(leakage.point_id(entry["state"]))
-        if values is None:
-            found.append((None, "the run failed"))
-            continue
-        try:
-            leakage.close(leakage._number(values, "t_stop", where) / unit, deck.meta["stop"],
-                          1e-3, f"{where}: transient end")
-            volts, currents = leakage.read_solution(cell, header, entry["state"], flat, values,
-                                                    where)
-            leakage.check_levels(cell, header, entry["state"], volts, entry["volts"], flat, where)
-        except MeasureError as error:
-            found.append((None, str(error)))
-            continue
-        found.append((leakage.dissipated(flat, volts, currents), ""))
-    return found
-
-
-def clocked_in(cell, header, runner, built, flat, entries, config):
-    """Dissipated power at the end of each state's long hold from its clocked-in nets.
-
-    The hold starts from the nets at the end of the state's clock-in run with
-    its inputs static. Returns (power, late, early, reason) for each entry:
-    late and early are the powers from the supply currents over the last two
-    quarters.
-    """
+    starts = [(entry["state"], entry["volts"]) for entry in entries]
+    starts += [(entry["state"], entry["start"]) for entry in entries]
     runs = leakage.held_run(cell, header, runner, built.netlist, str(built.modelcard),
-                            built.includes, flat,
-                            [(entry["state"], entry["start"]) for entry in entries],
-                            config["hold"], "leakage check, clocked in")
-    found = []
-    for entry, run in zip(entries, runs):
-        where = f"leakage of {entry['when']}, clocked in and held"
-        if run is None:
-            found.append((None, None, None, "the run failed"))
-            continue
-        values, volts, currents = run
-        try:
-            late, early = leakage.hold_powers(cell, header, entry["state"], values, where)
-            leakage.check_levels(cell, header, entry["state"], volts, entry["start"], flat,
-                                 where)
-        except MeasureError as error:
-            found.append((None, None, None, str(error)))
-            continue
-        found.append((leakage.dissipated(flat, volts, currents), late, early, ""))
-    return found
+                            built.includes, flat, starts, rule, "leakage check, held")
+    count = len(entries)
+    return [{"rest": summary(rest), "clocked": summary(clocked)}
+            for rest, clocked in zip(runs[:count], runs[count:])]
 
 
 def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, runner=None,
@@ -192,24 +178,20 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
     try:
         flat, entries = leakage.rest_states(cell, header, runner, built.netlist,
                                             str(built.modelcard), built.includes,
-                                            leakage.states(cell), "leakage check")
-        held = held_from_rest(cell, header, runner, built, flat, entries, config["hold_rest"])
-        long = clocked_in(cell, header, runner, built, flat, entries, config)
+                                            leakage.states(cell), "leakage check",
+                                            rule=config["rule"])
+        held = holds(cell, header, runner, built, flat, entries, config["rule"])
     except (MeasureError, RunError) as error:
         raise CheckError(str(error)) from None
     finally:
         if own:
             runner.close()
     rows = []
-    for entry, (power, reason), (end, late, early, why) in zip(entries, held, long):
+    for entry, pair in zip(entries, held):
         rows.append({"when": entry["when"], "written": written.get(normal(entry["when"])),
-                     "rest": entry["power"], "supply": entry["supply_power"],
+                     "at_rest": entry["power"], "supply": entry["supply_power"],
                      "closure": entry["closure"], "solved_by": entry["solved_by"],
-                     "held": power, "held_failed": reason,
-                     "long": end, "long_failed": why, "long_late": late,
-                     "long_drift": None if late is None else late - early,
-                     "long_settled": late is not None and settled(late, early, config),
-                     "spread": spreads.get(normal(entry["when"]))})
+                     **pair, "spread": spreads.get(normal(entry["when"]))})
     digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", set()))).encode())
     costs = {name: dict(entry) for name, entry in getattr(runner, "costs", {}).items()}
     return {"cell": built.kit_cell, "corner": corner, "model_run": built.made_by,
@@ -254,7 +236,19 @@ def spread_text(spread, solved_by):
     return f"{spread['spread_w'] * 1e12:.3f} ({share:.3f} %){note}"
 
 
+def hold_text(hold):
+    """A hold's power and how it ended, as two cells of the report's table."""
+    if hold["failed"]:
+        return "failed", hold["failed"]
+    end = (f"{hold['ending']} at {hold['time'] * 1e6:.4g} us, {hold['steps']} points, "
+           f"last decade {pw(hold['drift'], True)} pW and {hold['move'] * 1e3:.2f} mV")
+    if hold["power"] is None:
+        return "not settled", end
+    return pw(hold["power"]), end
+
+
 def report(results, command):
+    config = results[0]["config"] if results else read_config()
     lines = [f"<!-- Generated by {GENERATOR}: {command}; do not edit -->", "# Leakage check", "",
              "Characterisation writes the leakage of each state that the cell's function allows "
              "from its solution at rest: the state is clocked in and held 50 settling windows, "
@@ -264,16 +258,27 @@ def report(results, command):
              "every terminal, and the solution must keep every net "
              "that drives a gate on its side of half the supply. The spread is the largest move "
              "of that power when reltol, abstol and vntol are each tightened tenfold, each solve "
-             "started from the first one's solution; its aim is 1 % or 1 pW.", "",
-             "This check solves each state at rest again through its own netlist path, holds "
-             "that solution as a transient with every net starting at it, and takes the power "
-             "dissipated at the end of the hold, the second simulation. The written leakage must "
-             "lie within 5 % or 10 pW of it, whichever is larger, and the hold must keep the "
-             "stored level. Each state is also held as long from the nets at the end of its "
-             "clock-in run, with its inputs static; its dissipated power at the end is "
-             "judged in the same way where the power from the supply currents moved less than "
-             "0.5 % or 0.5 pW between the last two quarters of the hold, and shown, not judged, "
-             "where it did not.", "",
+             "started from the first one's solution; its aim is 1 % or 1 pW. A state that the "
+             "solve at rest cannot solve is written from a hold of its clocked-in nets by the "
+             "rule below, and its spread is not measured.", "",
+             "This check solves each state at rest again through its own netlist path and holds "
+             "it twice on the full netlist with its inputs static: once with every net starting "
+             "at that solution, and once from the nets at the end of its clock-in run. Each hold "
+             "is a transient whose time step may grow to a tenth of its stop time, paused at "
+             f"{config['first_us']:g} us and at each decade after it, {config['decades']} "
+             "decades in all. At each pause the deck prints the device power and the largest "
+             "move of a watched net since the pause before, one net of each group joined by "
+             "resistors and the output. A decade is settled when the device power moved within "
+             f"{config['settled_pct']:g} % or {config['settled_pw']:g} pW of its value at the "
+             f"decade's end, whichever is larger, and no watched net moved more than "
+             f"{config['settled_mv']:g} mV; the hold ends at its first settled decade, and "
+             f"ngspice ends it at {config['steps']} time points. The power drawn from the "
+             "supply decides nothing.", "",
+             "A state passes when a hold of it settled and every settled hold lies within "
+             f"{config['bound_pct']:g} % or {config['bound_pw']:g} pW of the written leakage, "
+             "whichever is larger, keeping the stored level. A state whose holds both ended "
+             "unsettled is a miss with its drift, and a hold that failed or lost the level is a "
+             "miss.", "",
              "The supply column is the power from the source currents of this check's own "
              "solve at rest, and the closure column the sum of every source current, which would "
              "be zero at an exact solution: ngspice stops Newton when each node moves by less "
@@ -281,44 +286,29 @@ def report(results, command):
              "solution leaves unbalanced. The solve at rest runs on the cell with its parasitic "
              "resistors shorted, where that stays within a few pA; on the full netlist it "
              "reached tens of pA (README, section 3). README section 5 compares the written "
-             "figures with those of sign-off's own runs. The held from rest and clocked in "
-             "columns and the judged figures are dissipated powers of the full netlist."]
+             "figures with those of sign-off's own runs. The held columns and the judged "
+             "figures are dissipated powers of the full netlist."]
     for result in results:
-        config = result["config"]
         lines += ["", f"## {result['cell']} at {result['corner']}", ""]
         if not result["judged"]:
             lines.append(not_judged(result, "leakage"))
             continue
-        lines += [f"Leakage written by characterisation run {result['model_run']}; runs of "
-                  f"check run {result['check_run']}: each state held {config['hold_rest']} "
-                  f"settling windows from rest and {config['hold']} from its clocked-in state. "
+        lines += [f"Leakage written by characterisation run {result['model_run']}; holds of "
+                  f"check run {result['check_run']}. "
                   f"Verdict: {'PASS' if not result['misses'] else 'FAIL'}.", "",
                   "| state | written (pW) | spread of written (pW) | at rest, own path (pW) | "
-                  "held from rest (pW) | difference (pW) | clocked in and held (pW) | drift (pW) "
-                  "| supply (pW) | closure (pA) |",
-                  "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+                  "held from rest (pW) | its end | clocked in and held (pW) | its end | "
+                  "supply (pW) | closure (pA) |",
+                  "|---|---:|---:|---:|---:|---|---:|---|---:|---:|"]
         for row in result["rows"]:
             written = pw(row["written"]) if row["written"] is not None else "missing"
-            held = pw(row["held"]) if row["held"] is not None else "no value"
-            difference = (pw(row["written"] - row["held"], True)
-                          if row["written"] is not None and row["held"] is not None else "-")
-            if row["long"] is None:
-                long = "no value"
-            else:
-                long = pw(row["long"]) + ("" if row["long_settled"] else ", not settled")
+            rest, rest_end = hold_text(row["rest"])
+            clocked, clocked_end = hold_text(row["clocked"])
             closure = "-" if row["closure"] is None else f"{row['closure'] * 1e12:+.2f}"
             spread = spread_text(row["spread"], row["solved_by"])
-            lines.append(f"| {row['when']} | {written} | {spread} | "
-                         f"{pw(row['rest'])} | {held} | {difference} | {long} | "
-                         f"{pw(row['long_drift'], True)} | {pw(row['supply'])} | "
-                         f"{closure} |")
-        failed = [row for row in result["rows"] if row["held"] is None or row["long"] is None]
-        if failed:
-            lines += ["", "Runs that gave no value:", ""]
-            for row in failed:
-                for key in ("held_failed", "long_failed"):
-                    if row[key]:
-                        lines.append(f"- {row['when']}: {row[key]}")
+            lines.append(f"| {row['when']} | {written} | {spread} | {pw(row['at_rest'])} | "
+                         f"{rest} | {rest_end} | {clocked} | {clocked_end} | "
+                         f"{pw(row['supply'])} | {closure} |")
         if result["misses"]:
             lines += ["", "Misses:", ""] + [f"- {miss}" for miss in result["misses"]]
         if result.get("costs"):
@@ -361,9 +351,11 @@ def main(argv=None):
                   f"({', '.join(result['parts'])})")
         for row in result["rows"]:
             written = f"{row['written'] * 1e12:.2f}" if row["written"] is not None else "missing"
+            rest, clocked = (hold_text(row[key])[0] + (" pW" if row[key]["power"] is not None
+                                                        and not row[key]["failed"] else "")
+                             for key in ("rest", "clocked"))
             print(f"{result['cell']}/{result['corner']} {row['when']}: written {written} pW, "
-                  f"held from rest {pw(row['held'])} pW, clocked in and held {pw(row['long'])} "
-                  f"pW{'' if row['long_settled'] else ' (not settled)'}")
+                  f"held from rest {rest}, clocked in and held {clocked}")
         for miss in result["misses"]:
             print(f"miss: {result['cell']}/{result['corner']} {miss}")
         misses += len(result["misses"])
