@@ -22,9 +22,8 @@ SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SE
 
 # Parts of each library cell that is not built whole, as CELL=PARTS. A cell
 # whose part misses a gate is built without it here, and the part stands in
-# signoff/pending with its error: two of SDFHx1's leakage states miss the
-# leakage check at tt, so its leakage and internal power are left out.
-LIBRARY_PARTS  := SDFHx1=arc,constraint:D,constraint:SI,constraint:SE,capacitance,pulse_width
+# signoff/pending with its error. Every library cell is built whole today.
+LIBRARY_PARTS  :=
 
 # the cells whose leakage the leakage check judges at tt, with the library
 LEAKAGE_CELLS  := DFFHQNx1 DFFHQx4 SDFHx1

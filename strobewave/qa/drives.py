@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import argparse
+import dataclasses
+import math
 import sys
 import time
 import tomllib
@@ -213,8 +215,16 @@ def main(argv=None):
     parser.add_argument("--out", default="build/drives",
                         help="folder of the drives' models and Liberty (default build/drives)")
     parser.add_argument("-j", "--jobs", type=int, default=None)
-    parser.add_argument("--hold", action="append", default=[], metavar="CELL/CORNER",
-                        help="a cell and corner whose family's state is held")
+    parser.add_argument("--hold", action="append", default=[], metavar="CELL/CORNER[=WHEN]",
+                        help="a cell and corner whose family's state, or the state WHEN, is "
+                             "held")
+    parser.add_argument("--holds-only", action="store_true",
+                        help="hold the states alone, building no drive")
+    parser.add_argument("--run-out", action="store_true",
+                        help="hold each state with the leakage check's rule made as strict as "
+                             "its numbers allow, so that no decade settles and the hold runs to "
+                             "its count of time points or its stop time: the rate of the "
+                             "growing step (README section 5)")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--report", default=None)
     args = parser.parse_args(argv)
@@ -223,17 +233,20 @@ def main(argv=None):
         check_options(argparse.Namespace(build=args.out, jobs=args.jobs), ProofError)
         holds = read_holds(args.config)
         rule = read_config(LEAKAGE_CONFIG)["rule"]
+        if args.run_out:
+            rule = dataclasses.replace(rule, pct=1e-9, watts=1e-30, volts=1e-15)
         kit = kits.open_kit()
-        names = drives(kit.netlist)
+        names = [] if args.holds_only else drives(kit.netlist)
         pairs = []
         for item in args.hold:
-            cell, _, corner = item.partition("/")
+            pair, _, wanted = item.partition("=")
+            cell, _, corner = pair.partition("/")
             if not corner:
-                raise ProofError(f"'{item}' is not CELL/CORNER")
+                raise ProofError(f"'{item}' is not CELL/CORNER or CELL/CORNER=WHEN")
             family = plan.family_of(cell)
-            if family not in holds:
+            if not wanted and family not in holds:
                 raise ProofError(f"{args.config}: no state is given for family {family}")
-            pairs.append((cell, corner, holds[family]))
+            pairs.append((cell, corner, wanted.strip() or holds[family]))
     except (ProofError, kits.KitError, plan.PlanError) as error:
         print(f"drives: {error}", file=sys.stderr)
         print("drives: FAIL (could not run)")
@@ -245,7 +258,14 @@ def main(argv=None):
     found = []
     for cell, corner, wanted in pairs:
         found.append(hold_state(cell, corner, wanted, rule, args.build, args.jobs))
-        print(f"{cell} at {corner}, {wanted}: {found[-1]['verdict']}", flush=True)
+        entry = found[-1]
+        figures = ""
+        if entry["verdict"] != "failed":
+            rate = entry["steps"] / entry["hold_seconds"] if entry["hold_seconds"] else math.inf
+            figures = (f": {entry['length_s'] * 1e6:.4g} us in {entry['steps']} time points, "
+                       f"{entry['hold_seconds']:.1f} ngspice s, {rate:.1f} time points a second, "
+                       f"{entry['steps'] / rule.steps:.3f} of the count")
+        print(f"{cell} at {corner}, {wanted}: {entry['verdict']}{figures}", flush=True)
     failed = [entry for entry in builds + found if entry["verdict"] == "failed"]
     for entry in failed:
         print(f"failed: {entry['cell']} at {entry['corner']}: {entry['reason']}")
