@@ -42,9 +42,8 @@ TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6}
 # says why). A state that it cannot solve is held from the nets at the end of
 # its clock-in run instead (held.sp), and its power is the device power at the
 # end of the hold's first settled decade by RULE; a hold that settles in no
-# decade gives no value. SDFHx1's states with CLK and SE high are of this kind
-# at tt: a net there is held only by leakage, and ngspice finds the matrix
-# singular at it (xdut.n_13_12 of CLK & D & !SI & SE).
+# decade gives no value. No state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at
+# any corner built.
 # each tolerance is tightened this many times, one at a time, for the spread
 TIGHTER = 10
 # aim of the spread, the largest move of a state's power across the tightened
@@ -109,8 +108,10 @@ class Rule:
 
 
 
-# the rule of the held fallback: PROVISIONAL
-RULE = Rule(pct=1.0, watts=2e-12, volts=5e-3, steps=2000, first=1e-7, decades=5)
+# the rule of the held fallback, and of the leakage check's holds (qa/leakage.toml):
+# SDFHx1's slowest hold at tt settled at 100 us after 7,236 of its 10,000 time
+# points (README section 5)
+RULE = Rule(pct=1.0, watts=2e-12, volts=5e-3, steps=10000, first=1e-7, decades=5)
 
 # the figures that each pause of a hold prints, each with the pause's number:
 # time, time points so far, device power, largest move of a watched net since

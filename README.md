@@ -78,7 +78,9 @@ Three hazards stopped transients of this kit with "timestep too small", or slowe
 
 The landed tables did not move beyond sign-off's rebuilt bound of 1 % or 0.5 ps with the cure (section 5). A transient that ngspice stops with "timestep too small" is still run once more with Gear integration and then with trtol=1, because a step chosen by the truncation error can end just short of a corner by chance, and the model file records the option that ran. A deck that stops with every option fails, and its error names the deck, the point that stopped with what it runs (arc, edge, slew and load, or the constraint and separation, or the state), and each option tried with the log of its run, kept in the run folder under its own name. Every drive of each described family (DFFHQNx1 to x3, DFFHQx4, SDFHx1 to x4) is built at tt with `make drives`, and one state of each family is held at each corner that make builds, as the proof that no deck stops on another drive or corner (reports/drives.md).
 
-Leakage is solved at rest. Each state is clocked in by the fastest edges and held 50 settling windows at the edge decks' step (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach would be held instead from the nets at the end of its clock-in run with its inputs static (decks/held.sp), for 40,000 and then 160,000 settling windows, and take the dissipated power at the end once the power from the supply currents has settled; no state of DFFHQNx1, DFFHQx4 or SDFHx1 needs it at any corner built.
+Leakage is solved at rest. Each state is clocked in by the fastest edges and held 50 settling windows at the edge decks' step (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach is held instead from the nets at the end of its clock-in run with its inputs static (decks/held.sp), by the settled rule below, and takes the device power at the end of its first settled decade; a hold that settles in no decade gives no value and fails the state.
+
+A hold is a transient of the full netlist, Gear at first order, whose time step may grow to a tenth of its stop time. It pauses at 0.1 us and at the end of each decade after it, to 10 ms, and at each pause the deck prints the device power and the largest move of a watched net since the pause before (one net of each group joined by resistors, and the output). A decade is settled when its device power moved within 1 % of its value at the decade's end or 2 pW, whichever is larger, and no watched net moved more than 5 mV; the hold ends at its first settled decade. ngspice itself ends the hold at 2,000 time points (its `stop after` breakpoint), so no hold is bounded by seconds, and the deck's own settled test is read back and judged again in Python, which fails a hold that ended for no reason the rule gives. The power from the supply currents decides nothing: between 1 and 2 us of SDFHx1's CLK & D & !SI & !SE & !QN held from its clocked-in nets it moved under 2 pW while the device power fell 12 pW and nets moved about 100 mV, and it takes in the Newton residual. The rule is strobewave/measure/leakage.py's RULE, and the leakage check holds by the same one (strobewave/qa/leakage.toml; a test keeps the two equal).
 
 Two findings set this method. First, the power from the supply currents is not the leakage of an ngspice solution: Newton stops when every node moves by less than its voltage tolerance, and a net tied to a rail through an on device can then leave tens of pA unbalanced, which the supply current takes in whole while the device currents barely move. On the full netlist the source currents of SDFHx1's !CLK & !D & SI & !SE & !QN at tt summed to -65.5 pA instead of zero, and its supply power at rest was 279.8 pW against 233.6 pW dissipated in its devices. Second, the kit's parasitic networks join nets by resistors down to 10 micro-ohms, and a group of such nets held from outside only through devices that are off makes the DC matrix too ill-conditioned to place that group within some mV: on the full netlist direct Newton found no solution in five of SDFHx1's states (SE high and SI low), where ngspice's transient operating point reported the matrix singular at xdut.n_13_12 and ran for minutes without ending, and restarting a solve from its own solution moved CLK & D & !SI & !SE & !QN by up to 4 % (162.9 to 169.4 pW). On the shorted cell the resistors, which carry only leakage at rest, move no net by more than about a nV, every state of the three cells solves, the source currents close within 4 pA, and the restarts move that state by under 0.2 %.
 
@@ -91,7 +93,7 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 | `make check-searches` | every search record of each sample model file: converged bracket, passing end written, count of runs within its limit; every search table of the description among the sample's parts must be in the model; for a table searched in complements, each complement's records, the written value equal to the governing complement's passing end, and no other complement's passing end above it | exact, 0.1 ps bracket | reports/searches.md |
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
-| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held 10,000 settling windows as a transient on the full netlist with every net starting at that solution (the second simulation): the hold must keep the stored level and its dissipated power at the end must lie within the bound of the written leakage_power; each state is also held 10,000 windows from the nets at the end of its clock-in run with its inputs static, and that hold is judged in the same way where its power from the supply currents moved by at most 0.5 % or 0.5 pW over its last two quarters, and shown where it did not (strobewave/qa/leakage.toml) | 5 % or 10 pW | reports/leakage-sample.md |
+| `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held twice as a transient on the full netlist with its inputs static, once with every net starting at that solution (the second simulation) and once from the nets at the end of its clock-in run, each by the settled rule of section 3 (strobewave/qa/leakage.toml): a state passes when a hold of it settled and every settled hold kept the stored level and lies within the bound of the written leakage_power; a state whose holds both ended unsettled is a miss with its drift, and a hold that stopped or lost the level is a miss | 5 % or 10 pW | reports/leakage-sample.md |
 | `make check-leakage-library` | the same, for every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the library build under build/ | 5 % or 10 pW | reports/leakage.md |
 | `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
 
