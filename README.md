@@ -46,7 +46,7 @@ An unknown part, or one that the description lacks, is an error that lists the p
 
 ## 2. Tools
 
-The project needs ngspice 45 with OSDI, OpenSTA (sta), Yosys, Icarus Verilog, Python 3.11 and the sign-off command `signoff`, all from the machine image. `signoff` is the project's sign-off: it simulates the written Liberty again and judges it. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
+The project needs ngspice 45 with OSDI, OpenSTA (sta), Yosys, Icarus Verilog, Python 3.11 and the sign-off command `signoff`, all from the machine image. make, coreutils (date, nproc, tee, tail and the stdbuf that ngspice runs under) and grep come from Debian's packages, and .ci/run installs them with apt-get (the package lists fetched once) before it checks that every tool is on PATH. `signoff` is the project's sign-off: it simulates the written Liberty again and judges it. Only SIGNOFF PASS on its last line is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
 
 Open items stand in signoff/pending, one row each with its reason. CI prints the list. No release is cut while it holds a row.
 
@@ -125,11 +125,24 @@ The whole library is built by `make`, judged by `make signoff-library` (reports/
 | DFFHQNx1 | tt | 410e3798ed05 | every part | 13.2 |
 | DFFHQNx1 | ss | 68c6c4b73752 | every part | 16.1 |
 | DFFHQx4 | tt | ea6114f37cd4 | every part, on its own axes (1.44 to 92.16 fF) | 17.8 |
-| SDFHx1 | tt | 01d6c7cc3b49 | every part but leakage and internal power | 70.9 |
+| SDFHx1 | tt | fec9b8599fcc | every part (built with six workers beside other runs on the eight cores, so its seconds run higher than the others') | 122.1 |
 
 `make drives` built every drive of the three described families at tt and held one state of each family at each corner that make builds in 398 s with two workers, most of the builds from the library's cache (reports/drives.md). No deck of it ran again with another option.
 
-The leakage check of the library (reports/leakage.md) was last run on the decks before the repair of section 3. It judged every state of DFFHQNx1 (run eff9fd0e87ce) and DFFHQx4 (run 1b4d1d6a3c39) at tt within the bound, the worst hold from rest 0.36 pW from the written value (DFFHQx4 !CLK & !D & Q). It judged SDFHx1's whole build b0ccf622d3b0, which held leakage and internal power: 30 of its 32 states passed, and CLK & D & !SI & !SE & !QN and CLK & D & SI & !SE & !QN missed, each about 21 pW above the written value at the end of the hold from the clocked-in state, which its supply power called settled while an 80,000-window hold of the same state ended 9 to 13 pW below the written value. Their holds from rest lay within 2.4 pW. SDFHx1 is therefore built without leakage and internal power (Makefile LIBRARY_PARTS), the two states stand in signoff/pending with their errors, and `make check-leakage-library` fails on SDFHx1, whose Liberty now holds no leakage, until its states pass.
+The leakage check of the library (reports/leakage.md), `make check-leakage-library` with the settled rule of section 3, passed every state of the three cells at tt: DFFHQNx1 (run 410e3798ed05, check run 772af84a5f2b), DFFHQx4 (run ea6114f37cd4, check run 9728329376bc) and SDFHx1 whole (run fec9b8599fcc, check run 28efc482e38d). All 96 holds settled and kept the stored level; the largest difference from the written value was 0.22 pW (0.13 %), SDFHx1's CLK & !D & SI & !SE & QN held from its clocked-in nets. SDFHx1's two states that the fixed-window hold had failed now read 165.89 and 166.81 pW held from rest and 165.91 and 166.77 pW held from their clocked-in nets, settled at 100 us, against 165.79 and 166.80 pW written. SDFHx1 is therefore built whole again, with its leakage and internal power. The check took 99 s with five workers; SDFHx1's 64 holds took 222.9 ngspice s and its 32 clock-in runs 149.9 s.
+
+A hold's time step grows, so its cost is counted in time points. `python -m strobewave.qa.drives --holds-only --run-out` with `--hold DFFHQNx1/tt --hold DFFHQx4/tt --hold "SDFHx1/tt=CLK & D & !SI & !SE & !QN" --hold "SDFHx1/tt=CLK & !D & SI & !SE & !QN"` held one state of each cell from its clocked-in nets with the settled test made too strict to pass, so that each ran to its count or its stop time, one at a time beside other runs. The rates are listed below.
+
+| state | reached | time points | ngspice s | time points a second |
+|---|---:|---:|---:|---:|
+| DFFHQNx1 !CLK & !D & !QN | 10 ms, the stop | 69 | 0.4 | 160 |
+| DFFHQx4 !CLK & !D & Q | 10 ms, the stop | 69 | 0.7 | 105 |
+| SDFHx1 CLK & D & !SI & !SE & !QN | 9.69 ms, the count | 10,000 | 134.4 | 74 |
+| SDFHx1 CLK & !D & SI & !SE & !QN | 137 us, the count | 10,000 | 116.8 | 86 |
+
+Under the check's rule the first three settle at 10.85, 10.85 and 100.1 us after 43, 43 and 131 time points (0.4, 0.6 and 2.3 ngspice s, the same command without `--run-out`, run at a count of 2,000 that none of them reached). The count was first set at 2,000. At that count three of SDFHx1's holds from their clocked-in nets ended by it, at 27.6, 68.4 and 91.5 us, with their device power flat and no net moving 0.3 mV (check run 4fcb223f8e91; their states passed on their holds from rest). Their step stays near 10 ns: the fourth row's state took 7,236 points to reach 100 us and 10,000 to reach 137 us. At 10,000 all three settled at 100 us after 7,236, 2,891 and 2,204 points (check run 28efc482e38d), so the count is 10,000. A hold that runs to it costs about 2 ngspice minutes on SDFHx1.
+
+CI's leakage stage, `make check-leakage` on DFFHQNx1 at tt, runs 8 clock-in runs (27.6 ngspice s), 31 solves at rest (0.7 s) and 16 holds (5.6 s), 33.9 ngspice s in all, about 17 s on two cores (check run 772af84a5f2b, reports/leakage.md). The count binds none of its holds: each settles within 50 time points, and one held to the 10 ms stop takes 69 points and about 0.5 s, so the stage's holds cost at most about 8 s at any count.
 
 On the library after the repair (reports/library.md), sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 52 of 52 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with DFFHQx4's leakage and internal power now among them. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
 

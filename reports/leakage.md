@@ -3,7 +3,7 @@
 
 Characterisation writes the leakage of each state that the cell's function allows from its solution at rest: the state is clocked in and held 50 settling windows, every net is read, and ngspice's op solves the state on the cell with its parasitic resistors shorted, with the inputs at its levels and a nodeset on every net. Its power is what the transistors dissipate, the sum of current times voltage over every terminal, and the solution must keep every net that drives a gate on its side of half the supply. The spread is the largest move of that power when reltol, abstol and vntol are each tightened tenfold, each solve started from the first one's solution; its aim is 1 % or 1 pW. A state that the solve at rest cannot solve is written from a hold of its clocked-in nets by the rule below, and its spread is not measured.
 
-This check solves each state at rest again through its own netlist path and holds it twice on the full netlist with its inputs static: once with every net starting at that solution, and once from the nets at the end of its clock-in run. Each hold is a transient whose time step may grow to a tenth of its stop time, paused at 0.1 us and at each decade after it, 5 decades in all. At each pause the deck prints the device power and the largest move of a watched net since the pause before, one net of each group joined by resistors and the output. A decade is settled when the device power moved within 1 % or 2 pW of its value at the decade's end, whichever is larger, and no watched net moved more than 5 mV; the hold ends at its first settled decade, and ngspice ends it at 2000 time points. The power drawn from the supply decides nothing.
+This check solves each state at rest again through its own netlist path and holds it twice on the full netlist with its inputs static: once with every net starting at that solution, and once from the nets at the end of its clock-in run. Each hold is a transient whose time step may grow to a tenth of its stop time, paused at 0.1 us and at each decade after it, 5 decades in all. At each pause the deck prints the device power and the largest move of a watched net since the pause before, one net of each group joined by resistors and the output. A decade is settled when the device power moved within 1 % or 2 pW of its value at the decade's end, whichever is larger, and no watched net moved more than 5 mV; the hold ends at its first settled decade, and ngspice ends it at 10000 time points. The power drawn from the supply decides nothing.
 
 A state passes when a hold of it settled and every settled hold lies within 5 % or 10 pW of the written leakage, whichever is larger, keeping the stored level. A state whose holds both ended unsettled is a miss with its drift, and a hold that failed or lost the level is a miss.
 
@@ -11,7 +11,7 @@ The supply column is the power from the source currents of this check's own solv
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run 410e3798ed05; holds of check run ea52c7e49fbc. Verdict: PASS.
+Leakage written by characterisation run 410e3798ed05; holds of check run 772af84a5f2b. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -32,7 +32,7 @@ Runs of this cell's check, in ngspice seconds (a failed run's time is not known 
 
 ## DFFHQx4_ASAP7_75t_R at tt
 
-Leakage written by characterisation run ea6114f37cd4; holds of check run 0ac82e3d1130. Verdict: PASS.
+Leakage written by characterisation run ea6114f37cd4; holds of check run 9728329376bc. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -47,13 +47,13 @@ Leakage written by characterisation run ea6114f37cd4; holds of check run 0ac82e3
 
 Runs of this cell's check, in ngspice seconds (a failed run's time is not known and is counted as failed alone):
 
-- held.sp: 16 runs, 7.9 s
+- held.sp: 16 runs, 7.8 s
 - leakage.sp: 8 runs, 43.3 s
 - rest.sp: 31 runs, 0.8 s, 1 failed
 
 ## SDFHx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run fec9b8599fcc; holds of check run 4fcb223f8e91. Verdict: PASS.
+Leakage written by characterisation run fec9b8599fcc; holds of check run 28efc482e38d. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -77,14 +77,14 @@ Leakage written by characterisation run fec9b8599fcc; holds of check run 4fcb223
 | CLK & !D & !SI & !SE & QN | 163.13 | 0.099 (0.061 %) | 163.13 | 163.19 | settled at 1.067 us, 35 points, last decade +0.04 pW and 0.26 mV | 163.11 | settled at 100.2 us, 96 points, last decade -0.06 pW and 0.41 mV | 162.34 | +1.08 |
 | CLK & !D & !SI & SE & !QN | 186.42 | 0.002 (0.001 %) | 186.42 | 186.42 | settled at 1.067 us, 35 points, last decade +0.00 pW and 0.02 mV | 186.42 | settled at 100.4 us, 110 points, last decade +0.07 pW and 0.72 mV | 185.26 | +1.64 |
 | CLK & !D & !SI & SE & QN | 164.28 | 0.044 (0.027 %) (reltol / 10 failed) | 164.27 | 164.30 | settled at 1.067 us, 35 points, last decade +0.02 pW and 0.15 mV | 164.32 | settled at 100.4 us, 75 points, last decade +0.03 pW and 0.20 mV | 163.79 | +0.62 |
-| CLK & !D & SI & !SE & !QN | 185.95 | 0.001 (0.001 %) | 185.95 | 185.95 | settled at 1.008 us, 91 points, last decade +0.00 pW and 0.24 mV | not settled | count at 27.55 us, 2000 points, last decade +0.00 pW and 0.14 mV | 185.74 | +0.30 |
-| CLK & !D & SI & !SE & QN | 164.75 | 0.061 (0.037 %) | 164.74 | 164.93 | settled at 1.007 us, 56 points, last decade +0.15 pW and 0.34 mV | not settled | count at 68.38 us, 2000 points, last decade -0.09 pW and 0.19 mV | 164.05 | +0.94 |
+| CLK & !D & SI & !SE & !QN | 185.95 | 0.001 (0.001 %) | 185.95 | 185.95 | settled at 1.008 us, 91 points, last decade +0.00 pW and 0.24 mV | 185.95 | settled at 100 us, 7236 points, last decade +0.00 pW and 0.22 mV | 185.74 | +0.30 |
+| CLK & !D & SI & !SE & QN | 164.75 | 0.061 (0.037 %) | 164.74 | 164.93 | settled at 1.007 us, 56 points, last decade +0.15 pW and 0.34 mV | 164.97 | settled at 100 us, 2891 points, last decade +0.25 pW and 0.63 mV | 164.05 | +0.94 |
 | CLK & !D & SI & SE & !QN | 167.44 | 0.014 (0.008 %) | 167.44 | 167.52 | settled at 1.067 us, 35 points, last decade +0.06 pW and 0.09 mV | 167.49 | settled at 100.3 us, 169 points, last decade +0.02 pW and 0.33 mV | 166.22 | +1.73 |
 | CLK & !D & SI & SE & QN | 176.67 | 0.084 (0.048 %) | 176.67 | 176.70 | settled at 1.067 us, 35 points, last decade +0.02 pW and 0.17 mV | 176.67 | settled at 10.11 us, 43 points, last decade +0.66 pW and 4.96 mV | 176.61 | +0.09 |
 | CLK & D & !SI & !SE & !QN | 165.79 | 0.046 (0.028 %) | 165.79 | 165.89 | settled at 1.067 us, 35 points, last decade +0.08 pW and 0.12 mV | 165.91 | settled at 100.1 us, 131 points, last decade +0.33 pW and 0.48 mV | 164.76 | +1.47 |
 | CLK & D & !SI & !SE & QN | 175.61 | 0.144 (0.082 %) (reltol / 10 failed) | 175.61 | 175.59 | settled at 1.067 us, 35 points, last decade +0.04 pW and 0.24 mV | 175.58 | settled at 100.2 us, 155 points, last decade +0.08 pW and 0.52 mV | 175.25 | +0.48 |
 | CLK & D & !SI & SE & !QN | 187.08 | 0.002 (0.001 %) | 187.08 | 187.09 | settled at 1.119 us, 42 points, last decade +0.01 pW and 1.11 mV | 187.08 | settled at 100 us, 1772 points, last decade -0.00 pW and 0.71 mV | 186.80 | +0.39 |
-| CLK & D & !SI & SE & QN | 165.94 | 0.130 (0.078 %) (reltol / 10 failed) | 165.94 | 166.13 | settled at 1.017 us, 42 points, last decade +0.20 pW and 0.66 mV | not settled | count at 91.5 us, 2000 points, last decade +0.12 pW and 0.29 mV | 165.60 | +0.47 |
+| CLK & D & !SI & SE & QN | 165.94 | 0.130 (0.078 %) (reltol / 10 failed) | 165.94 | 166.13 | settled at 1.017 us, 42 points, last decade +0.20 pW and 0.66 mV | 165.76 | settled at 100 us, 2204 points, last decade -0.11 pW and 0.33 mV | 165.60 | +0.47 |
 | CLK & D & SI & !SE & !QN | 166.80 | 0.194 (0.116 %) | 166.80 | 166.81 | settled at 1.067 us, 35 points, last decade +0.01 pW and 0.02 mV | 166.77 | settled at 100.1 us, 157 points, last decade +0.03 pW and 0.43 mV | 164.95 | +2.64 |
 | CLK & D & SI & !SE & QN | 176.20 | 0.071 (0.040 %) | 176.20 | 176.25 | settled at 1.067 us, 35 points, last decade +0.04 pW and 0.24 mV | 176.20 | settled at 10.11 us, 55 points, last decade +0.61 pW and 4.57 mV | 176.21 | -0.06 |
 | CLK & D & SI & SE & !QN | 168.14 | 0.063 (0.037 %) | 168.14 | 168.22 | settled at 1.067 us, 35 points, last decade +0.08 pW and 0.12 mV | 168.19 | settled at 100.2 us, 151 points, last decade -0.00 pW and 0.27 mV | 168.25 | -0.15 |
@@ -92,6 +92,6 @@ Leakage written by characterisation run fec9b8599fcc; holds of check run 4fcb223
 
 Runs of this cell's check, in ngspice seconds (a failed run's time is not known and is counted as failed alone):
 
-- held.sp: 64 runs, 154.8 s
+- held.sp: 64 runs, 222.9 s
 - leakage.sp: 32 runs, 149.9 s
 - rest.sp: 124 runs, 3.6 s, 4 failed
