@@ -3,7 +3,7 @@ Design review findings
 
 The table below gives every finding of the design review (R1 to R12 from the first plan, S1 to S7 from
 its second reading, T1 to T5 from the review of the changed plan, U1 to U3 and V2 from the second
-review of the built library and of its revised plan, and W2, W3 and X4 from the third review) with its severity, the fix taken and
+review of the built library and of its revised plan, W2, W3 and X4 from the third review, and W1, W4, X1 and X2 from the fourth) with its severity, the fix taken and
 what covers it now. Severity is judged by the effect on the written library, and a part that is not built
 yet is covered by its plan: row in signoff/pending.
 
@@ -267,17 +267,29 @@ yet is covered by its plan: row in signoff/pending.
        the tolerances, and the hold from the clocked-in state drifted or disagreed with it.
      - high
      - The spread is measured and written per state (aim 1 % or 1 pW). The second simulation is a transient
-       on the full netlist started from the at-rest solution with every net set, held 10,000 settling windows;
-       it must keep the stored level and its dissipated power must lie within 5 % or 10 pW of the written
-       leakage. The hold from the clocked-in state, as long and started from the nets at the end of the state's
-       clock-in run with the inputs static, is judged beside it where it has settled.
-       A state that misses leaves its cell's leakage and internal power out and stands in signoff/pending
-       with its error.
+       on the full netlist started from the at-rest solution with every net set, and a second hold starts
+       from the nets at the end of the state's clock-in run with the inputs static; both are held by the
+       settled rule of W1 and X1 and judged as X2 gives. Each must keep the stored level, and a settled
+       hold's dissipated power must lie within 5 % or 10 pW of the written leakage. A state that misses
+       leaves its cell's leakage and internal power out and stands in signoff/pending with its error.
      - ``make check-leakage`` on the CI sample (reports/leakage-sample.md) and ``make check-leakage-library``
-       on every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt (reports/leakage.md: DFFHQNx1 and DFFHQx4 pass,
-       two SDFHx1 states miss on the hold from the clocked-in state and stand as arc: rows of signoff/pending,
-       SDFHx1 built without leakage and internal power), tests/test_leakage.py (the bound just past 5 % and
-       10 pW, a hold that has not settled is not judged)
+       on every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt (reports/leakage.md: all three pass),
+       tests/test_leakage.py (the bound just past 5 % and 10 pW in both directions, a flipped output or gate
+       net fails)
+   * - W1
+     - A long leakage hold was judged settled by its supply power: SDFHx1's CLK & D & !SI & !SE & !QN and
+       CLK & D & SI & !SE & !QN read 187 pW after 10,000 settling windows while nets still moved, so the
+       check left SDFHx1's right leakage (165.9 and 166.7 pW) out of the library.
+     - high
+     - Each hold is a transient of the full netlist whose step may grow, paused at 0.1 us and at each decade
+       after it, and ends at its first settled decade: its device power moved within 1 % or 2 pW and no
+       watched net (one of each group joined by resistors, and the output) moved more than 5 mV. The power
+       from the supply currents decides nothing, in the check or in the characterisation's held fallback.
+     - tests/test_leakage.py (a series flat in supply power while nets move and one at a power dip while
+       nets move are not settled, a settled series, each bound just past in both directions, the held deck
+       on ngspice picking the largest move with its nets in either order), ``make check-leakage-library``
+       (reports/leakage.md: every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt passes, check runs
+       772af84a5f2b, 9728329376bc and 28efc482e38d; SDFHx1 is built whole again, run fec9b8599fcc)
    * - W2
      - A larger drive stopped in its edge deck: DFFHQNx2 at tt on its own axes stopped at 40 ps and 23.04 fF
        ("timestep too small" at 1.00165 ns, node n_4_7) with every rerun option, and long leakage holds of
@@ -309,6 +321,35 @@ yet is covered by its plan: row in signoff/pending.
      - tests/test_cli.py (a --build and an --out under a file refused before any run, a negative -j),
        tests/test_runner.py (workers from the cores allowed, a folder under a file, a folder that refuses
        files)
+   * - W4
+     - CI relied on Debian packages that it did not install: make comes from Debian's packages on this
+       image, and .ci/run said that no tool comes from apt.
+     - low
+     - .ci/run fetches the package lists once and installs make, coreutils and grep with apt-get before it
+       checks the tools on PATH; README section 2 names them.
+     - the packages stage of .ci/run in CI, README section 2
+   * - X1
+     - A hold judged over its last decade had no limit that ends: SDFHx1's state needed about 200 us, about
+       an hour a state at the fixed-window rate, and a count of decades ends only at ngspice's stop time.
+     - medium
+     - A hold ends at its first settled decade, and ngspice ends it at 10,000 time points (its stop after
+       breakpoint), never by seconds. The growing step's rate was measured on one state each of DFFHQNx1,
+       DFFHQx4 and SDFHx1 (69, 69 and 10,000 points to 10 ms, 10 ms and 9.69 ms, at 160, 105 and 74 points a
+       second) and the count chosen from SDFHx1's slowest hold, which settled at 100 us after 7,236 points.
+       A hold that ends by its count is unsettled.
+     - README section 5 (the rates, the count and the cost of CI's leakage stage, 33.9 ngspice s),
+       tests/test_leakage.py (a hold that reaches its count unsettled ends no decade and is a miss, the held
+       deck on ngspice ended by a short count, a hold that ended for no reason the rule gives fails)
+   * - X2
+     - A rest solution written 11 pW low would have passed: the hold from rest, read at a fixed count, moves
+       under 2 pW, while the hold from the clocked-in state ended unsettled and decided nothing.
+     - high
+     - Both holds take the settled rule. A state passes only when a hold of it settled and every settled
+       hold lies within 5 % or 10 pW of the written value; a state with no settled hold is a miss with its
+       measured drift, and a hold that stops or loses the level is a miss.
+     - tests/test_leakage.py (every settled hold judged, with the miss in either hold; one settled hold
+       suffices; no settled hold is a miss naming its drift; a failed hold is a miss beside a passing one),
+       reports/leakage.md
    * - X4
      - The every-drive proof, built with --parts arc,capacitance at tt into the library's output folder,
        would have run no leakage hold and overwritten the whole tt models, to be judged by the gates as cells
