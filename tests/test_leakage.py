@@ -255,6 +255,40 @@ def test_hold_that_ended_without_a_reason_fails(cell, header):
         leakage.read_hold(cell, header, STATE, FLAT, values, RULE, {}, "test")
 
 
+def settled_values(cell, header, scale=1.0):
+    """A hold settled at its second pause, whose last pause prints scale times its device power."""
+    values = dict(solution())
+    volts, currents = leakage.read_solution(cell, header, STATE, FLAT, values, "test")
+    power = leakage.device_power(FLAT, volts, currents)
+    for number, pause in enumerate(series([power * 1e12, power * 1e12], [60.0, 1.0])):
+        values.update({f"t_{number}": pause["time"], f"c_{number}": pause["steps"],
+                       f"p_{number}": pause["power"], f"m_{number}": pause["move"],
+                       f"w_{number}": 1, f"s_vdd_{number}": -2e-10, f"s_clk_{number}": 0.0,
+                       f"s_d_{number}": 0.0})
+    values["p_1"] = power * scale
+    values["t_stop"] = values["t_1"]
+    return values, volts
+
+
+# the device power of solution() is 0.3 pW, so the read-back allows 1e-6 of it and 1e-18 W
+@pytest.mark.parametrize("scale, error", [(1.0, None), (1 + 3e-6, None),
+                                          (1 + 1e-5, "differs from its devices"),
+                                          (1 - 1e-5, "differs from its devices")])
+def test_hold_power_read_back_from_its_devices(cell, header, scale, error):
+    values, volts = settled_values(cell, header, scale)
+    if error:
+        with pytest.raises(MeasureError, match=error):
+            leakage.read_hold(cell, header, STATE, FLAT, values, RULE, volts, "test")
+        return
+    hold = leakage.read_hold(cell, header, STATE, FLAT, values, RULE, volts, "test")
+    assert hold.settled == 1 and hold.ending == "settled"
+    assert hold.power == pytest.approx(leakage.device_power(FLAT, volts, hold.currents),
+                                       rel=1e-12, abs=0)
+    values.pop("t_stop")
+    with pytest.raises(MeasureError, match="no finite value for t_stop"):
+        leakage.read_hold(cell, header, STATE, FLAT, values, RULE, volts, "test")
+
+
 def pause_values():
     values = {}
     for number, pause in enumerate(series([190.0, 150.0, 149.0], [60.0, 90.0, 1.0])):

@@ -9,9 +9,9 @@ Every cell and corner that make builds is judged by a sign-off configuration: si
 
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
-| DFFHQNx1_ASAP7_75t_R | ff | a190c4371f9e | 631 | 0 | 52 + 12.38 per fF |
+| DFFHQNx1_ASAP7_75t_R | ff | a190c4371f9e | 631 | 631 | 52 + 12.38 per fF |
 | DFFHQNx1_ASAP7_75t_R | tt | 410e3798ed05 | 678 | 0 | 75 + 18.28 per fF |
-| DFFHQNx1_ASAP7_75t_R | ss | 68c6c4b73752 | 696 | 0 | 118 + 30.03 per fF |
+| DFFHQNx1_ASAP7_75t_R | ss | 68c6c4b73752 | 696 | 696 | 118 + 30.03 per fF |
 
 The checks gave the results below.
 
@@ -42,7 +42,7 @@ The arcs check compares each table with ngspice at a grid point and between poin
 | cell | corner | run | ngspice sessions | decks run | settling window (ps) |
 |---|---|---|---:|---:|---|
 | DFFHQx4_ASAP7_75t_R | tt | ea6114f37cd4 | 697 | 0 | 108 + 4.67 per fF |
-| SDFHx1_ASAP7_75t_R | tt | 01d6c7cc3b49 | 2619 | 2615 | 77 + 18.28 per fF |
+| SDFHx1_ASAP7_75t_R | tt | fec9b8599fcc | 2895 | 0 | 77 + 18.28 per fF |
 
 The checks gave the results below.
 
@@ -51,7 +51,7 @@ The checks gave the results below.
 | lock | pass | 2 of 2 |
 | logic | pass | 4 of 4 |
 | liberty | pass | 12 of 12 |
-| arcs | pass | 52 of 52 |
+| arcs | pass | 61 of 61 |
 | reference | pass | 1 of 1 |
 | spec | n/a | 0 of 0 |
 | rebuilt | n/a | 0 of 0 |
