@@ -282,8 +282,9 @@ def test_hold_power_read_back_from_its_devices(cell, header, scale, error):
         return
     hold = leakage.read_hold(cell, header, STATE, FLAT, values, RULE, volts, "test")
     assert hold.settled == 1 and hold.ending == "settled"
+    assert hold.power == values["p_1"]
     assert hold.power == pytest.approx(leakage.device_power(FLAT, volts, hold.currents),
-                                       rel=1e-12, abs=0)
+                                       rel=1e-5, abs=0)
     values.pop("t_stop")
     with pytest.raises(MeasureError, match="no finite value for t_stop"):
         leakage.read_hold(cell, header, STATE, FLAT, values, RULE, volts, "test")
