@@ -144,6 +144,6 @@ Under the check's rule the first three settle at 10.85, 10.85 and 100.1 us after
 
 CI's leakage stage, `make check-leakage` on DFFHQNx1 at tt, runs 8 clock-in runs (27.6 ngspice s), 31 solves at rest (0.7 s) and 16 holds (5.6 s), 33.9 ngspice s in all, about 17 s on two cores (check run 772af84a5f2b, reports/leakage.md). The count binds none of its holds: each settles within 50 time points, and one held to the 10 ms stop takes 69 points and about 0.5 s, so the stage's holds cost at most about 8 s at any count.
 
-On the library after the repair (reports/library.md), sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 52 of 52 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with DFFHQx4's leakage and internal power now among them. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
+On the library with SDFHx1 whole (reports/library.md, `make signoff-library` at this change), sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 61 of 61 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with SDFHx1's leakage and internal power among them again. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
 
-Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In its run on the whole build at 493c07f, before SDFHx1's leakage was left out, its figures lay within 0.6 % of the written ones: DFFHQNx1's !CLK & !D & !QN at tt is written 190.1 pW and sign-off's run gave 191.0 pW, SDFHx1's CLK & D & !SI & !SE & !QN 165.9 pW and 165.9 pW, DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW (build/signoff/cells-tt/report.json and build/signoff/library/report.json of that run). In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.
+Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In that run its figures for SDFHx1 lay within 0.9 % of the written ones: CLK & !D & !SI & !SE & QN is written 163.1 pW and sign-off's run gave 163.1 pW, !CLK & D & SI & SE & QN 239.3 pW and 239.0 pW, and CLK & D & !SI & SE & QN 165.9 pW and 164.5 pW (build/signoff/cells-tt/report.json of that run). In its run on the whole build at 493c07f, DFFHQNx1's !CLK & !D & !QN at tt was written 190.1 pW and sign-off's run gave 191.0 pW, and DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW. In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.
