@@ -80,7 +80,7 @@ The landed tables did not move beyond sign-off's rebuilt bound of 1 % or 0.5 ps 
 
 Leakage is solved at rest. Each state is clocked in by the fastest edges and held 50 settling windows at the edge decks' step (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach is held instead from the nets at the end of its clock-in run with its inputs static (decks/held.sp), by the settled rule below, and takes the device power at the end of its first settled decade; a hold that settles in no decade gives no value and fails the state.
 
-A hold is a transient of the full netlist, Gear at first order, whose time step may grow to a tenth of its stop time. It pauses at 0.1 us and at the end of each decade after it, to 10 ms, and at each pause the deck prints the device power and the largest move of a watched net since the pause before (one net of each group joined by resistors, and the output). A decade is settled when its device power moved within 1 % of its value at the decade's end or 2 pW, whichever is larger, and no watched net moved more than 5 mV; the hold ends at its first settled decade. ngspice itself ends the hold at 2,000 time points (its `stop after` breakpoint), so no hold is bounded by seconds, and the deck's own settled test is read back and judged again in Python, which fails a hold that ended for no reason the rule gives. The power from the supply currents decides nothing: between 1 and 2 us of SDFHx1's CLK & D & !SI & !SE & !QN held from its clocked-in nets it moved under 2 pW while the device power fell 12 pW and nets moved about 100 mV, and it takes in the Newton residual. The rule is strobewave/measure/leakage.py's RULE, and the leakage check holds by the same one (strobewave/qa/leakage.toml; a test keeps the two equal).
+A hold is a transient of the full netlist, Gear at first order, whose time step may grow to a tenth of its stop time. It pauses at 0.1 us and at the end of each decade after it, to 10 ms, and at each pause the deck prints the device power and the largest move of a watched net since the pause before (one net of each group joined by resistors, and the output). A decade is settled when its device power moved within 1 % of its value at the decade's end or 2 pW, whichever is larger, and no watched net moved more than 5 mV; the hold ends at its first settled decade. ngspice itself ends the hold at 10,000 time points (its `stop after` breakpoint), so no hold is bounded by seconds, and the deck's own settled test is read back and judged again in Python, which fails a hold that ended for no reason the rule gives. The power from the supply currents decides nothing: between 1 and 2 us of SDFHx1's CLK & D & !SI & !SE & !QN held from its clocked-in nets it moved under 2 pW while the device power fell 12 pW and nets moved about 100 mV, and it takes in the Newton residual. The rule is strobewave/measure/leakage.py's RULE, and the leakage check holds by the same one (strobewave/qa/leakage.toml; a test keeps the two equal).
 
 Two findings set this method. First, the power from the supply currents is not the leakage of an ngspice solution: Newton stops when every node moves by less than its voltage tolerance, and a net tied to a rail through an on device can then leave tens of pA unbalanced, which the supply current takes in whole while the device currents barely move. On the full netlist the source currents of SDFHx1's !CLK & !D & SI & !SE & !QN at tt summed to -65.5 pA instead of zero, and its supply power at rest was 279.8 pW against 233.6 pW dissipated in its devices. Second, the kit's parasitic networks join nets by resistors down to 10 micro-ohms, and a group of such nets held from outside only through devices that are off makes the DC matrix too ill-conditioned to place that group within some mV: on the full netlist direct Newton found no solution in five of SDFHx1's states (SE high and SI low), where ngspice's transient operating point reported the matrix singular at xdut.n_13_12 and ran for minutes without ending, and restarting a solve from its own solution moved CLK & D & !SI & !SE & !QN by up to 4 % (162.9 to 169.4 pW). On the shorted cell the resistors, which carry only leakage at rest, move no net by more than about a nV, every state of the three cells solves, the source currents close within 4 pA, and the restarts move that state by under 0.2 %.
 
