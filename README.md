@@ -115,7 +115,7 @@ No landed table moved beyond sign-off's rebuilt bound. With the library built at
 
 The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part, runs 410e3798ed05 and 30b7df4e3e90. DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner points scan 11 separations first). SE of SDFHx1 is four tables in two complements each: the first complement takes 8.3 to 9.0 runs a point, and the second, started from the first one's bracket, 9.5 to 15.6, because the two complements lie up to 94 ps apart and that gap changes across the table. An SDFHx1 run costs about 1.6 times a DFFHQNx1 run.
 
-A clean clone of main at a89840a ran .ci/run to CI PASS in 9 min 30 s on this machine's eight cores, with make's default of eight workers: setup 15 s, build 409 s, tests 146 s (pytest 41 s, the own checks 72 s, sign-off 33 s). The sample's runs took 11.7 core-minutes of ngspice for DFFHQNx1 and 27.2 for SDFHx1, 38.9 in all, so on two cores the build needs about 20 minutes of ngspice and CI about 25 minutes with its checks and sign-off, within the budget of 45. No two-core run was made at this code, so that figure rests on the arithmetic.
+A clean clone of main at 4a752eb ran .ci/run to CI PASS in 11 min 5 s on this machine's eight cores, with make's default of eight workers and nothing else running: packages 2 s, setup 16 s, build 490 s, tests 157 s (pytest 45 s, the own checks 74 s, sign-off 38 s). Its sample is made of the same decks as at a89840a, where the build took 409 s; the change of this issue touches no deck of the build but the leakage holds. The sample's runs took 11.7 core-minutes of ngspice for DFFHQNx1 and 27.2 for SDFHx1, 38.9 in all, so on two cores the build needs about 20 minutes of ngspice and CI about 25 minutes with its checks and sign-off, within the budget of 45. No two-core run was made at this code, so that figure rests on the arithmetic.
 
 The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build after the deck repair are listed below, each from its own model file, built with four workers beside the build at 1335d5c.
 
@@ -142,7 +142,7 @@ A hold's time step grows, so its cost is counted in time points. `python -m stro
 
 Under the check's rule the first three settle at 10.85, 10.85 and 100.1 us after 43, 43 and 131 time points (0.4, 0.6 and 2.3 ngspice s, the same command without `--run-out`, run at a count of 2,000 that none of them reached). The count was first set at 2,000. At that count three of SDFHx1's holds from their clocked-in nets ended by it, at 27.6, 68.4 and 91.5 us, with their device power flat and no net moving 0.3 mV (check run 4fcb223f8e91; their states passed on their holds from rest). Their step stays near 10 ns: the fourth row's state took 7,236 points to reach 100 us and 10,000 to reach 137 us. At 10,000 all three settled at 100 us after 7,236, 2,891 and 2,204 points (check run 28efc482e38d), so the count is 10,000. A hold that runs to it costs about 2 ngspice minutes on SDFHx1.
 
-CI's leakage stage, `make check-leakage` on DFFHQNx1 at tt, runs 8 clock-in runs (27.6 ngspice s), 31 solves at rest (0.7 s) and 16 holds (5.6 s), 33.9 ngspice s in all, about 17 s on two cores (check run 772af84a5f2b, reports/leakage.md). The count binds none of its holds: each settles within 50 time points, and one held to the 10 ms stop takes 69 points and about 0.5 s, so the stage's holds cost at most about 8 s at any count.
+CI's leakage stage, `make check-leakage` on DFFHQNx1 at tt, finds its 8 clock-in runs and 31 solves at rest in the cache, since characterisation ran the same decks, and runs its 16 holds, 5.6 ngspice s (check run 772af84a5f2b, reports/leakage.md); in the CI run at 4a752eb it took 5 s. From an empty cache the stage would add the clock-in runs (27.6 s) and the solves (0.7 s), 33.9 ngspice s in all, about 17 s on two cores. The count binds none of its holds: each settles within 50 time points, and one held to the 10 ms stop takes 69 points and about 0.5 s, so the stage's holds cost at most about 8 s at any count.
 
 On the library with SDFHx1 whole (reports/library.md, `make signoff-library` at this change), sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 61 of 61 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with SDFHx1's leakage and internal power among them again. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
 
