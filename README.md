@@ -127,7 +127,7 @@ The whole library is built by `make`, judged by `make signoff-library` (reports/
 | DFFHQx4 | tt | ea6114f37cd4 | every part, on its own axes (1.44 to 92.16 fF) | 17.8 |
 | SDFHx1 | tt | fec9b8599fcc | every part (built with six workers beside other runs on the eight cores, so its seconds run higher than the others') | 122.1 |
 
-`make drives` built every drive of the three described families at tt and held one state of each family at each corner that make builds in 145 s with eight workers, DFFHQNx1, DFFHQx4 and SDFHx1 from the library's cache (reports/drives.md). Every hold settled by the leakage check's rule within 43 time points and kept its stored level, and no deck ran again with another option. The ngspice seconds of its builds ran 1 to 74 % above those of the run at 1335d5c, which used two workers: a cache hit keeps the figure of the run that filled it, and the library's runs here shared the eight cores.
+`make drives` built every drive of the three described families at tt and held one state of each family at each corner that make builds in 145 s with eight workers, DFFHQNx1, DFFHQx4 and SDFHx1 from the library's cache (reports/drives.md). Every hold settled by the leakage check's rule within 43 time points and kept its stored level, and no deck ran again with another option. Against the run at 1335d5c, which used two workers, the ngspice seconds of DFFHQNx1, DFFHQx4 and SDFHx1 rose 37 to 74 %, since a cache hit keeps the figure of the run that filled it and the library's runs here shared the eight cores, and those of the other drives, run afresh, moved by -11 to +14 %.
 
 The leakage check of the library (reports/leakage.md), `make check-leakage-library` with the settled rule of section 3, passed every state of the three cells at tt: DFFHQNx1 (run 410e3798ed05, check run 772af84a5f2b), DFFHQx4 (run ea6114f37cd4, check run 9728329376bc) and SDFHx1 whole (run fec9b8599fcc, check run 28efc482e38d). All 96 holds settled and kept the stored level; the largest difference from the written value was 0.22 pW (0.13 %), SDFHx1's CLK & !D & SI & !SE & QN held from its clocked-in nets. SDFHx1's two states that the fixed-window hold had failed now read 165.89 and 166.81 pW held from rest and 165.91 and 166.77 pW held from their clocked-in nets, settled at 100 us, against 165.79 and 166.80 pW written. SDFHx1 is therefore built whole again, with its leakage and internal power. The check took 99 s with five workers; SDFHx1's 64 holds took 222.9 ngspice s and its 32 clock-in runs 149.9 s.
 
