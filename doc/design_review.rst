@@ -306,7 +306,7 @@ yet is covered by its plan: row in signoff/pending.
        finer rerun went. A deck that stops with every option names its point, what it runs and each option
        with its own log.
      - ``make drives`` (reports/drives.md: DFFHQNx1 to x3, DFFHQx4 and SDFHx1 to x4 built at tt with no
-       rerun, and each family's hold finished at every corner built), the rebuilt check of signoff against
+       rerun, and each family's hold settled at every corner built), the rebuilt check of signoff against
        the library built at 1335d5c (README, section 5), tests/test_deck.py (the grid, the corner that
        stopped), tests/test_netlist.py (a resistor just past 1 milli-ohm), tests/test_runner.py (a deck that
        ngspice stops, named with every option and its logs)
@@ -356,7 +356,7 @@ yet is covered by its plan: row in signoff/pending.
        missing every constraint and leakage table.
      - medium
      - ``make drives`` builds every drive under build/drives with its own models and Liberty, and holds one
-       state of each family at each corner that make builds with the leakage check's hold settings. The
+       state of each family at each corner that make builds by the leakage check's settled rule. The
        library's lists in the Makefile (CELLS, TT_CELLS), which the gates and sign-off read, do not take the
        drives.
      - ``make drives`` (reports/drives.md), tests/test_drives.py (the drives read from the kit, the held
