@@ -133,3 +133,32 @@ def test_report_lists_limited_cells_holds_and_failures():
     assert "| SDFHx1 | tt | CLK & D & !SI & !SE & !QN | - | - | - | - | failed |" in text
     assert "- SDFHx1 at tt: the hold of CLK & D & !SI & !SE & !QN gave no value" in text
     assert "- DFFHQNx2 at tt: edge.sp failed with each option tried" in text
+
+
+def test_hold_named_by_its_cell_or_its_state():
+    holds = {"SDFH": "!CLK & !D & !SI & SE & !QN"}
+    assert drives.hold_of("SDFHx1/tt", holds, "drives.toml") == \
+        ("SDFHx1", "tt", "!CLK & !D & !SI & SE & !QN")
+    assert drives.hold_of("SDFHx1/tt= CLK & D & !SI & !SE & !QN", holds, "drives.toml") == \
+        ("SDFHx1", "tt", "CLK & D & !SI & !SE & !QN")
+    for item in ("SDFHx1", "/tt", "SDFHx1=CLK"):
+        with pytest.raises(drives.ProofError, match="is not CELL/CORNER"):
+            drives.hold_of(item, holds, "drives.toml")
+    with pytest.raises(drives.ProofError, match="no state is given for family DFFHQN"):
+        drives.hold_of("DFFHQNx1/tt", holds, "drives.toml")
+
+
+def test_run_out_rule_settles_no_moving_hold():
+    from strobewave.measure import leakage
+    rule = drives.run_out(leakage.RULE)
+    assert (rule.steps, rule.first, rule.decades) == (leakage.RULE.steps, 1e-7, 5)
+
+    def pauses(powers, moves):
+        return [{"time": end * 1.03, "steps": 20 + number, "power": power, "move": move}
+                for number, (end, power, move) in enumerate(zip(rule.ends(), powers, moves))]
+    # a move of 1e-6 pW and 1 nV settles under the check's rule and not under the run-out
+    found = pauses([100e-12, 100e-12 + 1e-18], [0.1, 1e-9])
+    assert leakage.first_settled(found, leakage.RULE) == 1
+    assert leakage.first_settled(found, rule) is None
+    # a hold that moves not at all still settles: the run-out's stated limit
+    assert leakage.first_settled(pauses([100e-12, 100e-12], [0.1, 0.0]), rule) == 1

@@ -101,6 +101,27 @@ def build_drive(requested, build_folder, out, jobs):
 # Holds
 # ------------------------------------------------------------------------------
 
+def hold_of(item, holds, config):
+    """(cell, corner, state) of a --hold CELL/CORNER or CELL/CORNER=WHEN."""
+    pair, _, wanted = item.partition("=")
+    cell, _, corner = pair.partition("/")
+    if not cell or not corner:
+        raise ProofError(f"'{item}' is not CELL/CORNER or CELL/CORNER=WHEN")
+    family = plan.family_of(cell)
+    if not wanted.strip() and family not in holds:
+        raise ProofError(f"{config}: no state is given for family {family}")
+    return cell, corner, wanted.strip() or holds[family]
+
+
+def run_out(rule):
+    """The rule made as strict as its numbers allow, so that a hold runs to its count or stop.
+
+    A hold whose device power and watched nets did not move at all between two
+    pauses would still settle; the holds measured so far never did.
+    """
+    return dataclasses.replace(rule, pct=1e-9, watts=1e-30, volts=1e-15)
+
+
 def hold_state(requested, corner, wanted, rule, build_folder, jobs):
     """One state clocked in and held as the leakage check holds it, by its rule: its record."""
     record = {"cell": requested, "corner": corner, "when": wanted}
@@ -234,19 +255,10 @@ def main(argv=None):
         holds = read_holds(args.config)
         rule = read_config(LEAKAGE_CONFIG)["rule"]
         if args.run_out:
-            rule = dataclasses.replace(rule, pct=1e-9, watts=1e-30, volts=1e-15)
+            rule = run_out(rule)
         kit = kits.open_kit()
         names = [] if args.holds_only else drives(kit.netlist)
-        pairs = []
-        for item in args.hold:
-            pair, _, wanted = item.partition("=")
-            cell, _, corner = pair.partition("/")
-            if not corner:
-                raise ProofError(f"'{item}' is not CELL/CORNER or CELL/CORNER=WHEN")
-            family = plan.family_of(cell)
-            if not wanted and family not in holds:
-                raise ProofError(f"{args.config}: no state is given for family {family}")
-            pairs.append((cell, corner, wanted.strip() or holds[family]))
+        pairs = [hold_of(item, holds, args.config) for item in args.hold]
     except (ProofError, kits.KitError, plan.PlanError) as error:
         print(f"drives: {error}", file=sys.stderr)
         print("drives: FAIL (could not run)")
