@@ -287,7 +287,9 @@ def report(results, command):
              "resistors shorted, where that stays within a few pA; on the full netlist it "
              "reached tens of pA (README, section 3). README section 5 compares the written "
              "figures with those of sign-off's own runs. The held columns and the judged "
-             "figures are dissipated powers of the full netlist."]
+             "figures are the device powers of the full netlist, the power dissipated in its "
+             "transistors; its resistors, which carry leakage alone and drop some nV, are left "
+             "out."]
     for result in results:
         lines += ["", f"## {result['cell']} at {result['corner']}", ""]
         if not result["judged"]:

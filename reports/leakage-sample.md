@@ -7,7 +7,7 @@ This check solves each state at rest again through its own netlist path and hold
 
 A state passes when a hold of it settled and every settled hold lies within 5 % or 10 pW of the written leakage, whichever is larger, keeping the stored level. A state whose holds both ended unsettled is a miss with its drift, and a hold that failed or lost the level is a miss.
 
-The supply column is the power from the source currents of this check's own solve at rest, and the closure column the sum of every source current, which would be zero at an exact solution: ngspice stops Newton when each node moves by less than its voltage tolerance, and the supply current takes in whatever current the solution leaves unbalanced. The solve at rest runs on the cell with its parasitic resistors shorted, where that stays within a few pA; on the full netlist it reached tens of pA (README, section 3). README section 5 compares the written figures with those of sign-off's own runs. The held columns and the judged figures are dissipated powers of the full netlist.
+The supply column is the power from the source currents of this check's own solve at rest, and the closure column the sum of every source current, which would be zero at an exact solution: ngspice stops Newton when each node moves by less than its voltage tolerance, and the supply current takes in whatever current the solution leaves unbalanced. The solve at rest runs on the cell with its parasitic resistors shorted, where that stays within a few pA; on the full netlist it reached tens of pA (README, section 3). README section 5 compares the written figures with those of sign-off's own runs. The held columns and the judged figures are the device powers of the full netlist, the power dissipated in its transistors; its resistors, which carry leakage alone and drop some nV, are left out.
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
