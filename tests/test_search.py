@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from strobewave.measure.search import RESOLUTION, Search
+from strobewave.measure.search import RESOLUTION, SLACK, Search
 
 SCAN = [-250, -100, -40, -15, -5, 0, 5, 15, 40, 100, 250]
 
@@ -33,7 +33,7 @@ def drive(search, criterion, reverse=False):
 def assert_found(search, flip):
     assert search.status == "converged", search.reason
     assert search.fail < flip <= search.passing
-    assert search.passing - search.fail <= RESOLUTION
+    assert search.passing - search.fail <= RESOLUTION + SLACK
 
     # the returned value meets the criterion and lies within the resolution of the flip
     assert flip <= search.result <= flip + RESOLUTION
@@ -207,20 +207,85 @@ def test_convex_metric_from_warm_start(flip):
     assert search.count <= 9
 
 
-def test_passing_secant():
+def test_widening_follows_passing_secant():
     search = Search(start=2.44, width=1.0)
     search.feed(1.44, True, -0.013)
     search.feed(3.44, True, -0.033)
-    search.feed(-2.56, False, 0.198)
-    # zero of the line through (1.44, -0.013) and (3.44, -0.033)
+    # zero of the line through both runs, 0.14, passed by half the resolution
+    assert search.wanted() == [pytest.approx(0.14 - 0.5 * RESOLUTION)]
+
+
+def test_widening_without_falling_metrics():
+    search = Search(start=2.44, width=1.0)
+    search.feed(1.44, True, -0.033)
+    search.feed(3.44, True, -0.013)
+    # the metric does not fall with the separation, so the step is geometric
+    assert search.wanted() == [pytest.approx(1.44 - 4.0)]
+
+
+def test_widening_step_is_bounded():
+    search = Search(start=2.44, width=1.0)
+    search.feed(1.44, True, -0.0999)
+    search.feed(3.44, True, -0.1)
+    # the line of a flat metric runs far off, and the geometric step holds it
+    assert search.wanted() == [pytest.approx(1.44 - 4.0)]
+    search = Search(start=2.44, width=1.0)
+    search.feed(1.44, True, -0.0001)
+    search.feed(3.44, True, -0.01)
+    # a zero closer than the resolution still moves by the resolution
+    assert search.wanted() == [pytest.approx(1.44 - RESOLUTION)]
+
+
+def test_widening_upward_follows_failing_secant():
+    search = Search(start=2.44, width=1.0)
+    search.feed(1.44, False, 0.05)
+    search.feed(3.44, False, 0.03)
+    # zero of the line at 6.44, within the geometric step of 4 ps from 3.44
+    assert search.wanted() == [pytest.approx(6.44 + 0.5 * RESOLUTION)]
+
+
+def test_passing_secant_in_bracket():
+    search = Search(start=2.44, width=1.0)
+    search.feed(1.44, True, -0.013)
+    search.feed(3.44, True, -0.033)
+    search.feed(search.wanted()[0], False, 0.198)
     assert search._passing_secant() == pytest.approx(0.14)
-    assert search.wanted() == [pytest.approx(0.14)]
+    # the estimate lies within half the resolution of the failing end
+    assert search.wanted() == [pytest.approx(0.14 + 0.5 * RESOLUTION)]
 
 
 def test_passing_secant_needs_two_falling_metrics():
     search = Search(start=2.44, width=1.0)
     search.feed(1.44, True, -0.033)
     search.feed(3.44, True, -0.013)
-    search.feed(-2.56, False, 0.198)
+    search.feed(search.wanted()[0], False, 0.198)
     # the metric does not fall with the separation, so regula falsi places the run
     assert search._passing_secant() is None
+
+
+# ------------------------------------------------------------------------------
+# Closing the bracket
+# ------------------------------------------------------------------------------
+
+def test_exact_start_in_narrow_bracket():
+    # a bracket of the resolution around the flip closes with its own two runs
+    search = drive(Search(start=7.77, width=0.5 * RESOLUTION), convex(7.77))
+    assert_found(search, 7.77)
+    assert search.count == 2
+
+
+@pytest.mark.parametrize("flip", [7.6, 7.7, 7.8, 7.9])
+def test_bracket_within_twice_resolution(flip):
+    # ends 0.2 apart after the scan, so one run closes the bracket
+    search = drive(Search(scan=[7.55, 7.75, 7.95]), convex(flip))
+    assert_found(search, flip)
+    assert search.count == 4
+
+
+@pytest.mark.parametrize("flip", [1.0, 5.0, 9.0])
+def test_linear_metric_closes_in_two(flip):
+    # an exact estimate closes a wide bracket with two more runs
+    search = drive(Search(scan=[0.0, 10.0]),
+                   lambda separation: (separation >= flip, (flip - separation) / 10))
+    assert_found(search, flip)
+    assert search.count <= 4

@@ -2,6 +2,7 @@
 # constraint.py      Setup and hold by pushout, with references
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 from .. import deck as decks
@@ -13,6 +14,7 @@ TEMPLATE = "constraint.sp"
 PUSHOUT = 0.10          # clock-to-output may exceed its reference by this share
 RAIL = 0.10             # a settled output lies within this share of a rail
 CHUNK = 4               # probes a deck
+CLOSE = 0.1             # half-width of a bracket opened at one close prediction
 COARSER = 2             # a constraint run's largest step, over an edge run's
 
 # separations scanned at the corner points of a table, in seconds
@@ -259,40 +261,182 @@ def converged(table, i, j):
     return (i, j) in table.searches and table.searches[(i, j)].status == "converged"
 
 
-def warm_start(table, i, j):
-    """Start value from converged neighbours, extrapolated along a line where two exist."""
-    if table.first is not None:
-        return complement_start(table, i, j)
-    done = lambda a, b: converged(table, a, b)
+def line_predictions(table, i, j):
+    """Values at (i, j) from the nearest converged points along each axis.
+
+    Each axis is taken in the square root of its transition, in which the
+    tables of the kit's cells are closest to straight. A line through the two
+    nearest points and a parabola through the three nearest are both given
+    where the points exist, so their spread measures the curvature.
+    """
+    found = []
+    for along, place, index in ((0, i, table.index_1), (1, j, table.index_2)):
+        others = []
+        for other in range(len(index)):
+            point = (other, j) if along == 0 else (i, other)
+            if other != place and converged(table, *point):
+                others.append((abs(other - place), other, table.searches[point].passing))
+        others.sort()
+        for count in (2, 3):
+            if len(others) < count:
+                continue
+            xs = [math.sqrt(index[other]) for _, other, _ in others[:count]]
+            ys = [value for _, _, value in others[:count]]
+            found.append(lagrange(xs, ys, math.sqrt(index[place])))
+    return found
+
+
+def lagrange(xs, ys, x):
+    total = 0.0
+    for k, (x_k, y_k) in enumerate(zip(xs, ys)):
+        weight = 1.0
+        for m, x_m in enumerate(xs):
+            if m != k:
+                weight *= (x - x_m) / (x_k - x_m)
+        total += weight * y_k
+    return total
+
+
+def plane(table, i, j, di, dj):
+    """Value at (i, j) from the converged square on its (di, dj) side, or None."""
+    points = [(i + di, j), (i, j + dj), (i + di, j + dj)]
+    if not all(converged(table, *point) for point in points):
+        return None
+    row, column, corner = (table.searches[point].passing for point in points)
+    return row + column - corner
+
+
+def plane_predictions(table, i, j):
+    """Values at (i, j) from each converged square of three neighbours.
+
+    Where the same plane has already been tried at the two neighbours that
+    span it, their mean miss is added, since the table's curvature changes
+    slowly and the miss carries over.
+    """
+    found = []
+    for di in (-1, 1):
+        for dj in (-1, 1):
+            value = plane(table, i, j, di, dj)
+            if value is None:
+                continue
+            misses = []
+            for a, b in ((i + di, j), (i, j + dj)):
+                if 0 <= a < len(table.index_1) and 0 <= b < len(table.index_2):
+                    tried = plane(table, a, b, di, dj)
+                    if tried is not None:
+                        misses.append(table.searches[(a, b)].passing - tried)
+            found.append(value + sum(misses) / len(misses) if misses else value)
+    return found
+
+
+def complement_predictions(table, i, j):
+    """The first complement's value at (i, j), moved by the offset between the complements.
+
+    The offset is taken at each converged neighbour, and also carried on in a
+    line where the next point beyond that neighbour has converged too.
+    """
+    first = table.first
+    if first is None or not converged(first, i, j):
+        return []
+
+    def offset(a, b):
+        if not (0 <= a < len(table.index_1) and 0 <= b < len(table.index_2)):
+            return None
+        if not (converged(table, a, b) and converged(first, a, b)):
+            return None
+        return table.searches[(a, b)].passing - first.searches[(a, b)].passing
+
+    found = []
     for a, b, di, dj in table.neighbours(i, j):
-        if done(a, b):
-            value = table.searches[(a, b)].passing
-            far = (a + di, b + dj)
-            if 0 <= far[0] < len(table.index_1) and 0 <= far[1] < len(table.index_2) and done(*far):
-                slope = value - table.searches[far].passing
-                return value + slope, max(0.5, 0.25 * abs(slope))
-            return value, 1.0
+        near = offset(a, b)
+        if near is None:
+            continue
+        found.append(first.searches[(i, j)].passing + near)
+        far = offset(a + di, b + dj)
+        if far is not None:
+            found.append(first.searches[(i, j)].passing + 2 * near - far)
+    return found
+
+
+def predict(table, i, j, stage=0):
+    """Start value and first bracket half-width of a point, or None to wait.
+
+    Planes through a converged square and the other complement's value moved
+    by its offset at a neighbour are close predictions. Lines along an axis
+    are rough, and a point waits for them (stage 1) or for a lone converged
+    neighbour (stage 2) only while no point of its table could start
+    otherwise. The start is the median of the predictions of the best kind
+    present, and the bracket their spread, never narrower than the
+    resolution; a lone close prediction opens at CLOSE, a lone rough one at
+    WIDTH.
+    """
+    if table.first is not None:
+        state = table.first.searches.get((i, j))
+        if state is None or state.status == "open":
+            return None
+        if state.status != "converged":
+            return "failed"
+    close = plane_predictions(table, i, j)
+    if close:
+        return spread(close, CLOSE)
+    if stage < 1:
+        return None
+    rough = complement_predictions(table, i, j) + line_predictions(table, i, j)
+    if rough and any(converged(table, a, b) for a, b, _, _ in table.neighbours(i, j)):
+        return spread(rough, WIDTH)
+    if stage < 2:
+        return None
+    for a, b, _, _ in table.neighbours(i, j):
+        if converged(table, a, b):
+            return table.searches[(a, b)].passing, WIDTH
+    if table.first is not None and (i, j) == (0, 0):
+        return table.first.searches[(i, j)].passing, WIDTH
     return None
 
 
-def complement_start(table, i, j):
-    """A later complement starts from the first complement's bracket at the same point.
+def spread(predictions, lone):
+    predictions = sorted(predictions)
+    middle = len(predictions) // 2
+    centre = (predictions[middle] if len(predictions) % 2
+              else 0.5 * (predictions[middle - 1] + predictions[middle]))
+    if len(predictions) == 1:
+        return centre, lone
+    return centre, max(0.5 * (predictions[-1] - predictions[0]), 0.5 * RESOLUTION)
 
-    Where a neighbour of this complement has converged, the first's value is
-    moved by the difference found there, since the complements of a select pin
-    can differ by tens of ps. A point whose first complement failed is not
-    searched, because that point has failed already.
+
+def start_points(table):
+    """Open a search at each point that has a close prediction.
+
+    When no point of the table is searching and none has a close prediction,
+    one point starts from a rough one: the point with most converged
+    neighbours, so that the close predictions of the next points follow.
     """
-    if (i, j) not in table.first.searches or table.first.searches[(i, j)].status == "open":
-        return None
-    first = table.first.searches[(i, j)]
-    if first.status != "converged":
-        return "failed"
-    for a, b, _, _ in table.neighbours(i, j):
-        if converged(table, a, b) and converged(table.first, a, b):
-            offset = table.searches[(a, b)].passing - table.first.searches[(a, b)].passing
-            return first.passing + offset, max(0.5, 0.5 * (first.passing - first.fail))
-    return first.passing, WIDTH
+    waiting = [(i, j) for i in range(len(table.index_1)) for j in range(len(table.index_2))
+               if (i, j) not in table.searches]
+    started = False
+    for i, j in waiting:
+        start = predict(table, i, j)
+        if start == "failed":
+            table.searches[(i, j)] = Search.not_searched(
+                "the first complement's search at this point failed")
+        elif start:
+            table.searches[(i, j)] = Search(start=start[0], width=start[1])
+            started = True
+    if started or any(search.status == "open" for search in table.searches.values()):
+        return
+    for stage in (1, 2):
+        found = []
+        for i, j in waiting:
+            if (i, j) in table.searches:
+                continue
+            start = predict(table, i, j, stage)
+            if start:
+                done = sum(converged(table, a, b) for a, b, _, _ in table.neighbours(i, j))
+                found.append((-done, i + j, i, j, start))
+        if found:
+            _, _, i, j, start = min(found)
+            table.searches[(i, j)] = Search(start=start[0], width=start[1])
+            return
 
 
 def reference_key(table, related_slew, capture):
@@ -368,15 +512,7 @@ def search_tables(tables, scan, simulate):
 
     while True:
         for table in tables:
-            for i in range(len(table.index_1)):
-                for j in range(len(table.index_2)):
-                    if (i, j) not in table.searches:
-                        start = warm_start(table, i, j)
-                        if start == "failed":
-                            table.searches[(i, j)] = Search.not_searched(
-                                "the first complement's search at this point failed")
-                        elif start:
-                            table.searches[(i, j)] = Search(start=start[0], width=start[1])
+            start_points(table)
         probes = []
         for table in tables:
             for (i, j), search in sorted(table.searches.items()):

@@ -7,6 +7,7 @@ import math
 LIMIT = 24              # runs a point
 RESOLUTION = 0.1        # converged bracket width, in time_unit
 WIDTH = 1.0             # first half-width of a warm-started bracket
+SLACK = 1e-9            # float tolerance on a converged bracket, in time_unit
 
 
 class Search:
@@ -132,13 +133,34 @@ class Search:
             self._bracket_from(values, verdicts)
             self._phase = "refine"
             return
-        self._width *= 2
-        if all(verdicts):
-            self._pending = [values[0] - 2 * self._width]
-        else:
-            self._pending = [values[-1] + 2 * self._width]
         if self.count + 1 > self.limit:
             self._stop(f"no bracket within {self.limit} runs")
+            return
+        self._width *= 2
+        self._pending = [self._reach(values, all(verdicts))]
+
+    def _reach(self, values, passed):
+        """Next run outside a bracket whose ends agree.
+
+        The step grows geometrically. Where the two runs nearest the flip
+        carry a metric, their line is followed instead, but never farther
+        than the geometric step and never closer than the resolution.
+        """
+        step = 2 * self._width
+        if passed:
+            end, sign = values[0], -1.0
+            near = [(value, self.runs[value][1]) for value in values[:2]]
+        else:
+            end, sign = values[-1], 1.0
+            near = [(value, self.runs[value][1]) for value in values[-2:][::-1]]
+        if len(near) == 2 and all(metric is not None for _, metric in near):
+            (first, first_metric), (second, second_metric) = near
+            if first_metric != second_metric:
+                root = first - first_metric * (second - first) / (second_metric - first_metric)
+                reach = sign * (root - end) + 0.5 * self.resolution
+                if reach > 0:
+                    step = min(max(reach, self.resolution), step)
+        return end + sign * step
 
     def _after_refine(self):
         values, verdicts, flips = self._monotone()
@@ -163,7 +185,7 @@ class Search:
         if self._phase != "refine":
             return
         width = self.passing - self.fail
-        if width <= self.resolution:
+        if width <= self.resolution + SLACK:
             self.status = "converged"
             self._pending = []
             return
@@ -190,18 +212,15 @@ class Search:
             return None
         return near - near_metric * (far - near) / (far_metric - near_metric)
 
-    def _place(self):
+    def _estimate(self):
+        """Where the metric crosses zero inside the bracket, or None."""
         low, high = self.fail, self.passing
-        middle = 0.5 * (low + high)
-        if high - low <= 4 * self.resolution or self._moved_count >= 3:
-            return middle
-        margin = 0.1 * (high - low)
         guess = self._passing_secant()
         if guess is not None and low < guess < high:
-            return min(max(guess, low + margin), high - margin)
+            return guess
         metric_low, metric_high = self.runs[low][1], self.runs[high][1]
         if metric_low is None or metric_high is None or not metric_low > 0 >= metric_high:
-            return middle
+            return None
 
         # Illinois: the end left in place twice has its metric halved
         if self._moved_count >= 2:
@@ -209,9 +228,26 @@ class Search:
                 metric_low *= 0.5
             else:
                 metric_high *= 0.5
-        guess = low + metric_low * (high - low) / (metric_low - metric_high)
-        margin = 0.1 * (high - low)
-        return min(max(guess, low + margin), high - margin)
+        return low + metric_low * (high - low) / (metric_low - metric_high)
+
+    def _place(self):
+        """Next run inside the bracket.
+
+        The run is set half the resolution past the estimated flip, on the side
+        of the nearer end, so that an exact estimate closes the bracket with
+        this run or the next. A bracket within twice the resolution is closed
+        by one run placed anywhere between its ends less the resolution.
+        """
+        low, high = self.fail, self.passing
+        middle = 0.5 * (low + high)
+        guess = None if self._moved_count >= 3 else self._estimate()
+        if guess is None:
+            guess = middle
+        if high - low <= 2 * self.resolution:
+            return min(max(guess, high - self.resolution), low + self.resolution)
+        half = 0.5 * self.resolution
+        target = guess + half if guess - low <= high - guess else guess - half
+        return min(max(target, low + half), high - half)
 
     # --------------------------------------------------------------------------
 
