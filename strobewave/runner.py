@@ -86,7 +86,24 @@ def fatal_lines(output):
 # Cache
 # ------------------------------------------------------------------------------
 
+DEFAULT = "default"
+
+
+def option_of(results):
+    """The option that made a deck's results: DEFAULT, or a rerun option as RERUNS names it."""
+    if "rerun" not in results:
+        return DEFAULT
+    rerun = results["rerun"]
+    return rerun.get("option") if isinstance(rerun, dict) else None
+
+
 class Cache:
+    """Results by deck hash, each record with the option that made it.
+
+    A record whose option is no longer the default or one of RERUNS is removed
+    when it is read, and the deck runs again.
+    """
+
     def __init__(self, folder):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -102,14 +119,25 @@ class Cache:
             entry = json.loads(path.read_text())
         except (json.JSONDecodeError, UnicodeDecodeError):
             return None
-        if entry.get("hash") != digest or "points" not in entry.get("results", {}):
+        if not isinstance(entry, dict) or entry.get("hash") != digest:
             return None
-        return entry["results"]
+        results = entry.get("results")
+        if not isinstance(results, dict) or "points" not in results:
+            return None
+
+        # A record written before the option was stored is told by its results
+        # alone, since every rerun has recorded its option there from the first.
+        option = option_of(results)
+        if entry.get("option", option) != option or (option != DEFAULT and option not in RERUNS):
+            path.unlink(missing_ok=True)
+            return None
+        return results
 
     def put(self, digest, results):
         path = self.path(digest)
         temporary = path.with_name(f"{path.name}.{os.getpid()}.tmp")
-        temporary.write_text(json.dumps({"hash": digest, "results": results}))
+        record = {"hash": digest, "option": option_of(results), "results": results}
+        temporary.write_text(json.dumps(record))
         temporary.replace(path)
 
 
@@ -153,7 +181,8 @@ def _start_worker(root, osdi):
 # error chose can still end a few zeptoseconds short of a PWL corner, and
 # another integration method steps elsewhere. The result records the option
 # that ran, and a deck that stops with every option names its point and the
-# log of each.
+# log of each. A cached record whose option leaves this rule is removed when
+# it is read, so that its deck runs again.
 RERUNS = ("method=gear", "trtol=1")
 STALLED = "timestep too small"
 

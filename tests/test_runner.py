@@ -4,6 +4,7 @@
 
 import json
 import shutil
+import types
 
 import pytest
 
@@ -92,6 +93,7 @@ def test_cache_round_trip(tmp_path):
     cache.put("abc", RESULTS)
     assert cache.get("abc") == RESULTS
     assert cache.get("abd") is None
+    assert json.loads(cache.path("abc").read_text())["option"] == "default"
 
 
 def test_half_written_entry(tmp_path):
@@ -277,6 +279,94 @@ def test_stall_seen_before_the_exit_status(monkeypatch, tmp_path):
     monkeypatch.setattr(runner_module.subprocess, "run", fake)
     with pytest.raises(RunError, match="^ngspice reported '.*Timestep too small"):
         runner_module.run_once(tmp_path, dict(DECK, points=["p0"]))
+
+
+# ------------------------------------------------------------------------------
+# Cached results and the rerun rule
+# ------------------------------------------------------------------------------
+
+EDGE = types.SimpleNamespace(name="edge.sp", text=DECK["text"], hash="h", points=["a"], labels={})
+GEAR = {"points": {"a": {"t_half": 1e-10}}, "seconds": 1.0,
+        "rerun": {"option": "method=gear", "first": STALL}}
+FRESH = {"points": {"a": {"t_half": 2e-10}}, "seconds": 1.0}
+
+
+class InlinePool:
+    def imap_unordered(self, function, items):
+        return map(function, items)
+
+
+@pytest.fixture
+def inline(monkeypatch, tmp_path):
+    """A runner whose decks go to fake_runs in this process."""
+    monkeypatch.setitem(runner_module._WORKER, "folder", tmp_path)
+    monkeypatch.setattr(Runner, "_ensure_pool", lambda self: InlinePool())
+    return Runner(tmp_path / "build", "unused.osdi", jobs=1, progress=False)
+
+
+def test_rerun_record_read_back_without_a_run(monkeypatch, inline):
+    texts = fake_runs(monkeypatch, [])
+    inline.cache.put("h", GEAR)
+    assert json.loads(inline.cache.path("h").read_text())["option"] == "method=gear"
+    assert inline.run([EDGE]) == [GEAR["points"]]
+    assert (texts, inline.ran, inline.hits) == ([], 0, 1)
+    assert inline.reruns["h"]["option"] == "method=gear"
+
+
+def test_record_of_an_option_out_of_the_rule_runs_again(monkeypatch, inline):
+    inline.cache.put("h", GEAR)
+    monkeypatch.setattr(runner_module, "RERUNS", ("trtol=1",))
+    texts = fake_runs(monkeypatch, [RunError(STALL), FRESH])
+    assert inline.run([EDGE]) == [FRESH["points"]]
+    assert texts[1] == "title\n.option klu noinit trtol=1\n.end\n"
+    assert (inline.ran, inline.hits) == (1, 0)
+    assert json.loads(inline.cache.path("h").read_text())["option"] == "trtol=1"
+
+
+def test_record_out_of_the_rule_is_removed(monkeypatch, tmp_path):
+    cache = Cache(tmp_path)
+    cache.put("h", GEAR)
+    monkeypatch.setattr(runner_module, "RERUNS", ("trtol=1",))
+    assert cache.get("h") is None
+    assert not cache.path("h").exists()
+
+
+def test_record_without_its_option(monkeypatch, tmp_path):
+    # written before the option was stored, so the results' rerun entry tells it
+    cache = Cache(tmp_path)
+    for digest, results in (("d", RESULTS), ("g", GEAR)):
+        cache.path(digest).write_text(json.dumps({"hash": digest, "results": results}))
+    assert (cache.get("d"), cache.get("g")) == (RESULTS, GEAR)
+    monkeypatch.setattr(runner_module, "RERUNS", ("trtol=1",))
+    assert cache.get("d") == RESULTS
+    assert cache.get("g") is None
+    assert not cache.path("g").exists()
+
+
+def test_default_record_without_its_option_read_back(monkeypatch, inline):
+    texts = fake_runs(monkeypatch, [])
+    inline.cache.path("h").write_text(json.dumps({"hash": "h", "results": FRESH}))
+    assert inline.run([EDGE]) == [FRESH["points"]]
+    assert (texts, inline.hits) == ([], 1)
+
+
+@pytest.mark.parametrize("text", [
+    json.dumps({"hash": "h", "option": "method=gear", "results": FRESH}),
+    json.dumps({"hash": "h", "option": "default", "results": GEAR}),
+    json.dumps({"hash": "h", "option": 3, "results": GEAR}),
+    json.dumps({"hash": "h", "results": dict(GEAR, rerun="method=gear")}),
+    json.dumps({"hash": "h", "option": "method=gear"}),
+    json.dumps([]),
+    '{"hash": "h", "opt',
+], ids=["option-without-rerun", "rerun-under-default", "option-not-a-name", "rerun-not-a-table",
+        "no-results", "list", "half-written"])
+def test_garbled_record_runs_again(monkeypatch, inline, text):
+    inline.cache.path("h").write_text(text)
+    texts = fake_runs(monkeypatch, [FRESH])
+    assert inline.run([EDGE]) == [FRESH["points"]]
+    assert (len(texts), inline.hits) == (1, 0)
+    record = json.loads(inline.cache.path("h").read_text())
+    assert record == {"hash": "h", "option": "default", "results": FRESH}
 
 
 # ------------------------------------------------------------------------------

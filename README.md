@@ -76,7 +76,7 @@ Three hazards stopped transients of this kit with "timestep too small", or slowe
 | the kit's 10 micro-ohm parasitic resistors in KLU | 251 resistors of the netlist are 10 micro-ohms (the next smallest is 31 milli-ohms); their 1e5 S stamps beside the pS of nets held by leakage leave KLU's solution too coarse for Newton's tolerances, so DFFHQx4's holds with CLK low took 34 Newton iterations a time point against 2.3 with CLK high (a hold of 1,000 windows took 12.5 s, and 0.8 s with the resistors shorted, at 2.1 iterations a point, as with ngspice's own sparse solver) | a resistor below 1 milli-ohm is written as a zero-volt source in the prepared netlist and in the checks' own netlist path; it drops some nV at most |
 | a largest step of one settling window across the clock-in edges of a leakage deck | at 20 to 140 ps a step, ngspice crossed the 320 ps clock-in edges and the latch flips after them in steps of several ps, and then no shorter step converged: DFFHQNx1 at ff at 302 ps as QN fell (at second order; the shorted resistors alone also cured this one), and SDFHx1 at tt at 1.353 ns as its master fell at 33 mV/ps (at first order, with the resistors shorted, with ngspice's sparse solver and with each tolerance tried); both ran with a largest step of 10 ps or less | the clock-in run of a state uses the fastest edges with the edge decks' step (at most 1 ps), and every hold starts from the nets at the end of that run, or of the solve at rest, with its inputs static, so no edge is crossed with a long step |
 
-The landed tables did not move beyond sign-off's rebuilt bound of 1 % or 0.5 ps with the cure (section 5). A transient that ngspice stops with "timestep too small" is still run once more with Gear integration and then with trtol=1, because a step chosen by the truncation error can end just short of a corner by chance, and the model file records the option that ran. A deck that stops with every option fails, and its error names the deck, the point that stopped with what it runs (arc, edge, slew and load, or the constraint and separation, or the state), and each option tried with the log of its run, kept in the run folder under its own name. Every drive of each described family (DFFHQNx1 to x3, DFFHQx4, SDFHx1 to x4) is built at tt with `make drives`, and one state of each family is held at each corner that make builds, as the proof that no deck stops on another drive or corner (reports/drives.md).
+The landed tables did not move beyond sign-off's rebuilt bound of 1 % or 0.5 ps with the cure (section 5). A transient that ngspice stops with "timestep too small" is still run once more with Gear integration and then with trtol=1, because a step chosen by the truncation error can end just short of a corner by chance, and the model file records the option that ran. A result made by a rerun with other solver options (Gear, then trtol=1) is cached under the first deck's key with the option that produced it, and a record whose option is no longer part of the rerun rule is dropped. A record cached before the option was stored is read by the rerun entry of its results, which every rerun has carried, so one without it ran with the default options. A deck that stops with every option fails, and its error names the deck, the point that stopped with what it runs (arc, edge, slew and load, or the constraint and separation, or the state), and each option tried with the log of its run, kept in the run folder under its own name. Every drive of each described family (DFFHQNx1 to x3, DFFHQx4, SDFHx1 to x4) is built at tt with `make drives`, and one state of each family is held at each corner that make builds, as the proof that no deck stops on another drive or corner (reports/drives.md).
 
 Leakage is solved at rest. Each state is clocked in by the fastest edges and held 50 settling windows at the edge decks' step (decks/leakage.sp), and every net of the cell is read at the end. ngspice's op then solves the state (decks/rest.sp) with the inputs at their levels and a nodeset on every net from that run, on the cell with its parasitic resistors shorted and its capacitors left out (build/netlist/CELL_dc.sp, written by strobewave/nets.py from the prepared netlist). The solve is direct Newton iteration alone: gmin and source stepping start from nets that no nodeset holds and can land in the other stored level, and ngspice's transient operating point ends wherever its pseudo-transient ends, at rest or not. The written leakage of a state is the power that its transistors dissipate, the sum of current times voltage over the four terminals of every device. A solution that leaves the output or any net that drives a gate off its rail, or moves one across half the supply from the clock-in run, has lost the stored level and fails the state. Each state is solved three times more, started from its solution with reltol, abstol and vntol each tightened tenfold in turn, and the largest move of its power is its spread, written in the model file and the leakage report (aim 1 % or 1 pW); a tightened solve that does not converge is recorded as such and gives no value. A state that the solve cannot reach is held instead from the nets at the end of its clock-in run with its inputs static (decks/held.sp), by the settled rule below, and takes the device power at the end of its first settled decade; a hold that settles in no decade gives no value and fails the state.
 
