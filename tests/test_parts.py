@@ -3,13 +3,16 @@
 # ==============================================================================
 
 import json
+import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
 
-from strobewave import __main__ as command, liberty, model as models, parts, plan, report
+from strobewave import __main__ as command, kit as kits, liberty, model as models, parts, plan
+from strobewave import report
 from strobewave.model import ModelError
 from strobewave.qa import built, constraints, energy, leakage, pulse, searches
 
@@ -144,6 +147,27 @@ def test_sample_parts_of_the_makefile():
     assert "SDFHx1" in found
     for cell, wanted in found.items():
         parts.select(plan.load_cell(cell), wanted)
+
+
+def searched_models(environment):
+    return subprocess.run(["make", "-s", "--no-print-directory", f"PY={sys.executable}", "--eval",
+                           "print-models: ; @echo $(SAMPLE_CELLS) / $(MODELS)", "print-models"],
+                          cwd=ROOT, capture_output=True, text=True, check=False, env=environment)
+
+
+def test_searched_models_take_the_kit_names(kit_names):
+    done = searched_models(dict(os.environ))
+    assert done.returncode == 0, done.stderr
+    cells, paths = (side.split() for side in done.stdout.split(" / "))
+    assert [Path(path).name for path in paths] == \
+        [f"{kits.resolve(cell, kit_names).kit_cell}.json" for cell in cells]
+
+
+def test_searched_models_without_the_kit():
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    done = searched_models(environment)
+    assert done.returncode != 0
+    assert "the kit has no name for DFFHQNx1" in done.stderr
 
 
 # ------------------------------------------------------------------------------
