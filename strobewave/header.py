@@ -474,3 +474,30 @@ def for_cell(header, cell):
     A role of which the cell has no table keeps its template's axes.
     """
     return _with_axes(header, cell, cell_axes(header.path, cell, header.templates))
+
+
+# ------------------------------------------------------------------------------
+# Storage of one cell
+# ------------------------------------------------------------------------------
+
+def storage_kind(path, cell):
+    """What a cell stores by, as its group in a Liberty file says: ff, latch or clock_gate.
+
+    The kit's clock gates carry a statetable and no latch group, so a clock
+    gate is told by its clock_gating_integrated_cell attribute.
+    """
+    path = Path(path)
+    text = cell_group(read_text(path), cell, path.name)
+    try:
+        group = parse_liberty("library (storage) {\n" + text + "\n}\n").get_groups("cell")[0]
+    except Exception as error:
+        raise HeaderError(f"{path.name}: the group of cell {cell} does not parse "
+                          f"({error})") from None
+    if "clock_gating_integrated_cell" in [attr.name for attr in group.attributes]:
+        return "clock_gate"
+    found = sorted({inner.group_name for inner in group.groups} & {"ff", "latch"})
+    if not found:
+        raise HeaderError(f"{path.name}: cell {cell} has no ff or latch group and is no clock gate")
+    if len(found) > 1:
+        raise HeaderError(f"{path.name}: cell {cell} has both an ff and a latch group")
+    return found[0]

@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import logic
+from . import header as headers, kit as kits, logic
 from .deck import duration
 
 CELLS = Path(__file__).resolve().parent / "cells"
@@ -24,6 +24,9 @@ STEP_FLOOR = 0.5e-12
 STEP_CEILING = 1e-12
 STEP_PER_SLEW = 1 / 8
 
+
+# storage kinds as a description's storage key and the kit's Liberty name them
+KINDS = {"ff": "flip-flop", "latch": "latch", "clock_gate": "clock gate"}
 
 # sections of a description; the second set is described and not built yet
 SECTIONS = {"family", "storage", "pins", "ff", "arc", "constraint", "capacitance",
@@ -86,17 +89,54 @@ def family_of(name):
     return match["family"] + match["tail"]
 
 
-def description_path(name, folder=CELLS):
-    """The description that serves a cell: one file for every drive of a family."""
+def description_path(name, folder=CELLS, library=None):
+    """The description that serves a cell: one file for every drive of a family.
+
+    A family with no description is refused with the nearest described family
+    of the cell's storage kind, or with the word that its kind is not built
+    yet. The kind is read from the cell's group in library, by default the
+    kit's shipped SEQ Liberty at tt.
+    """
     family = family_of(name)
     path = Path(folder) / f"{family}.toml"
-    if not path.is_file():
-        known = sorted(item.stem for item in Path(folder).glob("*.toml"))
-        nearest = difflib.get_close_matches(family, known, n=1, cutoff=0.0)
-        hint = f"; the nearest described family is {nearest[0]}" if nearest else ""
-        raise PlanError(f"no description for family '{family}' of cell '{name}' "
-                        f"(described: {', '.join(known) or 'none'}){hint}")
-    return path
+    if path.is_file():
+        return path
+
+    where = f"no description for family '{family}' of cell '{name}'"
+    kit_cell, kind = kit_storage(name, library, where)
+    word = KINDS.get(kind, kind)
+    same = sorted(other for other, storage in described_storage(folder).items() if storage == kind)
+    if not same:
+        raise PlanError(f"{where}: the kit's {kit_cell} is a {word}, "
+                        f"and the {word} kind is not built yet")
+    nearest = difflib.get_close_matches(family, same, n=1, cutoff=0.0)[0]
+    raise PlanError(f"{where}: the kit's {kit_cell} is a {word}, and the nearest described "
+                    f"{word} family is {nearest} (described {word} families: {', '.join(same)})")
+
+
+def kit_storage(name, library, where):
+    """The kit's exact name of a cell and its storage kind, read from the kit's Liberty."""
+    try:
+        kit = kits.open_kit()
+        names = kits.subckt_names(kit.netlist)
+        stem = re.sub(r"_ASAP7_75t_[A-Z]+$", "", name)
+        kit_cell = name if name in names else kits.resolve(stem, names).kit_cell
+        return kit_cell, headers.storage_kind(library or kit.header("tt"), kit_cell)
+    except (kits.KitError, headers.HeaderError) as error:
+        raise PlanError(f"{where}: {error}") from None
+
+
+def described_storage(folder):
+    """The storage key of each description in a folder, by family."""
+    found = {}
+    for path in sorted(Path(folder).glob("*.toml")):
+        try:
+            found[path.stem] = tomllib.loads(path.read_text())["storage"]
+        except tomllib.TOMLDecodeError as error:
+            raise PlanError(f"{path.name}: {error}") from None
+        except KeyError:
+            raise PlanError(f"{path.name} lacks 'storage'") from None
+    return found
 
 
 def load_cell(name, folder=CELLS, requested=None):

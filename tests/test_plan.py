@@ -2,9 +2,11 @@
 # test_plan.py      Cell descriptions and their refusals
 # ==============================================================================
 
+import re
+
 import pytest
 
-from strobewave import plan
+from strobewave import header as headers, plan
 
 DESCRIPTION = (plan.CELLS / "DFFHQN.toml").read_text()
 
@@ -57,9 +59,10 @@ def test_complement_refusals(tmp_path, old, new, message):
         plan.load_cell("SDFHx1", tmp_path)
 
 
-def test_missing_description():
-    with pytest.raises(plan.PlanError, match="no description for family 'QQQ' of cell 'QQQx1'"):
-        plan.load_cell("QQQx1")
+def test_cell_not_in_the_kit():
+    message = "^no description for family 'NOKIT' of cell 'NOKITx1': cell 'NOKITx1' is not in"
+    with pytest.raises(plan.PlanError, match=message + " the kit netlist"):
+        plan.load_cell("NOKITx1")
 
 
 # one description serves every drive of its family, and says which file it is
@@ -70,9 +73,66 @@ def test_family_description(name):
     assert cell.requested == name.removesuffix("_ASAP7_75t_R")
 
 
-def test_nearest_described_family():
-    with pytest.raises(plan.PlanError, match="the nearest described family is DFFHQN"):
-        plan.load_cell("DFFLQNx1_ASAP7_75t_R")
+@pytest.mark.parametrize("name, nearest", [("DFFLQNx1_ASAP7_75t_R", "DFFHQN"), ("SDFLx1", "SDFH")])
+def test_nearest_described_flop_family(name, nearest):
+    kit_cell = name.removesuffix("_ASAP7_75t_R") + "_ASAP7_75t_R"
+    message = f"the kit's {kit_cell} is a flip-flop, and the nearest described flip-flop family"
+    with pytest.raises(plan.PlanError, match=f"{message} is {nearest} "):
+        plan.load_cell(name)
+
+
+@pytest.mark.parametrize("name, kind", [("DLLx2", "latch"), ("DHLx1", "latch"),
+                                        ("ICGx1", "clock gate")])
+def test_kind_not_built(name, kind):
+    with pytest.raises(plan.PlanError) as raised:
+        plan.load_cell(name)
+    message = str(raised.value)
+    assert message.endswith(f"the kit's {name}_ASAP7_75t_R is a {kind}, "
+                            f"and the {kind} kind is not built yet")
+    assert not re.search("DFF|SDF", message)
+
+
+# DLLx2's group in the kit's tt library, edited into a library of its own
+@pytest.fixture(scope="module")
+def latch_group(kit):
+    return headers.cell_group(headers.read_text(kit.header("tt")), "DLLx2_ASAP7_75t_R", "kit")
+
+
+def edited_library(tmp_path, group, old="", new=""):
+    assert group.count(old) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text("library (edited) {\n" + group.replace(old, new) + "\n}\n")
+    return path
+
+
+def test_kind_read_from_the_library(tmp_path, latch_group):
+    library = edited_library(tmp_path, latch_group, "latch (IQ,IQN)", "ff (IQ,IQN)")
+    with pytest.raises(plan.PlanError, match="DLLx2_ASAP7_75t_R is a flip-flop, and the nearest "
+                                             "described flip-flop family is"):
+        plan.description_path("DLLx2", library=library)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("latch (IQ,IQN)", "lurch (IQ,IQN)", "has no ff or latch group and is no clock gate"),
+    ("latch (IQ,IQN)", "ff (IQ,IQN) { }\n    latch (IQ,IQN)", "has both an ff and a latch group"),
+    ('data_in : "D";', 'data_in ( : "D";', "does not parse"),
+    ("cell (DLLx2_ASAP7_75t_R)", "cell (DLLx1_ASAP7_75t_R)", "is not in edited.lib"),
+], ids=["no-storage-group", "ff-and-latch", "unparsed", "cell-missing"])
+def test_kind_from_a_garbled_library(tmp_path, latch_group, old, new, message):
+    library = edited_library(tmp_path, latch_group, old, new)
+    with pytest.raises(plan.PlanError, match=f"^no description for family 'DLL' .*{message}"):
+        plan.description_path("DLLx2", library=library)
+
+
+def test_kind_from_a_missing_library(tmp_path):
+    with pytest.raises(plan.PlanError, match="header file missing: .*absent.lib"):
+        plan.description_path("DLLx2", library=tmp_path / "absent.lib")
+
+
+def test_described_family_without_its_storage(tmp_path):
+    folder = write(tmp_path, DESCRIPTION.replace('storage   = "ff"\n', ""))
+    with pytest.raises(plan.PlanError, match="DFFHQN.toml lacks 'storage'"):
+        plan.description_path("DLLx2", folder)
 
 
 @pytest.mark.parametrize("name", ["DFFHQN", "x1", ""])

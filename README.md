@@ -52,7 +52,7 @@ Open items stand in signoff/pending, one row each with its reason. CI prints the
 
 ## 3. Built so far
 
-Each cell is described once for its family (strobewave/cells/FAMILY.toml), so DFFHQN.toml serves DFFHQNx1, DFFHQNx2 and DFFHQNx3. The kit's exact name is read from its netlist, a missing drive is replaced by the nearest one of the family with a note in the model file, and `model` prints the description that it used. A family with no description is an error that names the nearest described family. The cells built so far are listed below.
+Each cell is described once for its family (strobewave/cells/FAMILY.toml), so DFFHQN.toml serves DFFHQNx1, DFFHQNx2 and DFFHQNx3. The kit's exact name is read from its netlist, a missing drive is replaced by the nearest one of the family with a note in the model file, and `model` prints the description that it used. A family with no description is an error that names the nearest described family of the same storage kind, or says that the kind is not built yet. The kind of a kit cell is read from its group in the kit's SEQ Liberty at tt (an ff or latch group, or the clock_gating_integrated_cell attribute of a clock gate), so DLLx2 and DHLx1 are told that the latch kind is not built yet and DFFLQNx1 is pointed to DFFHQN. The cells built so far are listed below.
 
 | cell | kit cell | corners | description |
 |---|---|---|---|
