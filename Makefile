@@ -177,7 +177,8 @@ CELL     ?= DFFHQNx1
 CORNER   ?= tt
 # each cell's kit name as the tool resolves it, read only when a recipe needs it
 kit_name  = $(or $(shell $(PY) -m strobewave kit $(1)),$(error the kit has no name for $(1)))
-MODELS    = $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),$(SAMPLE_OUT)/model/$(corner)/$(call kit_name,$(cell)).json))
+MODELS    = $(foreach corner,$(SAMPLE_CORNERS),$(foreach cell,$(SAMPLE_CELLS),\
+                $(SAMPLE_OUT)/model/$(corner)/$(call kit_name,$(cell)).json))
 
 .PHONY: model-only check-searches
 
