@@ -481,7 +481,7 @@ def for_cell(header, cell):
 # ------------------------------------------------------------------------------
 
 def storage_kind(path, cell):
-    """What a cell stores by, as its group in a Liberty file says: ff, latch or clock_gate.
+    """The storage kind of a cell as its group in a Liberty file gives it: ff, latch or clock_gate.
 
     The kit's clock gates carry a statetable and no latch group, so a clock
     gate is told by its clock_gating_integrated_cell attribute.

@@ -92,8 +92,8 @@ def family_of(name):
 def description_path(name, folder=CELLS, library=None):
     """The description that serves a cell: one file for every drive of a family.
 
-    A family with no description is refused with the nearest described family
-    of the cell's storage kind, or with the word that its kind is not built
+    A family with no description is refused, naming the nearest described
+    family of the cell's storage kind or saying that the kind is not built
     yet. The kind is read from the cell's group in library, by default the
     kit's shipped SEQ Liberty at tt.
     """
