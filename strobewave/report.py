@@ -76,6 +76,23 @@ def comparison_lines(before, after):
         lines.append(f"| {deck} | {' | '.join(cells)} | {ratio} |")
     ratio = f"{totals[1] / totals[0]:.3f}" if totals[0] else "-"
     lines += [f"| all | | {totals[0]:.2f} | | {totals[1]:.2f} | {ratio} |", ""]
+
+    old = {row["table"]: row for row in search_rows(before)}
+    new = {row["table"]: row for row in search_rows(after)}
+    if old or new:
+        lines += [f"The pushout searches of each table took the runs a point below in run "
+                  f"{before['provenance']['run']} and in run {after['provenance']['run']}.", "",
+                  "| table | runs a point before | runs a point after | most at one point before | "
+                  "most at one point after |",
+                  "|---|---:|---:|---:|---:|"]
+        for table in sorted(set(old) | set(new), key=lambda name: (name not in new, name)):
+            cells = []
+            for rows in (old, new):
+                row = rows.get(table)
+                cells.append((f"{row['mean']:.2f}", str(row["most"])) if row else ("-", "-"))
+            lines.append(f"| {table} | {cells[0][0]} | {cells[1][0]} | {cells[0][1]} | "
+                         f"{cells[1][1]} |")
+        lines.append("")
     return lines
 
 
@@ -119,7 +136,7 @@ def cost_report(models, generator, command, before=()):
                   "| table | points | runs | runs a point | most at one point | failed |",
                   "|---|---:|---:|---:|---:|---:|"]
         for row in search_rows(model):
-            lines.append(f"| {row['table']} | {row['points']} | {row['runs']} | {row['mean']:.1f} | "
+            lines.append(f"| {row['table']} | {row['points']} | {row['runs']} | {row['mean']:.2f} | "
                          f"{row['most']} | {row['failed']} |")
         lines.append("")
         for earlier in before:

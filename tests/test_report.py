@@ -182,8 +182,19 @@ def test_search_rows_of_complements():
         ("SE setup_rising rise_constraint (D=1,SI=0)", 20, 11)]
 
 
-def cost_model(run, decks):
-    return {"cell": "c", "corner": "tt", "provenance": {"run": run, "decks": decks}}
+def cost_model(run, decks, constraints=()):
+    return {"cell": "c", "corner": "tt", "provenance": {"run": run, "decks": decks},
+            "constraints": list(constraints)}
+
+
+def searched(pin, counts, complements=None):
+    """A constraint with one table whose searches took the given runs."""
+    searches = lambda values: [[{"runs": value} for value in row] for row in values]
+    table = {"searches": searches(counts), "failed": []}
+    if complements:
+        table["complements"] = [{"label": label, "searches": searches(values), "failed": []}
+                                for label, values in complements.items()]
+    return {"pin": pin, "timing_type": "setup_rising", "tables": {"rise_constraint": table}}
 
 
 def test_cost_before_and_after_by_deck():
@@ -198,3 +209,20 @@ def test_cost_before_and_after_by_deck():
     assert "| leakage.sp | 8 | 0.10 | 8 | 0.40 | 4.00 |" in lines
     assert "| held.sp | - | - | 1 | 0.10 | - |" in lines
     assert "| all | | 1.10 | | 1.00 | 0.909 |" in lines
+    assert not any("runs a point" in line for line in lines)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_runs_a_point_before_and_after(order):
+    tables = [searched("D", [[9, 8], [7, 8]]), searched("D", [[3, 4], [5, 6]])]
+    scan = searched("SE", [[1]], {"D=0": [[12, 13]], "D=1": [[4, 5]]})
+    before = cost_model("aaaa", {}, [tables[order[0]]])
+    after = cost_model("bbbb", {}, [tables[order[1]], scan])
+    lines = report.comparison_lines(before, after)
+    means = {0: "8.00", 1: "4.50"}
+    most = {0: "9", 1: "6"}
+    assert (f"| D setup_rising rise_constraint | {means[order[0]]} | {means[order[1]]} | "
+            f"{most[order[0]]} | {most[order[1]]} |") in lines
+    # complements are rows of their own, and a table only in one run shows dashes
+    assert "| SE setup_rising rise_constraint (D=0) | - | 12.50 | - | 13 |" in lines
+    assert "| SE setup_rising rise_constraint (D=1) | - | 4.50 | - | 5 |" in lines
