@@ -307,3 +307,36 @@ def test_every_complement_drawn_at_the_same_points(header, config):
             assert (first.slew, first.related_slew) == (second.slew, second.related_slew)
             # equal tables: the first listed complement governs
             assert first.governs and not second.governs
+
+
+class EchoRunner:
+    """An empty result for every point; the verdict is made up by the test."""
+
+    hashes = set()
+
+    def run(self, decks, label=""):
+        return [{name: {} for name in deck.points} for deck in decks]
+
+
+class ProbeDeck:
+    def __init__(self, probes):
+        self.meta = {"probes": [(probe, None, None) for probe in probes]}
+        self.points = [f"point_{number}" for number in range(len(probes))]
+
+
+def test_only_the_governing_complement_is_searched(monkeypatch):
+    # the criterion flips 0.55 ps below the written value in both complements
+    def verdict(header, probe, stimulus, times, values):
+        flip = probe.meta["point"].written - 0.55
+        return probe.separation >= flip, flip - probe.separation, None
+    monkeypatch.setattr(constraints.constraint, "build_decks",
+                        lambda cell, header, probes, *paths: [ProbeDeck(probes)])
+    monkeypatch.setattr(constraints.constraint, "verdict", verdict)
+    check = se_table(("D=0,SI=1", False, None, None), ("D=1,SI=0", True, None, None))
+    constraints.run_points(None, None, [check], EchoRunner(), "", "", [])
+    other, governing = check.points
+    assert (other.above, other.below, other.runs, other.flip) == (True, False, 2, None)
+    assert other.note == "not searched, its complement does not govern"
+    assert (governing.above, governing.below) == (True, False) and governing.runs > 2
+    assert 29.7 - 0.55 <= governing.flip <= 29.7 - 0.45
+    assert constraints.judge([check]) == []

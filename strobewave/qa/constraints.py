@@ -207,12 +207,41 @@ def run_references(cell, header, wanted, runner, netlist, modelcard, includes):
     return found
 
 
+class TwoRuns:
+    """The runs at written +- margin alone, for a complement that does not govern."""
+
+    status = "not searched"
+    reason = "its complement does not govern"
+
+    def __init__(self, start, width):
+        self.runs = {}
+        self._pending = [start - width, start + width]
+
+    @property
+    def count(self):
+        return len(self.runs)
+
+    def wanted(self):
+        return [value for value in self._pending if value not in self.runs]
+
+    def feed(self, separation, passed, metric=None):
+        self.runs[separation] = (bool(passed), metric)
+
+
 def run_points(cell, header, checks, runner, netlist, modelcard, includes):
-    """Runs at written +- margin, then a search from them to the flip (a score)."""
+    """Runs at written +- margin, then a search from them to the flip (a score).
+
+    Only the governing complement is searched, since another complement's
+    flip may lie far below the written value and scores nothing.
+    """
     searches = []
     for check in checks:
         for point in check.points:
-            searches.append((check, point, Search(start=point.written, width=point.margin)))
+            if point.governs:
+                search = Search(start=point.written, width=point.margin)
+            else:
+                search = TwoRuns(point.written, point.margin)
+            searches.append((check, point, search))
     rounds = 0
     while True:
         batch = []
@@ -249,6 +278,8 @@ def run_points(cell, header, checks, runner, netlist, modelcard, includes):
         point.runs = search.count
         if search.status == "converged":
             point.flip = search.passing
+        elif search.status == "not searched":
+            point.note = f"not searched, {search.reason}"
         else:
             point.note = f"no flip found: {search.reason}"
     return rounds
@@ -424,9 +455,11 @@ def report(results, command):
         "A table searched over complements of the other inputs is run in each of them "
         "at the same points: every complement must meet the criterion above, and the "
         "governing one, whose own table is largest at the point, must miss it below. "
-        "A search from the two runs then brackets the flip to 0.1 ps. Its distance "
-        "from the written value is a score that does not gate; a negative distance is a "
-        "written value below the flip, where the cell already fails the criterion.")
+        "A search from the two runs of the governing complement, or of the table's only "
+        "one, then brackets the flip to 0.1 ps; the other complements are not searched. "
+        "Its distance from the written value is a score that does not gate; a negative "
+        "distance is a written value below the flip, where the cell already fails the "
+        "criterion.")
     for result in results:
         config = result["config"]
         lines += ["", f"## {result['cell']} at {result['corner']}", "",
