@@ -25,9 +25,6 @@ SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SE
 # signoff/pending with its error. Every library cell is built whole today.
 LIBRARY_PARTS  :=
 
-# the cells whose leakage the leakage check judges at tt, with the library
-LEAKAGE_CELLS  := DFFHQNx1 DFFHQx4 SDFHx1
-
 # the sample's models and views stay apart from the library's; both share the cache
 SAMPLE_OUT     := $(BUILD)/sample
 
@@ -119,25 +116,44 @@ check-energy: sample
 	    --report reports/energy.md; status=$$?; \
 	echo "stage check-energy: $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: check-pulse check-leakage-library drives
+.PHONY: check-pulse check-library drives
+
+# every cell and corner that make builds, as CELL/CORNER
+LIBRARY := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) \
+           $(addsuffix /tt,$(TT_CELLS))
 
 # every drive of each described family at tt with its arcs and capacitance, and
 # one long hold of a state of each family at each corner built, all under
 # build/drives and apart from the library that the own gates judge
-HOLDS := $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) \
-         $(addsuffix /tt,$(TT_CELLS))
-
 drives: $(VENV)/ready
 	@start=$$(date +%s); $(PY) -m strobewave.qa.drives --build $(BUILD) --out $(BUILD)/drives \
-	    -j $(JOBS) $(addprefix --hold ,$(HOLDS)) --report reports/drives.md; status=$$?; \
+	    -j $(JOBS) $(addprefix --hold ,$(LIBRARY)) --report reports/drives.md; status=$$?; \
 	echo "stage drives: $$(( $$(date +%s) - start )) s"; exit $$status
 
-# the leakage of every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the
-# library build, judged as check-leakage judges the sample's
-check-leakage-library: $(call views,$(BUILD),$(LEAKAGE_CELLS),tt)
-	@start=$$(date +%s); $(PY) -m strobewave.qa.leakage $(addsuffix /tt,$(LEAKAGE_CELLS)) \
-	    --build $(BUILD) -j $(JOBS) --report reports/leakage.md; status=$$?; \
-	echo "stage check-leakage-library: $$(( $$(date +%s) - start )) s"; exit $$status
+# the own gates of the library, each over every cell and corner in LIBRARY with
+# the sample checks' configurations; each writes its report and its verdicts,
+# which reports/library.md lists beside sign-off's
+GATES       := searches constraints pulse leakage energy
+GATE_OUT    := $(BUILD)/qa/library
+LIBRARY_REPORT = $(PY) -m strobewave signoff-report \
+	    build/signoff/library/report.json \
+	    $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) \
+	    build/signoff/cells-tt/report.json $(foreach cell,$(TT_CELLS),$(cell)/tt) \
+	    --gates $(GATE_OUT) -o reports/library.md
+
+# Earlier verdicts are removed first, so that a gate that stops leaves none
+# behind to be read as its own.
+check-library: $(VIEWS)
+	@start=$$(date +%s); status=0; rm -rf $(GATE_OUT); \
+	for gate in $(GATES); do \
+	    begin=$$(date +%s); \
+	    $(PY) -m strobewave.qa.library $$gate $(LIBRARY) --build $(BUILD) \
+	        $(addprefix --parts ,$(LIBRARY_PARTS)) -j $(JOBS) \
+	        --summary $(GATE_OUT)/$$gate.json --report reports/library-$$gate.md || status=1; \
+	    echo "gate $$gate: $$(( $$(date +%s) - begin )) s"; \
+	done; \
+	$(LIBRARY_REPORT) --judge gates || status=1; \
+	echo "stage check-library: $$(( $$(date +%s) - start )) s"; exit $$status
 
 check-pulse: sample
 	@start=$$(date +%s); $(PY) -m strobewave.qa.pulse $(SAMPLE) $(SAMPLE_OPTIONS) -j $(JOBS) \
@@ -152,18 +168,15 @@ signoff: sample
 
 # every cell and corner of the library: signoff/library.toml judges the cells
 # built at every corner and signoff/cells-tt.toml those built at tt only; the
-# verdicts and figures of both go to reports/library.md
+# verdicts and figures of both go to reports/library.md, beside the own gates'
+# verdicts of the last check-library
 signoff-library: all
 	@start=$$(date +%s); status=0; \
 	for name in library cells-tt; do \
 	    signoff run signoff/$$name.toml > $(BUILD)/signoff-$$name.txt; cat $(BUILD)/signoff-$$name.txt; \
 	    tail -n 1 $(BUILD)/signoff-$$name.txt | grep -q '^SIGNOFF PASS' || status=1; \
 	done; \
-	$(PY) -m strobewave signoff-report \
-	    build/signoff/library/report.json \
-	    $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(cell)/$(corner))) \
-	    build/signoff/cells-tt/report.json $(foreach cell,$(TT_CELLS),$(cell)/tt) \
-	    -o reports/library.md || status=1; \
+	$(LIBRARY_REPORT) --judge signoff || status=1; \
 	echo "stage signoff-library: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -13,6 +13,7 @@ from .deck import DeckError
 from .logic import LogicError
 from .measure import MeasureError
 from .plan import PlanError
+from .qa import library
 from .runner import RunError, writable
 
 # commands that write under the build and output folders, checked before any run
@@ -138,7 +139,8 @@ def command_signoff_report(args):
         if item.endswith(".json"):
             path = Path(item)
             if not path.is_file():
-                raise report.ReportError(f"sign-off report missing: {path}")
+                runs.append(({"missing": str(path)}, []))
+                continue
             try:
                 runs.append((json.loads(path.read_text()), []))
             except json.JSONDecodeError as error:
@@ -152,11 +154,26 @@ def command_signoff_report(args):
         kit_name, _ = kit_cell(argparse.Namespace(cell=cell))
         runs[-1][1].append(models.read(model_path(args.out, corner, kit_name.kit_cell)))
     command = f"python -m strobewave {root_options(args)}signoff-report {' '.join(args.items)}"
-    text = report.signoff_report(runs, build.GENERATOR, command)
+    gates, gated = [], True
+    if args.gates:
+        command += f" --gates {args.gates}"
+        try:
+            gates, gated = library.gates_section(
+                library.gate_rows([model for _, models in runs for model in models], args.gates))
+        except library.SummaryError as error:
+            raise report.ReportError(str(error)) from None
+    text = report.signoff_report(runs, build.GENERATOR, command, gates)
     Path(args.output).parent.mkdir(parents=True, exist_ok=True)
     Path(args.output).write_text(text)
     print(f"wrote {args.output}")
-    return 0
+    failed = []
+    if "signoff" in args.judge and not report.signed_off(runs):
+        failed.append("a sign-off run is missing or did not end SIGNOFF PASS")
+    if "gates" in args.judge and not (args.gates and gated):
+        failed.append("an own gate did not pass at every cell and corner, or was not run")
+    for line in failed:
+        print(f"signoff-report: {line}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 def main(argv=None):
@@ -200,6 +217,11 @@ def main(argv=None):
                      help="each sign-off run's report.json followed by the CELL/CORNER of "
                           "every model it judged")
     sub.add_argument("-o", "--output", default="reports/library.md")
+    sub.add_argument("--gates", default=None, metavar="FOLDER",
+                     help="folder of the own gates' summaries (build/qa/library), whose verdicts "
+                          "are added")
+    sub.add_argument("--judge", action="append", default=[], choices=("signoff", "gates"),
+                     help="exit 1 unless every sign-off run, or every own gate, passed")
     sub.set_defaults(function=command_signoff_report)
     args = parser.parse_args(argv)
     if args.out is None:
