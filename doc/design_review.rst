@@ -90,7 +90,7 @@ yet is covered by its plan: row in signoff/pending.
      - Every state is clocked in before it is measured (strobewave.plan.clock_in). Leakage is read at the
        settled end of a held transient, and the output must sit at the level of the state.
      - decks/leakage.sp, tests/test_leakage.py (a wrong stored level fails), ``make check-leakage``
-       (reports/leakage.md)
+       (reports/leakage-sample.md)
    * - R10
      - OpenSTA writes SDF but no SPEF, so the test design's SPEF could not come from it.
      - low
@@ -248,7 +248,7 @@ yet is covered by its plan: row in signoff/pending.
        and DFFHQx4 carries its leakage and internal power.
      - tests/test_leakage.py (dissipated power against a hand sum, device current closure just past its
        limit, the spread just past 1 % and 1 pW), tests/test_nets.py (the net reader and the shorted cell),
-       ``make check-leakage-library`` (reports/leakage.md)
+       the leakage gate of ``make check-library`` (reports/library-leakage.md)
    * - U3
      - A DC operating point is no leakage method by itself: op with nodesets on the storage nodes alone
        flipped SDFHx1's stored level, and with nodesets on every net it gave 275 pW against 259.8 pW from the
@@ -261,7 +261,7 @@ yet is covered by its plan: row in signoff/pending.
        output or a net that drives a gate across half the supply, or leaves one off its rail, fails the
        state. The spread under each tolerance tightened tenfold is written per state.
      - tests/test_leakage.py (a flipped output or gate net fails, a stack net may move), the spread column of
-       reports/leakage.md, README section 3
+       reports/library-leakage.md, README section 3
    * - V2
      - The leakage method rule and its second source could not both be met: the at-rest figure moved with
        the tolerances, and the hold from the clocked-in state drifted or disagreed with it.
@@ -272,8 +272,9 @@ yet is covered by its plan: row in signoff/pending.
        settled rule of W1 and X1 and judged as X2 gives. Each must keep the stored level, and a settled
        hold's dissipated power must lie within 5 % or 10 pW of the written leakage. A state that misses
        leaves its cell's leakage and internal power out and stands in signoff/pending with its error.
-     - ``make check-leakage`` on the CI sample (reports/leakage-sample.md) and ``make check-leakage-library``
-       on every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt (reports/leakage.md: all three pass),
+     - ``make check-leakage`` on the CI sample (reports/leakage-sample.md) and the leakage gate of
+       ``make check-library`` on every state of each cell and corner that make builds
+       (reports/library-leakage.md: all five pass),
        tests/test_leakage.py (the bound just past 5 % and 10 pW in both directions, a flipped output or gate
        net fails)
    * - W1
@@ -287,9 +288,10 @@ yet is covered by its plan: row in signoff/pending.
        from the supply currents decides nothing, in the check or in the characterisation's held fallback.
      - tests/test_leakage.py (a series flat in supply power while nets move and one at a power dip while
        nets move are not settled, a settled series, each bound just past in both directions, the held deck
-       on ngspice picking the largest move with its nets in either order), ``make check-leakage-library``
-       (reports/leakage.md: every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt passes, check runs
-       772af84a5f2b, 9728329376bc and 28efc482e38d; SDFHx1 is built whole again, run fec9b8599fcc)
+       on ngspice picking the largest move with its nets in either order), the leakage gate of
+       ``make check-library`` (reports/library-leakage.md: every state of DFFHQNx1, DFFHQx4 and SDFHx1 at
+       tt passes, check runs 772af84a5f2b, 9728329376bc and 28efc482e38d; SDFHx1 is built whole again,
+       run fec9b8599fcc)
    * - W2
      - A larger drive stopped in its edge deck: DFFHQNx2 at tt on its own axes stopped at 40 ps and 23.04 fF
        ("timestep too small" at 1.00165 ns, node n_4_7) with every rerun option, and long leakage holds of
@@ -349,7 +351,7 @@ yet is covered by its plan: row in signoff/pending.
        measured drift, and a hold that stops or loses the level is a miss.
      - tests/test_leakage.py (every settled hold judged, with the miss in either hold; one settled hold
        suffices; no settled hold is a miss naming its drift; a failed hold is a miss beside a passing one),
-       reports/leakage.md
+       reports/library-leakage.md
    * - X4
      - The every-drive proof, built with --parts arc,capacitance at tt into the library's output folder,
        would have run no leakage hold and overwritten the whole tt models, to be judged by the gates as cells

@@ -13,7 +13,7 @@ Two commands set up and run the project. Both need $PDK_ROOT and $FLOW_HOME set 
 
 `make pytest` runs the tests alone, in about a minute, and is the quick test while working. `make drives` builds every drive of each described family at tt with its arcs and capacitance under build/drives, holds one state of each family at each corner that make builds, and writes reports/drives.md (section 3).
 
-`make JOBS=N` sets the number of ngspice workers (default: every core that the process may use, as `nproc` counts them; `-j 0` on a command means the same, and a negative count is refused). A `--build` or `--out` folder that cannot be written is refused with a one-line message and exit 2 before any run. `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner, the cells built at every corner with signoff/library.toml and those built at tt only with signoff/cells-tt.toml, and writes both verdicts to reports/library.md. The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
+`make JOBS=N` sets the number of ngspice workers (default: every core that the process may use, as `nproc` counts them; `-j 0` on a command means the same, and a negative count is refused). A `--build` or `--out` folder that cannot be written is refused with a one-line message and exit 2 before any run. `make sample` builds the CI sample alone, and `make signoff-library` judges every cell and corner, the cells built at every corner with signoff/library.toml and those built at tt only with signoff/cells-tt.toml, and writes both verdicts to reports/library.md. `make check-library` runs the project's own gates over the same cells and corners and adds their verdicts to that report (section 4). The CI script, .ci/run, empties build/ and then runs `make setup`, `make sample` and `make test`, and prints the open items and the time of each stage.
 
 The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part: its CLK-to-QN arc, the setup and hold of SE (searched in both complements of D and SI), and the capacitance of its pins. Section 5 gives the arithmetic that sets it. SAMPLE_PARTS in the Makefile names these parts, and both the build and the own checks take them from there. The sample is built under build/sample, so it never overwrites the whole library under build/ and is never overwritten by it. Both share the cache.
 
@@ -91,11 +91,14 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 | command | judges | bound | report |
 |---|---|---|---|
 | `make check-searches` | every search record of each sample model file: converged bracket, passing end written, count of runs within its limit; every search table of the description among the sample's parts must be in the model; for a table searched in complements, each complement's records, the written value equal to the governing complement's passing end, and no other complement's passing end above it | exact, 0.1 ps bracket | reports/searches.md |
-| `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below | 2 ps | reports/constraints.md |
+| `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below; the flip, a score that does not gate, is searched in the governing complement alone | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
 | `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held twice as a transient on the full netlist with its inputs static, once with every net starting at that solution (the second simulation) and once from the nets at the end of its clock-in run, each by the settled rule of section 3 (strobewave/qa/leakage.toml): a state passes when a hold of it settled and every settled hold kept the stored level and lies within the bound of the written leakage_power; a state whose holds both ended unsettled is a miss with its drift, and a hold that stopped or lost the level is a miss | 5 % or 10 pW | reports/leakage-sample.md |
-| `make check-leakage-library` | the same, for every state of DFFHQNx1, DFFHQx4 and SDFHx1 at tt in the library build under build/ | 5 % or 10 pW | reports/leakage.md |
 | `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
+
+`make check-library` runs the five checks above as the library's own gates over every cell and corner that make builds: CELLS at each of CORNERS and TT_CELLS at tt, the list LIBRARY of the Makefile, each with its parts from LIBRARY_PARTS. It reads the models and Liberty under build/, never those under build/sample or build/drives, with the seeds, counts and bounds of the sample's checks, and CI does not run it. Each gate runs over the whole list in a process of its own, so a cell that fails to run is named and the others are still judged. A gate writes its full report to reports/library-GATE.md and its verdicts to build/qa/library/GATE.json, and `python -m strobewave signoff-report` with `--gates build/qa/library` lists them beside sign-off's in reports/library.md. The table there gives, for each cell, corner and gate, the verdict (pass, miss, failed to run, or nothing to judge where the parts hold nothing of the gate's kind), the items judged and passed, the worst figure against its bound, the characterisation run and the check run. A result that is missing, or that judged another characterisation run than the model's, is shown as not run. The target fails unless every gate passes at every cell and corner, and it depends on the library's views as `make signoff-library` does. `make signoff-library` writes the same report with the gates' last verdicts and fails on sign-off alone.
+
+As for the sample, each gate lists its tables from the cell description, so a table missing from the written Liberty is a miss unless a row arc:CELL/CORNER/ARC of signoff/pending gives the error measured for it. A table that misses is left out of the written Liberty and stands in signoff/pending as such a row, and a cell or corner that misses stands there as library:liberty:CELL/CORNER/present.
 
 The planted fault of the late-end setup search (tests/faults/late-setup.patch) is a [[fault]] entry of signoff/sample.toml, caught by the searches check. Its build, `make model-only CELL=DFFHQNx1 CORNER=tt`, remakes from the cache the sample's model file that the searches check reads.
 
@@ -117,7 +120,7 @@ The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part, runs 410e3798ed0
 
 A clean clone of main at 4a752eb ran .ci/run to CI PASS in 11 min 5 s on this machine's eight cores, with make's default of eight workers and nothing else running: packages 2 s, setup 16 s, build 490 s, tests 157 s (pytest 45 s, the own checks 74 s, sign-off 38 s). Its sample is made of the same decks as at a89840a, where the build took 409 s; the change of this issue touches no deck of the build but the leakage holds. The sample's runs took 11.7 core-minutes of ngspice for DFFHQNx1 and 27.2 for SDFHx1, 38.9 in all, so on two cores the build needs about 20 minutes of ngspice and CI about 25 minutes with its checks and sign-off, within the budget of 45. No two-core run was made at this code, so that figure rests on the arithmetic.
 
-The whole library is built by `make`, judged by `make signoff-library` (reports/library.md) and, for its leakage at tt, by `make check-leakage-library` (reports/leakage.md). The runs of the build after the deck repair are listed below, each from its own model file, built with four workers beside the build at 1335d5c.
+The whole library is built by `make` and judged by `make signoff-library` and by the own gates of `make check-library`, both of which write reports/library.md. The runs of the build after the deck repair are listed below, each from its own model file, built with four workers beside the build at 1335d5c.
 
 | cell | corner | run | parts | core-minutes |
 |---|---|---|---|---:|
@@ -129,7 +132,7 @@ The whole library is built by `make`, judged by `make signoff-library` (reports/
 
 `make drives` built every drive of the three described families at tt and held one state of each family at each corner that make builds in 145 s with eight workers, DFFHQNx1, DFFHQx4 and SDFHx1 from the library's cache (reports/drives.md). Every hold settled by the leakage check's rule within 43 time points and kept its stored level, and no deck ran again with another option. Against the run at 1335d5c, which used two workers, the ngspice seconds of DFFHQNx1, DFFHQx4 and SDFHx1 rose 37 to 74 %, since a cache hit keeps the figure of the run that filled it and the library's runs here shared the eight cores, and those of the other drives, run afresh, moved by -11 to +14 %.
 
-The leakage check of the library (reports/leakage.md), `make check-leakage-library` with the settled rule of section 3, passed every state of the three cells at tt: DFFHQNx1 (run 410e3798ed05, check run 772af84a5f2b), DFFHQx4 (run ea6114f37cd4, check run 9728329376bc) and SDFHx1 whole (run fec9b8599fcc, check run 28efc482e38d). All 96 holds settled and kept the stored level; the largest difference from the written value was 0.22 pW (0.13 %), SDFHx1's CLK & !D & SI & !SE & QN held from its clocked-in nets. SDFHx1's two states that the fixed-window hold had failed now read 165.89 and 166.81 pW held from rest and 165.91 and 166.77 pW held from their clocked-in nets, settled at 100 us, against 165.79 and 166.80 pW written. SDFHx1 is therefore built whole again, with its leakage and internal power. The check took 99 s with five workers; SDFHx1's 64 holds took 222.9 ngspice s and its 32 clock-in runs 149.9 s.
+The leakage check of the library at tt with the settled rule of section 3, then a target of its own and now the leakage gate of `make check-library` (reports/library-leakage.md, which holds the same check runs), passed every state of the three cells at tt: DFFHQNx1 (run 410e3798ed05, check run 772af84a5f2b), DFFHQx4 (run ea6114f37cd4, check run 9728329376bc) and SDFHx1 whole (run fec9b8599fcc, check run 28efc482e38d). All 96 holds settled and kept the stored level; the largest difference from the written value was 0.22 pW (0.13 %), SDFHx1's CLK & !D & SI & !SE & QN held from its clocked-in nets. SDFHx1's two states that the fixed-window hold had failed now read 165.89 and 166.81 pW held from rest and 165.91 and 166.77 pW held from their clocked-in nets, settled at 100 us, against 165.79 and 166.80 pW written. SDFHx1 is therefore built whole again, with its leakage and internal power. The check took 99 s with five workers; SDFHx1's 64 holds took 222.9 ngspice s and its 32 clock-in runs 149.9 s.
 
 A hold's time step grows, so its cost is counted in time points. `python -m strobewave.qa.drives --holds-only --run-out` with `--hold DFFHQNx1/tt --hold DFFHQx4/tt --hold "SDFHx1/tt=CLK & D & !SI & !SE & !QN" --hold "SDFHx1/tt=CLK & !D & SI & !SE & !QN"` held one state of each cell from its clocked-in nets with the settled test made too strict to pass, so that each ran to its count or its stop time, one at a time beside other runs. The rates are listed below.
 
@@ -142,8 +145,21 @@ A hold's time step grows, so its cost is counted in time points. `python -m stro
 
 Under the check's rule the first three settle at 10.85, 10.85 and 100.1 us after 43, 43 and 131 time points (0.4, 0.6 and 2.3 ngspice s, the same command without `--run-out`, run at a count of 2,000 that none of them reached). The count was first set at 2,000. At that count three of SDFHx1's holds from their clocked-in nets ended by it, at 27.6, 68.4 and 91.5 us, with their device power flat and no net moving 0.3 mV (check run 4fcb223f8e91; their states passed on their holds from rest). Their step stays near 10 ns: the fourth row's state took 7,236 points to reach 100 us and 10,000 to reach 137 us. At 10,000 all three settled at 100 us after 7,236, 2,891 and 2,204 points (check run 28efc482e38d), so the count is 10,000. A hold that runs to it costs about 2 ngspice minutes on SDFHx1.
 
-CI's leakage stage, `make check-leakage` on DFFHQNx1 at tt, finds its 8 clock-in runs and 31 solves at rest in the cache, since characterisation ran the same decks, and runs its 16 holds, 5.6 ngspice s (check run 772af84a5f2b, reports/leakage.md); in the CI run at 4a752eb it took 5 s. From an empty cache the stage would add the clock-in runs (27.6 s) and the solves (0.7 s), 33.9 ngspice s in all, about 17 s on two cores. The count binds none of its holds: each settles within 50 time points, and one held to the 10 ms stop takes 69 points and about 0.5 s, so the stage's holds cost at most about 8 s at any count.
+CI's leakage stage, `make check-leakage` on DFFHQNx1 at tt, finds its 8 clock-in runs and 31 solves at rest in the cache, since characterisation ran the same decks, and runs its 16 holds, 5.6 ngspice s (check run 772af84a5f2b, reports/leakage-sample.md); in the CI run at 4a752eb it took 5 s. From an empty cache the stage would add the clock-in runs (27.6 s) and the solves (0.7 s), 33.9 ngspice s in all, about 17 s on two cores. The count binds none of its holds: each settles within 50 time points, and one held to the 10 ms stop takes 69 points and about 0.5 s, so the stage's holds cost at most about 8 s at any count.
 
 On the library with SDFHx1 whole (reports/library.md, `make signoff-library` at this change), sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 61 of 61 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with SDFHx1's leakage and internal power among them again. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
 
 Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In that run its figures for SDFHx1 lay within 0.9 % of the written ones: CLK & !D & !SI & !SE & QN is written 163.1 pW and sign-off's run gave 163.1 pW, !CLK & D & SI & SE & QN 239.3 pW and 239.0 pW, and CLK & D & !SI & SE & QN 165.9 pW and 164.5 pW (build/signoff/cells-tt/report.json of that run). In its run on the whole build at 493c07f, DFFHQNx1's !CLK & !D & !QN at tt was written 190.1 pW and sign-off's run gave 191.0 pW, and DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW. In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.
+
+The own gates of the library, `make check-library JOBS=3` at the change that added them, with the library's models left as built (runs a190c4371f9e, 410e3798ed05, 68c6c4b73752, ea6114f37cd4 and fec9b8599fcc), took 801 s on three of this machine's eight cores with nothing else running, of which the searches took 2 s, the constraints 373 s, the pulse widths 165 s, the leakage 234 s and the energy 26 s. The ngspice seconds of each gate at each cell and corner are listed below, from the check runs that reports/library.md names. A cache hit keeps the seconds of the run that filled it. The constraint, pulse and energy runs of DFFHQNx1 at tt came from a run of those gates on that cell alone just before, which took 42, 36 and 11 s with three workers, and the leakage holds at tt from the leakage check of the library at 1b2dba4. The target therefore ran 1,997 of the 2,669 ngspice seconds itself, on 2.5 cores on average.
+
+| cell | corner | constraints (s) | pulse (s) | leakage (s) | energy (s) | core-minutes |
+|---|---|---:|---:|---:|---:|---:|
+| DFFHQNx1 | ff | 101.6 | 75.4 | 463.8 | 8.3 | 10.8 |
+| DFFHQNx1 | tt | 105.6 | 95.1 | 34.0 | 9.0 | 4.1 |
+| DFFHQNx1 | ss | 128.4 | 112.6 | 65.1 | 13.6 | 5.3 |
+| DFFHQx4 | tt | 155.9 | 134.8 | 52.0 | failed to run | 5.7 |
+| SDFHx1 | tt | 623.6 | 114.0 | 376.4 | failed to run | 18.6 |
+| all | | 1,115.1 | 531.9 | 991.3 | 30.9 | 44.5 |
+
+SDFHx1's constraint gate judges 192 points, its 12 setup and hold tables at 8 points each in both complements, against DFFHQNx1's 32. Its 96 governing points took 611 runs, 6.4 a point against 6.5 for DFFHQNx1 at tt, and each of the other 96 took its two runs alone, 803 runs in all. Scaling DFFHQNx1's 105.6 s at tt by the runs and by an SDFHx1 run's cost of 1.6 times a DFFHQNx1 run gives 655 s, against the 623.6 s measured. Most of DFFHQNx1's cost at ff lies in three holds from the clocked-in nets with CLK high, which ran to the count of 10,000 time points without settling (440 of the 463.8 s in held.sp), and each of those states passed on its hold from rest. From an empty cache the target needs its 44.5 core-minutes, about 18 minutes of wall time on three workers at the 2.5 cores that this run kept busy. energy.toml holds cycles of DFFHQNx1 alone, so the energy gate fails to run on DFFHQx4 and SDFHx1, and the target fails until theirs are written.
