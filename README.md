@@ -162,4 +162,4 @@ The own gates of the library, `make check-library JOBS=3` at the change that add
 | SDFHx1 | tt | 623.6 | 114.0 | 376.4 | failed to run | 18.6 |
 | all | | 1,115.1 | 531.9 | 991.3 | 30.9 | 44.5 |
 
-SDFHx1's constraint gate judges 192 points, its 12 setup and hold tables at 8 points each in both complements, against DFFHQNx1's 32. Its 96 governing points took 611 runs, 6.4 a point against 6.5 for DFFHQNx1 at tt, and each of the other 96 took its two runs alone, 803 runs in all. Scaling DFFHQNx1's 105.6 s at tt by the runs and by an SDFHx1 run's cost of 1.6 times a DFFHQNx1 run gives 655 s, against the 623.6 s measured. The flip is searched in the governing complement alone since this change. On the sample's SE of SDFHx1 the check now takes 280 runs, 64 of them in the complements that do not govern (check run fefc995f15ef of run 30b7df4e3e90), where its run 68e7f9c22fcf of run 41dd62c614c6 had taken 575, 359 of them there. At that rate, 11.2 runs a point, the other complements of SDFHx1 whole would take about 1,080 runs instead of 192, roughly ten core-minutes more, which was not measured. Most of DFFHQNx1's cost at ff lies in three holds from the clocked-in nets with CLK high, which ran to the count of 10,000 time points without settling (440 of the 463.8 s in held.sp), and each of those states passed on its hold from rest. From an empty cache the target needs its 44.5 core-minutes, about 18 minutes of wall time on three workers at the 2.5 cores that this run kept busy. energy.toml holds cycles of DFFHQNx1 alone, so the energy gate fails to run on DFFHQx4 and SDFHx1, and the target fails until theirs are written.
+SDFHx1's constraint gate judges 192 points, its 12 setup and hold tables at 8 points each in both complements, against DFFHQNx1's 32. Its 96 governing points took 611 runs, 6.4 a point against 6.5 for DFFHQNx1 at tt, and each of the other 96 took its two runs alone, 803 runs in all. Scaling DFFHQNx1's 105.6 s at tt by the runs and by an SDFHx1 run's cost of 1.6 times a DFFHQNx1 run gives 655 s, against the 623.6 s measured. The flip is searched in the governing complement alone since this change. On the sample's SE of SDFHx1 the check now takes 280 runs, 64 of them in the complements that do not govern (check run fefc995f15ef of run 30b7df4e3e90), where its run 68e7f9c22fcf of run 41dd62c614c6 had taken 575, 359 of them there. At that rate, 11.2 runs a point, the other complements of SDFHx1 whole would take about 1,080 runs instead of 192, about 11 core-minutes more at this gate's 0.78 ngspice s a run, an estimate that no run has measured. Most of DFFHQNx1's cost at ff lies in three holds from the clocked-in nets with CLK high, which ran to the count of 10,000 time points without settling (440 of the 463.8 s in held.sp), and each of those states passed on its hold from rest. From an empty cache the target needs its 44.5 core-minutes, about 18 minutes of wall time on three workers at the 2.5 cores that this run kept busy. energy.toml holds cycles of DFFHQNx1 alone, so the energy gate fails to run on DFFHQx4 and SDFHx1, and the target fails until theirs are written.
