@@ -9,8 +9,9 @@ import re
 import pytest
 
 from strobewave import liberty, plan
-from strobewave.measure import quiet
+from strobewave.measure import power, quiet
 from strobewave.qa import energy
+from test_parts import sample_folder
 from test_power_liberty import FEMTO, add_power, arc_fall, arc_rise, edge_energy
 
 GENERATOR = "strobewave test"
@@ -293,3 +294,238 @@ def test_configuration(tmp_path, cell):
         energy.read_config(path)
     with pytest.raises(energy.CheckError, match="configuration missing"):
         energy.read_config(tmp_path / "none.toml")
+
+
+# ------------------------------------------------------------------------------
+# Cycles derived from the description
+# ------------------------------------------------------------------------------
+
+# a made-up flop that stores A and B, with a table for each side state of two pins
+GATED = """
+family  = "GATED"
+storage = "ff"
+
+[pins.CLK]
+direction = "input"
+role      = "clock"
+
+[pins.A]
+direction = "input"
+role      = "data"
+
+[pins.B]
+direction = "input"
+role      = "data"
+
+[pins.Q]
+direction = "output"
+function  = "IQ"
+
+[ff]
+state      = ["IQ", "IQN"]
+clocked_on = "CLK"
+next_state = "A * B"
+
+[[internal_power]]
+pin    = "CLK"
+states = [{ A = 0, B = 0 }, { A = 0, B = 1 }, { A = 1, B = 0 }, { A = 1, B = 1 }]
+
+[[internal_power]]
+pin    = "A"
+states = [{ CLK = 0, B = 0 }, { CLK = 0, B = 1 }, { CLK = 1, B = 0 }, { CLK = 1, B = 1 }]
+"""
+
+
+def made_up(tmp_path, text=GATED):
+    (tmp_path / "GATED.toml").write_text(text)
+    return plan.load_cell("GATEDx1", tmp_path)
+
+
+@pytest.fixture(scope="module")
+def scan():
+    return plan.load_cell("SDFHx1")
+
+
+def aimed_edges(cell, cycle):
+    """Each aimed edge of a planned cycle as a quiet edge: pin, direction, side, stored."""
+    first, second = cell.ff["state"]
+    found = []
+    for number in cycle.aim:
+        step = cycle.steps[number]
+        side = tuple((name, step.before[name]) for name in cell.inputs() if name != step.pin)
+        # the stored state shown by the outputs just before the edge
+        stored = next(state for state in energy.stored_states(cell)
+                      if all(cell.output_level(output, state) == step.before[output]
+                             for output in cell.outputs()))
+        found.append(quiet.QuietEdge(step.pin, step.direction, side,
+                                     ((first, stored[first]), (second, stored[second]))))
+    return found
+
+
+@pytest.mark.parametrize("which", ["scan", "made-up"])
+def test_derived_cycles_reach_their_when(tmp_path, scan, which):
+    cell = scan if which == "scan" else made_up(tmp_path)
+    count = 0
+    for entry in cell.internal_power:
+        for side in entry["states"]:
+            for stored in energy.stored_states(cell):
+                cycle = energy.cover_cycle(cell, entry["pin"], side, stored)
+                count += 1
+                when = power.when_of(cell, tuple(side.items()), tuple(stored.items()))
+                assert cycle.aim
+                for number in cycle.aim:
+                    step = cycle.steps[number]
+                    assert step.pin == entry["pin"]
+                    assert energy.holds(when, step.before), (cycle.name, number)
+                directions = sorted(cycle.steps[number].direction for number in cycle.aim)
+                storing = cell.captured(side) == stored if entry["pin"] == "CLK" else True
+                assert directions == (["fall", "rise"] if storing else ["fall"])
+                for step in cycle.steps:
+                    assert all(step.after[output] == step.before[output]
+                               for output in cell.outputs()), (cycle.name, step)
+    assert count == sum(2 * len(entry["states"]) for entry in cell.internal_power)
+
+
+@pytest.mark.parametrize("which", ["scan", "made-up"])
+def test_derived_cycles_cover_every_quiet_edge(tmp_path, scan, which):
+    cell = scan if which == "scan" else made_up(tmp_path)
+    quiet_edges, moving = quiet.edges_of(cell)
+    aimed = [edge for cycle in energy.cover_cycles(cell) for edge in aimed_edges(cell, cycle)]
+    assert sorted(aimed, key=str) == sorted(quiet_edges, key=str)
+    assert not set(aimed) & set(moving)
+
+
+def test_derived_clock_fall(tmp_path):
+    # a clock rise with A=1 and B=0 would store 0, so 1 is clocked in, the
+    # clock rises and B falls while it is high
+    cell = made_up(tmp_path)
+    cycle = energy.cover_cycle(cell, "CLK", {"A": 1, "B": 0}, {"IQ": 1, "IQN": 0})
+    assert cycle.name == "CLK fall, A=1 B=0 Q=1"
+    assert cycle.data == {"A": 1, "B": 1}
+    assert cycle.edges == [("CLK", "rise"), ("B", "fall"), ("CLK", "fall")]
+    assert cycle.aim == [2]
+
+
+def test_derived_pulse_with_the_clock_high(tmp_path):
+    cell = made_up(tmp_path)
+    cycle = energy.cover_cycle(cell, "A", {"CLK": 1, "B": 0}, {"IQ": 1, "IQN": 0})
+    assert cycle.name == "A pulse, CLK=1 B=0 Q=1"
+    assert cycle.edges == [("CLK", "rise"), ("B", "fall"), ("A", "fall"), ("A", "rise"),
+                           ("CLK", "fall")]
+    assert cycle.aim == [2, 3]
+
+
+def test_state_that_cannot_be_stored_fails(tmp_path):
+    cell = made_up(tmp_path, GATED.replace('next_state = "A * B"', 'next_state = "0"'))
+    with pytest.raises(energy.CheckError, match="cycle CLK fall, A=0 B=0 Q=1 cannot be built: "
+                                                "no data levels store IQ=1 IQN=0"):
+        energy.cover_cycles(cell)
+
+
+@pytest.mark.parametrize("side, data", [
+    # the side state itself stores the level, though levels earlier in counting
+    # order store it too
+    ({"CLK": 0, "D": 1, "SI": 0, "SE": 0}, {"D": 1, "SI": 0, "SE": 0}),
+    ({"CLK": 0, "D": 1, "SI": 1, "SE": 1}, {"D": 1, "SI": 1, "SE": 1}),
+    # one move in several ways: the first in counting order, with D free for a
+    # side state of D
+    ({"CLK": 0, "SI": 0, "SE": 1}, {"D": 0, "SI": 1, "SE": 1}),
+    ({"CLK": 0, "D": 1, "SI": 0, "SE": 1}, {"D": 1, "SI": 0, "SE": 0}),
+])
+def test_storing_levels_nearest_first(scan, side, data):
+    assert energy.storing_levels(scan, {"IQN": 0, "IQNN": 1}, side) == data
+
+
+def test_derived_and_named_cycles_read_every_table(model, header, timed, cell):
+    library = library_of(add_power(model, header), header)
+    units = energy.units_of(header)
+    derived = energy.cover_cycles(cell)
+    for cycle in derived:
+        energy.stimulus(cell, timed, cycle, SLEW, LOAD)
+        energy.liberty_sum(library, units, cycle, SLEW, LOAD, ["QN"])
+    # the derived cycles hold the output, so the arc alone is left
+    assert sorted(energy.unused(library)) == ["QN fall_power from CLK", "QN rise_power from CLK"]
+    energy.liberty_sum(library, units, cycle_of(cell, timed, PAIR), SLEW, LOAD, ["QN"])
+    assert energy.unused(library) == []
+
+
+# ------------------------------------------------------------------------------
+# Cycles of a cell and their decks
+# ------------------------------------------------------------------------------
+
+def test_cycles_of_each_cell(cell, scan):
+    config = energy.read_config()
+    found = energy.cycles_of(config, scan)
+    assert [cycle.name for cycle in found[:3]] == ["0-to-0", "1-to-1", "0-to-1-to-0"]
+    assert len(found) == 3 + 64 and all(cycle.aim for cycle in found[3:])
+    assert all(cycle.steps for cycle in found)
+    assert len(energy.cycles_of(config, plan.load_cell("DFFHQx4"))) == 8
+    assert not any(cycle.aim for cycle in energy.cycles_of(config, cell))
+
+
+def test_cell_without_cycles_fails(cell):
+    config = {"cycle": [], "cover": [{"cell": "SDFHx1"}]}
+    with pytest.raises(energy.CheckError, match="no cycle of DFFHQNx1"):
+        energy.cycles_of(config, cell)
+
+
+@pytest.mark.parametrize("entries, says", [
+    ('[[cover]]\ncell = "SDFHx1"\n[[cover]]\ncell = "SDFHx1"\n', "SDFHx1 is covered twice"),
+    ('[[cover]]\ncell = "SDFHx1"\npins = ["D"]\n', "holds cell alone, not cell, pins"),
+    ("[[cover]]\n", "holds cell alone, not nothing"),
+])
+def test_garbled_cover_fails(tmp_path, entries, says):
+    path = tmp_path / "energy.toml"
+    path.write_text("bound = 0.05\nslew_index = 2\nload_index = 2\ncycle = []\n" + entries)
+    with pytest.raises(energy.CheckError, match=says):
+        energy.read_config(path)
+
+
+@pytest.mark.parametrize("count, sizes", [(1, [1]), (8, [8]), (9, [8, 1]), (67, [8] * 8 + [3])])
+def test_batches_in_order(count, sizes):
+    found = energy.batches(list(range(count)))
+    assert [len(batch) for batch in found] == sizes
+    assert [item for batch in found for item in batch] == list(range(count))
+
+
+class NumberedRunner:
+    """Gives each point its number, counted from one, as its charge, deck by deck."""
+
+    def __init__(self):
+        self.sizes = []
+
+    def run(self, decks, label=""):
+        self.sizes = [len(deck.points) for deck in decks]
+        return [{point: {"q_vdd": float(point.split("_")[1]) + 1} for point in deck.points}
+                for deck in decks]
+
+    def close(self):
+        pass
+
+
+def test_cycles_over_several_decks(tmp_path, model, header, monkeypatch):
+    # a ninth cycle of DFFHQNx1 opens a second deck
+    text = energy.CONFIG.read_text() + ('\n[[cycle]]\ncell  = "DFFHQNx1"\nname  = "ninth"\n'
+                                        'data  = { D = 1 }\nedges = ["CLK rise", "CLK fall"]\n')
+    config = tmp_path / "energy.toml"
+    config.write_text(text)
+    build, out = sample_folder(tmp_path, add_power(model, header), header)
+    monkeypatch.setattr(energy, "measure_cycle", lambda cell, header, cycle, values:
+                        values["q_vdd"] * 1e-15)
+    runner = NumberedRunner()
+    result = energy.check_cell("DFFHQNx1", "tt", build, config_path=config, runner=runner, out=out)
+    assert runner.sizes == [8, 1]
+    assert [cycle.direct for cycle in result["cycles"]] == [number * 1e-15 for number in range(1, 10)]
+    assert result["cycles"][-1].name == "ninth"
+    again = energy.check_cell("DFFHQNx1", "tt", build, config_path=config,
+                              runner=NumberedRunner(), out=out)
+    assert again["check_run"] == result["check_run"]
+    assert result["cost"] is None
+
+
+@pytest.mark.parametrize("cost, text", [
+    ({"decks": 1, "points": 8, "seconds": 8.44}, "1 deck in 8.4 ngspice s"),
+    ({"decks": 9, "points": 67, "seconds": 63.26, "failed": 1}, "9 decks in 63.3 ngspice s, 1 failed"),
+])
+def test_cost_text(cost, text):
+    assert energy.cost_text(cost) == text

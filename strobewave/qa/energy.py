@@ -5,6 +5,7 @@
 import argparse
 import bisect
 import hashlib
+import itertools
 import math
 import sys
 import tomllib
@@ -24,6 +25,10 @@ CONFIG = Path(__file__).with_name("energy.toml")
 GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.energy)"
 TEMPLATE = "cycle.sp"
 DIRECTIONS = ("rise", "fall")
+
+# A cell's cycles run eight to a deck, in their order, so that the workers
+# share a long list.
+CYCLES_PER_DECK = 8
 
 # an output must sit within this share of the supply of its planned rail
 RAIL = 0.1
@@ -59,6 +64,7 @@ class Cycle:
     items: list = field(default_factory=list)   # (what, joules)
     total: float | None = None
     problem: str = ""
+    aim: list = field(default_factory=list)     # edges a derived cycle was made for
 
     @property
     def error(self):
@@ -84,6 +90,14 @@ def read_config(path=CONFIG):
         for key in ("cell", "name", "data", "edges"):
             if key not in cycle:
                 raise CheckError(f"{path.name}: a cycle lacks '{key}'")
+    covered = []
+    for entry in config.get("cover", []):
+        if set(entry) != {"cell"}:
+            raise CheckError(f"{path.name}: a cover entry holds cell alone, not "
+                             f"{', '.join(sorted(entry)) or 'nothing'}")
+        if entry["cell"] in covered:
+            raise CheckError(f"{path.name}: {entry['cell']} is covered twice")
+        covered.append(entry["cell"])
     return config
 
 
@@ -176,7 +190,12 @@ def build_decks(cell, header, cycles, slew, load, netlist, modelcard, includes):
             "LEVELS": "\n".join(levels),
             "PRINTS": "\n".join(prints),
         })
-    return decks.fill(TEMPLATE, fields, points, includes)
+    return [decks.fill(TEMPLATE, fields, batch, includes) for batch in batches(points)]
+
+
+def batches(items, size=CYCLES_PER_DECK):
+    """Items in runs of a fixed size, in their order; the last run may be short."""
+    return [items[start:start + size] for start in range(0, len(items), size)]
 
 
 def measure_cycle(cell, header, cycle, values):
@@ -203,6 +222,102 @@ def measure_cycle(cell, header, cycle, values):
                 raise CheckError(f"cycle {cycle.name}: {output} is {volts:.3f} V {where}, "
                                  f"where {level} was planned")
     return -values["q_vdd"] * header.vdd
+
+
+# ------------------------------------------------------------------------------
+# Cycles derived from the description
+# ------------------------------------------------------------------------------
+
+def stored_states(cell):
+    first, second = cell.ff["state"]
+    return [{first: value, second: 1 - value} for value in (0, 1)]
+
+
+def levels_text(levels):
+    return " ".join(f"{pin}={level}" for pin, level in levels.items())
+
+
+def storing_levels(cell, stored, side):
+    """Data levels that store a state, nearest to the side state, or None.
+
+    Ties go to the first in counting order, so the choice is fixed.
+    """
+    names = [name for name in cell.inputs() if name != cell.clock()]
+    choices = []
+    for levels in itertools.product((0, 1), repeat=len(names)):
+        data = dict(zip(names, levels))
+        if cell.captured(data) == stored:
+            moves = sum(data[name] != side[name] for name in names if name in side)
+            choices.append((moves, levels, data))
+    if not choices:
+        return None
+    return min(choices, key=lambda choice: choice[:2])[2]
+
+
+def cover_cycle(cell, pin, side, stored):
+    """A cycle that reaches the quiet edges of a pin in one side state and stored state.
+
+    The stored state is clocked in, the clock rises again where the side state
+    holds it high, the other inputs move to the side state and the pin pulses.
+    Where a clock rise in the side state would store the other state, the clock
+    rises before the data moves and only its fall is aimed at.
+    """
+    clock = cell.clock()
+    held = {output: cell.output_level(output, stored) for output in cell.outputs()}
+    kind = "pulse" if pin != clock or cell.captured(side) == stored else "fall"
+    title = f"{pin} {kind}, {levels_text(side)} {levels_text(held)}"
+    data = storing_levels(cell, stored, side)
+    if data is None:
+        raise CheckError(f"cycle {title} cannot be built: no data levels store "
+                         f"{levels_text(stored)}")
+    levels = dict(data, **{clock: 0})
+    edges, aim = [], []
+
+    def move(name, level, aimed=False):
+        if aimed:
+            aim.append(len(edges))
+        edges.append((name, "rise" if level else "fall"))
+        levels[name] = level
+
+    raised = side.get(clock) == 1 or kind == "fall"
+    if raised:
+        move(clock, 1)
+    for name in cell.inputs():
+        if name not in (clock, pin) and levels[name] != side[name]:
+            move(name, side[name])
+    if pin != clock:
+        level = levels[pin]
+        move(pin, 1 - level, True)
+        move(pin, level, True)
+    elif not raised:
+        move(clock, 1, True)
+        move(clock, 0, True)
+    if raised:
+        move(clock, 0, pin == clock)
+
+    cycle = Cycle(title, data, edges, aim=aim)
+    plan_cycle(cell, cycle)
+    return cycle
+
+
+def cover_cycles(cell):
+    """One cycle for each internal_power pin, side state and stored state of the description."""
+    return [cover_cycle(cell, entry["pin"], state, stored)
+            for entry in cell.internal_power for state in entry["states"]
+            for stored in stored_states(cell)]
+
+
+def cycles_of(config, cell, where=CONFIG):
+    """The configured cycles of a cell, then those derived where it is covered, all planned."""
+    cycles = [Cycle(entry["name"], dict(entry["data"]), parse_edges(entry["edges"], cell))
+              for entry in config["cycle"] if entry["cell"] == cell.requested]
+    for cycle in cycles:
+        plan_cycle(cell, cycle)
+    if any(entry["cell"] == cell.requested for entry in config.get("cover", [])):
+        cycles += cover_cycles(cell)
+    if not cycles:
+        raise CheckError(f"{where}: no cycle of {cell.requested}")
+    return cycles
 
 
 # ------------------------------------------------------------------------------
@@ -434,10 +549,7 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
     if "internal_power" not in built.parts:
         return {"cell": built.kit_cell, "corner": corner, "model_run": made_by, "check_run": "",
                 "cycles": [], "misses": [], "parts": built.parts, "judged": False}
-    cycles = [Cycle(entry["name"], dict(entry["data"]), parse_edges(entry["edges"], cell))
-              for entry in config["cycle"] if entry["cell"] == requested]
-    if not cycles:
-        raise CheckError(f"{config_path}: no cycle of {requested}")
+    cycles = cycles_of(config, cell, config_path)
     library = read_library(lib_path.read_text(), built.kit_cell)
     try:
         units = units_of(headers.read_header(lib_path))
@@ -446,20 +558,21 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
 
     grid = header.template("delay").indices
     slew, load = grid[0][config["slew_index"]], grid[1][config["load_index"]]
-    for cycle in cycles:
-        plan_cycle(cell, cycle)
-    deck = build_decks(cell, header, cycles, slew, load, netlist, str(modelcard), includes)
+    built_decks = build_decks(cell, header, cycles, slew, load, netlist, str(modelcard), includes)
 
     own = runner is None
     runner = runner or Runner(build, kit.osdi, jobs=jobs, progress=True)
+    results = {}
     try:
-        results = runner.run([deck], "energy cycles")[0]
+        for found in runner.run(built_decks, "energy cycles"):
+            results.update(found)
     except (MeasureError, RunError) as error:
         raise CheckError(str(error)) from None
     finally:
         if own:
             runner.close()
-    for cycle, point in zip(cycles, deck.points):
+    points = [point for deck in built_decks for point in deck.points]
+    for cycle, point in zip(cycles, points):
         if point not in results:
             raise CheckError(f"cycle {cycle.name}: no result for {point}")
         cycle.direct = measure_cycle(cell, header, cycle, results[point])
@@ -468,12 +581,14 @@ def check_cell(requested, corner, build="build", jobs=None, config_path=CONFIG, 
                                                                   cell.outputs())
         except SumError as error:
             cycle.problem = f"the Liberty cannot be summed: {error}"
-    digest = hashlib.sha256("\n".join(sorted(getattr(runner, "hashes", {deck.hash}))).encode())
+    hashes = getattr(runner, "hashes", {deck.hash for deck in built_decks})
+    digest = hashlib.sha256("\n".join(sorted(hashes)).encode())
+    cost = getattr(runner, "costs", {}).get(TEMPLATE)
     return {"cell": built.kit_cell, "corner": corner, "model_run": made_by,
             "check_run": digest.hexdigest()[:12], "cycles": cycles, "slew": slew, "load": load,
             "bound": config["bound"], "misses": judge(cycles, config["bound"], unused(library)),
             "leakage_subtracted": model.get("internal_power", {}).get("leakage_subtracted"),
-            "parts": built.parts, "judged": True}
+            "parts": built.parts, "judged": True, "cost": dict(cost) if cost else None}
 
 
 # ------------------------------------------------------------------------------
@@ -490,7 +605,11 @@ def report(results, command):
         "is true in the pin levels just before each edge, the output arc entry of each output "
         "transition, half C V squared of the load for each output transition, and the written "
         "leakage over the cycle. The inputs are driven by the header's waveform and the "
-        "edges follow one another once the previous one has settled.")
+        "edges follow one another once the previous one has settled. A cell whose pin tables "
+        "are covered from its description adds a cycle for each pin, side state and stored "
+        "level, named by the pin, its edges read and the levels they meet: the pin pulses "
+        "with the output held, or where a clock rise would store the other level, the clock "
+        "rises first and only its fall is read.")
     for result in results:
         lines += ["", f"## {result['cell']} at {result['corner']}", ""]
         if not result["judged"]:
@@ -525,7 +644,16 @@ def report(results, command):
             lines += ["", f"The worst cycle is {found.name} at {found.error:+.2%}."]
         if result["misses"]:
             lines += ["", "Misses:", ""] + [f"- {miss}" for miss in result["misses"]]
+        if result.get("cost"):
+            lines += ["", f"The cycles ran as {cost_text(result['cost'])}; a cache hit keeps "
+                      "the seconds of the run that filled it."]
     return "\n".join(lines) + "\n"
+
+
+def cost_text(cost):
+    failed = f", {cost['failed']} failed" if cost.get("failed") else ""
+    decks_run = "1 deck" if cost["decks"] == 1 else f"{cost['decks']} decks"
+    return f"{decks_run} in {cost['seconds']:.1f} ngspice s{failed}"
 
 
 def main(argv=None):
@@ -565,6 +693,9 @@ def main(argv=None):
         found = worst(result["cycles"])
         if found is not None:
             print(f"{result['cell']}/{result['corner']} worst: {found.name} {found.error:+.2%}")
+        if result.get("cost"):
+            print(f"{result['cell']}/{result['corner']}: check run {result['check_run']}; "
+                  f"{cost_text(result['cost'])}")
         for miss in result["misses"]:
             print(f"miss: {result['cell']}/{result['corner']} {miss}")
         misses += len(result["misses"])
