@@ -22,8 +22,9 @@ SAMPLE_PARTS   := SDFHx1=arc,capacitance,constraint:SE
 
 # Parts of each library cell that is not built whole, as CELL=PARTS. A cell
 # whose part misses a gate is built without it here, and the part stands in
-# signoff/pending with its error. Every library cell is built whole today.
-LIBRARY_PARTS  :=
+# signoff/pending with its error. SDFHx1's internal power misses the energy
+# gate, so it is left out.
+LIBRARY_PARTS  := SDFHx1=arc,constraint:D,constraint:SI,constraint:SE,capacitance,pulse_width,leakage
 
 # the sample's models and views stay apart from the library's; both share the cache
 SAMPLE_OUT     := $(BUILD)/sample
@@ -59,7 +60,12 @@ $(VENV)/ready: pyproject.toml
 # One cell at one corner
 # ------------------------------------------------------------------------------
 
-$(BUILD)/stamp/%.model: $(MODEL_INPUTS)
+# As for the sample, a library cell's parts file changes only with its parts.
+$(BUILD)/parts/%: FORCE
+	@mkdir -p $(dir $@)
+	@echo '$(call library_parts,$*)' | cmp -s - $@ || echo '$(call library_parts,$*)' > $@
+
+$(BUILD)/stamp/%.model: $(MODEL_INPUTS) $(BUILD)/parts/$$(notdir $$*)
 	$(PY) -m strobewave --build $(BUILD) model $(notdir $*) $(patsubst %/,%,$(dir $*)) \
 	    $(call library_option,$(notdir $*)) -j $(JOBS)
 	mkdir -p $(dir $@) && touch $@
