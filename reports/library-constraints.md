@@ -5,355 +5,355 @@ Each setup and hold table that a cell description names is interpolated bilinear
 
 ## DFFHQNx1_ASAP7_75t_R at ff
 
-Tables written by characterisation run a190c4371f9e; direct runs of check run 02cc19ef5d71 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run daf913fa1ad2; direct runs of check run a6ff8a25c011 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
-| D setup_rising rise_constraint | 252.2 | 254 | 5.99 | 63.61 | yes | no | 5.80 | +0.19 | 7 | pass |
-| D setup_rising rise_constraint | 16.8 | 230.7 | -2.62 | 62.12 | yes | no | -2.77 | +0.15 | 8 | pass |
-| D setup_rising rise_constraint | 16.7 | 130.1 | -0.37 | 54.31 | yes | no | -0.43 | +0.06 | 7 | pass |
-| D setup_rising rise_constraint | 61 | 52 | 6.32 | 45.02 | yes | no | 6.26 | +0.06 | 6 | pass |
-| D setup_rising rise_constraint | 99.6 | 27.5 | 10.89 | 40.41 | yes | no | 10.76 | +0.13 | 6 | pass |
-| D setup_rising rise_constraint | 11.9 | 294.9 | -4.41 | 66.01 | yes | no | -4.48 | +0.07 | 7 | pass |
-| D setup_rising rise_constraint | 211.5 | 17.6 | 17.48 | 37.89 | yes | no | 17.66 | -0.18 | 7 | pass |
-| D setup_rising rise_constraint | 33.6 | 35.3 | 5.69 | 42.07 | yes | no | 5.61 | +0.07 | 6 | pass |
-| D setup_rising fall_constraint | 250.9 | 249.6 | -5.08 | 62.84 | yes | no | -5.46 | +0.38 | 7 | pass |
-| D setup_rising fall_constraint | 26.1 | 115.3 | -13.58 | 53.09 | yes | no | -13.99 | +0.41 | 9 | pass |
-| D setup_rising fall_constraint | 8.6 | 17.2 | -1.52 | 38.78 | yes | no | -1.54 | +0.02 | 7 | pass |
-| D setup_rising fall_constraint | 33.8 | 12.6 | 4.93 | 37.45 | yes | no | 5.00 | -0.07 | 7 | pass |
-| D setup_rising fall_constraint | 64.5 | 24.6 | 5.78 | 40.64 | yes | no | 5.84 | -0.06 | 7 | pass |
-| D setup_rising fall_constraint | 277.2 | 61.1 | 16.17 | 46.97 | yes | no | 16.27 | -0.09 | 7 | pass |
-| D setup_rising fall_constraint | 11.6 | 52.2 | -8.36 | 45.68 | yes | no | -8.66 | +0.29 | 9 | pass |
-| D setup_rising fall_constraint | 7.7 | 70.5 | -12.07 | 48.21 | yes | no | -12.26 | +0.19 | 10 | pass |
-| D hold_rising rise_constraint | 260.4 | 185.1 | -4.86 | 58.75 | yes | no | -4.81 | -0.05 | 6 | pass |
-| D hold_rising rise_constraint | 8.4 | 27.5 | -0.92 | 41.29 | yes | no | -0.82 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 6.8 | 141.8 | 3.74 | 55.45 | yes | no | 3.80 | -0.06 | 6 | pass |
-| D hold_rising rise_constraint | 62.8 | 16.4 | -6.13 | 38.56 | yes | no | -6.13 | +0.00 | 5 | pass |
-| D hold_rising rise_constraint | 15.3 | 17.4 | -2.68 | 38.83 | yes | no | -2.74 | +0.06 | 7 | pass |
-| D hold_rising rise_constraint | 265.7 | 136.2 | -6.07 | 54.98 | yes | no | -6.07 | +0.00 | 5 | pass |
-| D hold_rising rise_constraint | 6.6 | 48 | 0.65 | 45.04 | yes | no | 0.75 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 14 | 36.2 | -1.06 | 43.02 | yes | no | -1.14 | +0.08 | 7 | pass |
-| D hold_rising fall_constraint | 251.3 | 197.5 | 22.92 | 59.83 | yes | no | 23.55 | -0.63 | 6 | pass |
-| D hold_rising fall_constraint | 17.9 | 11.7 | 8.11 | 36.13 | yes | no | 8.06 | +0.05 | 8 | pass |
-| D hold_rising fall_constraint | 58.2 | 26 | 9.17 | 40.07 | yes | no | 9.33 | -0.15 | 7 | pass |
-| D hold_rising fall_constraint | 197.4 | 31.8 | 4.32 | 41.36 | yes | no | 4.39 | -0.08 | 5 | pass |
-| D hold_rising fall_constraint | 14.4 | 64.3 | 18.19 | 46.86 | yes | no | 18.37 | -0.18 | 6 | pass |
-| D hold_rising fall_constraint | 6.6 | 61 | 18.88 | 46.39 | yes | no | 19.15 | -0.27 | 6 | pass |
-| D hold_rising fall_constraint | 143.6 | 7.9 | -0.54 | 34.90 | yes | no | -0.55 | +0.02 | 7 | pass |
-| D hold_rising fall_constraint | 5.9 | 25.8 | 13.46 | 40.02 | yes | no | 13.56 | -0.10 | 5 | pass |
+| D setup_rising rise_constraint | 252.2 | 254 | 6.02 | 63.61 | yes | no | 5.77 | +0.25 | 9 | pass |
+| D setup_rising rise_constraint | 16.8 | 230.7 | -2.60 | 62.12 | yes | no | -2.79 | +0.19 | 9 | pass |
+| D setup_rising rise_constraint | 16.7 | 130.1 | -0.36 | 54.31 | yes | no | -0.51 | +0.16 | 8 | pass |
+| D setup_rising rise_constraint | 61 | 52 | 6.32 | 45.02 | yes | no | 6.27 | +0.05 | 5 | pass |
+| D setup_rising rise_constraint | 99.6 | 27.5 | 10.88 | 40.41 | yes | no | 10.84 | +0.04 | 7 | pass |
+| D setup_rising rise_constraint | 11.9 | 294.9 | -4.37 | 66.01 | yes | no | -4.53 | +0.16 | 9 | pass |
+| D setup_rising rise_constraint | 211.5 | 17.6 | 17.49 | 37.89 | yes | no | 17.67 | -0.19 | 8 | pass |
+| D setup_rising rise_constraint | 33.6 | 35.3 | 5.65 | 42.07 | yes | no | 5.57 | +0.08 | 7 | pass |
+| D setup_rising fall_constraint | 250.9 | 249.6 | -5.07 | 62.84 | yes | no | -5.48 | +0.41 | 8 | pass |
+| D setup_rising fall_constraint | 26.1 | 115.3 | -13.60 | 53.09 | yes | no | -14.01 | +0.41 | 9 | pass |
+| D setup_rising fall_constraint | 8.6 | 17.2 | -1.49 | 38.78 | yes | no | -1.57 | +0.08 | 7 | pass |
+| D setup_rising fall_constraint | 33.8 | 12.6 | 4.95 | 37.45 | yes | no | 4.96 | -0.01 | 8 | pass |
+| D setup_rising fall_constraint | 64.5 | 24.6 | 5.80 | 40.64 | yes | no | 5.79 | +0.00 | 8 | pass |
+| D setup_rising fall_constraint | 277.2 | 61.1 | 16.22 | 46.97 | yes | no | 16.28 | -0.07 | 8 | pass |
+| D setup_rising fall_constraint | 11.6 | 52.2 | -8.37 | 45.68 | yes | no | -8.66 | +0.29 | 10 | pass |
+| D setup_rising fall_constraint | 7.7 | 70.5 | -12.08 | 48.21 | yes | no | -12.33 | +0.26 | 9 | pass |
+| D hold_rising rise_constraint | 260.4 | 185.1 | -4.83 | 58.75 | yes | no | -4.78 | -0.05 | 6 | pass |
+| D hold_rising rise_constraint | 8.4 | 27.5 | -0.93 | 41.29 | yes | no | -0.88 | -0.05 | 6 | pass |
+| D hold_rising rise_constraint | 6.8 | 141.8 | 3.76 | 55.45 | yes | no | 3.81 | -0.05 | 7 | pass |
+| D hold_rising rise_constraint | 62.8 | 16.4 | -6.13 | 38.56 | yes | no | -6.16 | +0.03 | 7 | pass |
+| D hold_rising rise_constraint | 15.3 | 17.4 | -2.69 | 38.83 | yes | no | -2.71 | +0.02 | 8 | pass |
+| D hold_rising rise_constraint | 265.7 | 136.2 | -6.04 | 54.98 | yes | no | -6.05 | +0.00 | 8 | pass |
+| D hold_rising rise_constraint | 6.6 | 48 | 0.66 | 45.04 | yes | no | 0.71 | -0.05 | 7 | pass |
+| D hold_rising rise_constraint | 14 | 36.2 | -1.06 | 43.02 | yes | no | -1.11 | +0.05 | 6 | pass |
+| D hold_rising fall_constraint | 251.3 | 197.5 | 22.94 | 59.83 | yes | no | 23.51 | -0.57 | 5 | pass |
+| D hold_rising fall_constraint | 17.9 | 11.7 | 8.11 | 36.13 | yes | no | 8.05 | +0.07 | 9 | pass |
+| D hold_rising fall_constraint | 58.2 | 26 | 9.19 | 40.07 | yes | no | 9.31 | -0.12 | 8 | pass |
+| D hold_rising fall_constraint | 197.4 | 31.8 | 4.31 | 41.36 | yes | no | 4.46 | -0.15 | 6 | pass |
+| D hold_rising fall_constraint | 14.4 | 64.3 | 18.19 | 46.86 | yes | no | 18.33 | -0.14 | 5 | pass |
+| D hold_rising fall_constraint | 6.6 | 61 | 18.88 | 46.39 | yes | no | 19.13 | -0.25 | 7 | pass |
+| D hold_rising fall_constraint | 143.6 | 7.9 | -0.53 | 34.90 | yes | no | -0.62 | +0.09 | 5 | pass |
+| D hold_rising fall_constraint | 5.9 | 25.8 | 13.48 | 40.02 | yes | no | 13.59 | -0.10 | 4 | pass |
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Tables written by characterisation run 410e3798ed05; direct runs of check run 1c966b8e9a65 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run 4d9303827d73; direct runs of check run e12d228f79df (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
-| D setup_rising rise_constraint | 252.2 | 254 | 9.71 | 92.34 | yes | no | 9.45 | +0.26 | 7 | pass |
-| D setup_rising rise_constraint | 16.8 | 230.7 | -6.64 | 89.87 | yes | no | -7.00 | +0.36 | 8 | pass |
-| D setup_rising rise_constraint | 16.7 | 130.1 | -1.70 | 77.27 | yes | no | -1.90 | +0.20 | 7 | pass |
-| D setup_rising rise_constraint | 61 | 52 | 10.47 | 63.13 | yes | no | 10.36 | +0.11 | 6 | pass |
-| D setup_rising rise_constraint | 99.6 | 27.5 | 18.21 | 56.49 | yes | no | 18.23 | -0.03 | 6 | pass |
-| D setup_rising rise_constraint | 11.9 | 294.9 | -10.36 | 96.38 | yes | no | -10.48 | +0.12 | 7 | pass |
-| D setup_rising rise_constraint | 211.5 | 17.6 | 29.56 | 53.14 | yes | no | 29.86 | -0.30 | 6 | pass |
-| D setup_rising rise_constraint | 33.6 | 35.3 | 9.09 | 58.82 | yes | no | 9.09 | +0.00 | 5 | pass |
-| D setup_rising fall_constraint | 250.9 | 249.6 | -11.83 | 91.36 | yes | no | -12.33 | +0.49 | 7 | pass |
-| D setup_rising fall_constraint | 26.1 | 115.3 | -19.23 | 75.13 | yes | no | -19.85 | +0.62 | 8 | pass |
-| D setup_rising fall_constraint | 8.6 | 17.2 | -1.17 | 53.69 | yes | no | -1.10 | -0.07 | 6 | pass |
-| D setup_rising fall_constraint | 33.8 | 12.6 | 6.70 | 52.04 | yes | no | 6.77 | -0.07 | 7 | pass |
-| D setup_rising fall_constraint | 64.5 | 24.6 | 8.13 | 56.19 | yes | no | 8.23 | -0.10 | 6 | pass |
-| D setup_rising fall_constraint | 277.2 | 61.1 | 20.29 | 65.56 | yes | no | 20.29 | +0.00 | 6 | pass |
-| D setup_rising fall_constraint | 11.6 | 52.2 | -10.72 | 63.62 | yes | no | -11.14 | +0.43 | 8 | pass |
-| D setup_rising fall_constraint | 7.7 | 70.5 | -16.02 | 67.46 | yes | no | -16.33 | +0.31 | 8 | pass |
-| D hold_rising rise_constraint | 260.4 | 185.1 | -7.94 | 84.40 | yes | no | -7.84 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 8.4 | 27.5 | -0.83 | 57.10 | yes | no | -0.73 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 6.8 | 141.8 | 7.85 | 78.93 | yes | no | 8.02 | -0.17 | 6 | pass |
-| D hold_rising rise_constraint | 62.8 | 16.4 | -9.79 | 53.40 | yes | no | -9.89 | +0.09 | 6 | pass |
-| D hold_rising rise_constraint | 15.3 | 17.4 | -3.70 | 53.76 | yes | no | -3.79 | +0.09 | 6 | pass |
-| D hold_rising rise_constraint | 265.7 | 136.2 | -10.61 | 78.16 | yes | no | -10.61 | +0.00 | 5 | pass |
-| D hold_rising rise_constraint | 6.6 | 48 | 1.79 | 62.64 | yes | no | 1.84 | -0.05 | 6 | pass |
-| D hold_rising rise_constraint | 14 | 36.2 | -0.98 | 59.63 | yes | no | -0.98 | -0.00 | 6 | pass |
-| D hold_rising fall_constraint | 251.3 | 197.5 | 33.14 | 86.11 | yes | no | 33.91 | -0.77 | 6 | pass |
-| D hold_rising fall_constraint | 17.9 | 11.7 | 10.92 | 50.99 | yes | no | 10.85 | +0.07 | 7 | pass |
-| D hold_rising fall_constraint | 58.2 | 26 | 11.55 | 56.01 | yes | no | 11.62 | -0.07 | 6 | pass |
-| D hold_rising fall_constraint | 197.4 | 31.8 | 5.56 | 57.80 | yes | no | 5.70 | -0.14 | 6 | pass |
-| D hold_rising fall_constraint | 14.4 | 64.3 | 25.33 | 65.88 | yes | no | 25.47 | -0.14 | 8 | pass |
-| D hold_rising fall_constraint | 6.6 | 61 | 26.44 | 65.17 | yes | no | 26.78 | -0.34 | 8 | pass |
-| D hold_rising fall_constraint | 143.6 | 7.9 | -0.03 | 49.60 | yes | no | -0.25 | +0.21 | 5 | pass |
-| D hold_rising fall_constraint | 5.9 | 25.8 | 18.38 | 55.94 | yes | no | 18.56 | -0.17 | 8 | pass |
+| D setup_rising rise_constraint | 252.2 | 254 | 9.72 | 92.34 | yes | no | 9.42 | +0.31 | 8 | pass |
+| D setup_rising rise_constraint | 16.8 | 230.7 | -6.63 | 89.87 | yes | no | -6.91 | +0.29 | 10 | pass |
+| D setup_rising rise_constraint | 16.7 | 130.1 | -1.72 | 77.27 | yes | no | -1.92 | +0.20 | 7 | pass |
+| D setup_rising rise_constraint | 61 | 52 | 10.50 | 63.13 | yes | no | 10.35 | +0.14 | 7 | pass |
+| D setup_rising rise_constraint | 99.6 | 27.5 | 18.20 | 56.49 | yes | no | 18.20 | -0.00 | 8 | pass |
+| D setup_rising rise_constraint | 11.9 | 294.9 | -10.38 | 96.38 | yes | no | -10.46 | +0.08 | 8 | pass |
+| D setup_rising rise_constraint | 211.5 | 17.6 | 29.55 | 53.14 | yes | no | 29.86 | -0.31 | 7 | pass |
+| D setup_rising rise_constraint | 33.6 | 35.3 | 9.09 | 58.82 | yes | no | 9.14 | -0.05 | 5 | pass |
+| D setup_rising fall_constraint | 250.9 | 249.6 | -11.81 | 91.36 | yes | no | -12.32 | +0.51 | 8 | pass |
+| D setup_rising fall_constraint | 26.1 | 115.3 | -19.26 | 75.13 | yes | no | -19.79 | +0.53 | 8 | pass |
+| D setup_rising fall_constraint | 8.6 | 17.2 | -1.16 | 53.69 | yes | no | -1.12 | -0.04 | 8 | pass |
+| D setup_rising fall_constraint | 33.8 | 12.6 | 6.69 | 52.04 | yes | no | 6.76 | -0.07 | 8 | pass |
+| D setup_rising fall_constraint | 64.5 | 24.6 | 8.15 | 56.19 | yes | no | 8.26 | -0.10 | 8 | pass |
+| D setup_rising fall_constraint | 277.2 | 61.1 | 20.26 | 65.56 | yes | no | 20.37 | -0.11 | 7 | pass |
+| D setup_rising fall_constraint | 11.6 | 52.2 | -10.74 | 63.62 | yes | no | -11.15 | +0.41 | 7 | pass |
+| D setup_rising fall_constraint | 7.7 | 70.5 | -16.02 | 67.46 | yes | no | -16.33 | +0.31 | 7 | pass |
+| D hold_rising rise_constraint | 260.4 | 185.1 | -7.95 | 84.40 | yes | no | -7.87 | -0.08 | 6 | pass |
+| D hold_rising rise_constraint | 8.4 | 27.5 | -0.83 | 57.10 | yes | no | -0.78 | -0.05 | 4 | pass |
+| D hold_rising rise_constraint | 6.8 | 141.8 | 7.87 | 78.93 | yes | no | 8.01 | -0.15 | 5 | pass |
+| D hold_rising rise_constraint | 62.8 | 16.4 | -9.79 | 53.40 | yes | no | -9.86 | +0.07 | 8 | pass |
+| D hold_rising rise_constraint | 15.3 | 17.4 | -3.72 | 53.76 | yes | no | -3.77 | +0.04 | 7 | pass |
+| D hold_rising rise_constraint | 265.7 | 136.2 | -10.63 | 78.16 | yes | no | -10.58 | -0.05 | 5 | pass |
+| D hold_rising rise_constraint | 6.6 | 48 | 1.82 | 62.64 | yes | no | 1.84 | -0.03 | 6 | pass |
+| D hold_rising rise_constraint | 14 | 36.2 | -0.97 | 59.63 | yes | no | -1.00 | +0.04 | 8 | pass |
+| D hold_rising fall_constraint | 251.3 | 197.5 | 33.14 | 86.11 | yes | no | 33.93 | -0.79 | 5 | pass |
+| D hold_rising fall_constraint | 17.9 | 11.7 | 10.93 | 50.99 | yes | no | 10.82 | +0.11 | 8 | pass |
+| D hold_rising fall_constraint | 58.2 | 26 | 11.56 | 56.01 | yes | no | 11.70 | -0.14 | 7 | pass |
+| D hold_rising fall_constraint | 197.4 | 31.8 | 5.57 | 57.80 | yes | no | 5.68 | -0.11 | 5 | pass |
+| D hold_rising fall_constraint | 14.4 | 64.3 | 25.31 | 65.88 | yes | no | 25.56 | -0.25 | 8 | pass |
+| D hold_rising fall_constraint | 6.6 | 61 | 26.44 | 65.17 | yes | no | 26.80 | -0.37 | 9 | pass |
+| D hold_rising fall_constraint | 143.6 | 7.9 | 0.01 | 49.60 | yes | no | -0.24 | +0.25 | 5 | pass |
+| D hold_rising fall_constraint | 5.9 | 25.8 | 18.41 | 55.94 | yes | no | 18.64 | -0.24 | 8 | pass |
 
 ## DFFHQNx1_ASAP7_75t_R at ss
 
-Tables written by characterisation run 68c6c4b73752; direct runs of check run 2ac296de5e0c (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run 37f79a8ab365; direct runs of check run f2db1e10ebc5 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
-| D setup_rising rise_constraint | 252.2 | 254 | 17.32 | 133.65 | yes | no | 17.01 | +0.31 | 7 | pass |
-| D setup_rising rise_constraint | 16.8 | 230.7 | -8.33 | 130.04 | yes | no | -8.69 | +0.36 | 9 | pass |
-| D setup_rising rise_constraint | 16.7 | 130.1 | -0.52 | 112.06 | yes | no | -0.79 | +0.27 | 8 | pass |
-| D setup_rising rise_constraint | 61 | 52 | 17.58 | 92.53 | yes | no | 17.53 | +0.05 | 7 | pass |
-| D setup_rising rise_constraint | 99.6 | 27.5 | 29.12 | 83.96 | yes | no | 29.09 | +0.03 | 6 | pass |
-| D setup_rising rise_constraint | 11.9 | 294.9 | -14.08 | 139.62 | yes | no | -14.23 | +0.14 | 6 | pass |
-| D setup_rising rise_constraint | 211.5 | 17.6 | 46.25 | 80.09 | yes | no | 46.82 | -0.57 | 6 | pass |
-| D setup_rising rise_constraint | 33.6 | 35.3 | 15.47 | 86.88 | yes | no | 15.37 | +0.10 | 7 | pass |
-| D setup_rising fall_constraint | 250.9 | 249.6 | -22.70 | 131.02 | yes | no | -23.31 | +0.61 | 6 | pass |
-| D setup_rising fall_constraint | 26.1 | 115.3 | -24.10 | 107.19 | yes | no | -24.86 | +0.76 | 7 | pass |
-| D setup_rising fall_constraint | 8.6 | 17.2 | 1.30 | 78.47 | yes | no | 1.30 | -0.00 | 6 | pass |
-| D setup_rising fall_constraint | 33.8 | 12.6 | 9.22 | 76.68 | yes | no | 9.12 | +0.10 | 6 | pass |
-| D setup_rising fall_constraint | 64.5 | 24.6 | 10.77 | 81.33 | yes | no | 10.99 | -0.22 | 5 | pass |
-| D setup_rising fall_constraint | 277.2 | 61.1 | 21.64 | 93.71 | yes | no | 21.64 | -0.00 | 6 | pass |
-| D setup_rising fall_constraint | 11.6 | 52.2 | -10.88 | 91.01 | yes | no | -11.33 | +0.46 | 7 | pass |
-| D setup_rising fall_constraint | 7.7 | 70.5 | -17.86 | 96.37 | yes | no | -18.20 | +0.34 | 7 | pass |
-| D hold_rising rise_constraint | 260.4 | 185.1 | -12.98 | 120.63 | yes | no | -12.98 | +0.00 | 5 | pass |
-| D hold_rising rise_constraint | 8.4 | 27.5 | -1.57 | 82.44 | yes | no | -1.45 | -0.12 | 6 | pass |
-| D hold_rising rise_constraint | 6.8 | 141.8 | 11.22 | 112.66 | yes | no | 11.37 | -0.15 | 6 | pass |
-| D hold_rising rise_constraint | 62.8 | 16.4 | -14.26 | 78.15 | yes | no | -14.44 | +0.18 | 7 | pass |
-| D hold_rising rise_constraint | 15.3 | 17.4 | -5.48 | 78.54 | yes | no | -5.48 | +0.00 | 5 | pass |
-| D hold_rising rise_constraint | 265.7 | 136.2 | -17.22 | 111.55 | yes | no | -17.22 | +0.00 | 5 | pass |
-| D hold_rising rise_constraint | 6.6 | 48 | 2.15 | 89.67 | yes | no | 2.25 | -0.10 | 6 | pass |
-| D hold_rising rise_constraint | 14 | 36.2 | -1.64 | 85.65 | yes | no | -1.64 | +0.00 | 6 | pass |
-| D hold_rising fall_constraint | 251.3 | 197.5 | 55.18 | 124.60 | yes | no | 56.23 | -1.05 | 6 | pass |
-| D hold_rising fall_constraint | 17.9 | 11.7 | 16.98 | 77.78 | yes | no | 16.91 | +0.07 | 6 | pass |
-| D hold_rising fall_constraint | 58.2 | 26 | 18.08 | 83.38 | yes | no | 17.94 | +0.14 | 7 | pass |
-| D hold_rising fall_constraint | 197.4 | 31.8 | 16.25 | 85.59 | yes | no | 16.13 | +0.12 | 5 | pass |
-| D hold_rising fall_constraint | 14.4 | 64.3 | 34.99 | 96.23 | yes | no | 35.33 | -0.34 | 6 | pass |
-| D hold_rising fall_constraint | 6.6 | 61 | 36.15 | 95.28 | yes | no | 36.58 | -0.43 | 7 | pass |
-| D hold_rising fall_constraint | 143.6 | 7.9 | 8.47 | 76.30 | yes | no | 8.32 | +0.14 | 6 | pass |
-| D hold_rising fall_constraint | 5.9 | 25.8 | 25.49 | 83.30 | yes | no | 25.54 | -0.06 | 7 | pass |
+| D setup_rising rise_constraint | 252.2 | 254 | 17.31 | 133.65 | yes | no | 17.00 | +0.32 | 7 | pass |
+| D setup_rising rise_constraint | 16.8 | 230.7 | -8.32 | 130.04 | yes | no | -8.63 | +0.31 | 9 | pass |
+| D setup_rising rise_constraint | 16.7 | 130.1 | -0.51 | 112.06 | yes | no | -0.70 | +0.19 | 9 | pass |
+| D setup_rising rise_constraint | 61 | 52 | 17.59 | 92.53 | yes | no | 17.51 | +0.08 | 8 | pass |
+| D setup_rising rise_constraint | 99.6 | 27.5 | 29.12 | 83.96 | yes | no | 29.17 | -0.05 | 7 | pass |
+| D setup_rising rise_constraint | 11.9 | 294.9 | -14.05 | 139.62 | yes | no | -14.23 | +0.18 | 7 | pass |
+| D setup_rising rise_constraint | 211.5 | 17.6 | 46.25 | 80.09 | yes | no | 46.79 | -0.54 | 5 | pass |
+| D setup_rising rise_constraint | 33.6 | 35.3 | 15.49 | 86.88 | yes | no | 15.37 | +0.12 | 8 | pass |
+| D setup_rising fall_constraint | 250.9 | 249.6 | -22.72 | 131.02 | yes | no | -23.31 | +0.58 | 7 | pass |
+| D setup_rising fall_constraint | 26.1 | 115.3 | -24.04 | 107.19 | yes | no | -24.81 | +0.77 | 7 | pass |
+| D setup_rising fall_constraint | 8.6 | 17.2 | 1.30 | 78.47 | yes | no | 1.30 | -0.00 | 7 | pass |
+| D setup_rising fall_constraint | 33.8 | 12.6 | 9.20 | 76.68 | yes | no | 9.20 | +0.01 | 7 | pass |
+| D setup_rising fall_constraint | 64.5 | 24.6 | 10.76 | 81.33 | yes | no | 11.05 | -0.29 | 6 | pass |
+| D setup_rising fall_constraint | 277.2 | 61.1 | 21.61 | 93.71 | yes | no | 21.61 | +0.00 | 5 | pass |
+| D setup_rising fall_constraint | 11.6 | 52.2 | -10.84 | 91.01 | yes | no | -11.31 | +0.47 | 8 | pass |
+| D setup_rising fall_constraint | 7.7 | 70.5 | -17.83 | 96.37 | yes | no | -18.18 | +0.35 | 8 | pass |
+| D hold_rising rise_constraint | 260.4 | 185.1 | -12.98 | 120.63 | yes | no | -12.93 | -0.05 | 5 | pass |
+| D hold_rising rise_constraint | 8.4 | 27.5 | -1.56 | 82.44 | yes | no | -1.39 | -0.17 | 7 | pass |
+| D hold_rising rise_constraint | 6.8 | 141.8 | 11.27 | 112.66 | yes | no | 11.41 | -0.15 | 4 | pass |
+| D hold_rising rise_constraint | 62.8 | 16.4 | -14.30 | 78.15 | yes | no | -14.42 | +0.12 | 8 | pass |
+| D hold_rising rise_constraint | 15.3 | 17.4 | -5.44 | 78.54 | yes | no | -5.53 | +0.08 | 7 | pass |
+| D hold_rising rise_constraint | 265.7 | 136.2 | -17.21 | 111.55 | yes | no | -17.16 | -0.05 | 5 | pass |
+| D hold_rising rise_constraint | 6.6 | 48 | 2.14 | 89.67 | yes | no | 2.27 | -0.13 | 6 | pass |
+| D hold_rising rise_constraint | 14 | 36.2 | -1.67 | 85.65 | yes | no | -1.62 | -0.05 | 5 | pass |
+| D hold_rising fall_constraint | 251.3 | 197.5 | 55.18 | 124.60 | yes | no | 56.26 | -1.07 | 5 | pass |
+| D hold_rising fall_constraint | 17.9 | 11.7 | 17.01 | 77.78 | yes | no | 16.93 | +0.07 | 8 | pass |
+| D hold_rising fall_constraint | 58.2 | 26 | 18.08 | 83.38 | yes | no | 17.91 | +0.17 | 6 | pass |
+| D hold_rising fall_constraint | 197.4 | 31.8 | 16.23 | 85.59 | yes | no | 16.09 | +0.14 | 5 | pass |
+| D hold_rising fall_constraint | 14.4 | 64.3 | 35.02 | 96.23 | yes | no | 35.35 | -0.33 | 8 | pass |
+| D hold_rising fall_constraint | 6.6 | 61 | 36.15 | 95.28 | yes | no | 36.59 | -0.45 | 8 | pass |
+| D hold_rising fall_constraint | 143.6 | 7.9 | 8.44 | 76.30 | yes | no | 8.32 | +0.12 | 5 | pass |
+| D hold_rising fall_constraint | 5.9 | 25.8 | 25.47 | 83.30 | yes | no | 25.53 | -0.06 | 8 | pass |
 
 ## DFFHQx4_ASAP7_75t_R at tt
 
-Tables written by characterisation run ea6114f37cd4; direct runs of check run 9c521c2415d7 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run 7d2e7931ae9e; direct runs of check run 397d29ce7ba6 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
-| D setup_rising rise_constraint | 252.2 | 254 | 10.01 | 116.29 | yes | no | 9.77 | +0.24 | 8 | pass |
-| D setup_rising rise_constraint | 16.8 | 230.7 | -6.40 | 113.85 | yes | no | -6.74 | +0.34 | 10 | pass |
-| D setup_rising rise_constraint | 16.7 | 130.1 | -1.61 | 101.32 | yes | no | -1.78 | +0.17 | 7 | pass |
-| D setup_rising rise_constraint | 61 | 52 | 10.25 | 87.14 | yes | no | 10.18 | +0.07 | 6 | pass |
-| D setup_rising rise_constraint | 99.6 | 27.5 | 17.52 | 80.47 | yes | no | 17.52 | +0.00 | 5 | pass |
-| D setup_rising rise_constraint | 11.9 | 294.9 | -10.09 | 120.31 | yes | no | -10.18 | +0.09 | 7 | pass |
-| D setup_rising rise_constraint | 211.5 | 17.6 | 28.35 | 77.08 | yes | no | 28.64 | -0.29 | 6 | pass |
-| D setup_rising rise_constraint | 33.6 | 35.3 | 8.72 | 82.83 | yes | no | 8.72 | +0.00 | 5 | pass |
-| D setup_rising fall_constraint | 250.9 | 249.6 | -12.23 | 109.30 | yes | no | -12.71 | +0.48 | 6 | pass |
-| D setup_rising fall_constraint | 26.1 | 115.3 | -19.45 | 92.94 | yes | no | -20.00 | +0.55 | 9 | pass |
-| D setup_rising fall_constraint | 8.6 | 17.2 | -1.67 | 71.36 | yes | no | -1.63 | -0.04 | 7 | pass |
-| D setup_rising fall_constraint | 33.8 | 12.6 | 6.09 | 69.71 | yes | no | 6.20 | -0.11 | 6 | pass |
-| D setup_rising fall_constraint | 64.5 | 24.6 | 7.61 | 73.87 | yes | no | 7.71 | -0.10 | 7 | pass |
-| D setup_rising fall_constraint | 277.2 | 61.1 | 19.91 | 83.31 | yes | no | 19.93 | -0.02 | 6 | pass |
-| D setup_rising fall_constraint | 11.6 | 52.2 | -11.02 | 81.35 | yes | no | -11.45 | +0.42 | 8 | pass |
-| D setup_rising fall_constraint | 7.7 | 70.5 | -16.27 | 85.22 | yes | no | -16.53 | +0.26 | 9 | pass |
-| D hold_rising rise_constraint | 260.4 | 185.1 | -7.81 | 102.28 | yes | no | -7.71 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 8.4 | 27.5 | -0.79 | 74.80 | yes | no | -0.69 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 6.8 | 141.8 | 7.94 | 96.77 | yes | no | 8.12 | -0.18 | 6 | pass |
-| D hold_rising rise_constraint | 62.8 | 16.4 | -9.75 | 71.08 | yes | no | -9.85 | +0.10 | 6 | pass |
-| D hold_rising rise_constraint | 15.3 | 17.4 | -3.65 | 71.43 | yes | no | -3.70 | +0.05 | 6 | pass |
-| D hold_rising rise_constraint | 265.7 | 136.2 | -10.47 | 96.00 | yes | no | -10.37 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 6.6 | 48 | 1.83 | 80.36 | yes | no | 1.89 | -0.06 | 6 | pass |
-| D hold_rising rise_constraint | 14 | 36.2 | -0.95 | 77.33 | yes | no | -0.95 | +0.00 | 6 | pass |
-| D hold_rising fall_constraint | 251.3 | 197.5 | 32.32 | 110.11 | yes | no | 33.11 | -0.79 | 5 | pass |
-| D hold_rising fall_constraint | 17.9 | 11.7 | 10.47 | 74.91 | yes | no | 10.43 | +0.04 | 9 | pass |
-| D hold_rising fall_constraint | 58.2 | 26 | 10.84 | 79.99 | yes | no | 10.97 | -0.13 | 7 | pass |
-| D hold_rising fall_constraint | 197.4 | 31.8 | 4.06 | 81.80 | yes | no | 4.10 | -0.04 | 6 | pass |
-| D hold_rising fall_constraint | 14.4 | 64.3 | 25.12 | 89.89 | yes | no | 25.37 | -0.25 | 6 | pass |
-| D hold_rising fall_constraint | 6.6 | 61 | 26.28 | 89.18 | yes | no | 26.60 | -0.32 | 8 | pass |
-| D hold_rising fall_constraint | 143.6 | 7.9 | -1.70 | 73.51 | yes | no | -1.88 | +0.18 | 7 | pass |
-| D hold_rising fall_constraint | 5.9 | 25.8 | 18.16 | 79.92 | yes | no | 18.39 | -0.23 | 6 | pass |
+| D setup_rising rise_constraint | 252.2 | 254 | 10.02 | 116.29 | yes | no | 9.78 | +0.25 | 8 | pass |
+| D setup_rising rise_constraint | 16.8 | 230.7 | -6.42 | 113.85 | yes | no | -6.75 | +0.32 | 10 | pass |
+| D setup_rising rise_constraint | 16.7 | 130.1 | -1.64 | 101.32 | yes | no | -1.76 | +0.12 | 9 | pass |
+| D setup_rising rise_constraint | 61 | 52 | 10.29 | 87.14 | yes | no | 10.19 | +0.09 | 8 | pass |
+| D setup_rising rise_constraint | 99.6 | 27.5 | 17.52 | 80.47 | yes | no | 17.49 | +0.03 | 6 | pass |
+| D setup_rising rise_constraint | 11.9 | 294.9 | -10.10 | 120.31 | yes | no | -10.23 | +0.13 | 8 | pass |
+| D setup_rising rise_constraint | 211.5 | 17.6 | 28.35 | 77.08 | yes | no | 28.67 | -0.32 | 6 | pass |
+| D setup_rising rise_constraint | 33.6 | 35.3 | 8.75 | 82.83 | yes | no | 8.75 | +0.00 | 6 | pass |
+| D setup_rising fall_constraint | 250.9 | 249.6 | -12.23 | 109.30 | yes | no | -12.73 | +0.49 | 8 | pass |
+| D setup_rising fall_constraint | 26.1 | 115.3 | -19.47 | 92.94 | yes | no | -20.07 | +0.60 | 10 | pass |
+| D setup_rising fall_constraint | 8.6 | 17.2 | -1.64 | 71.36 | yes | no | -1.66 | +0.02 | 7 | pass |
+| D setup_rising fall_constraint | 33.8 | 12.6 | 6.10 | 69.71 | yes | no | 6.14 | -0.04 | 8 | pass |
+| D setup_rising fall_constraint | 64.5 | 24.6 | 7.62 | 73.87 | yes | no | 7.69 | -0.08 | 8 | pass |
+| D setup_rising fall_constraint | 277.2 | 61.1 | 19.93 | 83.31 | yes | no | 19.95 | -0.02 | 8 | pass |
+| D setup_rising fall_constraint | 11.6 | 52.2 | -11.04 | 81.35 | yes | no | -11.38 | +0.35 | 8 | pass |
+| D setup_rising fall_constraint | 7.7 | 70.5 | -16.27 | 85.22 | yes | no | -16.55 | +0.28 | 10 | pass |
+| D hold_rising rise_constraint | 260.4 | 185.1 | -7.76 | 102.28 | yes | no | -7.71 | -0.05 | 6 | pass |
+| D hold_rising rise_constraint | 8.4 | 27.5 | -0.80 | 74.80 | yes | no | -0.69 | -0.11 | 4 | pass |
+| D hold_rising rise_constraint | 6.8 | 141.8 | 7.98 | 96.77 | yes | no | 8.10 | -0.12 | 4 | pass |
+| D hold_rising rise_constraint | 62.8 | 16.4 | -9.77 | 71.08 | yes | no | -9.83 | +0.06 | 7 | pass |
+| D hold_rising rise_constraint | 15.3 | 17.4 | -3.65 | 71.43 | yes | no | -3.76 | +0.11 | 8 | pass |
+| D hold_rising rise_constraint | 265.7 | 136.2 | -10.43 | 96.00 | yes | no | -10.38 | -0.05 | 6 | pass |
+| D hold_rising rise_constraint | 6.6 | 48 | 1.85 | 80.36 | yes | no | 1.90 | -0.05 | 5 | pass |
+| D hold_rising rise_constraint | 14 | 36.2 | -0.97 | 77.33 | yes | no | -1.00 | +0.03 | 7 | pass |
+| D hold_rising fall_constraint | 251.3 | 197.5 | 32.36 | 110.11 | yes | no | 33.17 | -0.81 | 6 | pass |
+| D hold_rising fall_constraint | 17.9 | 11.7 | 10.50 | 74.91 | yes | no | 10.39 | +0.12 | 10 | pass |
+| D hold_rising fall_constraint | 58.2 | 26 | 10.86 | 79.99 | yes | no | 10.99 | -0.13 | 8 | pass |
+| D hold_rising fall_constraint | 197.4 | 31.8 | 4.09 | 81.80 | yes | no | 4.10 | -0.00 | 7 | pass |
+| D hold_rising fall_constraint | 14.4 | 64.3 | 25.13 | 89.89 | yes | no | 25.36 | -0.23 | 7 | pass |
+| D hold_rising fall_constraint | 6.6 | 61 | 26.31 | 89.18 | yes | no | 26.64 | -0.33 | 8 | pass |
+| D hold_rising fall_constraint | 143.6 | 7.9 | -1.66 | 73.51 | yes | no | -1.86 | +0.20 | 8 | pass |
+| D hold_rising fall_constraint | 5.9 | 25.8 | 18.16 | 79.92 | yes | no | 18.38 | -0.22 | 7 | pass |
 
 ## SDFHx1_ASAP7_75t_R at tt
 
-Tables written by characterisation run fec9b8599fcc; direct runs of check run 265dcdccfd65 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run 2fec261d1fdc; direct runs of check run 96d5b07a3bd5 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
-| D setup_rising rise_constraint (SE=0,SI=0) | 252.2 | 254 | 31.19 | 95.01 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) governing | 252.2 | 254 | 31.19 | 95.01 | yes | no | 31.14 | +0.05 | 6 | pass |
+| D setup_rising rise_constraint (SE=0,SI=0) | 252.2 | 254 | 31.17 | 95.01 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) governing | 252.2 | 254 | 31.17 | 95.01 | yes | no | 31.12 | +0.05 | 6 | pass |
 | D setup_rising rise_constraint (SE=0,SI=0) | 16.8 | 230.7 | 4.04 | 92.50 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) governing | 16.8 | 230.7 | 4.04 | 92.49 | yes | no | 3.73 | +0.31 | 7 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) governing | 16.8 | 230.7 | 4.04 | 92.49 | yes | no | 3.71 | +0.34 | 8 | pass |
 | D setup_rising rise_constraint (SE=0,SI=0) | 16.7 | 130.1 | 8.61 | 79.65 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) governing | 16.7 | 130.1 | 8.61 | 79.65 | yes | no | 8.36 | +0.25 | 7 | pass |
-| D setup_rising rise_constraint (SE=0,SI=0) | 61 | 52 | 24.00 | 65.26 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) governing | 61 | 52 | 24.00 | 65.26 | yes | no | 23.90 | +0.09 | 7 | pass |
-| D setup_rising rise_constraint (SE=0,SI=0) | 99.6 | 27.5 | 34.72 | 58.52 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) governing | 99.6 | 27.5 | 34.72 | 58.52 | yes | no | 34.76 | -0.04 | 6 | pass |
-| D setup_rising rise_constraint (SE=0,SI=0) governing | 11.9 | 294.9 | 0.43 | 99.14 | yes | no | 0.28 | +0.15 | 7 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) | 11.9 | 294.9 | 0.43 | 99.13 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=0) | 211.5 | 17.6 | 51.33 | 55.15 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) governing | 211.5 | 17.6 | 51.33 | 55.16 | yes | no | 51.92 | -0.59 | 5 | pass |
-| D setup_rising rise_constraint (SE=0,SI=0) | 33.6 | 35.3 | 20.94 | 60.88 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising rise_constraint (SE=0,SI=1) governing | 33.6 | 35.3 | 20.94 | 60.88 | yes | no | 20.74 | +0.19 | 7 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 250.9 | 249.6 | 1.36 | 93.71 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 250.9 | 249.6 | 1.36 | 93.82 | yes | no | 0.93 | +0.43 | 7 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 26.1 | 115.3 | -8.18 | 77.15 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 26.1 | 115.3 | -8.18 | 77.21 | yes | no | -8.81 | +0.63 | 7 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 8.6 | 17.2 | 11.28 | 55.29 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 8.6 | 17.2 | 11.28 | 55.30 | yes | no | 11.26 | +0.01 | 5 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 33.8 | 12.6 | 19.14 | 53.63 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 33.8 | 12.6 | 19.14 | 53.65 | yes | no | 19.15 | -0.01 | 5 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 64.5 | 24.6 | 20.34 | 57.82 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 64.5 | 24.6 | 20.34 | 57.83 | yes | no | 20.39 | -0.04 | 5 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 277.2 | 61.1 | 33.51 | 67.38 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 277.2 | 61.1 | 33.51 | 67.42 | yes | no | 33.61 | -0.11 | 5 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 11.6 | 52.2 | 1.01 | 65.40 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 11.6 | 52.2 | 1.01 | 65.43 | yes | no | 0.64 | +0.37 | 7 | pass |
-| D setup_rising fall_constraint (SE=0,SI=0) | 7.7 | 70.5 | -4.55 | 69.33 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| D setup_rising fall_constraint (SE=0,SI=1) governing | 7.7 | 70.5 | -4.55 | 69.37 | yes | no | -4.80 | +0.26 | 7 | pass |
-| D hold_rising rise_constraint (SE=0,SI=0) governing | 260.4 | 185.1 | -28.29 | 86.61 | yes | no | -28.41 | +0.12 | 6 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) | 260.4 | 185.1 | -28.29 | 86.70 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) governing | 16.7 | 130.1 | 8.61 | 79.65 | yes | no | 8.42 | +0.20 | 8 | pass |
+| D setup_rising rise_constraint (SE=0,SI=0) | 61 | 52 | 23.97 | 65.26 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) governing | 61 | 52 | 23.97 | 65.26 | yes | no | 23.87 | +0.10 | 7 | pass |
+| D setup_rising rise_constraint (SE=0,SI=0) | 99.6 | 27.5 | 34.71 | 58.52 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) governing | 99.6 | 27.5 | 34.71 | 58.52 | yes | no | 34.77 | -0.06 | 8 | pass |
+| D setup_rising rise_constraint (SE=0,SI=0) governing | 11.9 | 294.9 | 0.45 | 99.14 | yes | no | 0.32 | +0.13 | 8 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) | 11.9 | 294.9 | 0.45 | 99.13 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising rise_constraint (SE=0,SI=0) | 211.5 | 17.6 | 51.37 | 55.15 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) governing | 211.5 | 17.6 | 51.37 | 55.16 | yes | no | 51.97 | -0.60 | 6 | pass |
+| D setup_rising rise_constraint (SE=0,SI=0) | 33.6 | 35.3 | 20.92 | 60.88 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising rise_constraint (SE=0,SI=1) governing | 33.6 | 35.3 | 20.92 | 60.88 | yes | no | 20.72 | +0.20 | 8 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 250.9 | 249.6 | 1.35 | 93.71 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 250.9 | 249.6 | 1.35 | 93.82 | yes | no | 0.94 | +0.41 | 8 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 26.1 | 115.3 | -8.20 | 77.15 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 26.1 | 115.3 | -8.20 | 77.21 | yes | no | -8.82 | +0.63 | 7 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 8.6 | 17.2 | 11.32 | 55.29 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 8.6 | 17.2 | 11.32 | 55.30 | yes | no | 11.32 | -0.00 | 6 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 33.8 | 12.6 | 19.16 | 53.63 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 33.8 | 12.6 | 19.16 | 53.65 | yes | no | 19.15 | +0.01 | 5 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 64.5 | 24.6 | 20.35 | 57.82 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 64.5 | 24.6 | 20.35 | 57.83 | yes | no | 20.46 | -0.11 | 7 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 277.2 | 61.1 | 33.53 | 67.38 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 277.2 | 61.1 | 33.53 | 67.42 | yes | no | 33.69 | -0.16 | 7 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 11.6 | 52.2 | 1.03 | 65.40 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 11.6 | 52.2 | 1.03 | 65.43 | yes | no | 0.65 | +0.38 | 8 | pass |
+| D setup_rising fall_constraint (SE=0,SI=0) | 7.7 | 70.5 | -4.54 | 69.33 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| D setup_rising fall_constraint (SE=0,SI=1) governing | 7.7 | 70.5 | -4.54 | 69.37 | yes | no | -4.82 | +0.28 | 8 | pass |
+| D hold_rising rise_constraint (SE=0,SI=0) governing | 260.4 | 185.1 | -28.27 | 86.61 | yes | no | -28.45 | +0.18 | 8 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) | 260.4 | 185.1 | -28.27 | 86.70 | yes | no | not searched, its complement does not govern | - | 2 | pass |
 | D hold_rising rise_constraint (SE=0,SI=0) | 8.4 | 27.5 | -9.03 | 58.75 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) governing | 8.4 | 27.5 | -9.03 | 58.77 | yes | no | -8.93 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint (SE=0,SI=0) | 6.8 | 141.8 | -1.52 | 81.03 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) governing | 6.8 | 141.8 | -1.52 | 81.11 | yes | no | -1.44 | -0.08 | 6 | pass |
-| D hold_rising rise_constraint (SE=0,SI=0) governing | 62.8 | 16.4 | -21.70 | 55.01 | yes | no | -21.79 | +0.10 | 6 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) | 62.8 | 16.4 | -21.70 | 55.02 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising rise_constraint (SE=0,SI=0) governing | 15.3 | 17.4 | -11.99 | 55.36 | yes | no | -11.89 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) | 15.3 | 17.4 | -11.99 | 55.37 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising rise_constraint (SE=0,SI=0) governing | 265.7 | 136.2 | -31.37 | 80.24 | yes | no | -31.50 | +0.13 | 7 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) | 265.7 | 136.2 | -31.37 | 80.32 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising rise_constraint (SE=0,SI=0) | 6.6 | 48 | -6.69 | 64.40 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) governing | 6.6 | 48 | -6.69 | 64.43 | yes | no | -6.59 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint (SE=0,SI=0) governing | 14 | 36.2 | -9.51 | 61.33 | yes | no | -9.41 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint (SE=0,SI=1) | 14 | 36.2 | -9.51 | 61.35 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) governing | 251.3 | 197.5 | 16.38 | 88.66 | yes | no | 16.72 | -0.34 | 5 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) governing | 8.4 | 27.5 | -9.03 | 58.77 | yes | no | -8.93 | -0.10 | 4 | pass |
+| D hold_rising rise_constraint (SE=0,SI=0) | 6.8 | 141.8 | -1.50 | 81.03 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) governing | 6.8 | 141.8 | -1.50 | 81.11 | yes | no | -1.42 | -0.08 | 7 | pass |
+| D hold_rising rise_constraint (SE=0,SI=0) governing | 62.8 | 16.4 | -21.68 | 55.01 | yes | no | -21.77 | +0.10 | 8 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) | 62.8 | 16.4 | -21.68 | 55.02 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising rise_constraint (SE=0,SI=0) governing | 15.3 | 17.4 | -12.00 | 55.36 | yes | no | -11.89 | -0.10 | 4 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) | 15.3 | 17.4 | -12.00 | 55.37 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising rise_constraint (SE=0,SI=0) governing | 265.7 | 136.2 | -31.34 | 80.24 | yes | no | -31.44 | +0.10 | 8 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) | 265.7 | 136.2 | -31.34 | 80.32 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising rise_constraint (SE=0,SI=0) | 6.6 | 48 | -6.70 | 64.40 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) governing | 6.6 | 48 | -6.70 | 64.43 | yes | no | -6.58 | -0.12 | 6 | pass |
+| D hold_rising rise_constraint (SE=0,SI=0) governing | 14 | 36.2 | -9.48 | 61.33 | yes | no | -9.43 | -0.05 | 6 | pass |
+| D hold_rising rise_constraint (SE=0,SI=1) | 14 | 36.2 | -9.48 | 61.35 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) governing | 251.3 | 197.5 | 16.38 | 88.66 | yes | no | 16.79 | -0.41 | 7 | pass |
 | D hold_rising fall_constraint (SE=0,SI=1) | 251.3 | 197.5 | 16.38 | 88.66 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) governing | 17.9 | 11.7 | 2.95 | 53.00 | yes | no | 2.87 | +0.07 | 8 | pass |
-| D hold_rising fall_constraint (SE=0,SI=1) | 17.9 | 11.7 | 2.95 | 53.02 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) governing | 58.2 | 26 | 1.39 | 58.03 | yes | no | 1.36 | +0.03 | 7 | pass |
-| D hold_rising fall_constraint (SE=0,SI=1) | 58.2 | 26 | 1.39 | 58.04 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) governing | 197.4 | 31.8 | -6.32 | 59.85 | yes | no | -6.67 | +0.35 | 6 | pass |
-| D hold_rising fall_constraint (SE=0,SI=1) | 197.4 | 31.8 | -6.32 | 59.85 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) governing | 14.4 | 64.3 | 17.41 | 68.05 | yes | no | 17.64 | -0.23 | 6 | pass |
-| D hold_rising fall_constraint (SE=0,SI=1) | 14.4 | 64.3 | 17.41 | 68.05 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) governing | 6.6 | 61 | 19.09 | 67.33 | yes | no | 19.42 | -0.33 | 6 | pass |
-| D hold_rising fall_constraint (SE=0,SI=1) | 6.6 | 61 | 19.09 | 67.33 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) | 143.6 | 7.9 | -10.87 | 51.61 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| D hold_rising fall_constraint (SE=0,SI=1) governing | 143.6 | 7.9 | -10.87 | 51.64 | yes | no | -11.11 | +0.23 | 5 | pass |
-| D hold_rising fall_constraint (SE=0,SI=0) governing | 5.9 | 25.8 | 10.92 | 57.96 | yes | no | 11.10 | -0.17 | 8 | pass |
-| D hold_rising fall_constraint (SE=0,SI=1) | 5.9 | 25.8 | 10.92 | 57.97 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 253.3 | 271.9 | 22.82 | 96.85 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 253.3 | 271.9 | 22.82 | 96.84 | yes | no | 22.72 | +0.10 | 5 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 36.7 | 8.3 | 25.25 | 51.68 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 36.7 | 8.3 | 25.25 | 51.71 | yes | no | 25.22 | +0.03 | 6 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 189.9 | 13.7 | 44.18 | 53.66 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 189.9 | 13.7 | 44.18 | 53.69 | yes | no | 44.54 | -0.36 | 5 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 136.5 | 129.6 | 21.69 | 79.56 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 136.5 | 129.6 | 21.69 | 79.55 | yes | no | 21.52 | +0.17 | 6 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 23.8 | 33.3 | 15.62 | 60.24 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 23.8 | 33.3 | 15.62 | 60.25 | yes | no | 15.37 | +0.25 | 8 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 117.4 | 67.7 | 25.23 | 68.74 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 117.4 | 67.7 | 25.23 | 68.73 | yes | no | 25.20 | +0.03 | 8 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 73.2 | 15.7 | 29.26 | 54.39 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 73.2 | 15.7 | 29.26 | 54.42 | yes | no | 29.25 | +0.00 | 6 | pass |
-| SI setup_rising rise_constraint (D=0,SE=1) | 293.5 | 71.1 | 40.86 | 69.44 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising rise_constraint (D=1,SE=1) governing | 293.5 | 71.1 | 40.86 | 69.44 | yes | no | 40.84 | +0.02 | 7 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) governing | 17.9 | 11.7 | 2.98 | 53.00 | yes | no | 2.94 | +0.04 | 8 | pass |
+| D hold_rising fall_constraint (SE=0,SI=1) | 17.9 | 11.7 | 2.98 | 53.02 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) governing | 58.2 | 26 | 1.42 | 58.03 | yes | no | 1.33 | +0.09 | 8 | pass |
+| D hold_rising fall_constraint (SE=0,SI=1) | 58.2 | 26 | 1.42 | 58.04 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) governing | 197.4 | 31.8 | -6.29 | 59.85 | yes | no | -6.57 | +0.28 | 7 | pass |
+| D hold_rising fall_constraint (SE=0,SI=1) | 197.4 | 31.8 | -6.29 | 59.85 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) governing | 14.4 | 64.3 | 17.40 | 68.05 | yes | no | 17.65 | -0.25 | 6 | pass |
+| D hold_rising fall_constraint (SE=0,SI=1) | 14.4 | 64.3 | 17.40 | 68.05 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) governing | 6.6 | 61 | 19.11 | 67.33 | yes | no | 19.44 | -0.33 | 6 | pass |
+| D hold_rising fall_constraint (SE=0,SI=1) | 6.6 | 61 | 19.11 | 67.33 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) | 143.6 | 7.9 | -10.86 | 51.61 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| D hold_rising fall_constraint (SE=0,SI=1) governing | 143.6 | 7.9 | -10.86 | 51.64 | yes | no | -11.10 | +0.25 | 7 | pass |
+| D hold_rising fall_constraint (SE=0,SI=0) governing | 5.9 | 25.8 | 10.95 | 57.96 | yes | no | 11.15 | -0.20 | 8 | pass |
+| D hold_rising fall_constraint (SE=0,SI=1) | 5.9 | 25.8 | 10.95 | 57.97 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 253.3 | 271.9 | 22.79 | 96.85 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 253.3 | 271.9 | 22.79 | 96.84 | yes | no | 22.74 | +0.05 | 6 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 36.7 | 8.3 | 25.23 | 51.68 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 36.7 | 8.3 | 25.23 | 51.71 | yes | no | 25.25 | -0.02 | 8 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 189.9 | 13.7 | 44.19 | 53.66 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 189.9 | 13.7 | 44.19 | 53.69 | yes | no | 44.60 | -0.41 | 6 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 136.5 | 129.6 | 21.70 | 79.56 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 136.5 | 129.6 | 21.70 | 79.55 | yes | no | 21.52 | +0.17 | 8 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 23.8 | 33.3 | 15.63 | 60.24 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 23.8 | 33.3 | 15.63 | 60.25 | yes | no | 15.45 | +0.18 | 8 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 117.4 | 67.7 | 25.22 | 68.74 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 117.4 | 67.7 | 25.22 | 68.73 | yes | no | 25.26 | -0.04 | 8 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 73.2 | 15.7 | 29.27 | 54.39 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 73.2 | 15.7 | 29.27 | 54.42 | yes | no | 29.27 | +0.00 | 8 | pass |
+| SI setup_rising rise_constraint (D=0,SE=1) | 293.5 | 71.1 | 40.88 | 69.44 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising rise_constraint (D=1,SE=1) governing | 293.5 | 71.1 | 40.88 | 69.44 | yes | no | 40.84 | +0.04 | 8 | pass |
 | SI setup_rising fall_constraint (D=0,SE=1) | 236.6 | 234 | 7.51 | 92.10 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising fall_constraint (D=1,SE=1) governing | 236.6 | 234 | 7.51 | 92.21 | yes | no | 7.33 | +0.18 | 7 | pass |
-| SI setup_rising fall_constraint (D=0,SE=1) | 144.5 | 11.6 | 41.56 | 53.26 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising fall_constraint (D=1,SE=1) governing | 144.5 | 11.6 | 41.56 | 53.28 | yes | no | 41.90 | -0.34 | 5 | pass |
-| SI setup_rising fall_constraint (D=0,SE=1) | 15.3 | 17.2 | 13.47 | 55.28 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising fall_constraint (D=1,SE=1) governing | 15.3 | 17.2 | 13.47 | 55.30 | yes | no | 13.47 | +0.00 | 5 | pass |
+| SI setup_rising fall_constraint (D=1,SE=1) governing | 236.6 | 234 | 7.51 | 92.21 | yes | no | 7.35 | +0.16 | 8 | pass |
+| SI setup_rising fall_constraint (D=0,SE=1) | 144.5 | 11.6 | 41.60 | 53.26 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising fall_constraint (D=1,SE=1) governing | 144.5 | 11.6 | 41.60 | 53.28 | yes | no | 41.95 | -0.35 | 6 | pass |
+| SI setup_rising fall_constraint (D=0,SE=1) | 15.3 | 17.2 | 13.46 | 55.28 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising fall_constraint (D=1,SE=1) governing | 15.3 | 17.2 | 13.46 | 55.30 | yes | no | 13.51 | -0.05 | 6 | pass |
 | SI setup_rising fall_constraint (D=0,SE=1) | 6.8 | 29.7 | 6.41 | 59.42 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising fall_constraint (D=1,SE=1) governing | 6.8 | 29.7 | 6.41 | 59.45 | yes | no | 6.14 | +0.27 | 6 | pass |
+| SI setup_rising fall_constraint (D=1,SE=1) governing | 6.8 | 29.7 | 6.41 | 59.45 | yes | no | 6.13 | +0.28 | 7 | pass |
 | SI setup_rising fall_constraint (D=0,SE=1) | 54.4 | 214.1 | -14.01 | 89.96 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising fall_constraint (D=1,SE=1) governing | 54.4 | 214.1 | -14.01 | 90.06 | yes | no | -14.68 | +0.68 | 8 | pass |
+| SI setup_rising fall_constraint (D=1,SE=1) governing | 54.4 | 214.1 | -14.01 | 90.06 | yes | no | -14.68 | +0.67 | 7 | pass |
 | SI setup_rising fall_constraint (D=0,SE=1) | 56.9 | 11.7 | 26.25 | 53.29 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
 | SI setup_rising fall_constraint (D=1,SE=1) governing | 56.9 | 11.7 | 26.25 | 53.32 | yes | no | 26.64 | -0.39 | 5 | pass |
-| SI setup_rising fall_constraint (D=0,SE=1) | 32.9 | 132.7 | -8.34 | 79.75 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising fall_constraint (D=1,SE=1) governing | 32.9 | 132.7 | -8.34 | 79.82 | yes | no | -8.86 | +0.52 | 7 | pass |
-| SI setup_rising fall_constraint (D=0,SE=1) | 8.1 | 6.8 | 15.68 | 51.52 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI setup_rising fall_constraint (D=1,SE=1) governing | 8.1 | 6.8 | 15.68 | 51.55 | yes | no | 15.73 | -0.05 | 6 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 273.4 | 274.4 | -14.91 | 96.16 | yes | no | -14.81 | -0.10 | 5 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 273.4 | 274.4 | -14.91 | 96.28 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 57.5 | 26.9 | -14.00 | 58.55 | yes | no | -14.00 | +0.00 | 5 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 57.5 | 26.9 | -14.00 | 58.58 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 6.8 | 55.5 | -2.37 | 66.15 | yes | no | -2.23 | -0.14 | 6 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 6.8 | 55.5 | -2.37 | 66.19 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 272.1 | 64.1 | -27.21 | 68.02 | yes | no | -27.28 | +0.07 | 6 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 272.1 | 64.1 | -27.21 | 68.06 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 147.8 | 35.6 | -21.96 | 61.15 | yes | no | -21.96 | +0.00 | 5 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 147.8 | 35.6 | -21.96 | 61.18 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 245.3 | 138.9 | -19.61 | 80.63 | yes | no | -19.74 | +0.12 | 7 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 245.3 | 138.9 | -19.61 | 80.70 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 63.1 | 58.8 | -11.15 | 66.88 | yes | no | -11.05 | -0.10 | 5 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 63.1 | 58.8 | -11.15 | 66.92 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising rise_constraint (D=0,SE=1) governing | 14 | 14.6 | -8.64 | 54.35 | yes | no | -8.54 | -0.10 | 5 | pass |
-| SI hold_rising rise_constraint (D=1,SE=1) | 14 | 14.6 | -8.64 | 54.37 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 216.7 | 204.4 | 22.50 | 89.47 | yes | no | 23.16 | -0.66 | 5 | pass |
-| SI hold_rising fall_constraint (D=1,SE=1) | 216.7 | 204.4 | 22.50 | 89.47 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 26.6 | 30.7 | 9.44 | 59.46 | yes | no | 9.58 | -0.13 | 6 | pass |
-| SI hold_rising fall_constraint (D=1,SE=1) | 26.6 | 30.7 | 9.44 | 59.47 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 5.9 | 236.5 | 43.19 | 93.12 | yes | no | 43.90 | -0.71 | 7 | pass |
-| SI hold_rising fall_constraint (D=1,SE=1) | 5.9 | 236.5 | 43.19 | 93.12 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 7.4 | 8 | 6.47 | 51.57 | yes | no | 6.40 | +0.07 | 7 | pass |
-| SI hold_rising fall_constraint (D=1,SE=1) | 7.4 | 8 | 6.47 | 51.60 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 128.6 | 98 | 13.60 | 74.48 | yes | no | 13.91 | -0.31 | 5 | pass |
-| SI hold_rising fall_constraint (D=1,SE=1) | 128.6 | 98 | 13.60 | 74.47 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 13 | 134.6 | 30.69 | 80.30 | yes | no | 31.04 | -0.35 | 7 | pass |
+| SI setup_rising fall_constraint (D=0,SE=1) | 32.9 | 132.7 | -8.36 | 79.75 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising fall_constraint (D=1,SE=1) governing | 32.9 | 132.7 | -8.36 | 79.82 | yes | no | -8.89 | +0.53 | 7 | pass |
+| SI setup_rising fall_constraint (D=0,SE=1) | 8.1 | 6.8 | 15.71 | 51.52 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI setup_rising fall_constraint (D=1,SE=1) governing | 8.1 | 6.8 | 15.71 | 51.55 | yes | no | 15.70 | +0.00 | 5 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 273.4 | 274.4 | -14.94 | 96.16 | yes | no | -14.87 | -0.07 | 5 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 273.4 | 274.4 | -14.94 | 96.28 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 57.5 | 26.9 | -13.98 | 58.55 | yes | no | -13.99 | +0.01 | 7 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 57.5 | 26.9 | -13.98 | 58.58 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 6.8 | 55.5 | -2.36 | 66.15 | yes | no | -2.27 | -0.09 | 5 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 6.8 | 55.5 | -2.36 | 66.19 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 272.1 | 64.1 | -27.19 | 68.02 | yes | no | -27.30 | +0.11 | 7 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 272.1 | 64.1 | -27.19 | 68.06 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 147.8 | 35.6 | -21.95 | 61.15 | yes | no | -21.97 | +0.01 | 7 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 147.8 | 35.6 | -21.95 | 61.18 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 245.3 | 138.9 | -19.64 | 80.63 | yes | no | -19.72 | +0.09 | 8 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 245.3 | 138.9 | -19.64 | 80.70 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 63.1 | 58.8 | -11.14 | 66.88 | yes | no | -11.09 | -0.05 | 5 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 63.1 | 58.8 | -11.14 | 66.92 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising rise_constraint (D=0,SE=1) governing | 14 | 14.6 | -8.66 | 54.35 | yes | no | -8.61 | -0.05 | 4 | pass |
+| SI hold_rising rise_constraint (D=1,SE=1) | 14 | 14.6 | -8.66 | 54.37 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 216.7 | 204.4 | 22.54 | 89.47 | yes | no | 23.21 | -0.68 | 6 | pass |
+| SI hold_rising fall_constraint (D=1,SE=1) | 216.7 | 204.4 | 22.54 | 89.47 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 26.6 | 30.7 | 9.45 | 59.46 | yes | no | 9.54 | -0.09 | 8 | pass |
+| SI hold_rising fall_constraint (D=1,SE=1) | 26.6 | 30.7 | 9.45 | 59.47 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 5.9 | 236.5 | 43.18 | 93.12 | yes | no | 43.90 | -0.72 | 8 | pass |
+| SI hold_rising fall_constraint (D=1,SE=1) | 5.9 | 236.5 | 43.18 | 93.12 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 7.4 | 8 | 6.46 | 51.57 | yes | no | 6.37 | +0.10 | 7 | pass |
+| SI hold_rising fall_constraint (D=1,SE=1) | 7.4 | 8 | 6.46 | 51.60 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 128.6 | 98 | 13.61 | 74.48 | yes | no | 13.98 | -0.37 | 7 | pass |
+| SI hold_rising fall_constraint (D=1,SE=1) | 128.6 | 98 | 13.61 | 74.47 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 13 | 134.6 | 30.69 | 80.30 | yes | no | 31.05 | -0.36 | 6 | pass |
 | SI hold_rising fall_constraint (D=1,SE=1) | 13 | 134.6 | 30.69 | 80.30 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 64.3 | 8.5 | -2.52 | 51.75 | yes | no | -2.76 | +0.24 | 7 | pass |
-| SI hold_rising fall_constraint (D=1,SE=1) | 64.3 | 8.5 | -2.52 | 51.79 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SI hold_rising fall_constraint (D=0,SE=1) governing | 54.6 | 7.4 | -1.82 | 51.35 | yes | no | -2.05 | +0.23 | 7 | pass |
-| SI hold_rising fall_constraint (D=1,SE=1) | 54.6 | 7.4 | -1.82 | 51.39 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 194 | 263.2 | 18.03 | 95.96 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 194 | 263.2 | 18.03 | 95.19 | yes | no | 17.53 | +0.50 | 9 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 50.6 | 123 | 12.61 | 78.55 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 50.6 | 123 | 12.61 | 78.39 | yes | no | 11.07 | +1.55 | 7 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 56 | 18.2 | 37.51 | 55.29 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 56 | 18.2 | 37.51 | 55.66 | yes | no | 37.94 | -0.43 | 6 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 189.1 | 147.3 | 30.47 | 82.13 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 189.1 | 147.3 | 30.47 | 81.86 | yes | no | 30.76 | -0.29 | 7 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) governing | 6.4 | 219.7 | -1.95 | 91.25 | yes | no | -2.24 | +0.29 | 7 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) | 6.4 | 219.7 | -1.95 | 90.67 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 64.3 | 8.5 | -2.48 | 51.75 | yes | no | -2.76 | +0.27 | 8 | pass |
+| SI hold_rising fall_constraint (D=1,SE=1) | 64.3 | 8.5 | -2.48 | 51.79 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SI hold_rising fall_constraint (D=0,SE=1) governing | 54.6 | 7.4 | -1.77 | 51.35 | yes | no | -2.05 | +0.27 | 8 | pass |
+| SI hold_rising fall_constraint (D=1,SE=1) | 54.6 | 7.4 | -1.77 | 51.39 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 194 | 263.2 | 18.04 | 95.96 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 194 | 263.2 | 18.04 | 95.19 | yes | no | 17.48 | +0.55 | 10 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 50.6 | 123 | 12.60 | 78.55 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 50.6 | 123 | 12.60 | 78.39 | yes | no | 11.12 | +1.49 | 7 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 56 | 18.2 | 37.55 | 55.29 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 56 | 18.2 | 37.55 | 55.66 | yes | no | 37.90 | -0.35 | 5 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 189.1 | 147.3 | 30.50 | 82.13 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 189.1 | 147.3 | 30.50 | 81.86 | yes | no | 30.77 | -0.27 | 9 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) governing | 6.4 | 219.7 | -1.92 | 91.25 | yes | no | -2.28 | +0.36 | 8 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) | 6.4 | 219.7 | -1.92 | 90.67 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
 | SE setup_rising rise_constraint (D=0,SI=1) | 112.9 | 96.3 | 28.24 | 74.18 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 112.9 | 96.3 | 28.24 | 74.12 | yes | no | 28.39 | -0.16 | 7 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) governing | 6.7 | 230.9 | -2.35 | 92.50 | yes | no | -2.64 | +0.30 | 7 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) | 6.7 | 230.9 | -2.35 | 91.88 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 138.4 | 134.7 | 25.92 | 80.32 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 138.4 | 134.7 | 25.92 | 80.10 | yes | no | 25.83 | +0.09 | 7 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 228.9 | 273 | 59.28 | 96.14 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 228.9 | 273 | 59.28 | 96.97 | yes | no | 59.99 | -0.71 | 9 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 239.2 | 23.7 | 77.71 | 57.54 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 239.2 | 23.7 | 77.71 | 57.28 | yes | no | 78.40 | -0.69 | 6 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 144.6 | 26.9 | 64.81 | 58.58 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 144.6 | 26.9 | 64.81 | 58.34 | yes | no | 64.84 | -0.03 | 7 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 51.1 | 61.9 | 41.08 | 67.59 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 51.1 | 61.9 | 41.08 | 67.54 | yes | no | 41.08 | +0.00 | 6 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 8.1 | 238.7 | 17.63 | 92.70 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 8.1 | 238.7 | 17.63 | 93.37 | yes | no | 17.33 | +0.30 | 7 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 112.9 | 96.3 | 28.24 | 74.12 | yes | no | 28.36 | -0.12 | 8 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) governing | 6.7 | 230.9 | -2.32 | 92.50 | yes | no | -2.63 | +0.31 | 9 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) | 6.7 | 230.9 | -2.32 | 91.88 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 138.4 | 134.7 | 25.93 | 80.32 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 138.4 | 134.7 | 25.93 | 80.10 | yes | no | 25.84 | +0.08 | 9 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 228.9 | 273 | 59.30 | 96.14 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 228.9 | 273 | 59.30 | 96.97 | yes | no | 59.98 | -0.69 | 9 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 239.2 | 23.7 | 77.73 | 57.54 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 239.2 | 23.7 | 77.73 | 57.28 | yes | no | 78.41 | -0.68 | 8 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 144.6 | 26.9 | 64.83 | 58.58 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 144.6 | 26.9 | 64.83 | 58.34 | yes | no | 64.81 | +0.02 | 8 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 51.1 | 61.9 | 41.10 | 67.59 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 51.1 | 61.9 | 41.10 | 67.54 | yes | no | 41.07 | +0.03 | 6 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 8.1 | 238.7 | 17.67 | 92.70 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 8.1 | 238.7 | 17.67 | 93.37 | yes | no | 17.30 | +0.37 | 8 | pass |
 | SE setup_rising fall_constraint (D=0,SI=1) | 62.1 | 147.7 | 37.85 | 81.92 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 62.1 | 147.7 | 37.85 | 82.21 | yes | no | 38.09 | -0.25 | 7 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 15.7 | 133.1 | 24.96 | 79.87 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 15.7 | 133.1 | 24.96 | 80.10 | yes | no | 24.73 | +0.24 | 7 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 13.9 | 57.5 | 29.81 | 66.63 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 13.9 | 57.5 | 29.81 | 66.55 | yes | no | 29.44 | +0.37 | 9 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) governing | 247.3 | 255.9 | -9.33 | 94.46 | yes | no | -11.09 | +1.76 | 7 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) | 247.3 | 255.9 | -9.33 | 95.21 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) | 24.6 | 33.3 | -5.43 | 60.52 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 24.6 | 33.3 | -5.43 | 60.31 | yes | no | -5.65 | +0.22 | 7 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) | 145.3 | 207.8 | -4.66 | 89.35 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 145.3 | 207.8 | -4.66 | 89.89 | yes | no | -5.18 | +0.52 | 7 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) | 31.5 | 72.7 | 0.62 | 69.80 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 31.5 | 72.7 | 0.62 | 69.81 | yes | no | 0.64 | -0.02 | 7 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) | 32.9 | 217.6 | 17.78 | 90.44 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 32.9 | 217.6 | 17.78 | 91.02 | yes | no | 18.33 | -0.55 | 7 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) governing | 243.4 | 46.8 | -23.11 | 64.14 | yes | no | -23.31 | +0.20 | 6 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) | 243.4 | 46.8 | -23.11 | 63.99 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) governing | 131.7 | 18.1 | -20.30 | 55.62 | yes | no | -20.46 | +0.16 | 7 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) | 131.7 | 18.1 | -20.30 | 55.34 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) governing | 200.9 | 11.5 | -26.42 | 53.25 | yes | no | -26.74 | +0.33 | 7 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) | 200.9 | 11.5 | -26.42 | 52.94 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 274.4 | 224.7 | 21.68 | 91.81 | yes | no | 22.55 | -0.87 | 6 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 274.4 | 224.7 | 21.68 | 91.22 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 222.9 | 231.4 | 24.55 | 92.56 | yes | no | 25.27 | -0.72 | 5 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 62.1 | 147.7 | 37.85 | 82.21 | yes | no | 38.13 | -0.28 | 7 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 15.7 | 133.1 | 24.98 | 79.87 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 15.7 | 133.1 | 24.98 | 80.10 | yes | no | 24.79 | +0.20 | 8 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 13.9 | 57.5 | 29.85 | 66.63 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 13.9 | 57.5 | 29.85 | 66.55 | yes | no | 29.42 | +0.43 | 10 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) governing | 247.3 | 255.9 | -9.37 | 94.46 | yes | no | -11.14 | +1.77 | 7 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) | 247.3 | 255.9 | -9.37 | 95.21 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) | 24.6 | 33.3 | -5.45 | 60.52 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 24.6 | 33.3 | -5.45 | 60.31 | yes | no | -5.67 | +0.22 | 8 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) | 145.3 | 207.8 | -4.69 | 89.35 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 145.3 | 207.8 | -4.69 | 89.89 | yes | no | -5.22 | +0.53 | 7 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) | 31.5 | 72.7 | 0.65 | 69.80 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 31.5 | 72.7 | 0.65 | 69.81 | yes | no | 0.59 | +0.06 | 8 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) | 32.9 | 217.6 | 17.81 | 90.44 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 32.9 | 217.6 | 17.81 | 91.02 | yes | no | 18.34 | -0.53 | 7 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) governing | 243.4 | 46.8 | -23.09 | 64.14 | yes | no | -23.36 | +0.27 | 8 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) | 243.4 | 46.8 | -23.09 | 63.99 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) governing | 131.7 | 18.1 | -20.32 | 55.62 | yes | no | -20.43 | +0.11 | 8 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) | 131.7 | 18.1 | -20.32 | 55.34 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) governing | 200.9 | 11.5 | -26.41 | 53.25 | yes | no | -26.70 | +0.30 | 7 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) | 200.9 | 11.5 | -26.41 | 52.94 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 274.4 | 224.7 | 21.69 | 91.81 | yes | no | 22.52 | -0.84 | 5 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 274.4 | 224.7 | 21.69 | 91.22 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 222.9 | 231.4 | 24.55 | 92.56 | yes | no | 25.29 | -0.74 | 5 | pass |
 | SE hold_rising fall_constraint (D=1,SI=0) | 222.9 | 231.4 | 24.55 | 91.93 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 261.2 | 56.8 | -1.30 | 66.34 | yes | no | -1.32 | +0.02 | 6 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 261.2 | 56.8 | -1.30 | 66.48 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 208.7 | 55.1 | 0.83 | 65.95 | yes | no | 0.80 | +0.02 | 6 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 208.7 | 55.1 | 0.83 | 66.10 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 63.5 | 70.7 | 14.24 | 69.36 | yes | no | 14.27 | -0.02 | 7 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 63.5 | 70.7 | 14.24 | 69.41 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 6.9 | 212.9 | 41.93 | 90.47 | yes | no | 42.66 | -0.72 | 7 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 261.2 | 56.8 | -1.29 | 66.34 | yes | no | -1.35 | +0.06 | 5 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 261.2 | 56.8 | -1.29 | 66.48 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 208.7 | 55.1 | 0.82 | 65.95 | yes | no | 0.77 | +0.05 | 5 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 208.7 | 55.1 | 0.82 | 66.10 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 63.5 | 70.7 | 14.28 | 69.36 | yes | no | 14.28 | -0.01 | 8 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 63.5 | 70.7 | 14.28 | 69.41 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 6.9 | 212.9 | 41.93 | 90.47 | yes | no | 42.66 | -0.73 | 8 | pass |
 | SE hold_rising fall_constraint (D=1,SI=0) | 6.9 | 212.9 | 41.93 | 89.92 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 27.9 | 72.1 | 19.24 | 69.64 | yes | no | 19.29 | -0.04 | 6 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 27.9 | 72.1 | 19.24 | 69.69 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 5.8 | 73.7 | 25.44 | 69.97 | yes | no | 25.60 | -0.16 | 7 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 5.8 | 73.7 | 25.44 | 70.00 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 27.9 | 72.1 | 19.27 | 69.64 | yes | no | 19.26 | +0.01 | 8 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 27.9 | 72.1 | 19.27 | 69.69 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 5.8 | 73.7 | 25.43 | 69.97 | yes | no | 25.61 | -0.19 | 8 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 5.8 | 73.7 | 25.43 | 70.00 | yes | yes | not searched, its complement does not govern | - | 2 | pass |

@@ -11,7 +11,7 @@ The supply column is the power from the source currents of this check's own solv
 
 ## DFFHQNx1_ASAP7_75t_R at ff
 
-Leakage written by characterisation run a190c4371f9e; holds of check run 8476ab19e48f. Verdict: PASS.
+Leakage written by characterisation run daf913fa1ad2; holds of check run 8476ab19e48f. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -26,13 +26,13 @@ Leakage written by characterisation run a190c4371f9e; holds of check run 8476ab1
 
 Runs of this cell's check, in ngspice seconds (a failed run's time is not known and is counted as failed alone):
 
-- held.sp: 16 runs, 440.0 s
-- leakage.sp: 8 runs, 23.2 s
+- held.sp: 16 runs, 337.8 s
+- leakage.sp: 8 runs, 19.8 s
 - rest.sp: 27 runs, 0.7 s, 5 failed
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run 410e3798ed05; holds of check run 772af84a5f2b. Verdict: PASS.
+Leakage written by characterisation run 4d9303827d73; holds of check run 772af84a5f2b. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -53,7 +53,7 @@ Runs of this cell's check, in ngspice seconds (a failed run's time is not known 
 
 ## DFFHQNx1_ASAP7_75t_R at ss
 
-Leakage written by characterisation run 68c6c4b73752; holds of check run d8fc02b1b7ce. Verdict: PASS.
+Leakage written by characterisation run 37f79a8ab365; holds of check run d8fc02b1b7ce. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -68,13 +68,13 @@ Leakage written by characterisation run 68c6c4b73752; holds of check run d8fc02b
 
 Runs of this cell's check, in ngspice seconds (a failed run's time is not known and is counted as failed alone):
 
-- held.sp: 16 runs, 7.7 s
-- leakage.sp: 8 runs, 56.5 s
-- rest.sp: 32 runs, 1.0 s
+- held.sp: 16 runs, 5.9 s
+- leakage.sp: 8 runs, 40.2 s
+- rest.sp: 32 runs, 0.8 s
 
 ## DFFHQx4_ASAP7_75t_R at tt
 
-Leakage written by characterisation run ea6114f37cd4; holds of check run 9728329376bc. Verdict: PASS.
+Leakage written by characterisation run 7d2e7931ae9e; holds of check run 9728329376bc. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -95,7 +95,7 @@ Runs of this cell's check, in ngspice seconds (a failed run's time is not known 
 
 ## SDFHx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run fec9b8599fcc; holds of check run 28efc482e38d. Verdict: PASS.
+Leakage written by characterisation run 2fec261d1fdc; holds of check run 28efc482e38d. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|

@@ -5,115 +5,115 @@ Each minimum pulse-width table that a cell description names is interpolated lin
 
 ## 1. DFFHQNx1_ASAP7_75t_R at ff
 
-The tables were written by characterisation run a190c4371f9e, and the direct runs are check run f80557ea10d5 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run daf913fa1ad2, and the direct runs are check run cffe670d2834 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
-| CLK min_pulse_width when !D rise_constraint | 184.9 | 42.32 | yes | no | 42.76 | -0.44 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 207.2 | 43.70 | yes | no | 44.32 | -0.62 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 115.3 | 36.02 | yes | no | 36.52 | -0.50 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 6.1 | 20.05 | yes | no | 20.05 | +0.00 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 272.3 | 61.35 | yes | no | 61.85 | -0.50 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 65.6 | 33.00 | yes | no | 33.31 | -0.31 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 275.5 | 61.71 | yes | no | 62.21 | -0.50 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 69.9 | 33.95 | yes | no | 34.20 | -0.25 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 184.9 | 42.32 | yes | no | 42.74 | -0.42 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 207.2 | 43.69 | yes | no | 44.40 | -0.71 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 115.3 | 36.05 | yes | no | 36.57 | -0.51 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 6.1 | 20.06 | yes | no | 20.11 | -0.05 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 272.3 | 61.31 | yes | no | 61.83 | -0.51 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 65.6 | 32.98 | yes | no | 33.31 | -0.33 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 275.5 | 61.67 | yes | no | 62.19 | -0.51 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 69.9 | 33.94 | yes | no | 34.27 | -0.33 | 7 | pass |
 | CLK min_pulse_width when D rise_constraint | 294.4 | 59.26 | yes | no | 59.64 | -0.38 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 228.4 | 54.08 | yes | no | 54.90 | -0.81 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 110.3 | 42.27 | yes | no | 42.83 | -0.56 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 36.7 | 30.36 | yes | no | 30.36 | -0.00 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 216.5 | 53.86 | yes | no | 54.55 | -0.69 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 24.4 | 20.71 | yes | no | 20.96 | -0.25 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 67.3 | 32.02 | yes | no | 32.40 | -0.38 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 8.2 | 14.17 | yes | no | 14.11 | +0.06 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 228.4 | 54.06 | yes | no | 54.97 | -0.90 | 9 | pass |
+| CLK min_pulse_width when D rise_constraint | 110.3 | 42.28 | yes | no | 42.83 | -0.55 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 36.7 | 30.40 | yes | no | 30.37 | +0.03 | 7 | pass |
+| CLK min_pulse_width when D fall_constraint | 216.5 | 53.84 | yes | no | 54.52 | -0.68 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 24.4 | 20.75 | yes | no | 20.91 | -0.17 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 67.3 | 32.03 | yes | no | 32.35 | -0.32 | 9 | pass |
+| CLK min_pulse_width when D fall_constraint | 8.2 | 14.17 | yes | no | 14.14 | +0.03 | 7 | pass |
 
 ## 2. DFFHQNx1_ASAP7_75t_R at tt
 
-The tables were written by characterisation run 410e3798ed05, and the direct runs are check run 258cbff008f6 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run 4d9303827d73, and the direct runs are check run c2697aecbab4 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
-| CLK min_pulse_width when !D rise_constraint | 184.9 | 62.71 | yes | no | 63.33 | -0.63 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 207.2 | 65.44 | yes | no | 66.38 | -0.94 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 115.3 | 51.35 | yes | no | 52.10 | -0.75 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 6.1 | 27.13 | yes | no | 27.13 | +0.00 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 272.3 | 79.50 | yes | no | 80.31 | -0.81 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 65.6 | 43.70 | yes | no | 44.20 | -0.50 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 275.5 | 79.93 | yes | no | 80.68 | -0.75 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 69.9 | 44.98 | yes | no | 45.36 | -0.38 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 294.4 | 88.48 | yes | no | 89.04 | -0.56 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 228.4 | 78.98 | yes | no | 80.10 | -1.12 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 110.3 | 58.66 | yes | no | 59.29 | -0.62 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 36.7 | 41.41 | yes | no | 41.35 | +0.06 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 216.5 | 70.22 | yes | no | 71.22 | -1.00 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 24.4 | 26.91 | yes | no | 27.16 | -0.25 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 67.3 | 42.10 | yes | no | 42.60 | -0.50 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 8.2 | 19.48 | yes | no | 19.42 | +0.06 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 184.9 | 62.70 | yes | no | 63.33 | -0.63 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 207.2 | 65.43 | yes | no | 66.40 | -0.98 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 115.3 | 51.38 | yes | no | 52.12 | -0.74 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 6.1 | 27.12 | yes | no | 27.17 | -0.05 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 272.3 | 79.47 | yes | no | 80.28 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 65.6 | 43.70 | yes | no | 44.22 | -0.51 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 275.5 | 79.91 | yes | no | 80.71 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 69.9 | 44.98 | yes | no | 45.40 | -0.42 | 7 | pass |
+| CLK min_pulse_width when D rise_constraint | 294.4 | 88.48 | yes | no | 89.04 | -0.55 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 228.4 | 78.99 | yes | no | 80.15 | -1.17 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 110.3 | 58.67 | yes | no | 59.27 | -0.60 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 36.7 | 41.42 | yes | no | 41.38 | +0.03 | 7 | pass |
+| CLK min_pulse_width when D fall_constraint | 216.5 | 70.18 | yes | no | 71.25 | -1.07 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 24.4 | 26.92 | yes | no | 27.16 | -0.24 | 9 | pass |
+| CLK min_pulse_width when D fall_constraint | 67.3 | 42.13 | yes | no | 42.64 | -0.51 | 7 | pass |
+| CLK min_pulse_width when D fall_constraint | 8.2 | 19.47 | yes | no | 19.43 | +0.05 | 8 | pass |
 
 ## 3. DFFHQNx1_ASAP7_75t_R at ss
 
-The tables were written by characterisation run 68c6c4b73752, and the direct runs are check run d243e07c48a5 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run 37f79a8ab365, and the direct runs are check run 625342ed1d62 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
-| CLK min_pulse_width when !D rise_constraint | 184.9 | 88.18 | yes | no | 88.99 | -0.81 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 207.2 | 92.60 | yes | no | 93.85 | -1.25 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 115.3 | 70.85 | yes | no | 71.66 | -0.81 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 6.1 | 39.66 | yes | no | 39.66 | +0.00 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 272.3 | 95.80 | yes | no | 96.86 | -1.06 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 65.6 | 56.67 | yes | no | 57.17 | -0.50 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 275.5 | 96.25 | yes | no | 97.25 | -1.00 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 69.9 | 58.15 | yes | no | 58.52 | -0.38 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 294.4 | 124.94 | yes | no | 125.63 | -0.69 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 228.4 | 110.32 | yes | no | 111.76 | -1.44 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 110.3 | 81.10 | yes | no | 81.42 | -0.31 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 36.7 | 60.39 | yes | no | 60.27 | +0.12 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 216.5 | 84.52 | yes | no | 85.95 | -1.44 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 24.4 | 35.81 | yes | no | 35.75 | +0.06 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 67.3 | 53.30 | yes | no | 53.87 | -0.56 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 8.2 | 29.51 | yes | no | 29.38 | +0.12 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 184.9 | 88.22 | yes | no | 89.02 | -0.81 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 207.2 | 92.63 | yes | no | 93.80 | -1.17 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 115.3 | 70.86 | yes | no | 71.67 | -0.81 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 6.1 | 39.65 | yes | no | 39.65 | +0.01 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 272.3 | 95.76 | yes | no | 96.92 | -1.17 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 65.6 | 56.68 | yes | no | 57.19 | -0.51 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 275.5 | 96.21 | yes | no | 97.28 | -1.07 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 69.9 | 58.15 | yes | no | 58.53 | -0.38 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 294.4 | 124.98 | yes | no | 125.69 | -0.71 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 228.4 | 110.35 | yes | no | 111.73 | -1.38 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 110.3 | 81.12 | yes | no | 81.48 | -0.36 | 9 | pass |
+| CLK min_pulse_width when D rise_constraint | 36.7 | 60.40 | yes | no | 60.23 | +0.17 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 216.5 | 84.54 | yes | no | 85.97 | -1.44 | 7 | pass |
+| CLK min_pulse_width when D fall_constraint | 24.4 | 35.83 | yes | no | 35.83 | +0.01 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 67.3 | 53.31 | yes | no | 53.86 | -0.55 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 8.2 | 29.47 | yes | no | 29.42 | +0.05 | 8 | pass |
 
 ## 4. DFFHQx4_ASAP7_75t_R at tt
 
-The tables were written by characterisation run ea6114f37cd4, and the direct runs are check run 276bbffebe2a (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run 7d2e7931ae9e, and the direct runs are check run 92e0b3b138f7 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
-| CLK min_pulse_width when !D rise_constraint | 184.9 | 64.40 | yes | no | 64.96 | -0.56 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 207.2 | 67.14 | yes | no | 68.01 | -0.88 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 115.3 | 53.16 | yes | no | 53.85 | -0.69 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 6.1 | 33.95 | yes | no | 33.95 | +0.00 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 272.3 | 79.43 | yes | no | 80.30 | -0.88 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 65.6 | 43.74 | yes | no | 44.24 | -0.50 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 275.5 | 79.86 | yes | no | 80.67 | -0.81 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 69.9 | 45.02 | yes | no | 45.39 | -0.38 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 294.4 | 92.90 | yes | no | 93.40 | -0.50 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 228.4 | 83.34 | yes | no | 84.40 | -1.06 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 110.3 | 64.25 | yes | no | 64.25 | +0.00 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 36.7 | 51.92 | yes | no | 51.92 | +0.00 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 216.5 | 70.48 | yes | no | 71.54 | -1.06 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 24.4 | 26.95 | yes | no | 27.20 | -0.25 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 67.3 | 42.21 | yes | no | 42.65 | -0.44 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 8.2 | 19.60 | yes | no | 19.53 | +0.06 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 184.9 | 64.40 | yes | no | 64.95 | -0.55 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 207.2 | 67.15 | yes | no | 68.04 | -0.89 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 115.3 | 53.16 | yes | no | 53.84 | -0.68 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 6.1 | 33.95 | yes | no | 34.00 | -0.05 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 272.3 | 79.47 | yes | no | 80.27 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 65.6 | 43.75 | yes | no | 44.26 | -0.51 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 275.5 | 79.90 | yes | no | 80.70 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 69.9 | 45.04 | yes | no | 45.46 | -0.42 | 7 | pass |
+| CLK min_pulse_width when D rise_constraint | 294.4 | 92.89 | yes | no | 93.39 | -0.50 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 228.4 | 83.34 | yes | no | 84.41 | -1.07 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 110.3 | 64.26 | yes | no | 64.25 | +0.01 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 36.7 | 51.93 | yes | no | 51.92 | +0.01 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 216.5 | 70.50 | yes | no | 71.57 | -1.07 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 24.4 | 26.96 | yes | no | 27.21 | -0.24 | 9 | pass |
+| CLK min_pulse_width when D fall_constraint | 67.3 | 42.21 | yes | no | 42.72 | -0.51 | 7 | pass |
+| CLK min_pulse_width when D fall_constraint | 8.2 | 19.61 | yes | no | 19.58 | +0.03 | 7 | pass |
 
 ## 5. SDFHx1_ASAP7_75t_R at tt
 
-The tables were written by characterisation run fec9b8599fcc, and the direct runs are check run 69660ee50cb2 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run 2fec261d1fdc, and the direct runs are check run 662ee0bf0f58 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
-| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 184.9 | 63.87 | yes | no | 64.50 | -0.62 | 8 | pass |
-| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 207.2 | 66.66 | yes | no | 67.59 | -0.94 | 8 | pass |
-| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 115.3 | 52.35 | yes | no | 53.10 | -0.75 | 8 | pass |
-| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 6.1 | 27.88 | yes | no | 27.82 | +0.06 | 8 | pass |
-| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 272.3 | 81.32 | yes | no | 82.14 | -0.81 | 8 | pass |
-| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 65.6 | 44.66 | yes | no | 45.10 | -0.44 | 8 | pass |
-| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 275.5 | 81.77 | yes | no | 82.58 | -0.81 | 8 | pass |
-| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 69.9 | 45.98 | yes | no | 46.35 | -0.38 | 8 | pass |
+| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 184.9 | 63.91 | yes | no | 64.52 | -0.61 | 8 | pass |
+| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 207.2 | 66.69 | yes | no | 67.59 | -0.90 | 8 | pass |
+| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 115.3 | 52.35 | yes | no | 53.09 | -0.74 | 7 | pass |
+| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 6.1 | 27.83 | yes | no | 27.88 | -0.05 | 7 | pass |
+| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 272.3 | 81.32 | yes | no | 82.12 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 65.6 | 44.70 | yes | no | 45.16 | -0.46 | 8 | pass |
+| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 275.5 | 81.76 | yes | no | 82.57 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 69.9 | 46.00 | yes | no | 46.34 | -0.33 | 7 | pass |
 | CLK min_pulse_width when D & !SI & !SE rise_constraint | 294.4 | 90.27 | yes | no | 90.83 | -0.56 | 8 | pass |
-| CLK min_pulse_width when D & !SI & !SE rise_constraint | 228.4 | 80.55 | yes | no | 81.74 | -1.19 | 8 | pass |
-| CLK min_pulse_width when D & !SI & !SE rise_constraint | 110.3 | 59.86 | yes | no | 60.49 | -0.62 | 8 | pass |
-| CLK min_pulse_width when D & !SI & !SE rise_constraint | 36.7 | 42.52 | yes | no | 42.46 | +0.06 | 8 | pass |
-| CLK min_pulse_width when D & !SI & !SE fall_constraint | 216.5 | 74.05 | yes | no | 75.05 | -1.00 | 8 | pass |
-| CLK min_pulse_width when D & !SI & !SE fall_constraint | 24.4 | 34.09 | yes | no | 34.03 | +0.06 | 8 | pass |
-| CLK min_pulse_width when D & !SI & !SE fall_constraint | 67.3 | 48.51 | yes | no | 49.14 | -0.62 | 8 | pass |
-| CLK min_pulse_width when D & !SI & !SE fall_constraint | 8.2 | 29.46 | yes | no | 29.40 | +0.06 | 8 | pass |
+| CLK min_pulse_width when D & !SI & !SE rise_constraint | 228.4 | 80.55 | yes | no | 81.72 | -1.17 | 8 | pass |
+| CLK min_pulse_width when D & !SI & !SE rise_constraint | 110.3 | 59.86 | yes | no | 60.46 | -0.60 | 8 | pass |
+| CLK min_pulse_width when D & !SI & !SE rise_constraint | 36.7 | 42.51 | yes | no | 42.42 | +0.09 | 8 | pass |
+| CLK min_pulse_width when D & !SI & !SE fall_constraint | 216.5 | 74.10 | yes | no | 75.08 | -0.98 | 7 | pass |
+| CLK min_pulse_width when D & !SI & !SE fall_constraint | 24.4 | 34.10 | yes | no | 34.01 | +0.09 | 8 | pass |
+| CLK min_pulse_width when D & !SI & !SE fall_constraint | 67.3 | 48.52 | yes | no | 49.12 | -0.60 | 8 | pass |
+| CLK min_pulse_width when D & !SI & !SE fall_constraint | 8.2 | 29.48 | yes | no | 29.36 | +0.12 | 8 | pass |

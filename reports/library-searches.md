@@ -3,130 +3,130 @@
 
 Every pushout search of a model file, and every minimum pulse-width search, is recorded next to the values of its table, with its final bracket, the verdict of each end, every simulated probe and its count of runs. At each point the check requires a bracket of at most 0.1 ps whose passing end met the criterion and whose failing end missed it, both ends among the simulated probes, the passing end as the written value, and a count of runs equal to the probes and within the limit of 24 a point.
 
-## 1. DFFHQNx1_ASAP7_75t_R at ff, run a190c4371f9e
+## 1. DFFHQNx1_ASAP7_75t_R at ff, run daf913fa1ad2
 
-The model file build/model/ff/DFFHQNx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run a190c4371f9e. Its build ran 631 ngspice sessions and read 0 from the cache.
-
-The tables gave the figures below.
-
-| table | points | worst bracket (ps) | most runs | failed points |
-|---|---:|---:|---:|---:|
-| D setup_rising fall_constraint | 49 | 0.0967 | 18 | 0 |
-| D setup_rising rise_constraint | 49 | 0.1000 | 19 | 0 |
-| D hold_rising fall_constraint | 49 | 0.1000 | 20 | 0 |
-| D hold_rising rise_constraint | 49 | 0.1000 | 19 | 0 |
-| CLK min_pulse_width when !D fall_constraint | 7 | 0.0975 | 17 | 0 |
-| CLK min_pulse_width when !D rise_constraint | 7 | 0.0781 | 17 | 0 |
-| CLK min_pulse_width when D fall_constraint | 7 | 0.0986 | 17 | 0 |
-| CLK min_pulse_width when D rise_constraint | 7 | 0.0810 | 18 | 0 |
-
-Verdict: PASS.
-
-## 2. DFFHQNx1_ASAP7_75t_R at tt, run 410e3798ed05
-
-The model file build/model/tt/DFFHQNx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run 410e3798ed05. Its build ran 0 ngspice sessions and read 678 from the cache.
+The model file build/model/ff/DFFHQNx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run daf913fa1ad2. Its build ran 0 ngspice sessions and read 524 from the cache.
 
 The tables gave the figures below.
 
 | table | points | worst bracket (ps) | most runs | failed points |
 |---|---:|---:|---:|---:|
-| D setup_rising fall_constraint | 49 | 0.0970 | 18 | 0 |
+| D setup_rising fall_constraint | 49 | 0.1000 | 19 | 0 |
 | D setup_rising rise_constraint | 49 | 0.1000 | 20 | 0 |
-| D hold_rising fall_constraint | 49 | 0.1000 | 18 | 0 |
-| D hold_rising rise_constraint | 49 | 0.1000 | 19 | 0 |
-| CLK min_pulse_width when !D fall_constraint | 7 | 0.0977 | 18 | 0 |
-| CLK min_pulse_width when !D rise_constraint | 7 | 0.0850 | 18 | 0 |
-| CLK min_pulse_width when D fall_constraint | 7 | 0.0957 | 17 | 0 |
-| CLK min_pulse_width when D rise_constraint | 7 | 0.0791 | 19 | 0 |
+| D hold_rising fall_constraint | 49 | 0.1000 | 20 | 0 |
+| D hold_rising rise_constraint | 49 | 0.1000 | 21 | 0 |
+| CLK min_pulse_width when !D fall_constraint | 7 | 0.0984 | 17 | 0 |
+| CLK min_pulse_width when !D rise_constraint | 7 | 0.0969 | 17 | 0 |
+| CLK min_pulse_width when D fall_constraint | 7 | 0.0951 | 17 | 0 |
+| CLK min_pulse_width when D rise_constraint | 7 | 0.0906 | 19 | 0 |
 
 Verdict: PASS.
 
-## 3. DFFHQNx1_ASAP7_75t_R at ss, run 68c6c4b73752
+## 2. DFFHQNx1_ASAP7_75t_R at tt, run 4d9303827d73
 
-The model file build/model/ss/DFFHQNx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run 68c6c4b73752. Its build ran 696 ngspice sessions and read 0 from the cache.
+The model file build/model/tt/DFFHQNx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run 4d9303827d73. Its build ran 0 ngspice sessions and read 526 from the cache.
+
+The tables gave the figures below.
+
+| table | points | worst bracket (ps) | most runs | failed points |
+|---|---:|---:|---:|---:|
+| D setup_rising fall_constraint | 49 | 0.1000 | 19 | 0 |
+| D setup_rising rise_constraint | 49 | 0.1000 | 19 | 0 |
+| D hold_rising fall_constraint | 49 | 0.1000 | 19 | 0 |
+| D hold_rising rise_constraint | 49 | 0.1000 | 19 | 0 |
+| CLK min_pulse_width when !D fall_constraint | 7 | 0.0979 | 19 | 0 |
+| CLK min_pulse_width when !D rise_constraint | 7 | 0.0945 | 18 | 0 |
+| CLK min_pulse_width when D fall_constraint | 7 | 0.0969 | 18 | 0 |
+| CLK min_pulse_width when D rise_constraint | 7 | 0.0942 | 19 | 0 |
+
+Verdict: PASS.
+
+## 3. DFFHQNx1_ASAP7_75t_R at ss, run 37f79a8ab365
+
+The model file build/model/ss/DFFHQNx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run 37f79a8ab365. Its build ran 0 ngspice sessions and read 535 from the cache.
 
 The tables gave the figures below.
 
 | table | points | worst bracket (ps) | most runs | failed points |
 |---|---:|---:|---:|---:|
 | D setup_rising fall_constraint | 49 | 0.1000 | 21 | 0 |
-| D setup_rising rise_constraint | 49 | 0.0996 | 20 | 0 |
-| D hold_rising fall_constraint | 49 | 0.1000 | 19 | 0 |
-| D hold_rising rise_constraint | 49 | 0.0998 | 19 | 0 |
-| CLK min_pulse_width when !D fall_constraint | 7 | 0.0717 | 19 | 0 |
-| CLK min_pulse_width when !D rise_constraint | 7 | 0.0869 | 19 | 0 |
-| CLK min_pulse_width when D fall_constraint | 7 | 0.0781 | 18 | 0 |
-| CLK min_pulse_width when D rise_constraint | 7 | 0.0977 | 19 | 0 |
+| D setup_rising rise_constraint | 49 | 0.1000 | 21 | 0 |
+| D hold_rising fall_constraint | 49 | 0.1000 | 20 | 0 |
+| D hold_rising rise_constraint | 49 | 0.1000 | 22 | 0 |
+| CLK min_pulse_width when !D fall_constraint | 7 | 0.0906 | 18 | 0 |
+| CLK min_pulse_width when !D rise_constraint | 7 | 0.0910 | 19 | 0 |
+| CLK min_pulse_width when D fall_constraint | 7 | 0.0994 | 18 | 0 |
+| CLK min_pulse_width when D rise_constraint | 7 | 0.0969 | 19 | 0 |
 
 Verdict: PASS.
 
-## 4. DFFHQx4_ASAP7_75t_R at tt, run ea6114f37cd4
+## 4. DFFHQx4_ASAP7_75t_R at tt, run 7d2e7931ae9e
 
-The model file build/model/tt/DFFHQx4_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run ea6114f37cd4. Its build ran 0 ngspice sessions and read 697 from the cache.
+The model file build/model/tt/DFFHQx4_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run 7d2e7931ae9e. Its build ran 0 ngspice sessions and read 525 from the cache.
 
 The tables gave the figures below.
 
 | table | points | worst bracket (ps) | most runs | failed points |
 |---|---:|---:|---:|---:|
-| D setup_rising fall_constraint | 49 | 0.0999 | 18 | 0 |
+| D setup_rising fall_constraint | 49 | 0.1000 | 18 | 0 |
 | D setup_rising rise_constraint | 49 | 0.1000 | 19 | 0 |
-| D hold_rising fall_constraint | 49 | 0.0999 | 21 | 0 |
+| D hold_rising fall_constraint | 49 | 0.1000 | 20 | 0 |
 | D hold_rising rise_constraint | 49 | 0.1000 | 19 | 0 |
-| CLK min_pulse_width when !D fall_constraint | 7 | 0.0938 | 18 | 0 |
-| CLK min_pulse_width when !D rise_constraint | 7 | 0.0957 | 19 | 0 |
-| CLK min_pulse_width when D fall_constraint | 7 | 0.0961 | 17 | 0 |
-| CLK min_pulse_width when D rise_constraint | 7 | 0.0984 | 19 | 0 |
+| CLK min_pulse_width when !D fall_constraint | 7 | 0.0813 | 18 | 0 |
+| CLK min_pulse_width when !D rise_constraint | 7 | 0.0984 | 19 | 0 |
+| CLK min_pulse_width when D fall_constraint | 7 | 0.0969 | 17 | 0 |
+| CLK min_pulse_width when D rise_constraint | 7 | 0.0906 | 19 | 0 |
 
 Verdict: PASS.
 
-## 5. SDFHx1_ASAP7_75t_R at tt, run fec9b8599fcc
+## 5. SDFHx1_ASAP7_75t_R at tt, run 2fec261d1fdc
 
-The model file build/model/tt/SDFHx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run fec9b8599fcc. Its build ran 0 ngspice sessions and read 2895 from the cache.
+The model file build/model/tt/SDFHx1_ASAP7_75t_R.json was written by strobewave 0.1.0 from characterisation run 2fec261d1fdc. Its build ran 0 ngspice sessions and read 1780 from the cache.
 
 The tables gave the figures below.
 
 | table | points | worst bracket (ps) | most runs | failed points |
 |---|---:|---:|---:|---:|
-| D setup_rising fall_constraint | 49 | 0.1000 | 9 | 0 |
-| D setup_rising fall_constraint (SE=0,SI=0) | 49 | 0.0982 | 20 | 0 |
-| D setup_rising fall_constraint (SE=0,SI=1) | 49 | 0.1000 | 9 | 0 |
-| D setup_rising rise_constraint | 49 | 0.1000 | 17 | 0 |
+| D setup_rising fall_constraint | 49 | 0.1000 | 8 | 0 |
+| D setup_rising fall_constraint (SE=0,SI=0) | 49 | 0.1000 | 23 | 0 |
+| D setup_rising fall_constraint (SE=0,SI=1) | 49 | 0.1000 | 8 | 0 |
+| D setup_rising rise_constraint | 49 | 0.1000 | 18 | 0 |
 | D setup_rising rise_constraint (SE=0,SI=0) | 49 | 0.1000 | 20 | 0 |
-| D setup_rising rise_constraint (SE=0,SI=1) | 49 | 0.0975 | 7 | 0 |
-| D hold_rising fall_constraint | 49 | 0.0998 | 21 | 0 |
-| D hold_rising fall_constraint (SE=0,SI=0) | 49 | 0.0983 | 21 | 0 |
-| D hold_rising fall_constraint (SE=0,SI=1) | 49 | 0.0999 | 6 | 0 |
+| D setup_rising rise_constraint (SE=0,SI=1) | 49 | 0.1000 | 7 | 0 |
+| D hold_rising fall_constraint | 49 | 0.1000 | 20 | 0 |
+| D hold_rising fall_constraint (SE=0,SI=0) | 49 | 0.1000 | 20 | 0 |
+| D hold_rising fall_constraint (SE=0,SI=1) | 49 | 0.1000 | 7 | 0 |
 | D hold_rising rise_constraint | 49 | 0.1000 | 18 | 0 |
-| D hold_rising rise_constraint (SE=0,SI=0) | 49 | 0.1000 | 19 | 0 |
-| D hold_rising rise_constraint (SE=0,SI=1) | 49 | 0.1000 | 8 | 0 |
-| SI setup_rising fall_constraint | 49 | 0.1000 | 11 | 0 |
-| SI setup_rising fall_constraint (D=0,SE=1) | 49 | 0.0998 | 20 | 0 |
-| SI setup_rising fall_constraint (D=1,SE=1) | 49 | 0.1000 | 11 | 0 |
-| SI setup_rising rise_constraint | 49 | 0.1000 | 9 | 0 |
-| SI setup_rising rise_constraint (D=0,SE=1) | 49 | 0.1000 | 18 | 0 |
-| SI setup_rising rise_constraint (D=1,SE=1) | 49 | 0.1000 | 9 | 0 |
-| SI hold_rising fall_constraint | 49 | 0.1000 | 18 | 0 |
-| SI hold_rising fall_constraint (D=0,SE=1) | 49 | 0.1000 | 18 | 0 |
-| SI hold_rising fall_constraint (D=1,SE=1) | 49 | 0.1000 | 9 | 0 |
-| SI hold_rising rise_constraint | 49 | 0.0994 | 19 | 0 |
-| SI hold_rising rise_constraint (D=0,SE=1) | 49 | 0.0994 | 19 | 0 |
-| SI hold_rising rise_constraint (D=1,SE=1) | 49 | 0.1000 | 10 | 0 |
-| SE setup_rising fall_constraint | 49 | 0.0996 | 17 | 0 |
-| SE setup_rising fall_constraint (D=0,SI=1) | 49 | 0.0982 | 22 | 0 |
-| SE setup_rising fall_constraint (D=1,SI=0) | 49 | 0.0996 | 17 | 0 |
+| D hold_rising rise_constraint (SE=0,SI=0) | 49 | 0.1000 | 20 | 0 |
+| D hold_rising rise_constraint (SE=0,SI=1) | 49 | 0.1000 | 10 | 0 |
+| SI setup_rising fall_constraint | 49 | 0.1000 | 8 | 0 |
+| SI setup_rising fall_constraint (D=0,SE=1) | 49 | 0.1000 | 22 | 0 |
+| SI setup_rising fall_constraint (D=1,SE=1) | 49 | 0.1000 | 8 | 0 |
+| SI setup_rising rise_constraint | 49 | 0.1000 | 8 | 0 |
+| SI setup_rising rise_constraint (D=0,SE=1) | 49 | 0.1000 | 20 | 0 |
+| SI setup_rising rise_constraint (D=1,SE=1) | 49 | 0.1000 | 8 | 0 |
+| SI hold_rising fall_constraint | 49 | 0.1000 | 20 | 0 |
+| SI hold_rising fall_constraint (D=0,SE=1) | 49 | 0.1000 | 20 | 0 |
+| SI hold_rising fall_constraint (D=1,SE=1) | 49 | 0.1000 | 7 | 0 |
+| SI hold_rising rise_constraint | 49 | 0.1000 | 20 | 0 |
+| SI hold_rising rise_constraint (D=0,SE=1) | 49 | 0.1000 | 20 | 0 |
+| SI hold_rising rise_constraint (D=1,SE=1) | 49 | 0.1000 | 9 | 0 |
+| SE setup_rising fall_constraint | 49 | 0.1000 | 14 | 0 |
+| SE setup_rising fall_constraint (D=0,SI=1) | 49 | 0.1000 | 22 | 0 |
+| SE setup_rising fall_constraint (D=1,SI=0) | 49 | 0.1000 | 14 | 0 |
 | SE setup_rising rise_constraint | 49 | 0.1000 | 16 | 0 |
-| SE setup_rising rise_constraint (D=0,SI=1) | 49 | 0.1000 | 20 | 0 |
-| SE setup_rising rise_constraint (D=1,SI=0) | 49 | 0.1000 | 14 | 0 |
-| SE hold_rising fall_constraint | 49 | 0.0990 | 20 | 0 |
-| SE hold_rising fall_constraint (D=0,SI=1) | 49 | 0.0990 | 20 | 0 |
-| SE hold_rising fall_constraint (D=1,SI=0) | 49 | 0.0972 | 18 | 0 |
+| SE setup_rising rise_constraint (D=0,SI=1) | 49 | 0.1000 | 19 | 0 |
+| SE setup_rising rise_constraint (D=1,SI=0) | 49 | 0.1000 | 11 | 0 |
+| SE hold_rising fall_constraint | 49 | 0.1000 | 21 | 0 |
+| SE hold_rising fall_constraint (D=0,SI=1) | 49 | 0.1000 | 21 | 0 |
+| SE hold_rising fall_constraint (D=1,SI=0) | 49 | 0.1000 | 15 | 0 |
 | SE hold_rising rise_constraint | 49 | 0.1000 | 20 | 0 |
 | SE hold_rising rise_constraint (D=0,SI=1) | 49 | 0.1000 | 20 | 0 |
-| SE hold_rising rise_constraint (D=1,SI=0) | 49 | 0.1000 | 14 | 0 |
-| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 7 | 0.0954 | 18 | 0 |
-| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 7 | 0.0850 | 18 | 0 |
-| CLK min_pulse_width when D & !SI & !SE fall_constraint | 7 | 0.0953 | 18 | 0 |
-| CLK min_pulse_width when D & !SI & !SE rise_constraint | 7 | 0.0791 | 19 | 0 |
+| SE hold_rising rise_constraint (D=1,SI=0) | 49 | 0.1000 | 11 | 0 |
+| CLK min_pulse_width when !D & !SI & !SE fall_constraint | 7 | 0.0969 | 19 | 0 |
+| CLK min_pulse_width when !D & !SI & !SE rise_constraint | 7 | 0.0979 | 19 | 0 |
+| CLK min_pulse_width when D & !SI & !SE fall_constraint | 7 | 0.0996 | 18 | 0 |
+| CLK min_pulse_width when D & !SI & !SE rise_constraint | 7 | 0.0933 | 18 | 0 |
 
 Verdict: PASS.
 
