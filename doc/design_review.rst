@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The table below gives every finding of the design review (R1 to R12 from the first plan, S1 to S7 from
-its second reading, T1 to T5 from the review of the changed plan, U1 to U3 and V2 from the second
+its second reading, T1 to T5 from the review of the changed plan, U1 to U5, V1 to V3 and V5 from the second
 review of the built library and of its revised plan, W2, W3 and X4 from the third review, and W1, W4, X1 and X2 from the fourth) with its severity, the fix taken and
 what covers it now. Severity is judged by the effect on the written library, and a part that is not built
 yet is covered by its plan: row in signoff/pending.
@@ -262,6 +262,44 @@ yet is covered by its plan: row in signoff/pending.
        state. The spread under each tolerance tightened tenfold is written per state.
      - tests/test_leakage.py (a flipped output or gate net fails, a stack net may move), the spread column of
        reports/library-leakage.md, README section 3
+   * - U4
+     - The own gates judged only the CI sample, so SDFHx1's D and SI tables, its leakage, pulse width and
+       energy, and all of DFFHQx4 were judged by sign-off's rough bounds alone.
+     - high
+     - ``make check-library`` runs the searches, direct constraint, pulse-width, leakage and energy gates
+       over every cell and corner that make builds (the Makefile's LIBRARY list with LIBRARY_PARTS), with
+       the sample's seeds, counts and bounds, and lists each verdict with its characterisation and check run
+       beside sign-off's in reports/library.md. The energy gate derives a cycle for each pin, side state and
+       stored level of a cell's internal power, so every written table is read. A part that misses is left
+       out of the written library and stands in signoff/pending with its measured error.
+     - ``make check-library`` (reports/library.md and reports/library-GATE.md: every gate passes at every
+       cell and corner built; SDFHx1's internal power missed the energy gate in 7 of 67 cycles, check run
+       c7199193bc8c, reports/energy-SDFHx1.md, and is left out), tests/test_qa_library.py,
+       tests/test_qa_energy.py (derived cycles reach their when conditions and move no output)
+   * - U5
+     - The search cost left no CI room for the last three kinds: 8.3 to 15.6 runs a point made the sample
+       51.3 core-minutes.
+     - high
+     - Every point but the four corner scans of a first complement starts from a predicted value. Planes
+       through a converged square of three neighbours, corrected by the miss that the same plane made at the
+       two neighbours that span it, are close predictions. Lines in the square root of the transition along
+       each axis and the other complement moved by its offset are rough ones, and a table starts one rough
+       point at a time only when no close one can start. The first bracket is the spread of the predictions.
+       Runs outside a bracket follow the line of the two nearest metrics within a geometric step, and runs
+       inside it are set half the resolution past the estimated flip on the side of the nearer end.
+     - reports/cost.md (DFFHQNx1 4.65 to 4.98 runs a point, run 4d9303827d73; SDFHx1 3.80 to 5.12, run
+       11f897726541), README section 5.1 (DFFHQx4 4.80 to 5.20, run 7d2e7931ae9e), tests/test_search.py,
+       tests/test_predict.py
+   * - V1
+     - SI of SDFHx1 would spend the whole saving of the faster search: with SI in the sample, the latch,
+       clock-gate and asynchronous kinds would take two-core CI to about 47 to 51 minutes.
+     - medium
+     - A kind not yet in the sample comes before more tables of a kind already there. The README gives the
+       two-core CI time and counts the tables of the three kinds at the measured rates: they bring CI to about
+       46.4 minutes against 45, so neither SI of SDFHx1 (12.3 minutes more) nor SE of ICGx2 (5.1) joins, and
+       the wait at the end of each search round (207 s of the build) and the pulse-width search are named as
+       the room still to win.
+     - README section 5.3 (CI at c787173 in 26 min 31 s on two cores), SAMPLE_PARTS of the Makefile
    * - V2
      - The leakage method rule and its second source could not both be met: the at-rest figure moved with
        the tolerances, and the hold from the clocked-in state drifted or disagreed with it.
@@ -277,6 +315,27 @@ yet is covered by its plan: row in signoff/pending.
        (reports/library-leakage.md: all five pass),
        tests/test_leakage.py (the bound just past 5 % and 10 pW in both directions, a flipped output or gate
        net fails)
+   * - V3
+     - A first bracket of 1 ps could not reach 6 runs a point: with an exact prediction the landed search
+       cost 5.0 to 7.8 runs at an interior point and 18 to 20 at a corner point.
+     - medium
+     - The first bracket of a predicted point is the spread of its predictions, and half the resolution
+       on each side of a lone close prediction, never narrower than the 0.1 ps convergence width. A bracket
+       within twice the resolution is closed by one run, and an exact start closes with its own two runs.
+     - tests/test_predict.py (the spread never below the resolution, rough points wait for close ones),
+       tests/test_search.py (an exact start closes in two runs, a bracket of 0.2 ps in one more), the runs
+       a point of reports/cost.md
+   * - V5
+     - Keying the cache by a rerun's options would defeat the lookup, since the rerun options are known only
+       after the default run stalls, and keying by the whole rule would miss the whole cache at each change
+       of the rule.
+     - medium
+     - The key stays the first deck's hash. Each record stores the option that produced it (the default or a
+       rerun option of the rule), and a record whose option has left the rule is removed when read, so its
+       deck runs again. A record written before the option was stored is read by the rerun entry of its
+       results, which every rerun has carried.
+     - tests/test_runner.py (a rerun record read back without a run, a record whose option left the rule
+       run again and stored with its new option, garbled records run again)
    * - W1
      - A long leakage hold was judged settled by its supply power: SDFHx1's CLK & D & !SI & !SE & !QN and
        CLK & D & SI & !SE & !QN read 187 pW after 10,000 settling windows while nets still moved, so the

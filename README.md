@@ -62,7 +62,17 @@ Each cell is described once for its family (strobewave/cells/FAMILY.toml), so DF
 
 Each cell holds its CLK-to-output delay and transition (rise and fall, 7 slews by 7 loads, timing_sense from the side states, non_unate for a clock edge), max_capacitance, setup and hold by pushout (rise and fall, 7 by 7), the capacitance of every input (measured on a second toggle), the minimum pulse width of CLK (high and low pulse, in both stored levels, by the level-held criterion), the leakage of every state that the function allows (each clocked in and then solved at rest, as below), and internal power: the output edges from the supply charge of the edge runs, and every input edge that leaves the output unchanged as input-pin internal_power under its when condition. The load's share follows OpenSTA's convention of half C V squared per output transition.
 
-DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE ? SI : D and drives QN, and its Liberty carries the scan mux as the ff's next_state and a test_cell group with SI as test_scan_in, SE as test_scan_enable and QN as test_scan_out_inverted. The setup and hold of its D, SI and SE are each searched in both complements of the inputs that the pin selects between (D over SI = 0 and 1 with SE low, SI over D with SE high, SE over D = 0, SI = 1 and D = 1, SI = 0). The second complement starts from the first one's bracket at the same point, moved by the difference that a finished neighbour shows. The larger requirement is written, the model file names the complement that set it (the governing one) and keeps both searches, and a point where either search fails has failed.
+DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE ? SI : D and drives QN, and its Liberty carries the scan mux as the ff's next_state and a test_cell group with SI as test_scan_in, SE as test_scan_enable and QN as test_scan_out_inverted. The setup and hold of its D, SI and SE are each searched in both complements of the inputs that the pin selects between (D over SI = 0 and 1 with SE low, SI over D with SE high, SE over D = 0, SI = 1 and D = 1, SI = 0). The larger requirement is written, the model file names the complement that set it (the governing one) and keeps both searches, and a point where either search fails has failed. SDFHx1's internal power misses the energy gate of section 4 and is left out of its Liberty at tt, standing in signoff/pending with its error.
+
+A setup or hold search keeps one simulated failing and one simulated passing separation and has converged when they lie within 0.1 ps, with the passing end written (limit 24 runs a point). The four corner points of a first complement scan 11 fixed separations from -250 to 250 ps first. Every other point starts from a value predicted by its converged neighbours, in the order below, and its first bracket is the spread of the predictions, never narrower than the 0.1 ps convergence width.
+
+| prediction | from | kind |
+|---|---|---|
+| plane | the three points of a converged square beside the point, corrected by the miss of the same plane at the two neighbours that span it | close |
+| line | the two and the three nearest converged points along each axis, in the square root of the transition | rough |
+| other complement | the first complement's value at the point, moved by the offset at a converged neighbour and by that offset carried on in a line | rough |
+
+A point with a close prediction starts at once, and a lone close prediction opens a bracket of 0.1 ps each side. A table whose points have only rough predictions starts one of them at a time (the one with most converged neighbours), with a bracket of 1 ps each side for a lone one, so that close predictions follow. A later complement is seeded at its first point from the first complement's value. A bracket whose ends agree is widened geometrically, following the line through the two nearest metrics where it crosses zero within that step. Inside a bracket a run is set half the resolution past the flip that the metric estimates (the line through two passing runs, or regula falsi with the Illinois correction, or the midpoint where the metric is undefined), on the side of the nearer end, so that an exact estimate closes the bracket with that run or the next.
 
 max_capacitance of an output is the largest load at which every output transition of its arcs, over every input slew and edge, stays within the last slew of the header's delay template (320 ps), the largest slew that a reader can look up without extrapolating. The worst transition at each load of the grid is interpolated linearly between loads, and an output whose transitions all stay inside takes the last load of its axis, since nothing past the grid was measured. reports/drives.md lists each drive whose max_capacitance falls below the end of its load axis, with the transition that set it.
 
@@ -94,7 +104,7 @@ The checks below judge what sign-off does not re-simulate. Each fails CI when mi
 | `make check-constraints` | every setup and hold table of the cell descriptions, at fixed-seed points off the grid (strobewave/qa/constraints.toml): the criterion met at the written value plus 2 ps and missed at less 2 ps, by direct runs on the kit netlist read through the check's own path; a table searched in complements is run in each of them at the same points, every complement must be met above, and the governing one (whose own table is largest at the point) must be missed below; the flip, a score that does not gate, is searched in the governing complement alone | 2 ps | reports/constraints.md |
 | `make check-pulse` | every minimum pulse-width table of the cell descriptions, at fixed-seed clock slews off the grid (strobewave/qa/pulse.toml): the level held after a pulse of the written width plus 2 ps and lost at less 2 ps, by direct runs on the kit netlist read through the check's own path | 2 ps | reports/pulse.md |
 | `make check-leakage` | every state of the cell's function, solved at rest again on the kit netlist read through the check's own path, and then held twice as a transient on the full netlist with its inputs static, once with every net starting at that solution (the second simulation) and once from the nets at the end of its clock-in run, each by the settled rule of section 3 (strobewave/qa/leakage.toml): a state passes when a hold of it settled and every settled hold kept the stored level and lies within the bound of the written leakage_power; a state whose holds both ended unsettled is a miss with its drift, and a hold that stopped or lost the level is a miss | 5 % or 10 pW | reports/leakage-sample.md |
-| `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle | 5 % | reports/energy.md |
+| `make check-energy` | whole clock cycles of each cell (strobewave/qa/energy.toml) run on the kit netlist through the check's own path, against the sum that an STA reader forms from the written Liberty: pin entries under their when, output arc entries, half C V squared per output transition and the written leakage; every written power table must be read by some cycle. A [[cover]] entry of a cell adds a cycle for each internal power pin, side state and stored level of its description (clock in the stored level, raise CLK where the state has it high, move the other inputs, pulse the pin, lower CLK), so every when condition is read | 5 % | reports/energy.md |
 
 `make check-library` runs the five checks above as the library's own gates over every cell and corner that make builds: CELLS at each of CORNERS and TT_CELLS at tt, the list LIBRARY of the Makefile, each with its parts from LIBRARY_PARTS. It reads the models and Liberty under build/, never those under build/sample or build/drives, with the seeds, counts and bounds of the sample's checks, and CI does not run it. Each gate runs over the whole list in a process of its own, so a cell that fails to run is named and the others are still judged. A gate writes its full report to reports/library-GATE.md and its verdicts to build/qa/library/GATE.json, and `python -m strobewave signoff-report` with `--gates build/qa/library` lists them beside sign-off's in reports/library.md. The table there gives, for each cell, corner and gate, the verdict (pass, miss, failed to run, or nothing to judge where the parts hold nothing of the gate's kind), the items judged and passed, the worst figure against its bound, the characterisation run and the check run. A result that is missing, or that judged another characterisation run than the model's, is shown as not run. The target fails unless every gate passes at every cell and corner, and it depends on the library's views as `make signoff-library` does. `make signoff-library` writes the same report with the gates' last verdicts and fails on sign-off alone.
 
@@ -104,35 +114,72 @@ The planted fault of the late-end setup search (tests/faults/late-setup.patch) i
 
 ## 5. Cost
 
-The cost of each deck of DFFHQNx1, DFFHQx4 and SDFHx1 at tt is listed in reports/cost.md (written by `python -m strobewave report DFFHQNx1/tt DFFHQx4/tt SDFHx1/tt --before ...`), for the library build after the deck repair of section 3 and for a build of the same cells at 1335d5c, before it. The two builds ran side by side with four workers each on this machine's eight cores, so their seconds compare. Each ngspice process runs one thread, and its wall time is counted. The totals are listed below.
+Every figure below comes from the model file of the characterisation run named with it, or from the check run that a report names. Seconds are the wall time of each one-thread ngspice process, measured when the deck ran (a cache hit keeps the figure of the run that filled it), so they rise when the machine is loaded.
 
-| cell | parts | run before | core-minutes before | run after | core-minutes after |
-|---|---|---|---:|---|---:|
-| DFFHQNx1 | every part | eff9fd0e87ce | 13.00 | 410e3798ed05 | 13.18 |
-| DFFHQx4 | every part | 1b4d1d6a3c39 | 17.37 | ea6114f37cd4 | 17.82 |
-| SDFHx1 | every part but leakage and internal power | b9e89964a81d | 72.36 | 01d6c7cc3b49 | 70.91 |
+### 5.1 Constraint search
 
-The repair moves the cost of one deck only. leakage.sp, the clock-in run of a state, now takes the edge decks' step and costs 2.7 s a state for DFFHQNx1 (0.44 s before) and 4.6 s for DFFHQx4 (0.8 s), which adds 0.3 and 0.5 core-minutes. The constraint, edge, pulse and quiet decks, which hold nearly all the cost, moved by at most 4 %. The long holds of the leakage check gain most: a hold of 10,000 settling windows of DFFHQx4's !CLK & !D & Q took 4.6 s of ngspice (reports/drives.md), where the landed check's holds of its states with CLK low took 141 s from rest and 258 s from the clocked-in state.
+reports/cost.md compares DFFHQNx1 and SDFHx1 whole at tt built from an empty cache by the search of section 3 and by the landed search at 1b2dba4. The two builds ran side by side, each with three workers held to three cores of its own (`taskset`), while the two-core CI of section 5.2 ran on the remaining two, so their seconds compare. The totals are listed below, with the range of runs a point over the tables and complements of each cell (corner scans included).
 
-No landed table moved beyond sign-off's rebuilt bound. With the library built at 1335d5c copied to build/landed, `signoff run build/landed/rebuilt.toml --only rebuilt` and `signoff run build/landed/rebuilt-tt.toml --only rebuilt`, configurations of one [[rebuilt]] item for each cell and corner that are not committed, found 0 entries differing in the Liberty of DFFHQNx1 at ff, tt and ss, DFFHQx4 and SDFHx1 at tt. The largest move of any figure was a fifth of the bound of 1 % or 0.5 ps, in setup and hold tables (D hold_rising of DFFHQx4 at tt, 11.67 to 11.58 ps) and in pin internal power.
+| cell | run before | runs a point before | core-minutes before | run after | runs a point after | core-minutes after |
+|---|---|---:|---:|---|---:|---:|
+| DFFHQNx1 | 410e3798ed05 | 8.35 to 8.92 | 19.50 | 4d9303827d73 | 4.65 to 4.98 | 14.49 |
+| SDFHx1 whole | fec9b8599fcc | 4.24 to 15.55 | 117.76 | 11f897726541 | 3.80 to 5.12 | 78.46 |
 
-The CI sample is DFFHQNx1 at tt whole and SDFHx1 at tt in part, runs 410e3798ed05 and 30b7df4e3e90. DFFHQNx1's four setup and hold tables take about 9 runs a point (the corner points scan 11 separations first). SE of SDFHx1 is four tables in two complements each: the first complement takes 8.3 to 9.0 runs a point, and the second, started from the first one's bracket, 9.5 to 15.6, because the two complements lie up to 94 ps apart and that gap changes across the table. An SDFHx1 run costs about 1.6 times a DFFHQNx1 run.
+The constraint deck holds the saving: DFFHQNx1 took 960 runs against 1,709 (7.68 core-minutes against 12.67) and SDFHx1 5,442 against 9,688 (53.52 against 95.20). A run cost 0.480 s against 0.445 s for DFFHQNx1 and 0.590 s in both builds for SDFHx1. The other decks are unchanged. DFFHQx4, built in the library beside other runs, took 4.80 to 5.20 runs a point in run 7d2e7931ae9e against 9.0 to 9.3 in run ea6114f37cd4. The four scanned corners of a first complement still take 15 to 23 runs each and the points started from rough predictions 4 to 11, while a point started from a close prediction takes 3 or 4.
 
-A clean clone of main at 4a752eb ran .ci/run to CI PASS in 11 min 5 s on this machine's eight cores, with make's default of eight workers and nothing else running: packages 2 s, setup 16 s, build 490 s, tests 157 s (pytest 45 s, the own checks 74 s, sign-off 38 s). Its sample is made of the same decks as at a89840a, where the build took 409 s; the change of this issue touches no deck of the build but the leakage holds. The sample's runs took 11.7 core-minutes of ngspice for DFFHQNx1 and 27.2 for SDFHx1, 38.9 in all, so on two cores the build needs about 20 minutes of ngspice and CI about 25 minutes with its checks and sign-off, within the budget of 45. No two-core run was made at this code, so that figure rests on the arithmetic.
+### 5.2 CI on two cores
 
-The whole library is built by `make` and judged by `make signoff-library` and by the own gates of `make check-library`, both of which write reports/library.md. The runs of the build after the deck repair are listed below, each from its own model file, built with four workers beside the build at 1335d5c.
+.ci/run ran on clean clones of main, held to two cores with `taskset -c 0,1` and an empty HOME, so that make's workers and nproc count two. The other six cores were busy both times: at c787173 with the library's sign-off and the energy check on three workers, and at 2bd2bdc with the two builds of section 5.1 on six. The stage times are listed below.
 
-| cell | corner | run | parts | core-minutes |
-|---|---|---|---|---:|
-| DFFHQNx1 | ff | a190c4371f9e | every part | 10.4 |
-| DFFHQNx1 | tt | 410e3798ed05 | every part | 13.2 |
-| DFFHQNx1 | ss | 68c6c4b73752 | every part | 16.1 |
-| DFFHQx4 | tt | ea6114f37cd4 | every part, on its own axes (1.44 to 92.16 fF) | 17.8 |
-| SDFHx1 | tt | fec9b8599fcc | every part (built with six workers beside other runs on the eight cores, so its seconds run higher than the others') | 122.1 |
+| stage | c787173 (s) | 2bd2bdc (s) |
+|---|---:|---:|
+| packages | 3 | 4 |
+| setup | 22 | 22 |
+| build | 1186 | 1428 |
+| test: pytest | 76 | 71 |
+| test: check-constraints | 164 | 143 |
+| test: check-pulse | 35 | 33 |
+| test: check-leakage | 22 | 17 |
+| test: check-energy | 12 | 7 |
+| test: sign-off | 68 | 51 |
+| all | 1591 (26 min 31 s) | 1779 (29 min 39 s) |
+
+The sample is DFFHQNx1 at tt whole and SDFHx1 at tt with its arc, capacitance and SE setup and hold, runs 4d9303827d73 and cc804ba41cf1. At c787173 their ngspice runs took 12.71 and 19.91 core-minutes, 32.62 in all, against 38.9 at 4a752eb, whose figures were measured on eight cores. The build stage took 1.21 times the ngspice seconds over two cores, because each search round waits for its slowest deck. Building the two cells side by side (`make -j 2 sample`, at eda48ea) took 1197 s and doubled each run's measured seconds, so CI builds them one after the other.
+
+### 5.3 Room for the kinds to come
+
+The latch, clock-gate and asynchronous kinds each enter the sample on the cell that carries them with the tables that their work items name, on the full 7 by 7 grid. Their cost below is counted from those tables at the rates of the run at c787173: 4.8 runs a point (the mean of the sample's 12 tables) and 14 reference runs for each constrained pin and complement, 0.432 s a constraint run and 0.938 s an edge run on DLLx2 and ICGx2 (DFFHQNx1's rates) and 0.544 and 1.263 s on DFFASRHQNx1 (SDFHx1's). The build minutes are the core-seconds over two cores times 1.21, the direct constraint check adds 13.7 s a table (164 s for the sample's 12) and sign-off about 35 s a cell.
+
+| kind | cell | tables in the sample | edge runs | constraint runs | core-minutes | CI minutes |
+|---|---|---|---:|---:|---:|---:|
+| latch | DLLx2 | CLK to Q and D to Q, rise and fall; setup and hold of D, rise and fall | 212 | 955 | 10.3 | 7.7 |
+| clock gate | ICGx2 | CLK to GCLK, rise and fall; setup and hold of ENA, rise and fall | 114 | 955 | 8.8 | 6.8 |
+| asynchronous | DFFASRHQNx1 | RESETN and SETN to QN; recovery and removal of one control | 114 | 484 | 7.1 | 5.3 |
+| clock gate, more | ICGx2 | setup and hold of SE, rise and fall | 0 | 955 | 6.9 | 5.1 |
+| scan, more | SDFHx1 | setup and hold of SI in both complements, rise and fall | 0 | 1,910 | 17.3 | 12.3 |
+
+With the three kinds, two-core CI comes to about 46.4 minutes (26.5 measured and 19.9 added), 1.4 minutes past the 45 that keep 15 of the specification's 60 in reserve. ICGx2's SE (5.1 minutes) and SDFHx1's SI (12.3) therefore stay out of the sample, and SI waits behind the three kinds. At the rates of the run at 2bd2bdc, with the other cores busier, it would come to over 50 minutes. The largest item that can still be won is the wait at the end of each search round, 207 s of the build at c787173, and the pulse-width search, which still starts from a line and a 1 ps bracket and takes 10.6 runs a point (296 runs, 2.7 core-minutes of DFFHQNx1).
+
+### 5.4 The whole library
+
+`make` builds DFFHQNx1 at ff, tt and ss (runs daf913fa1ad2, 4d9303827d73 and 37f79a8ab365), DFFHQx4 at tt (run 7d2e7931ae9e) and SDFHx1 at tt without its internal power (run 2fec261d1fdc, whose other decks are those of the whole run 11f897726541). `make signoff-library` ended SIGNOFF PASS for both configurations (reports/library.md): signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 56 of 56 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1).
+
+`make check-library` passed every gate at every cell and corner of that list (reports/library.md), with SDFHx1's energy not judged because its internal power is left out. On SDFHx1 whole the energy gate missed 7 of its 67 cycles (check run c7199193bc8c, reports/energy-SDFHx1.md), so that part stands in signoff/pending with its error. The target took 480 s with five workers on six cores, beside other runs. The ngspice seconds of each gate are listed below, from the check runs that reports/library.md names. The leakage holds of DFFHQNx1 at tt, DFFHQx4 and SDFHx1 came from the cache of the leakage check at 1b2dba4, whose holds are unchanged, and SDFHx1's energy figure is the whole model's.
+
+| cell | corner | constraints (s) | pulse (s) | leakage (s) | energy (s) | core-minutes |
+|---|---|---:|---:|---:|---:|---:|
+| DFFHQNx1 | ff | 83.4 | 55.8 | 358.3 | 5.3 | 8.4 |
+| DFFHQNx1 | tt | 87.8 | 63.1 | 34.0 | 6.3 | 3.2 |
+| DFFHQNx1 | ss | 94.3 | 75.0 | 46.9 | 9.1 | 3.8 |
+| DFFHQx4 | tt | 121.4 | 91.2 | 52.0 | 9.0 | 4.6 |
+| SDFHx1 | tt | 506.3 | 88.9 | 376.4 | 58.1 | 17.2 |
+| all | | 893.2 | 374.0 | 867.6 | 87.8 | 37.1 |
+
+The direct constraint gate searches the true flip in the governing complement alone, so each point of another complement takes its two runs only: SDFHx1's 192 points took 803 runs on the models before this change, where the flip searched in every complement would take about 1,080 more (estimated from the sample's SE, not run). Most of DFFHQNx1's leakage cost at ff lies in three holds from the clocked-in nets with CLK high, which ran to the count of 10,000 time points without settling (nets still moving 0.03 to 111 mV in their last decade); each of those states passes on its hold from rest.
+
+### 5.5 Drives and leakage holds
 
 `make drives` built every drive of the three described families at tt and held one state of each family at each corner that make builds in 145 s with eight workers, DFFHQNx1, DFFHQx4 and SDFHx1 from the library's cache (reports/drives.md). Every hold settled by the leakage check's rule within 43 time points and kept its stored level, and no deck ran again with another option. Against the run at 1335d5c, which used two workers, the ngspice seconds of DFFHQNx1, DFFHQx4 and SDFHx1 rose 37 to 74 %, since a cache hit keeps the figure of the run that filled it and the library's runs here shared the eight cores, and those of the other drives, run afresh, moved by -11 to +14 %.
-
-The leakage check of the library at tt with the settled rule of section 3, then a target of its own and now the leakage gate of `make check-library` (reports/library-leakage.md, which holds the same check runs), passed every state of the three cells at tt: DFFHQNx1 (run 410e3798ed05, check run 772af84a5f2b), DFFHQx4 (run ea6114f37cd4, check run 9728329376bc) and SDFHx1 whole (run fec9b8599fcc, check run 28efc482e38d). All 96 holds settled and kept the stored level; the largest difference from the written value was 0.22 pW (0.13 %), SDFHx1's CLK & !D & SI & !SE & QN held from its clocked-in nets. SDFHx1's two states that the fixed-window hold had failed now read 165.89 and 166.81 pW held from rest and 165.91 and 166.77 pW held from their clocked-in nets, settled at 100 us, against 165.79 and 166.80 pW written. SDFHx1 is therefore built whole again, with its leakage and internal power. The check took 99 s with five workers; SDFHx1's 64 holds took 222.9 ngspice s and its 32 clock-in runs 149.9 s.
 
 A hold's time step grows, so its cost is counted in time points. `python -m strobewave.qa.drives --holds-only --run-out` with `--hold DFFHQNx1/tt --hold DFFHQx4/tt --hold "SDFHx1/tt=CLK & D & !SI & !SE & !QN" --hold "SDFHx1/tt=CLK & !D & SI & !SE & !QN"` held one state of each cell from its clocked-in nets with the settled test made too strict to pass, so that each ran to its count or its stop time, one at a time beside other runs. The rates are listed below.
 
@@ -147,19 +194,4 @@ Under the check's rule the first three settle at 10.85, 10.85 and 100.1 us after
 
 CI's leakage stage, `make check-leakage` on DFFHQNx1 at tt, finds its 8 clock-in runs and 31 solves at rest in the cache, since characterisation ran the same decks, and runs its 16 holds, 5.6 ngspice s (check run 772af84a5f2b, reports/leakage-sample.md); in the CI run at 4a752eb it took 5 s. From an empty cache the stage would add the clock-in runs (27.6 s) and the solves (0.7 s), 33.9 ngspice s in all, about 17 s on two cores. The count binds none of its holds: each settles within 50 time points, and one held to the 10 ms stop takes 69 points and about 0.5 s, so the stage's holds cost at most about 8 s at any count.
 
-On the library with SDFHx1 whole (reports/library.md, `make signoff-library` at this change), sign-off ended SIGNOFF PASS for both configurations: signoff/library.toml 73 of 73 arcs items (worst 1.09 % at ff, 0.90 % at tt, 0.79 % at ss) and signoff/cells-tt.toml 61 of 61 (worst 0.29 % for DFFHQx4, 0.60 % for SDFHx1), with SDFHx1's leakage and internal power among them again. DFFHQx4's tables run to 92.16 fF and its max_capacitance is 92.16.
-
-Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In that run its figures for SDFHx1 lay within 0.9 % of the written ones: CLK & !D & !SI & !SE & QN is written 163.1 pW and sign-off's run gave 163.1 pW, !CLK & D & SI & SE & QN 239.3 pW and 239.0 pW, and CLK & D & !SI & SE & QN 165.9 pW and 164.5 pW (build/signoff/cells-tt/report.json of that run). In its run on the whole build at 493c07f, DFFHQNx1's !CLK & !D & !QN at tt was written 190.1 pW and sign-off's run gave 191.0 pW, and DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW. In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses. The project's own checks other than the leakage check run on the CI sample only, so the rest of the library is judged by sign-off alone.
-
-The own gates of the library, `make check-library JOBS=3` at the change that added them, with the library's models left as built (runs a190c4371f9e, 410e3798ed05, 68c6c4b73752, ea6114f37cd4 and fec9b8599fcc), took 801 s on three of this machine's eight cores with nothing else running, of which the searches took 2 s, the constraints 373 s, the pulse widths 165 s, the leakage 234 s and the energy 26 s. The ngspice seconds of each gate at each cell and corner are listed below, from the check runs that reports/library.md names. A cache hit keeps the seconds of the run that filled it. The constraint, pulse and energy runs of DFFHQNx1 at tt came from a run of those gates on that cell alone just before, which took 42, 36 and 11 s with three workers, and the leakage holds at tt from the leakage check of the library at 1b2dba4. The target therefore ran 1,997 of the 2,669 ngspice seconds itself, on 2.5 cores on average.
-
-| cell | corner | constraints (s) | pulse (s) | leakage (s) | energy (s) | core-minutes |
-|---|---|---:|---:|---:|---:|---:|
-| DFFHQNx1 | ff | 101.6 | 75.4 | 463.8 | 8.3 | 10.8 |
-| DFFHQNx1 | tt | 105.6 | 95.1 | 34.0 | 9.0 | 4.1 |
-| DFFHQNx1 | ss | 128.4 | 112.6 | 65.1 | 13.6 | 5.3 |
-| DFFHQx4 | tt | 155.9 | 134.8 | 52.0 | failed to run | 5.7 |
-| SDFHx1 | tt | 623.6 | 114.0 | 376.4 | failed to run | 18.6 |
-| all | | 1,115.1 | 531.9 | 991.3 | 30.9 | 44.5 |
-
-SDFHx1's constraint gate judges 192 points, its 12 setup and hold tables at 8 points each in both complements, against DFFHQNx1's 32. Its 96 governing points took 611 runs, 6.4 a point against 6.5 for DFFHQNx1 at tt, and each of the other 96 took its two runs alone, 803 runs in all. Scaling DFFHQNx1's 105.6 s at tt by the runs and by an SDFHx1 run's cost of 1.6 times a DFFHQNx1 run gives 655 s, against the 623.6 s measured. The flip is searched in the governing complement alone since this change. On the sample's SE of SDFHx1 the check now takes 280 runs, 64 of them in the complements that do not govern (check run fefc995f15ef of run 30b7df4e3e90), where its run 68e7f9c22fcf of run 41dd62c614c6 had taken 575, 359 of them there. At that rate, 11.2 runs a point, the other complements of SDFHx1 whole would take about 1,080 runs instead of 192, about 11 core-minutes more at this gate's 0.78 ngspice s a run, an estimate that no run has measured. Most of DFFHQNx1's cost at ff lies in three holds from the clocked-in nets with CLK high, which ran to the count of 10,000 time points without settling (440 of the 463.8 s in held.sp), and each of those states passed on its hold from rest. From an empty cache the target needs its 44.5 core-minutes, about 18 minutes of wall time on three workers at the 2.5 cores that this run kept busy. energy.toml holds cycles of DFFHQNx1 alone, so the energy gate fails to run on DFFHQx4 and SDFHx1, and the target fails until theirs are written.
+Sign-off's arcs check compares three leakage states of each cell and corner with its own ngspice runs, within a factor of 1.35. In the sign-off run of the library at 1b2dba4 its figures for SDFHx1 lay within 0.9 % of the written ones: CLK & !D & !SI & !SE & QN is written 163.1 pW and sign-off's run gave 163.1 pW, !CLK & D & SI & SE & QN 239.3 pW and 239.0 pW, and CLK & D & !SI & SE & QN 165.9 pW and 164.5 pW (build/signoff/cells-tt/report.json of that run). In its run on the whole build at 493c07f, DFFHQNx1's !CLK & !D & !QN at tt was written 190.1 pW and sign-off's run gave 191.0 pW, and DFFHQx4's !CLK & D & !Q 379.0 pW and 378.7 pW. In the run that the second review read, sign-off gave 233.4 pW for SDFHx1's !CLK & !D & SI & !SE & !QN where the hold had written 259.8 pW; the solve at rest writes 233.6 pW, and the hold's figure was high because it averaged the supply current, which takes in the current that the solution leaves unbalanced (section 3). Sign-off notes that it did not compare leakage in the states of SDFHx1 that its own DC operating point loses.

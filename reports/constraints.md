@@ -5,110 +5,110 @@ Each setup and hold table that a cell description names is interpolated bilinear
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Tables written by characterisation run 410e3798ed05; direct runs of check run 1c966b8e9a65 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run 4d9303827d73; direct runs of check run e12d228f79df (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
-| D setup_rising rise_constraint | 252.2 | 254 | 9.71 | 92.34 | yes | no | 9.45 | +0.26 | 7 | pass |
-| D setup_rising rise_constraint | 16.8 | 230.7 | -6.64 | 89.87 | yes | no | -7.00 | +0.36 | 8 | pass |
-| D setup_rising rise_constraint | 16.7 | 130.1 | -1.70 | 77.27 | yes | no | -1.90 | +0.20 | 7 | pass |
-| D setup_rising rise_constraint | 61 | 52 | 10.47 | 63.13 | yes | no | 10.36 | +0.11 | 6 | pass |
-| D setup_rising rise_constraint | 99.6 | 27.5 | 18.21 | 56.49 | yes | no | 18.23 | -0.03 | 6 | pass |
-| D setup_rising rise_constraint | 11.9 | 294.9 | -10.36 | 96.38 | yes | no | -10.48 | +0.12 | 7 | pass |
-| D setup_rising rise_constraint | 211.5 | 17.6 | 29.56 | 53.14 | yes | no | 29.86 | -0.30 | 6 | pass |
-| D setup_rising rise_constraint | 33.6 | 35.3 | 9.09 | 58.82 | yes | no | 9.09 | +0.00 | 5 | pass |
-| D setup_rising fall_constraint | 250.9 | 249.6 | -11.83 | 91.36 | yes | no | -12.33 | +0.49 | 7 | pass |
-| D setup_rising fall_constraint | 26.1 | 115.3 | -19.23 | 75.13 | yes | no | -19.85 | +0.62 | 8 | pass |
-| D setup_rising fall_constraint | 8.6 | 17.2 | -1.17 | 53.69 | yes | no | -1.10 | -0.07 | 6 | pass |
-| D setup_rising fall_constraint | 33.8 | 12.6 | 6.70 | 52.04 | yes | no | 6.77 | -0.07 | 7 | pass |
-| D setup_rising fall_constraint | 64.5 | 24.6 | 8.13 | 56.19 | yes | no | 8.23 | -0.10 | 6 | pass |
-| D setup_rising fall_constraint | 277.2 | 61.1 | 20.29 | 65.56 | yes | no | 20.29 | +0.00 | 6 | pass |
-| D setup_rising fall_constraint | 11.6 | 52.2 | -10.72 | 63.62 | yes | no | -11.14 | +0.43 | 8 | pass |
-| D setup_rising fall_constraint | 7.7 | 70.5 | -16.02 | 67.46 | yes | no | -16.33 | +0.31 | 8 | pass |
-| D hold_rising rise_constraint | 260.4 | 185.1 | -7.94 | 84.40 | yes | no | -7.84 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 8.4 | 27.5 | -0.83 | 57.10 | yes | no | -0.73 | -0.10 | 5 | pass |
-| D hold_rising rise_constraint | 6.8 | 141.8 | 7.85 | 78.93 | yes | no | 8.02 | -0.17 | 6 | pass |
-| D hold_rising rise_constraint | 62.8 | 16.4 | -9.79 | 53.40 | yes | no | -9.89 | +0.09 | 6 | pass |
-| D hold_rising rise_constraint | 15.3 | 17.4 | -3.70 | 53.76 | yes | no | -3.79 | +0.09 | 6 | pass |
-| D hold_rising rise_constraint | 265.7 | 136.2 | -10.61 | 78.16 | yes | no | -10.61 | +0.00 | 5 | pass |
-| D hold_rising rise_constraint | 6.6 | 48 | 1.79 | 62.64 | yes | no | 1.84 | -0.05 | 6 | pass |
-| D hold_rising rise_constraint | 14 | 36.2 | -0.98 | 59.63 | yes | no | -0.98 | -0.00 | 6 | pass |
-| D hold_rising fall_constraint | 251.3 | 197.5 | 33.14 | 86.11 | yes | no | 33.91 | -0.77 | 6 | pass |
-| D hold_rising fall_constraint | 17.9 | 11.7 | 10.92 | 50.99 | yes | no | 10.85 | +0.07 | 7 | pass |
-| D hold_rising fall_constraint | 58.2 | 26 | 11.55 | 56.01 | yes | no | 11.62 | -0.07 | 6 | pass |
-| D hold_rising fall_constraint | 197.4 | 31.8 | 5.56 | 57.80 | yes | no | 5.70 | -0.14 | 6 | pass |
-| D hold_rising fall_constraint | 14.4 | 64.3 | 25.33 | 65.88 | yes | no | 25.47 | -0.14 | 8 | pass |
-| D hold_rising fall_constraint | 6.6 | 61 | 26.44 | 65.17 | yes | no | 26.78 | -0.34 | 8 | pass |
-| D hold_rising fall_constraint | 143.6 | 7.9 | -0.03 | 49.60 | yes | no | -0.25 | +0.21 | 5 | pass |
-| D hold_rising fall_constraint | 5.9 | 25.8 | 18.38 | 55.94 | yes | no | 18.56 | -0.17 | 8 | pass |
+| D setup_rising rise_constraint | 252.2 | 254 | 9.72 | 92.34 | yes | no | 9.42 | +0.31 | 8 | pass |
+| D setup_rising rise_constraint | 16.8 | 230.7 | -6.63 | 89.87 | yes | no | -6.91 | +0.29 | 10 | pass |
+| D setup_rising rise_constraint | 16.7 | 130.1 | -1.72 | 77.27 | yes | no | -1.92 | +0.20 | 7 | pass |
+| D setup_rising rise_constraint | 61 | 52 | 10.50 | 63.13 | yes | no | 10.35 | +0.14 | 7 | pass |
+| D setup_rising rise_constraint | 99.6 | 27.5 | 18.20 | 56.49 | yes | no | 18.20 | -0.00 | 8 | pass |
+| D setup_rising rise_constraint | 11.9 | 294.9 | -10.38 | 96.38 | yes | no | -10.46 | +0.08 | 8 | pass |
+| D setup_rising rise_constraint | 211.5 | 17.6 | 29.55 | 53.14 | yes | no | 29.86 | -0.31 | 7 | pass |
+| D setup_rising rise_constraint | 33.6 | 35.3 | 9.09 | 58.82 | yes | no | 9.14 | -0.05 | 5 | pass |
+| D setup_rising fall_constraint | 250.9 | 249.6 | -11.81 | 91.36 | yes | no | -12.32 | +0.51 | 8 | pass |
+| D setup_rising fall_constraint | 26.1 | 115.3 | -19.26 | 75.13 | yes | no | -19.79 | +0.53 | 8 | pass |
+| D setup_rising fall_constraint | 8.6 | 17.2 | -1.16 | 53.69 | yes | no | -1.12 | -0.04 | 8 | pass |
+| D setup_rising fall_constraint | 33.8 | 12.6 | 6.69 | 52.04 | yes | no | 6.76 | -0.07 | 8 | pass |
+| D setup_rising fall_constraint | 64.5 | 24.6 | 8.15 | 56.19 | yes | no | 8.26 | -0.10 | 8 | pass |
+| D setup_rising fall_constraint | 277.2 | 61.1 | 20.26 | 65.56 | yes | no | 20.37 | -0.11 | 7 | pass |
+| D setup_rising fall_constraint | 11.6 | 52.2 | -10.74 | 63.62 | yes | no | -11.15 | +0.41 | 7 | pass |
+| D setup_rising fall_constraint | 7.7 | 70.5 | -16.02 | 67.46 | yes | no | -16.33 | +0.31 | 7 | pass |
+| D hold_rising rise_constraint | 260.4 | 185.1 | -7.95 | 84.40 | yes | no | -7.87 | -0.08 | 6 | pass |
+| D hold_rising rise_constraint | 8.4 | 27.5 | -0.83 | 57.10 | yes | no | -0.78 | -0.05 | 4 | pass |
+| D hold_rising rise_constraint | 6.8 | 141.8 | 7.87 | 78.93 | yes | no | 8.01 | -0.15 | 5 | pass |
+| D hold_rising rise_constraint | 62.8 | 16.4 | -9.79 | 53.40 | yes | no | -9.86 | +0.07 | 8 | pass |
+| D hold_rising rise_constraint | 15.3 | 17.4 | -3.72 | 53.76 | yes | no | -3.77 | +0.04 | 7 | pass |
+| D hold_rising rise_constraint | 265.7 | 136.2 | -10.63 | 78.16 | yes | no | -10.58 | -0.05 | 5 | pass |
+| D hold_rising rise_constraint | 6.6 | 48 | 1.82 | 62.64 | yes | no | 1.84 | -0.03 | 6 | pass |
+| D hold_rising rise_constraint | 14 | 36.2 | -0.97 | 59.63 | yes | no | -1.00 | +0.04 | 8 | pass |
+| D hold_rising fall_constraint | 251.3 | 197.5 | 33.14 | 86.11 | yes | no | 33.93 | -0.79 | 5 | pass |
+| D hold_rising fall_constraint | 17.9 | 11.7 | 10.93 | 50.99 | yes | no | 10.82 | +0.11 | 8 | pass |
+| D hold_rising fall_constraint | 58.2 | 26 | 11.56 | 56.01 | yes | no | 11.70 | -0.14 | 7 | pass |
+| D hold_rising fall_constraint | 197.4 | 31.8 | 5.57 | 57.80 | yes | no | 5.68 | -0.11 | 5 | pass |
+| D hold_rising fall_constraint | 14.4 | 64.3 | 25.31 | 65.88 | yes | no | 25.56 | -0.25 | 8 | pass |
+| D hold_rising fall_constraint | 6.6 | 61 | 26.44 | 65.17 | yes | no | 26.80 | -0.37 | 9 | pass |
+| D hold_rising fall_constraint | 143.6 | 7.9 | 0.01 | 49.60 | yes | no | -0.24 | +0.25 | 5 | pass |
+| D hold_rising fall_constraint | 5.9 | 25.8 | 18.41 | 55.94 | yes | no | 18.64 | -0.24 | 8 | pass |
 
 ## SDFHx1_ASAP7_75t_R at tt
 
-Tables written by characterisation run 30b7df4e3e90; direct runs of check run fefc995f15ef (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
+Tables written by characterisation run cc804ba41cf1; direct runs of check run daa0bbd2f3d1 (seed 4057, 8 points a table, margin 2 ps). Verdict: PASS.
 
 | table | constrained slew (ps) | related slew (ps) | written (ps) | reference (ps) | met at +margin | met at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---:|---:|---|---|---:|---:|---:|---|
 | SE setup_rising rise_constraint (D=0,SI=1) | 252.2 | 254 | 25.13 | 95.00 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 252.2 | 254 | 25.13 | 94.27 | yes | no | 24.87 | +0.26 | 9 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) governing | 16.8 | 230.7 | -0.54 | 92.48 | yes | no | -0.85 | +0.31 | 7 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) | 16.8 | 230.7 | -0.54 | 91.86 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) governing | 16.7 | 130.1 | 4.66 | 79.63 | yes | no | 3.96 | +0.70 | 8 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) | 16.7 | 130.1 | 4.66 | 79.44 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 61 | 52 | 28.04 | 65.22 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 61 | 52 | 28.04 | 65.39 | yes | no | 28.08 | -0.04 | 6 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 99.6 | 27.5 | 43.00 | 58.46 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 99.6 | 27.5 | 43.00 | 58.77 | yes | no | 43.27 | -0.27 | 6 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) governing | 11.9 | 294.9 | -3.99 | 99.13 | yes | no | -4.09 | +0.10 | 6 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) | 11.9 | 294.9 | -3.99 | 98.21 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 211.5 | 17.6 | 62.28 | 55.08 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 211.5 | 17.6 | 62.28 | 55.45 | yes | no | 63.03 | -0.74 | 5 | pass |
-| SE setup_rising rise_constraint (D=0,SI=1) | 33.6 | 35.3 | 25.65 | 60.83 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising rise_constraint (D=1,SI=0) governing | 33.6 | 35.3 | 25.65 | 61.10 | yes | no | 25.66 | -0.01 | 6 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 250.9 | 249.6 | 62.79 | 93.82 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 250.9 | 249.6 | 62.79 | 94.55 | yes | no | 63.41 | -0.62 | 9 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 26.1 | 115.3 | 29.63 | 77.21 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 26.1 | 115.3 | 29.63 | 77.37 | yes | no | 29.48 | +0.15 | 6 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 8.6 | 17.2 | 34.86 | 55.30 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 8.6 | 17.2 | 34.86 | 55.02 | yes | no | 34.72 | +0.14 | 6 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 33.8 | 12.6 | 45.13 | 53.65 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 33.8 | 12.6 | 45.13 | 53.34 | yes | no | 45.20 | -0.07 | 6 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 64.5 | 24.6 | 49.84 | 57.83 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 64.5 | 24.6 | 49.84 | 57.58 | yes | no | 49.93 | -0.09 | 7 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 277.2 | 61.1 | 76.51 | 67.42 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 277.2 | 61.1 | 76.51 | 67.36 | yes | no | 76.84 | -0.34 | 7 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 11.6 | 52.2 | 29.53 | 65.43 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 11.6 | 52.2 | 29.53 | 65.32 | yes | no | 29.19 | +0.34 | 8 | pass |
-| SE setup_rising fall_constraint (D=0,SI=1) | 7.7 | 70.5 | 26.23 | 69.37 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE setup_rising fall_constraint (D=1,SI=0) governing | 7.7 | 70.5 | 26.23 | 69.36 | yes | no | 25.98 | +0.25 | 7 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) governing | 260.4 | 185.1 | -14.22 | 86.70 | yes | no | -14.71 | +0.49 | 10 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) | 260.4 | 185.1 | -14.22 | 87.14 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) | 8.4 | 27.5 | -1.46 | 58.76 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 8.4 | 27.5 | -1.46 | 58.53 | yes | no | -1.21 | -0.25 | 7 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 252.2 | 254 | 25.13 | 94.27 | yes | no | 24.84 | +0.29 | 10 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) governing | 16.8 | 230.7 | -0.52 | 92.48 | yes | no | -0.83 | +0.31 | 9 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) | 16.8 | 230.7 | -0.52 | 91.86 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) governing | 16.7 | 130.1 | 4.67 | 79.63 | yes | no | 3.97 | +0.70 | 10 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) | 16.7 | 130.1 | 4.67 | 79.44 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 61 | 52 | 28.07 | 65.22 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 61 | 52 | 28.07 | 65.39 | yes | no | 28.10 | -0.03 | 8 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 99.6 | 27.5 | 43.03 | 58.46 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 99.6 | 27.5 | 43.03 | 58.77 | yes | no | 43.35 | -0.32 | 7 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) governing | 11.9 | 294.9 | -3.96 | 99.13 | yes | no | -4.14 | +0.18 | 7 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) | 11.9 | 294.9 | -3.96 | 98.21 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 211.5 | 17.6 | 62.25 | 55.08 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 211.5 | 17.6 | 62.25 | 55.45 | yes | no | 63.05 | -0.80 | 5 | pass |
+| SE setup_rising rise_constraint (D=0,SI=1) | 33.6 | 35.3 | 25.66 | 60.83 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising rise_constraint (D=1,SI=0) governing | 33.6 | 35.3 | 25.66 | 61.10 | yes | no | 25.66 | +0.00 | 7 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 250.9 | 249.6 | 62.81 | 93.82 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 250.9 | 249.6 | 62.81 | 94.55 | yes | no | 63.37 | -0.56 | 8 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 26.1 | 115.3 | 29.64 | 77.21 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 26.1 | 115.3 | 29.64 | 77.37 | yes | no | 29.49 | +0.14 | 7 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 8.6 | 17.2 | 34.85 | 55.30 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 8.6 | 17.2 | 34.85 | 55.02 | yes | no | 34.74 | +0.11 | 8 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 33.8 | 12.6 | 45.16 | 53.65 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 33.8 | 12.6 | 45.16 | 53.34 | yes | no | 45.20 | -0.04 | 7 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 64.5 | 24.6 | 49.87 | 57.83 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 64.5 | 24.6 | 49.87 | 57.58 | yes | no | 49.91 | -0.05 | 8 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 277.2 | 61.1 | 76.52 | 67.42 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 277.2 | 61.1 | 76.52 | 67.36 | yes | no | 76.87 | -0.35 | 6 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 11.6 | 52.2 | 29.57 | 65.43 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 11.6 | 52.2 | 29.57 | 65.32 | yes | no | 29.26 | +0.31 | 9 | pass |
+| SE setup_rising fall_constraint (D=0,SI=1) | 7.7 | 70.5 | 26.25 | 69.37 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE setup_rising fall_constraint (D=1,SI=0) governing | 7.7 | 70.5 | 26.25 | 69.36 | yes | no | 26.04 | +0.21 | 11 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) governing | 260.4 | 185.1 | -14.27 | 86.70 | yes | no | -14.63 | +0.37 | 9 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) | 260.4 | 185.1 | -14.27 | 87.14 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) | 8.4 | 27.5 | -1.41 | 58.76 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 8.4 | 27.5 | -1.41 | 58.53 | yes | no | -1.22 | -0.19 | 8 | pass |
 | SE hold_rising rise_constraint (D=0,SI=1) | 6.8 | 141.8 | 19.41 | 81.11 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 6.8 | 141.8 | 19.41 | 81.37 | yes | no | 19.82 | -0.41 | 6 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) governing | 62.8 | 16.4 | -14.58 | 55.02 | yes | no | -14.58 | -0.00 | 5 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 6.8 | 141.8 | 19.41 | 81.37 | yes | no | 19.79 | -0.38 | 8 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) governing | 62.8 | 16.4 | -14.58 | 55.02 | yes | no | -14.64 | +0.06 | 7 | pass |
 | SE hold_rising rise_constraint (D=1,SI=0) | 62.8 | 16.4 | -14.58 | 54.73 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) | 15.3 | 17.4 | -7.06 | 55.37 | yes | no | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 15.3 | 17.4 | -7.06 | 55.09 | yes | no | -7.20 | +0.14 | 7 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) governing | 265.7 | 136.2 | -17.40 | 80.32 | yes | no | -17.47 | +0.07 | 6 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) | 265.7 | 136.2 | -17.40 | 80.56 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=0,SI=1) | 6.6 | 48 | 4.52 | 64.43 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 6.6 | 48 | 4.52 | 64.29 | yes | no | 4.80 | -0.28 | 7 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) | 15.3 | 17.4 | -7.05 | 55.37 | yes | no | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 15.3 | 17.4 | -7.05 | 55.09 | yes | no | -7.21 | +0.17 | 8 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) governing | 265.7 | 136.2 | -17.43 | 80.32 | yes | no | -17.49 | +0.06 | 7 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) | 265.7 | 136.2 | -17.43 | 80.56 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=0,SI=1) | 6.6 | 48 | 4.55 | 64.43 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 6.6 | 48 | 4.55 | 64.29 | yes | no | 4.80 | -0.25 | 8 | pass |
 | SE hold_rising rise_constraint (D=0,SI=1) | 14 | 36.2 | -1.02 | 61.35 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising rise_constraint (D=1,SI=0) governing | 14 | 36.2 | -1.02 | 61.15 | yes | no | -0.85 | -0.17 | 7 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 251.3 | 197.5 | 20.00 | 88.65 | yes | no | 20.63 | -0.64 | 6 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 251.3 | 197.5 | 20.00 | 88.17 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 17.9 | 11.7 | 5.87 | 52.92 | yes | no | 5.76 | +0.11 | 7 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 17.9 | 11.7 | 5.87 | 53.32 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 58.2 | 26 | 4.33 | 57.97 | yes | no | 4.27 | +0.06 | 6 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 58.2 | 26 | 4.33 | 58.29 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 197.4 | 31.8 | -4.15 | 59.79 | yes | no | -4.32 | +0.17 | 7 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 197.4 | 31.8 | -4.15 | 60.08 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 14.4 | 64.3 | 20.66 | 68.01 | yes | no | 20.86 | -0.20 | 7 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 14.4 | 64.3 | 20.66 | 68.10 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 6.6 | 61 | 22.57 | 67.29 | yes | no | 22.89 | -0.32 | 7 | pass |
+| SE hold_rising rise_constraint (D=1,SI=0) governing | 14 | 36.2 | -1.02 | 61.15 | yes | no | -0.87 | -0.15 | 8 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 251.3 | 197.5 | 20.01 | 88.65 | yes | no | 20.59 | -0.57 | 5 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 251.3 | 197.5 | 20.01 | 88.17 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 17.9 | 11.7 | 5.91 | 52.92 | yes | no | 5.78 | +0.13 | 9 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 17.9 | 11.7 | 5.91 | 53.32 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 58.2 | 26 | 4.34 | 57.97 | yes | no | 4.31 | +0.03 | 8 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 58.2 | 26 | 4.34 | 58.29 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 197.4 | 31.8 | -4.18 | 59.79 | yes | no | -4.40 | +0.22 | 7 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 197.4 | 31.8 | -4.18 | 60.08 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 14.4 | 64.3 | 20.67 | 68.01 | yes | no | 20.88 | -0.21 | 8 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 14.4 | 64.3 | 20.67 | 68.10 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 6.6 | 61 | 22.57 | 67.29 | yes | no | 22.91 | -0.34 | 8 | pass |
 | SE hold_rising fall_constraint (D=1,SI=0) | 6.6 | 61 | 22.57 | 67.40 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 143.6 | 7.9 | -8.42 | 51.53 | yes | no | -8.69 | +0.27 | 5 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 143.6 | 7.9 | -8.42 | 51.94 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
-| SE hold_rising fall_constraint (D=0,SI=1) governing | 5.9 | 25.8 | 14.48 | 57.91 | yes | no | 14.68 | -0.19 | 7 | pass |
-| SE hold_rising fall_constraint (D=1,SI=0) | 5.9 | 25.8 | 14.48 | 58.22 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 143.6 | 7.9 | -8.40 | 51.53 | yes | no | -8.61 | +0.21 | 7 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 143.6 | 7.9 | -8.40 | 51.94 | yes | yes | not searched, its complement does not govern | - | 2 | pass |
+| SE hold_rising fall_constraint (D=0,SI=1) governing | 5.9 | 25.8 | 14.50 | 57.91 | yes | no | 14.64 | -0.14 | 8 | pass |
+| SE hold_rising fall_constraint (D=1,SI=0) | 5.9 | 25.8 | 14.50 | 58.22 | yes | yes | not searched, its complement does not govern | - | 2 | pass |

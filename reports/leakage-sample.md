@@ -11,7 +11,7 @@ The supply column is the power from the source currents of this check's own solv
 
 ## DFFHQNx1_ASAP7_75t_R at tt
 
-Leakage written by characterisation run 410e3798ed05; holds of check run 772af84a5f2b. Verdict: PASS.
+Leakage written by characterisation run 4d9303827d73; holds of check run 772af84a5f2b. Verdict: PASS.
 
 | state | written (pW) | spread of written (pW) | at rest, own path (pW) | held from rest (pW) | its end | clocked in and held (pW) | its end | supply (pW) | closure (pA) |
 |---|---:|---:|---:|---:|---|---:|---|---:|---:|
@@ -26,10 +26,10 @@ Leakage written by characterisation run 410e3798ed05; holds of check run 772af84
 
 Runs of this cell's check, in ngspice seconds (a failed run's time is not known and is counted as failed alone):
 
-- held.sp: 16 runs, 5.6 s
-- leakage.sp: 8 runs, 27.6 s
-- rest.sp: 31 runs, 0.7 s, 1 failed
+- held.sp: 16 runs, 5.3 s
+- leakage.sp: 8 runs, 25.7 s
+- rest.sp: 31 runs, 0.6 s, 1 failed
 
 ## SDFHx1_ASAP7_75t_R at tt
 
-The parts judged here (arc, constraint:SE, capacitance) leave leakage out, so nothing of characterisation run 30b7df4e3e90 is judged.
+The parts judged here (arc, constraint:SE, capacitance) leave leakage out, so nothing of characterisation run cc804ba41cf1 is judged.

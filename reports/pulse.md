@@ -5,27 +5,27 @@ Each minimum pulse-width table that a cell description names is interpolated lin
 
 ## 1. DFFHQNx1_ASAP7_75t_R at tt
 
-The tables were written by characterisation run 0b815ae5aae9, and the direct runs are check run 9e7d6f786d93 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
+The tables were written by characterisation run 4d9303827d73, and the direct runs are check run c2697aecbab4 (seed 7211, 4 slews a table, margin 2 ps). Verdict: PASS. The points gave the figures below.
 
 | table | slew (ps) | written (ps) | held at +margin | held at -margin | flip (ps) | written - flip (ps) | runs | verdict |
 |---|---:|---:|---|---|---:|---:|---:|---|
-| CLK min_pulse_width when !D rise_constraint | 184.9 | 62.71 | yes | no | 63.33 | -0.63 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 207.2 | 65.44 | yes | no | 66.38 | -0.94 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 115.3 | 51.35 | yes | no | 52.10 | -0.75 | 8 | pass |
-| CLK min_pulse_width when !D rise_constraint | 6.1 | 27.13 | yes | no | 27.13 | +0.00 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 272.3 | 79.50 | yes | no | 80.31 | -0.81 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 65.6 | 43.70 | yes | no | 44.20 | -0.50 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 275.5 | 79.93 | yes | no | 80.68 | -0.75 | 8 | pass |
-| CLK min_pulse_width when !D fall_constraint | 69.9 | 44.98 | yes | no | 45.36 | -0.38 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 294.4 | 88.48 | yes | no | 89.04 | -0.56 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 228.4 | 78.98 | yes | no | 80.10 | -1.12 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 110.3 | 58.66 | yes | no | 59.29 | -0.62 | 8 | pass |
-| CLK min_pulse_width when D rise_constraint | 36.7 | 41.41 | yes | no | 41.35 | +0.06 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 216.5 | 70.22 | yes | no | 71.22 | -1.00 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 24.4 | 26.91 | yes | no | 27.16 | -0.25 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 67.3 | 42.10 | yes | no | 42.60 | -0.50 | 8 | pass |
-| CLK min_pulse_width when D fall_constraint | 8.2 | 19.48 | yes | no | 19.42 | +0.06 | 8 | pass |
+| CLK min_pulse_width when !D rise_constraint | 184.9 | 62.70 | yes | no | 63.33 | -0.63 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 207.2 | 65.43 | yes | no | 66.40 | -0.98 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 115.3 | 51.38 | yes | no | 52.12 | -0.74 | 7 | pass |
+| CLK min_pulse_width when !D rise_constraint | 6.1 | 27.12 | yes | no | 27.17 | -0.05 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 272.3 | 79.47 | yes | no | 80.28 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 65.6 | 43.70 | yes | no | 44.22 | -0.51 | 7 | pass |
+| CLK min_pulse_width when !D fall_constraint | 275.5 | 79.91 | yes | no | 80.71 | -0.80 | 8 | pass |
+| CLK min_pulse_width when !D fall_constraint | 69.9 | 44.98 | yes | no | 45.40 | -0.42 | 7 | pass |
+| CLK min_pulse_width when D rise_constraint | 294.4 | 88.48 | yes | no | 89.04 | -0.55 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 228.4 | 78.99 | yes | no | 80.15 | -1.17 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 110.3 | 58.67 | yes | no | 59.27 | -0.60 | 8 | pass |
+| CLK min_pulse_width when D rise_constraint | 36.7 | 41.42 | yes | no | 41.38 | +0.03 | 7 | pass |
+| CLK min_pulse_width when D fall_constraint | 216.5 | 70.18 | yes | no | 71.25 | -1.07 | 8 | pass |
+| CLK min_pulse_width when D fall_constraint | 24.4 | 26.92 | yes | no | 27.16 | -0.24 | 9 | pass |
+| CLK min_pulse_width when D fall_constraint | 67.3 | 42.13 | yes | no | 42.64 | -0.51 | 7 | pass |
+| CLK min_pulse_width when D fall_constraint | 8.2 | 19.47 | yes | no | 19.43 | +0.05 | 8 | pass |
 
 ## 2. SDFHx1_ASAP7_75t_R at tt
 
-The parts judged here (arc, constraint:SE, capacitance) hold no pulse-width table of this cell, so nothing of characterisation run 41dd62c614c6 is judged.
+The parts judged here (arc, constraint:SE, capacitance) hold no pulse-width table of this cell, so nothing of characterisation run cc804ba41cf1 is judged.
