@@ -131,6 +131,23 @@ def test_one_rough_start_at_a_time(flip):
     assert started == {(0, 1)}
 
 
+def test_second_complement_seeded_past_a_failed_point():
+    # the first complement failed at (0, 0), so the second is seeded at the
+    # nearest point where the first converged, and the rest follows from it
+    # a flip below the whole scan fails the first complement's corner search
+    flips = {"-": lambda i, j: -1000.0 if (i, j) == (0, 0) else surface(i, j),
+             "SI=1": lambda i, j: surface(i, j) + 20.0}
+    first = table()
+    second = table(first, {"SI": 1})
+    runs = []
+    search_tables([first, second], SCAN, simulator(flips, runs))
+    assert first.searches[(0, 0)].status == "failed"
+    assert second.searches[(0, 0)].status == "failed"
+    assert second.searches[(0, 0)].count == 0
+    others = [search for point, search in second.searches.items() if point != (0, 0)]
+    assert all(search.status == "converged" for search in others)
+
+
 def test_second_complement_waits_for_the_first():
     first = table()
     second = table(first, {"SI": 1})

@@ -361,14 +361,17 @@ def complement_predictions(table, i, j):
 def predict(table, i, j, stage=0):
     """Start value and first bracket half-width of a point, or None to wait.
 
-    Planes through a converged square and the other complement's value moved
-    by its offset at a neighbour are close predictions. Lines along an axis
-    are rough, and a point waits for them (stage 1) or for a lone converged
-    neighbour (stage 2) only while no point of its table could start
-    otherwise. The start is the median of the predictions of the best kind
-    present, and the bracket their spread, never narrower than the
-    resolution; a lone close prediction opens at CLOSE, a lone rough one at
-    WIDTH.
+    Planes through a converged square are close predictions. Lines along an
+    axis and the other complement's value moved by its offset are rough, and
+    a point waits for them (stage 1) or for a lone converged neighbour
+    (stage 2) only while no point of its table could start otherwise. The
+    start is the median of the predictions of the best kind present, and the
+    bracket their spread, never narrower than the resolution; a lone close
+    prediction opens at CLOSE, a lone rough one at WIDTH. A later complement
+    with no converged point of its own is seeded at its first point from the
+    first complement's value, or at any point where that one converged if the
+    first complement failed at its first point, so that the table is not
+    left unsearched.
     """
     if table.first is not None:
         state = table.first.searches.get((i, j))
@@ -389,8 +392,11 @@ def predict(table, i, j, stage=0):
     for a, b, _, _ in table.neighbours(i, j):
         if converged(table, a, b):
             return table.searches[(a, b)].passing, WIDTH
-    if table.first is not None and (i, j) == (0, 0):
-        return table.first.searches[(i, j)].passing, WIDTH
+    if table.first is not None and not any(search.status == "converged"
+                                           for search in table.searches.values()):
+        origin = table.first.searches.get((0, 0))
+        if (i, j) == (0, 0) or (origin is not None and origin.status == "failed"):
+            return table.first.searches[(i, j)].passing, WIDTH
     return None
 
 
