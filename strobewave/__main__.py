@@ -158,8 +158,10 @@ def command_signoff_report(args):
     if args.gates:
         command += f" --gates {args.gates}"
         try:
+            judged = [model for _, models in runs for model in models]
             gates, gated = library.gates_section(
-                library.gate_rows([model for _, models in runs for model in models], args.gates))
+                library.gate_rows(judged, args.gates)
+                + library.left_out_rows(judged, args.pending))
         except library.SummaryError as error:
             raise report.ReportError(str(error)) from None
     text = report.signoff_report(runs, build.GENERATOR, command, gates)
@@ -220,6 +222,8 @@ def main(argv=None):
     sub.add_argument("--gates", default=None, metavar="FOLDER",
                      help="folder of the own gates' summaries (build/qa/library), whose verdicts "
                           "are added")
+    sub.add_argument("--pending", default="signoff/pending",
+                     help="open-items list whose arc: rows name the parts a model leaves out")
     sub.add_argument("--judge", action="append", default=[], choices=("signoff", "gates"),
                      help="exit 1 unless every sign-off run, or every own gate, passed")
     sub.set_defaults(function=command_signoff_report)

@@ -231,3 +231,60 @@ def test_check_library_judges_the_library_list_outside_ci():
     assert "check-library" not in re.search(r"^check:(.*)$", makefile, re.M).group(1)
     assert "check-library" not in re.search(r"^test:.*\n((?:\t.*\n)+)", makefile, re.M).group(1)
     assert "check-library" not in (ROOT / ".ci" / "run").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Parts that a model leaves out
+# ------------------------------------------------------------------------------
+
+PARTED = [{"cell": "A_cell", "corner": "tt", "provenance": {"run": "aaaa"},
+           "described": ["arc", "leakage", "internal_power"], "parts": ["arc", "leakage"]},
+          {"cell": "B_cell", "corner": "ss", "provenance": {"run": "bbbb"},
+           "described": ["arc"], "parts": ["arc"]}]
+
+
+def pending(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_left_out_part_listed_with_its_error(tmp_path):
+    path = pending(tmp_path, "# rows\narc:A_cell/tt/internal_power   missed 7 of 67 cycles\n")
+    rows = library.left_out_rows(PARTED, path)
+    assert [(row["cell"], row["gate"], row["verdict"]) for row in rows] == [
+        ("A_cell", "part internal_power", "left out and listed")]
+    assert rows[0]["reason"] == "missed 7 of 67 cycles"
+    lines, passed = library.gates_section(rows)
+    assert passed
+
+
+@pytest.mark.parametrize("text", ["", "arc:A_cell/tt/internal_power\n",
+                                  "arc:A_cell/ss/internal_power   the other corner\n",
+                                  "plan:A_cell/tt/internal_power   another key\n"])
+def test_left_out_part_not_listed_fails(tmp_path, text):
+    # no row, a row with no error, a row of another corner or key
+    rows = library.left_out_rows(PARTED, pending(tmp_path, text))
+    assert rows[0]["verdict"] == "left out and not listed"
+    lines, passed = library.gates_section(rows)
+    assert not passed
+    assert any("no row arc:A_cell/tt/internal_power" in line for line in lines)
+
+
+def test_left_out_needs_the_open_items_list(tmp_path):
+    with pytest.raises(library.SummaryError, match="open-items list missing"):
+        library.left_out_rows(PARTED, tmp_path / "none")
+
+
+@pytest.mark.parametrize("pair, worst", [(("left out and listed", "miss"), "miss"),
+                                         (("pass", "left out and listed"), "left out and listed"),
+                                         (("left out and not listed", "miss"),
+                                          "left out and not listed")])
+def test_left_out_verdicts_in_either_order(pair, worst):
+    assert library.worst_verdict(pair) == worst
+    assert library.worst_verdict(pair[::-1]) == worst
+
+
+def test_gate_summary_refuses_a_row_verdict(tmp_path):
+    write_gates(tmp_path, [entry(verdict="left out and listed")])
+    assert all(row["verdict"] == "not run" for row in rows_of(tmp_path).values())

@@ -244,21 +244,24 @@ def test_widening_upward_follows_failing_secant():
     assert search.wanted() == [pytest.approx(6.44 + 0.5 * RESOLUTION)]
 
 
-def test_passing_secant_in_bracket():
+def bracketed(low_metric, high_metric):
+    """Two passing runs with the given metrics, then a failing run where the search asks."""
     search = Search(start=2.44, width=1.0)
-    search.feed(1.44, True, -0.013)
-    search.feed(3.44, True, -0.033)
+    search.feed(1.44, True, low_metric)
+    search.feed(3.44, True, high_metric)
     search.feed(search.wanted()[0], False, 0.198)
+    return search
+
+
+def test_passing_secant_in_bracket():
+    search = bracketed(-0.013, -0.033)
     assert search._passing_secant() == pytest.approx(0.14)
     # the estimate lies within half the resolution of the failing end
     assert search.wanted() == [pytest.approx(0.14 + 0.5 * RESOLUTION)]
 
 
 def test_passing_secant_needs_two_falling_metrics():
-    search = Search(start=2.44, width=1.0)
-    search.feed(1.44, True, -0.033)
-    search.feed(3.44, True, -0.013)
-    search.feed(search.wanted()[0], False, 0.198)
+    search = bracketed(-0.033, -0.013)
     # the metric does not fall with the separation, so regula falsi places the run
     assert search._passing_secant() is None
 

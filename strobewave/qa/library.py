@@ -18,9 +18,13 @@ from .built import check_options, described_misses, parts_of
 GATES = ("searches", "constraints", "pulse", "leakage", "energy")
 GENERATOR = f"strobewave {__version__} (python -m strobewave.qa.library)"
 
-# verdicts of a gate at one cell and corner, from best to worst
-VERDICTS = ("pass", "nothing to judge", "miss", "failed to run", "not run")
-PASSING = ("pass", "nothing to judge")
+# verdicts of a row at one cell and corner, from best to worst; a gate's
+# summary holds only the first, third, fifth and sixth, and a part that a
+# model leaves out is listed or not
+VERDICTS = ("pass", "nothing to judge", "left out and listed", "miss", "left out and not listed",
+            "failed to run", "not run")
+GATE_VERDICTS = ("pass", "nothing to judge", "miss", "failed to run")
+PASSING = ("pass", "nothing to judge", "left out and listed")
 
 FAILURES = (constraints.CheckError, pulse.CheckError, leakage.CheckError, energy.CheckError,
             kits.KitError, headers.HeaderError, plan.PlanError, kitcell.KitCellError,
@@ -241,7 +245,7 @@ def check_entry(entry):
                 "error"):
         if key not in entry:
             raise KeyError(key)
-    if entry["verdict"] not in VERDICTS[:-1]:
+    if entry["verdict"] not in GATE_VERDICTS:
         raise TypeError(f"verdict {entry['verdict']!r}")
     for key in ("items", "passed"):
         if isinstance(entry[key], bool) or not isinstance(entry[key], int):
@@ -299,6 +303,33 @@ def gate_rows(models, folder):
     return rows
 
 
+def left_out_rows(models, pending_path):
+    """A row for each described part that a model leaves out.
+
+    A gate lists its tables from the parts that a model holds, so a part left
+    out is judged by no gate. Its row passes only where the open-items list
+    names it as arc:CELL/CORNER/PART with a reason.
+    """
+    try:
+        listed = constraints.excusing_rows(pending_path)
+    except constraints.CheckError as error:
+        raise SummaryError(str(error)) from None
+    rows = []
+    for model in models:
+        cell, corner, run = model["cell"], model["corner"], model["provenance"]["run"]
+        held = set(model.get("parts", []))
+        for part in model.get("described", []):
+            if part in held:
+                continue
+            key = f"arc:{cell}/{corner}/{part}"
+            reason = listed.get(key, "").strip()
+            rows.append({"cell": cell, "corner": corner, "gate": f"part {part}", "model_run": run,
+                         "verdict": "left out and listed" if reason else "left out and not listed",
+                         "items": 0, "passed": 0, "worst": None, "check_run": "",
+                         "reason": reason or f"no row {key} with its error in the open-items list"})
+    return rows
+
+
 def number(value):
     return f"{value:.2f}" if abs(value) < 1000 else f"{value:.0f}"
 
@@ -315,7 +346,9 @@ def gates_section(rows):
              "each gate's full report to reports/library-GATE.md. Each gate lists its tables "
              "from the cell description, never from the written Liberty. A result that is "
              "missing, or that judged another characterisation run than the model's, is shown "
-             "as not run and fails. The verdicts are listed below.", "",
+             "as not run and fails. A part that a model leaves out is judged by no gate, so it is "
+             "a row of its own, which passes only where signoff/pending names it as "
+             "arc:CELL/CORNER/PART with its error. The verdicts are listed below.", "",
              "| cell | corner | gate | verdict | items passed | worst figure | bound | "
              "characterisation run | check run |",
              "|---|---|---|---|---:|---|---:|---|---|"]
@@ -326,7 +359,8 @@ def gates_section(rows):
         else:
             shown = f"{number(worst['value'])} {worst['unit']} ({worst['where']})"
             bound = f"{number(worst['bound'])} {worst['unit']}"
-        ran = row["verdict"] not in ("not run", "failed to run")
+        ran = row["verdict"] not in ("not run", "failed to run", "left out and listed",
+                                     "left out and not listed")
         items = f"{row['passed']} of {row['items']}" if ran else "-"
         check_run = row["check_run"] or "-"
         lines.append(f"| {row['cell']} | {row['corner']} | {row['gate']} | {row['verdict']} | "

@@ -67,7 +67,7 @@ The arcs check compares each table with ngspice at a grid point and between poin
 
 ## Own gates
 
-`make check-library` runs the project's own gates (the searches, direct constraint, pulse-width, leakage and energy checks) over every cell and corner listed above, with the seeds, counts and bounds of the sample's checks, and writes each gate's full report to reports/library-GATE.md. Each gate lists its tables from the cell description, never from the written Liberty. A result that is missing, or that judged another characterisation run than the model's, is shown as not run and fails. The verdicts are listed below.
+`make check-library` runs the project's own gates (the searches, direct constraint, pulse-width, leakage and energy checks) over every cell and corner listed above, with the seeds, counts and bounds of the sample's checks, and writes each gate's full report to reports/library-GATE.md. Each gate lists its tables from the cell description, never from the written Liberty. A result that is missing, or that judged another characterisation run than the model's, is shown as not run and fails. A part that a model leaves out is judged by no gate, so it is a row of its own, which passes only where signoff/pending names it as arc:CELL/CORNER/PART with its error. The verdicts are listed below.
 
 | cell | corner | gate | verdict | items passed | worst figure | bound | characterisation run | check run |
 |---|---|---|---|---:|---|---:|---|---|
@@ -96,5 +96,6 @@ The arcs check compares each table with ngspice at a grid point and between poin
 | SDFHx1_ASAP7_75t_R | tt | pulse | pass | 16 of 16 | 1.17 ps (CLK min_pulse_width when D & !SI & !SE rise_constraint at slew 228.4) | 2.00 ps | 2fec261d1fdc | 662ee0bf0f58 |
 | SDFHx1_ASAP7_75t_R | tt | leakage | pass | 32 of 32 | 0.23 pW (CLK & !D & SI & !SE & QN, clocked in and held) | 10.00 pW | 2fec261d1fdc | 28efc482e38d |
 | SDFHx1_ASAP7_75t_R | tt | energy | nothing to judge | 0 of 0 | none | - | 2fec261d1fdc | - |
+| SDFHx1_ASAP7_75t_R | tt | part internal_power | left out and listed | - | none | - | 2fec261d1fdc | - |
 
-Verdict of the own gates: PASS (25 of 25 rows pass).
+Verdict of the own gates: PASS (26 of 26 rows pass).
