@@ -3,7 +3,7 @@ Design review findings
 
 The table below gives every finding of the design review (R1 to R12 from the first plan, S1 to S7 from
 its second reading, T1 to T5 from the review of the changed plan, U1 to U5, V1 to V3 and V5 from the second
-review of the built library and of its revised plan, W2, W3 and X4 from the third review, W1, W4, X1 and X2 from the fourth, and Y1, Y2, Y3, Y5 and Z5 from the fifth) with its severity, the fix taken and
+review of the built library and of its revised plan, W2, W3 and X4 from the third review, W1, W4, X1 and X2 from the fourth, Y1, Y2, Y3, Y5 and Z5 from the fifth, and D1 from a reading of the documents) with its severity, the fix taken and
 what covers it now. Severity is judged by the effect on the written library, and a part that is not built
 yet is covered by its plan: row in signoff/pending.
 
@@ -488,3 +488,9 @@ yet is covered by its plan: row in signoff/pending.
      - tests/test_liberty.py, tests/test_verilog.py and tests/test_listed.py (rise or fall listed, a group
        whose tables are all listed, $setup and $hold alone in both orders, a stale row and a missing list
        fail), build/verilog/SDFHx1_ASAP7_75t_R.v
+   * - D1
+     - The README named no load for the setup and hold searches and called the Verilog specify block
+       nominal, though it holds the last corner written.
+     - low
+     - Both are now stated in the README.
+     - README sections 1 and 3

@@ -34,7 +34,7 @@ The outputs land under build/, as listed below.
 |---|---|
 | build/model/CORNER/CELL.json | every measured figure of a cell and corner, with each search's bracket and the deck hashes |
 | build/lib/CORNER/CELL.lib | Liberty of one cell and corner |
-| build/verilog/CELL.v | Verilog model with a specify block at the nominal point |
+| build/verilog/CELL.v | Verilog model with a specify block at the third slew and third load of the cell's axes (20 ps, and 2.88 fF or 5.76 fF for DFFHQx4), taken from the last corner that make writes for the cell (ss for DFFHQNx1) |
 | build/sample/ | the CI sample's model/, lib/ and verilog/, laid out as above, with make's stamps |
 | build/cache/ | parsed ngspice results, keyed by the hash of the filled deck, its included files and the ngspice version |
 | build/run/wNN/ | the run folder of each worker, with the log of each failed run (failed-HASH.log, and failed-HASH-OPTION.log for each option tried again) |
@@ -85,7 +85,7 @@ Each cell holds its CLK-to-output delay and transition (rise and fall, 7 slews b
 
 DFFHQx4 has a positive output, so Q rises when a 1 is captured. SDFHx1 stores SE ? SI : D and drives QN, and its Liberty carries the scan mux as the ff's next_state and a test_cell group with SI as test_scan_in, SE as test_scan_enable and QN as test_scan_out_inverted. The setup and hold of its D, SI and SE are each searched in both complements of the inputs that the pin selects between (D over SI = 0 and 1 with SE low, SI over D with SE high, SE over D = 0, SI = 1 and D = 1, SI = 0). The larger requirement is written, the model file names the complement that set it (the governing one) and keeps both searches, and a point where either search fails has failed. SDFHx1's internal power misses the energy gate of section 4 and is left out of its Liberty at tt, standing in signoff/pending with its error.
 
-A setup or hold search keeps one simulated failing and one simulated passing separation and has converged when they lie within 0.1 ps, with the passing end written (limit 24 runs a point). The four corner points of a first complement scan 11 fixed separations from -250 to 250 ps first. Every other point starts from a value predicted by its converged neighbours, in the order below, and its first bracket is the spread of the predictions, never narrower than the 0.1 ps convergence width.
+A setup or hold search keeps one simulated failing and one simulated passing separation and has converged when they lie within 0.1 ps, with the passing end written (limit 24 runs a point). Every search and its reference run load the output with the first load of the cell's delay axis (0.72 fF, 1.44 fF for DFFHQx4), and the written values hold for that load. The four corner points of a first complement scan 11 fixed separations from -250 to 250 ps first. Every other point starts from a value predicted by its converged neighbours, in the order below, and its first bracket is the spread of the predictions, never narrower than the 0.1 ps convergence width.
 
 | prediction | from | kind |
 |---|---|---|
